@@ -1,0 +1,54 @@
+"""brl_strap: the row's tap column, a substrate tie to VSS and an n-well tie to VDDC."""
+
+import gdstk
+
+from .. import rules
+from ..layout import Drawn, pin, rect, square
+from .frame import CONTACT_REGION, RAIL_HALF, SITE, SITE_WIDTH, frame, step
+
+NAME = "brl_strap"
+
+
+def strap(rows=None):
+    """Draw the strap in the row frame of the bitcell beside it (by default, the nominal one)."""
+    rows = rows or frame()
+    height = rows.height
+    cell = gdstk.Cell(NAME)
+
+    # the n-well tie stays NW.e inside the well where the strap ends a row
+    width = step(-(-round((CONTACT_REGION + 2 * rules.NW_E) / SITE_WIDTH, 6) // 1) * SITE_WIDTH)
+    middle = rules.snap(width / 2)
+    half = CONTACT_REGION / 2
+
+    # ties: centred on the rails, tall enough for Act.d
+    tall = max(half, step(rules.ACT_D / CONTACT_REGION / 2))
+
+    # substrate tie under VSS
+    rect(cell, rules.ACTIV, middle - half, -tall, middle + half, tall)
+    square(cell, rules.CONT, middle, 0, rules.CNT_A)
+    implant = max(tall + rules.CNT_G, rules.PSD_K / width / 2)
+    rect(cell, rules.PSD, 0, -step(implant), width, step(implant))
+
+    # n-well tie under VDDC
+    rect(cell, rules.ACTIV, middle - half, height - tall, middle + half, height + tall)
+    square(cell, rules.CONT, middle, height, rules.CNT_A)
+    rect(cell, rules.NWELL, 0, rows.well_bottom, width, height + max(half + rules.NW_C, tall + rules.NW_E))
+
+    # word line through, rails
+    pins = []
+    line = rect(cell, rules.METAL1, 0, rows.wl_y - rules.CNT_A / 2, width, rows.wl_y + rules.CNT_A / 2)
+    pins.append(pin(cell, "WL", rules.METAL1, line, direction="INPUT"))
+    rail = rect(cell, rules.METAL1, 0, height - RAIL_HALF, width, height + RAIL_HALF)
+    pins.append(pin(cell, "VDDC", rules.METAL1, rail, use="POWER"))
+    rail = rect(cell, rules.METAL1, 0, -RAIL_HALF, width, RAIL_HALF)
+    pins.append(pin(cell, "VSS", rules.METAL1, rail, use="GROUND"))
+
+    rect(cell, rules.PR_BOUNDARY, 0, 0, width, height)
+    return Drawn(cell, width, height, pins, SITE, rows)
+
+
+if __name__ == "__main__":
+    import sys
+
+    from .cli import run
+    sys.exit(run(strap, "botrell.cells.strap"))

@@ -1,0 +1,33 @@
+"""Every cell's views, built from source into one folder."""
+
+from pathlib import Path
+
+from . import lef
+from .cells.bitcell import bitcell
+from .cells.frame import SITE, SITE_WIDTH
+from .cells.strap import strap
+from .layout import DrawError, write_gds, write_text
+
+GENERATOR = "python -m botrell views"
+
+
+def drawn_cells():
+    cell = bitcell()
+    return [cell, strap(cell.frame)]
+
+
+def write_cell(drawn, out):
+    """One cell's GDS and LEF under out/gds and out/lef."""
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise DrawError(f"{out} is not a folder")
+    text = lef.cell_lef(drawn, GENERATOR)
+    return [write_gds([drawn.cell], out / "gds" / f"{drawn.cell.name}.gds"), write_text(text, out / "lef" / f"{drawn.cell.name}.lef")]
+
+
+def write_views(out):
+    """Write every cell's GDS and LEF, and the site's LEF, under out. Returns the paths."""
+    cells = drawn_cells()
+    written = [path for one in cells for path in write_cell(one, out)]
+    site = lef.site_lef(SITE, SITE_WIDTH, cells[0].height, GENERATOR)
+    return written + [write_text(site, Path(out) / "lef" / f"{SITE}.lef")]
