@@ -28,8 +28,8 @@ def gate_widths(drawn, tmp_path):
 
 def test_nominal_cell_size():
     drawn = bitcell()
-    assert (drawn.width, drawn.height) == (2.55, 3.0)
-    assert drawn.area == pytest.approx(7.65)
+    assert (drawn.width, drawn.height) == (2.55, 3.005)
+    assert drawn.area == pytest.approx(7.66275)
     assert {one.name for one in drawn.pins} == {"BL", "BLB", "WL", "VDDC", "VSS"}
 
 
@@ -96,4 +96,4 @@ def test_command_draws_a_good_request(tmp_path):
     result = subprocess.run([sys.executable, "-m", "botrell.cells.bitcell", "--pd-q", "0.7", "--out", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "gds" / "brl_bitcell.gds").stat().st_size > 0
-    assert "SIZE 2.55 BY 3 ;" in (tmp_path / "lef" / "brl_bitcell.lef").read_text()
+    assert "SIZE 2.55 BY 3.005 ;" in (tmp_path / "lef" / "brl_bitcell.lef").read_text()

@@ -55,9 +55,25 @@ def test_open_rail_fails(tmp_path):
     assert any("substrate tie" in fault for fault in faults)
 
 
+def test_strap_without_its_via_is_open(tmp_path):
+    def unvia(cell):
+        kept = [one for one in cell.polygons if (one.layer, one.datatype) != rules.VIA1 or one.bounding_box()[0][1] > 1]
+        cell.remove(*cell.polygons)
+        cell.add(*kept)
+    gds, spice = build(tmp_path, unvia)
+    assert any("VSS is open" in fault for fault in check(gds, "brl_strap", spice))
+
+
+def test_via_short_between_straps_fails(tmp_path):
+    def bridge(cell):
+        box(cell, rules.METAL2, 0.2, 1.0, 0.6, 1.2)
+    gds, spice = build(tmp_path, bridge)
+    assert any("VSS and VDDC are shorted" in fault or "VDDC and VSS are shorted" in fault for fault in check(gds, "brl_strap", spice))
+
+
 def test_missing_label_fails(tmp_path):
     gds, spice = build(tmp_path, schematic=".subckt brl_strap VDDC VSS WL BL\n.ends\n")
-    assert any("BL has no label" in fault for fault in check(gds, "brl_strap", spice))
+    assert any("BL has no label on metal" in fault for fault in check(gds, "brl_strap", spice))
 
 
 def test_junction_contact_fails(tmp_path):

@@ -31,7 +31,7 @@ def test_lef_has_site_pins_and_obstructions(tmp_path):
     for name in ("BL", "BLB", "WL", "VDDC", "VSS"):
         assert f"PIN {name}\n" in text
     site = (tmp_path / "lef" / "brl_site.lef").read_text()
-    assert "SIZE 0.05 BY 3 ;" in site
+    assert "SIZE 0.05 BY 3.005 ;" in site
 
 
 def test_obstructions_leave_out_the_pins():

@@ -37,16 +37,26 @@ def obstructions(drawn):
 
 
 def macro(drawn, kind="CORE"):
-    name = drawn.cell.name
-    lines = [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+    cell = drawn.cell.name
+    lines = [f"MACRO {cell}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {number(drawn.width)} BY {number(drawn.height)} ;", "  SYMMETRY X Y ;"]
     if drawn.site:
         lines.append(f"  SITE {drawn.site} ;")
+    grouped = {}
     for one in drawn.pins:
-        lines += [f"  PIN {one.name}", f"    DIRECTION {one.direction} ;", f"    USE {one.use} ;"]
-        if one.use in ("POWER", "GROUND"):
+        grouped.setdefault(one.name, []).append(one)
+    for name, shapes in grouped.items():
+        first = shapes[0]
+        lines += [f"  PIN {name}", f"    DIRECTION {first.direction} ;", f"    USE {first.use} ;"]
+        if first.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {rules.LEF_NAMES[one.layer]} ;", f"        {box_line(one.box)}", "    END", f"  END {one.name}"]
+        lines.append("    PORT")
+        for layer in METALS:
+            boxes = [one.box for one in shapes if one.layer == layer]
+            if boxes:
+                lines.append(f"      LAYER {rules.LEF_NAMES[layer]} ;")
+                lines += [f"        {box_line(box)}" for box in boxes]
+        lines += ["    END", f"  END {name}"]
     blocked = obstructions(drawn)
     if blocked:
         lines.append("  OBS")
@@ -54,7 +64,7 @@ def macro(drawn, kind="CORE"):
             lines.append(f"    LAYER {rules.LEF_NAMES[layer]} ;")
             lines += [f"      {box_line(box)}" for box in boxes]
         lines.append("  END")
-    lines.append(f"END {name}")
+    lines.append(f"END {cell}")
     return lines
 
 

@@ -6,7 +6,7 @@ import math
 from .. import rules
 from ..layout import check_size, grid
 
-RAIL_HALF = 0.10       # each rail is 0.20 um of Metal1, centred on the cell edge
+RAIL_HALF = 0.105      # rails of 0.21 um, centred on the cell edge, so that Via1 lands in them
 CONTACT_REGION = rules.CNT_A + 2 * rules.CNT_C
 SITE_WIDTH = 0.05
 SITE = "brl_site"

@@ -34,8 +34,14 @@ def strap(rows=None):
     square(cell, rules.CONT, middle, height, rules.CNT_A)
     rect(cell, rules.NWELL, 0, rows.well_bottom, width, height + max(half + rules.NW_C, tall + rules.NW_E))
 
-    # word line through, rails
+    # word line through, rails, and rail straps on Metal2 with a via at each rail
     pins = []
+    pitch = rules.MN_A + rules.MN_B
+    for name, x, y in (("VSS", middle - pitch / 2, 0.0), ("VDDC", middle + pitch / 2, height)):
+        square(cell, rules.VIA1, x, y, rules.V1_A)
+        reach = rules.V1_A / 2 + rules.MN_C1
+        line = rect(cell, rules.METAL2, x - rules.MN_A / 2, -reach, x + rules.MN_A / 2, height + reach)
+        pins.append(pin(cell, name, rules.METAL2, line, use="GROUND" if name == "VSS" else "POWER"))
     line = rect(cell, rules.METAL1, 0, rows.wl_y - rules.CNT_A / 2, width, rows.wl_y + rules.CNT_A / 2)
     pins.append(pin(cell, "WL", rules.METAL1, line, direction="INPUT"))
     rail = rect(cell, rules.METAL1, 0, height - RAIL_HALF, width, height + RAIL_HALF)

@@ -1,4 +1,4 @@
-"""Connectivity check of a tap cell, which holds ties and wires but no device.
+"""Connectivity check of a tap cell, which holds ties and wires on Metal1 and Metal2 but no device.
 
 python -m botrell.checks.tap GDS CELL SCHEMATIC [--substrate VSS] [--well VDDC]
 """
@@ -71,39 +71,56 @@ def check(gds, cell, schematic, substrate="VSS", well="VDDC"):
         if name not in ports:
             raise CheckError(f"{name} is no port of {cell} in {schematic}")
     active, poly, cont = (region(layout, top, layer) for layer in (rules.ACTIV, rules.GATPOLY, rules.CONT))
-    metal, nwell, implant = (region(layout, top, layer) for layer in (rules.METAL1, rules.NWELL, rules.PSD))
+    metal, upper, vias = (region(layout, top, layer) for layer in (rules.METAL1, rules.METAL2, rules.VIA1))
+    nwell, implant = region(layout, top, rules.NWELL), region(layout, top, rules.PSD)
     faults = []
 
     if not (gates := active & poly).is_empty():
         faults.append(f"a gate lies at {where(next(gates.each()).bbox(), dbu)}; a tap holds no transistor")
 
-    # labels on Metal1 pieces
-    pieces = list(metal.each())
+    # nets: Metal1 and Metal2 pieces joined through Via1
+    pieces = [(rules.METAL1, piece) for piece in metal.each()] + [(rules.METAL2, piece) for piece in upper.each()]
+    parent = list(range(len(pieces)))
+
+    def root(n):
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    for via in vias.each():
+        touched = [n for n, (_, piece) in enumerate(pieces) if not (db.Region(piece) & db.Region(via)).is_empty()]
+        if len({pieces[n][0] for n in touched}) < 2:
+            faults.append(f"the Via1 at {where(via.bbox(), dbu)} does not join Metal1 to Metal2")
+        for n in touched[1:]:
+            parent[root(n)] = root(touched[0])
+
+    # labels on the metal of their layer
     found = {}
-    index = layout.find_layer(*rules.METAL1_TEXT)
-    texts = top.begin_shapes_rec(index) if index is not None else []
-    for shape in texts:
-        if not shape.shape().is_text():
-            continue
-        text = shape.shape().text.transformed(shape.trans())
-        point = db.Point(text.x, text.y)
-        hits = [n for n, piece in enumerate(pieces) if piece.inside(point)]
-        if not hits:
-            faults.append(f"the label {text.string} at ({text.x * dbu:g}, {text.y * dbu:g}) is on no Metal1")
-            continue
-        found.setdefault(text.string, set()).add(hits[0])
+    for layer, text_layer in ((rules.METAL1, rules.METAL1_TEXT), (rules.METAL2, rules.METAL2_TEXT)):
+        index = layout.find_layer(*text_layer)
+        for shape in top.begin_shapes_rec(index) if index is not None else []:
+            if not shape.shape().is_text():
+                continue
+            text = shape.shape().text.transformed(shape.trans())
+            point = db.Point(text.x, text.y)
+            hits = [n for n, (kind, piece) in enumerate(pieces) if kind == layer and piece.inside(point)]
+            if not hits:
+                faults.append(f"the label {text.string} at ({text.x * dbu:g}, {text.y * dbu:g}) is on no {rules.LEF_NAMES[layer]}")
+                continue
+            found.setdefault(text.string, set()).add(root(hits[0]))
     for port in ports:
         if port not in found:
-            faults.append(f"the port {port} has no label on Metal1")
+            faults.append(f"the port {port} has no label on metal")
         elif len(found[port]) > 1:
-            faults.append(f"the port {port} is open: its labels lie on {len(found[port])} unconnected pieces of Metal1")
+            faults.append(f"the port {port} is open: its labels lie on {len(found[port])} unconnected nets")
     faults += [f"the label {name} names no port of the schematic" for name in found if name not in ports]
     owner = {}
     for name in ports:
-        for piece in found.get(name, ()):
-            if piece in owner:
-                faults.append(f"the ports {owner[piece]} and {name} are shorted on Metal1")
-            owner.setdefault(piece, name)
+        for net in found.get(name, ()):
+            if net in owner:
+                faults.append(f"the ports {owner[net]} and {name} are shorted")
+            owner.setdefault(net, name)
 
     # every contact on diffusion is a tie of the right kind on the right net
     counts = {substrate: 0, well: 0}
@@ -115,7 +132,8 @@ def check(gds, cell, schematic, substrate="VSS", well="VDDC"):
         if kind is None:
             faults.append(f"the contact at {where(box, dbu)} lands on {'P+ in the n-well' if p_plus else 'N+ in the substrate'}, which is a junction, not a tie")
             continue
-        net = next((owner.get(n, "an unlabelled net") for n, piece in enumerate(pieces) if not (db.Region(piece) & probe).is_empty()), None)
+        net = next((owner.get(root(n), "an unlabelled net") for n, (layer, piece) in enumerate(pieces)
+                    if layer == rules.METAL1 and not (db.Region(piece) & probe).is_empty()), None)
         if net is None:
             faults.append(f"the {kind} tie contact at {where(box, dbu)} has no Metal1 over it")
         elif net != kind:
