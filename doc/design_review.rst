@@ -1,0 +1,120 @@
+Design review
+=============
+
+This table holds every finding against the plan, with the case that fails, its severity, the fix and the test
+or run that covers it. R1 to R9 come from the first review of the architecture. C1 and C2 come from a second
+review of the plan and the specification, and were checked here by the shortest simulation that shows each.
+A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - Bitline mode with the test switches holding VT during a read: each accessed column draws 70 to 100 uA
+       against a ladder current near 0.94 mA, so VT sagged to 350 to 424 mV at code 0 and the codes barely
+       differed. A bench with all word lines low saw no error.
+     - high
+     - The NMOS test switches precharge the bitlines to VT under TPCH with the PMOS precharge off; TPCH falls
+       before the word line rises, so the bitlines float from VT during the read.
+     - The precharge cell and the tvgen bench on brl_array16, not built yet. C1 adds to this row.
+     - open
+   * - R2
+     - An operating point of the array found every cell at q = qb; at ff_hot each such cell drew about 10 uA
+       and VDDC fell to 545 mV at code 7.
+     - high
+     - The tvgen deck sets every cell by .nodeset, prints held_cells, and its code_error measure fails when a
+       cell has collapsed.
+     - The tvgen bench, not built yet.
+     - open
+   * - R3
+     - A thin cell's n-well stripe is isolated between p-wells, so the strap's n-well ties never reach its
+       pull-ups and LU.a flags every one.
+     - high
+     - The n-well runs unbroken along the row, edge to edge under the VDDC rail.
+     - ``signoff`` drc of brl_bitcell placed between two brl_strap, with the kit's extra deck (LU.a): pass.
+       ``tests/test_cells.py::test_well_runs_edge_to_edge``. The arrays repeat the check when they exist.
+     - closed for the cell
+   * - R4
+     - A fault entry without a build step keeps the unpatched GDS, so the narrowed pull-down read 188 mV (no
+       catch) or LVS broke.
+     - high
+     - Every [[fault]] entry has build = "make views". The bitcell generator takes each device's width apart,
+       so a patch changes one number in the generator and one line of the schematic.
+     - The fault entries, added with the cell bench.
+     - open
+   * - R5
+     - The write trip swept from BL only missed a widened pull-up over qb (364 to 468 mV, nominal).
+     - high
+     - The cell bench sweeps from both bitlines and prints the smaller trip; its tests hold unequal sides in
+       both orders.
+     - The cell bench and its tests, not built yet.
+     - open
+   * - R6
+     - 16 read cycles of 2.5 ns on an 18 x 18 schematic array took 206 s at tt; a 64-cycle pattern at five
+       corners overruns the 20 minutes given to benches.
+     - medium
+     - At most 36 cycles of at most 5 ns with a 100 ps step limit, timed once on the extracted array at tt
+       before other corners are added.
+     - The pattern bench, not built yet.
+     - open
+   * - R7
+     - Capacitance-only extraction counts the generator's feed metal as 0 ohm, while each ohm moves an end tap
+       by about 0.7 mV.
+     - medium
+     - brl_tvgen and both arrays are extracted with parasitics = "rc" and their feeds are drawn short and equal.
+       The bitcell and the strap carry no such current and keep the default "c".
+     - The [[cell]] entries of the generator and the arrays, not built yet.
+     - open
+   * - R8
+     - The enable switch at 0.3 % of the ladder moves taps by 2.0 to 4.0 mV, not 1 mV, and rppd mismatch gave
+       2.9 mV at 3 sigma against 2 mV budgeted.
+     - low
+     - The switch is budgeted at ss_hot with bcs resistors, units are at least 1 um long, the mismatch term is
+       3 mV and is shown by a seeded study.
+     - The generator's datasheet and its seeded study, not built yet.
+     - open
+   * - R9
+     - With both bitlines low a nominal cell collapsed to q = qb and settled by mismatch; the two lowest codes
+       of the first window stressed the cell alike.
+     - medium
+     - A sample fails on a wrong normal read or on |q - qb| under a tenth of VDDC as the word line falls; both
+       polarities are screened and the window moved up to taps 26 to 19.
+     - The screening study, not built yet.
+     - open
+   * - C1
+     - Bitline mode, code error read at the end of the test precharge, before the switches open. A 2 um NMOS
+       test switch on a 30 fF bitline, TPCH high for 5 ns and falling in 100 ps: the floating bitline ends
+       46.1 to 50.1 mV below VT at every corner and at codes 0 and 7, while the DC bench reads 0.0 mV. The
+       review had estimated about 20 mV; the model's gate overlap is about 0.6 fF per um of width (1.14 fF at
+       0 V), and a hand estimate of overlap charge over the swing after turn-off, plus half the channel charge,
+       gives 41 mV for a slow edge and 48 mV for an edge faster than the switch (130 ps). Settling to 1 mV took
+       2.05 ns at ss_cold, code 0.
+     - high
+     - The code error of bitline mode is measured in a transient at the point of use, on every floating bitline
+       just before the word line rises, after a stated test precharge; the limit stays 10 mV. The generator and
+       switches must then cancel or absorb the turn-off step (doc/tvgen.rst).
+     - Run ``python -m botrell.studies.review_cases --out build/review_cases --jobs 4`` (schematic switch,
+       runs ``switch_*`` and ``overlap_tt_*``). The tvgen bench, not built yet; pending row
+       ``plan:review:bitline_turn_off``.
+     - open
+   * - C2
+     - Cell-supply mode at the lowest code, VDDC at 712.5 mV with one word line and both bitlines at 1.2 V. The
+       nominal schematic cell fails the held test (|q - qb| above half of VDDC) at ss_cold (q = qb = 551 mV) and
+       at ss_hot (341.6 mV against 356.2 mV), and at 702.5 mV as well. Stepping down from 1.2 V, the held state
+       ends at 770 mV at ss_cold, 735 mV at ss_hot and 695 mV at ff_hot; at tt and ff_cold the pass gates hold
+       |q - qb| above half of VDDC down to 400 mV, so the test does not see the supply there.
+     - high
+     - Before the taps are fixed, the pre-study runs the tvgen load condition on the extracted cell at all five
+       corners and places the cell-supply window so that nominal cells pass the held test 10 mV below its
+       lowest target. The held test also checks that q stays above qb for a stored '1'.
+     - Same run, runs ``cell_*``. The generator's pre-study, not built yet; pending row
+       ``plan:review:supply_window_held``.
+     - open
