@@ -82,34 +82,28 @@ def check_size(name, value, least):
     return rules.snap(value)
 
 
-def write_gds(cells, path):
-    """Write the cells to path; nothing is left at path when writing fails."""
+def replace_whole(path, write):
+    """Call write(temporary path) and move the result to path; nothing is left at path when it fails."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for cell in cells:
-        library.add(cell)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     os.close(handle)
     try:
-        library.write_gds(temporary)
+        write(temporary)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     finally:
         if os.path.exists(temporary):
             os.unlink(temporary)
     return path
+
+
+def write_gds(cells, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for cell in cells:
+        library.add(cell)
+    return replace_whole(path, library.write_gds)
 
 
 def write_text(text, path):
-    """Write a text file whole or not at all."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-    return path
+    return replace_whole(path, lambda temporary: Path(temporary).write_text(text))
