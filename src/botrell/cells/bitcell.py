@@ -4,7 +4,7 @@ import gdstk
 
 from .. import rules
 from ..layout import Drawn, DrawError, check_size, pin, rect, square
-from .frame import CONTACT_REGION, RAIL_HALF, SITE, SITE_WIDTH, frame, step
+from .frame import CONTACT_REGION, RAIL_HALF, SITE, frame, on_sites, step
 
 NAME = "brl_bitcell"
 HALF_GATE = rules.GAT_A / 2
@@ -30,6 +30,17 @@ def reach_past(gate, contact):
     return min(contact, gate - extension) if contact < gate else max(contact, gate + extension)
 
 
+def shared_source(left_gate, right_gate, left_width, right_width):
+    """Where each device's width ends in the source that two gates share: the wider one runs to Gat.d of the other."""
+    middle = rules.snap((left_gate + right_gate) / 2)
+    near_left, near_right = left_gate + HALF_GATE + rules.GAT_D, right_gate - HALF_GATE - rules.GAT_D
+    if left_width > right_width:
+        return near_right, middle
+    if right_width > left_width:
+        return middle, near_left
+    return middle, middle
+
+
 def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15, length=0.13):
     """Draw the cell. Widths in um; q is the storage node on the BL side."""
     sizes = {"pd_q": pd_q, "pd_qb": pd_qb, "pg_q": pg_q, "pg_qb": pg_qb, "pu_q": pu_q, "pu_qb": pu_qb}
@@ -53,13 +64,14 @@ def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15,
     pad_q = max(reach - a_q + rules.CNT_D + HALF_CONT, HALF_GATE)
     pad_qb = max(reach - a_qb + rules.CNT_D + HALF_CONT, HALF_GATE)
     stub = rules.ACT_A + 2 * rules.GAT_D + rules.GAT_A
-    apart = step(max(stub, pad_q + rules.GAT_B + HALF_GATE, pad_qb + rules.GAT_B + HALF_GATE))
+    unequal = rules.GAT_A + rules.GAT_D + rules.ACT_C
+    apart = step(max(stub, unequal, pad_q + rules.GAT_B + HALF_GATE, pad_qb + rules.GAT_B + HALF_GATE))
     x_p2 = x_p1 + apart
     x_qb = x_p2 + a_qb
     x_pg_qb = x_qb + pitch(pg_qb)
     x_blb = x_pg_qb + pitch(pg_qb)
     raw = x_blb + HALF_REGION + rules.ACT_B / 2
-    width = step(-(-round(raw / SITE_WIDTH, 6) // 1) * SITE_WIDTH)
+    width = on_sites(raw)
     shift = rules.snap((width - raw) / 2)
     x_bl, x_pg_q, x_q, x_p1, x_p2, x_qb, x_pg_qb, x_blb = (x + shift for x in (x_bl, x_pg_q, x_q, x_p1, x_p2, x_qb, x_pg_qb, x_blb))
     middle = rules.snap((x_p1 + x_p2) / 2)
@@ -69,15 +81,17 @@ def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15,
     bottom = rows.nmos_bottom
     for x in (x_bl, x_q, x_qb, x_blb):
         rect(cell, rules.ACTIV, x - HALF_REGION, bottom, x + HALF_REGION, bottom + CONTACT_REGION)
-    for left, right, width_n in ((x_bl - HALF_REGION, reach_past(x_pg_q, x_q), pg_q), (reach_past(x_p1, x_q), middle, pd_q),
-                                 (middle, reach_past(x_p2, x_qb), pd_qb), (reach_past(x_pg_qb, x_qb), x_blb + HALF_REGION, pg_qb)):
+    split_q, split_qb = shared_source(x_p1, x_p2, pd_q, pd_qb)
+    for left, right, width_n in ((x_bl - HALF_REGION, reach_past(x_pg_q, x_q), pg_q), (reach_past(x_p1, x_q), split_q, pd_q),
+                                 (split_qb, reach_past(x_p2, x_qb), pd_qb), (reach_past(x_pg_qb, x_qb), x_blb + HALF_REGION, pg_qb)):
         rect(cell, rules.ACTIV, left, bottom, right, bottom + width_n)
 
     # p band, top aligned
     top = rows.pmos_top
     for x in (x_q, x_qb):
         rect(cell, rules.ACTIV, x - HALF_REGION, top - CONTACT_REGION, x + HALF_REGION, top)
-    for left, right, width_p in ((reach_past(x_p1, x_q), middle, pu_q), (middle, reach_past(x_p2, x_qb), pu_qb)):
+    split_q, split_qb = shared_source(x_p1, x_p2, pu_q, pu_qb)
+    for left, right, width_p in ((reach_past(x_p1, x_q), split_q, pu_q), (split_qb, reach_past(x_p2, x_qb), pu_qb)):
         rect(cell, rules.ACTIV, left, top - width_p, right, top)
 
     # supply stubs to the rail contacts on the cell edges

@@ -17,6 +17,11 @@ def step(value):
     return grid(math.ceil(round(value / rules.GRID, 6)) * rules.GRID)
 
 
+def on_sites(value):
+    """Round up to a whole number of sites."""
+    return step(math.ceil(round(value / SITE_WIDTH, 6)) * SITE_WIDTH)
+
+
 @dataclasses.dataclass(frozen=True)
 class Frame:
     """Vertical positions, in um from the VSS edge, of everything a row cell lines up with."""

@@ -4,7 +4,7 @@ import gdstk
 
 from .. import rules
 from ..layout import Drawn, pin, rect, square
-from .frame import CONTACT_REGION, RAIL_HALF, SITE, SITE_WIDTH, frame, step
+from .frame import CONTACT_REGION, RAIL_HALF, SITE, frame, on_sites, step
 
 NAME = "brl_strap"
 
@@ -16,7 +16,7 @@ def strap(rows=None):
     cell = gdstk.Cell(NAME)
 
     # the n-well tie stays NW.e inside the well where the strap ends a row
-    width = step(-(-round((CONTACT_REGION + 2 * rules.NW_E) / SITE_WIDTH, 6) // 1) * SITE_WIDTH)
+    width = on_sites(CONTACT_REGION + 2 * rules.NW_E)
     middle = rules.snap(width / 2)
     half = CONTACT_REGION / 2
 
