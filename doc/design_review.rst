@@ -4,6 +4,11 @@ Design review
 This table holds every finding against the plan, with the case that fails, its severity, the fix and the test
 or run that covers it. R1 to R9 come from the first review of the architecture. C1 and C2 come from a second
 review of the plan and the specification, and were checked here by the shortest simulation that shows each.
+Their fixes change the plan for the test-voltage generator (``doc/tvgen.rst``). That change was given, with the
+requirements and the plan only, to one reviewer who had no part in it; its findings are V1 to V9. Their
+figures come from the reviewer's own schematic runs (the other 31 bitlines lumped into one, VT fed through
+600 ohm, 30 fF a bitline, an assumed 1 um precharge PMOS, no rppd or wire parasitics), which were not kept in
+the repository. The generator's pre-study and bench repeat each case on the extracted array.
 A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
 ``signoff/pending``.
 
@@ -85,7 +90,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - With both bitlines low a nominal cell collapsed to q = qb and settled by mismatch; the two lowest codes
        of the first window stressed the cell alike.
      - medium
-     - A sample fails on a wrong normal read or on |q - qb| under a tenth of VDDC as the word line falls; both
+     - A sample fails on a wrong normal read or on ``|q - qb|`` under a tenth of VDDC as the word line falls; both
        polarities are screened and the window moved up to taps 26 to 19.
      - The screening study, not built yet.
      - open
@@ -107,14 +112,88 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - open
    * - C2
      - Cell-supply mode at the lowest code, VDDC at 712.5 mV with one word line and both bitlines at 1.2 V. The
-       nominal schematic cell fails the held test (|q - qb| above half of VDDC) at ss_cold (q = qb = 551 mV) and
+       nominal schematic cell fails the held test (``|q - qb|`` above half of VDDC) at ss_cold (q = qb = 551 mV) and
        at ss_hot (341.6 mV against 356.2 mV), and at 702.5 mV as well. Stepping down from 1.2 V, the held state
        ends at 770 mV at ss_cold, 735 mV at ss_hot and 695 mV at ff_hot; at tt and ff_cold the pass gates hold
-       |q - qb| above half of VDDC down to 400 mV, so the test does not see the supply there.
+       ``|q - qb|`` above half of VDDC down to 400 mV, so the test does not see the supply there.
      - high
      - Before the taps are fixed, the pre-study runs the tvgen load condition on the extracted cell at all five
        corners and places the cell-supply window so that nominal cells pass the held test 10 mV below its
        lowest target. The held test also checks that q stays above qb for a stored '1'.
      - Same run, runs ``cell_*``. The generator's pre-study, not built yet; pending row
        ``plan:review:supply_window_held``.
+     - open
+   * - V1
+     - The 10 mV budget is spent in full, and the turn-off step has no line in it: -31 to -52 mV with the plain
+       2 um switch; a half-size dummy on the complement of TPCH left -0.7 mV (ss_cold, code 0) to -15 mV
+       (ff_hot, code 7), a residue that changes with the code.
+     - high
+     - A budget per mode; in bitline mode the load term gives way to settling (1 mV), turn-off residue (3 mV)
+       and drift (0.5 mV). The cancellation scheme is shown on 8 codes at 5 corners; a complementary
+       transmission gate is to be tried.
+     - The generator and the tvgen bench, not built yet.
+     - open
+   * - V2
+     - A slower TPCH edge hardly helps: with an ideal source, tt code 7 went from -42 to -25 mV with a 5 ns fall
+       and ss_cold code 0 from -38 to -36 mV; through 600 ohm a 2 ns fall gave -43 mV.
+     - medium
+     - Dropped as a fix unless a simulation on the extracted array shows it.
+     - ``doc/tvgen.rst``.
+     - closed in the text
+   * - V3
+     - The 2.05 ns of C1 is one switch on an ideal source. With 32 bitlines on 600 ohm, VT rose to 0.94 V and
+       code 0 took 8.9 ns at ss_cold (7.1 ns at tt, 6.2 ns at ff_hot); 637.5 mV took 34 ns at ss_cold and
+       750 mV was 0.46 V short after 60 ns.
+     - medium
+     - The precharge time comes from the extracted array; the bench checks settling at every code and corner;
+       the bitline window stays near or below 600 mV unless the switch passes more.
+     - The tvgen bench, not built yet.
+     - open
+   * - V4
+     - The bench sequence was not defined: gap from PCH_B to TPCH, TPCH edge and source, where the complement
+       comes from, the sample instant, which word line and background, which bitlines, when held_cells is judged.
+     - medium
+     - Each step of the sequence stated in ``doc/tvgen.rst``; the TPCH-to-word-line gap goes into the datasheet
+       as a timing rule.
+     - The tvgen bench, not built yet.
+     - open
+   * - V5
+     - The plan still names the end of the test precharge with word lines low as the point of use, and lists the
+       tvgen bench as DC.
+     - medium
+     - ``doc/tvgen.rst`` states that it holds over the plan's text for bitline mode; the plan lies outside this
+       repository.
+     - ``doc/tvgen.rst``.
+     - closed in the text
+   * - V6
+     - 8 codes at 5 corners of about 12 ns each is about 480 ns of simulation, 6 to 36 CPU minutes at the plan's
+       rates, and the opened-tap fault runs it again.
+     - medium
+     - One transient per corner steps through the codes with PCH_B restoring the bitlines in between; timed on
+       the extracted array at tt first, and the CI budget redone.
+     - The tvgen bench and ``doc/ci.rst``, not built yet.
+     - open
+   * - V7
+     - The held rule needs a lowest target near 780 mV (window of taps 28 to 21), while at tt offset cells of 30,
+       60 and 100 mV flipped at 785, 810 and 845 mV, so only about three codes sort weak cells at tt.
+     - high
+     - The pre-study chooses and records one of: accept the loss and restate the span, screen at ss_cold as
+       well, or a finer ladder under a review of its own.
+     - The generator's pre-study, not built yet.
+     - open
+   * - V8
+     - The window can move once, and the held margin is small (about 12 mV at ss_cold); a later change of the
+       bitcell's sizes could break code_error with no move left.
+     - medium
+     - One pre-study run gives both the flip points and the held limit; sizes are fixed before the taps, and a
+       later sizing change reruns the held test.
+     - The generator's pre-study, not built yet.
+     - open
+   * - V9
+     - Below collapse at ss_cold the operating point settles at q = 0.68 V and qb = 0.41 V, held above VDDC by
+       the pass gates; at 540 mV and below ``|q - qb|`` = 0.27 V passes both the magnitude and the polarity test.
+     - low
+     - A cell is held when its low node is below half of VDDC and its high node above it, in the stored
+       polarity.
+     - The tvgen bench, not built yet.
      - open

@@ -2,38 +2,84 @@ Test-voltage generator
 ======================
 
 The generator (``brl_tvgen``) is not designed yet. This page holds the rules that its design, its pre-study
-and its bench must meet, carried from the design review. The pre-study, the choice of taps and the datasheet
-will be added here with the generator.
+and its bench must meet, carried from the design review (rows C1, C2 and V1 to V9 of
+``doc/design_review.rst``). Where it differs from the plan's text on bitline mode, which still names the end of
+the test precharge with all word lines low as the point of use and lists the tvgen bench as DC, this page
+holds. The pre-study, the choice of taps and the datasheet will be added here with the generator.
 
-Bitline mode at the point of use (C1)
--------------------------------------
+Bitline mode at the point of use
+--------------------------------
 
 The voltage that a cell sees in bitline mode is that of the floating bitline after the test switches have
 opened, not the one held while TPCH is high. When TPCH falls, the switch's gate overlap and channel charge pull
-the bitline down. In the run named in the design review (row C1), a 2 um sg13_lv_nmos switch on 30 fF left
-the bitline 46 to 50 mV below VT at every corner and at both ends of the window, five times the code_error
-limit.
+the bitline down. In the run named in row C1, a 2 um sg13_lv_nmos switch on 30 fF left the bitline 46 to
+50 mV below VT at every corner and at both ends of the window, five times the code_error limit.
 
-- The tvgen bench measures bitline mode in a transient: the bitlines start at VDD, TPCH is high for a stated
-  time, TPCH falls, and every floating bitline is sampled just before the word line rises. The code error of
-  that mode is the largest distance of those samples from their targets.
-- The test precharge time is stated in the bench and is long enough to settle within 1 mV at ss_cold. The
-  2 um switch needed 2.05 ns at code 0.
-- The design must cancel or absorb the turn-off step within the 10 mV limit at every corner, for example
-  with compensating devices driven by the complement of TPCH, or a slower TPCH edge together with a switch sized
-  for it. Its spread over corners is printed with the code error.
+The tvgen bench measures this mode in a transient, in this order:
 
-Cell-supply window and held cells (C2)
---------------------------------------
+============================  =================================================================================
+Step                          Rule
+============================  =================================================================================
+precharge off                 PCH_B rises; TPCH stays low for a stated gap, so that VDD and VT are never joined
+test precharge                TPCH rises with a stated 10 to 90 % edge from a stated source resistance, and
+                              stays high for a stated time taken from the extracted array at ss_cold
+settled                       the bench prints, per code, how far each bitline is from VT just before TPCH
+                              falls, and fails when any is more than 1 mV away
+turn-off                      TPCH falls; a complement of TPCH, if used, is made on the chip with its skew
+sample                        every bitline BL[15:0] and BLB[15:0] at a stated delay of at least 1 ns after TPCH
+                              crosses 10 % of VDD, before any word line rises
+read                          one stated word line rises, every cell set by ``.nodeset`` to a stated background
+============================  =================================================================================
+
+The code error of this mode is the largest distance of those samples from their targets. To keep CI within
+its budget, one transient per corner steps through the eight codes, with PCH_B restoring the bitlines in
+between. It is timed once on the extracted array at tt before the other corners are added.
+
+The 10 mV budget is set per mode. In bitline mode the load term is replaced by the following.
+
+=====================================  ===========
+Term                                   Budget (mV)
+=====================================  ===========
+ladder ratio, rppd mismatch and heads  3
+enable switch                          1
+metal feeding the ladder               0.5
+settling at the sample                 1
+turn-off residue, every code, corner   3
+drift of the floating bitline          0.5
+margin                                 1
+=====================================  ===========
+
+The design must bring the turn-off step within its term on all eight codes at all five corners. A half-size
+dummy driven by the complement of TPCH left -0.7 to -15 mV in the review of this page (row V1), a residue that
+changes with the code, so a fixed trim cannot absorb it. A complementary transmission-gate switch is to be tried.
+A slower TPCH edge moved the step by 2 to 17 mV only (row V2) and is not a fix unless a simulation on the
+extracted array shows otherwise.
+
+With all 32 bitlines on a 600 ohm source, VT rose to 0.94 V at the start and code 0 needed 8.9 ns to settle at
+ss_cold (row V3). An NMOS-only switch also limits the bitline window to about 600 mV: 637.5 mV needed 34 ns at
+ss_cold.
+
+Cell-supply window and held cells
+---------------------------------
 
 The code_error measure fails when any cell of the array has collapsed, so the lowest cell-supply code must
-leave every nominal cell held at every corner, whatever the generator's accuracy. In the same review run
-(row C2), a nominal schematic cell with VDDC at 712.5 mV, one word line and both bitlines at VDD failed the
-held test at ss_cold and ss_hot. Its held state ended at 770 mV at ss_cold.
+leave every nominal cell held at every corner, whatever the generator's accuracy. In the run named in row C2,
+a nominal schematic cell with VDDC at 712.5 mV, one word line and both bitlines at VDD failed the held test at
+ss_cold and ss_hot. Its held state ended at 770 mV at ss_cold.
 
-- Before the taps are fixed, the pre-study runs the tvgen load condition (VDDC at the target, one word line
-  high, bitlines held at VDD, states set by ``.nodeset``) on the extracted cell at all five corners.
+- One pre-study run, before the taps are fixed, finds both the flip points of the offset cells and the held
+  limit of the nominal cell. It runs the tvgen load condition (VDDC at the target, one word line high, bitlines
+  held at VDD, states set by ``.nodeset``) on the extracted cell at all five corners. Its result is the one move
+  of the window that the plan allows.
 - The cell-supply window is placed so that nominal cells pass the held test 10 mV below its lowest target.
-- The held test checks the polarity of each cell too. With the word line and both bitlines high, the pass gates
-  keep |q - qb| above half of VDDC at tt and ff_cold even at 400 mV, so the magnitude alone does not show that
-  the cell still holds its data.
+- A cell is held when its low node is below half of VDDC and its high node above it, in the stored polarity.
+  With the word line and both bitlines high the pass gates keep ``|q - qb|`` above half of VDDC at tt and ff_cold
+  down to 400 mV, and at ss_cold they hold q near 0.68 V and qb near 0.41 V below collapse, so neither the
+  magnitude nor the sign alone shows that a cell still holds its data.
+- The bitcell's sizes are fixed before the taps. A later sizing change reruns the held test.
+
+The held rule pushes the window up. At ss_cold it needs a lowest target of at least 780 mV, which is tap 21 of
+32 and a window of taps 28 to 21 (1050 to 787.5 mV). At tt, cells with 30, 60 and 100 mV of pull-down offset
+flipped at 785, 810 and 845 mV in the review of this page (row V7), so only about three codes would sort weak
+cells at tt. The pre-study must choose, and record here, one of: accept that loss and state the window's span
+anew; screen at ss_cold as well; or a finer ladder under a review of its own.
