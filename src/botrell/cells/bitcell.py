@@ -4,7 +4,7 @@ import gdstk
 
 from .. import rules
 from ..layout import Drawn, DrawError, check_size, pin, rect, square
-from .frame import CONTACT_REGION, RAIL_HALF, SITE, frame, on_sites, step
+from .frame import CONTACT_REGION, SITE, draw_rows, frame, on_sites, step
 
 NAME = "brl_bitcell"
 HALF_GATE = rules.GAT_A / 2
@@ -150,13 +150,7 @@ def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15,
         line = rect(cell, rules.METAL2, x - rules.MN_A / 2, 0, x + rules.MN_A / 2, height)
         pins.append(pin(cell, name, rules.METAL2, line))
 
-    # word line and rails
-    line = rect(cell, rules.METAL1, 0, y_wl - HALF_CONT, width, y_wl + HALF_CONT)
-    pins.append(pin(cell, "WL", rules.METAL1, line, direction="INPUT"))
-    rail = rect(cell, rules.METAL1, 0, height - RAIL_HALF, width, height + RAIL_HALF)
-    pins.append(pin(cell, "VDDC", rules.METAL1, rail, use="POWER"))
-    rail = rect(cell, rules.METAL1, 0, -RAIL_HALF, width, RAIL_HALF)
-    pins.append(pin(cell, "VSS", rules.METAL1, rail, use="GROUND"))
+    pins += draw_rows(cell, width, rows)
 
     # wells, unbroken edge to edge
     well_top = height + HALF_REGION + rules.NW_C

@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 from .. import rules
-from ..layout import check_size, grid
+from ..layout import check_size, grid, pin, rect
 
 RAIL_HALF = 0.105      # rails of 0.21 um, centred on the cell edge, so that Via1 lands in them
 CONTACT_REGION = rules.CNT_A + 2 * rules.CNT_C
@@ -63,3 +63,12 @@ def frame(pd=(0.80, 0.80), pg=(0.40, 0.40), pu=(0.15, 0.15)):
     well_bottom = step(nmos_top + rules.NW_D + (pmos_bottom - nmos_top - rules.NW_D - rules.NW_C) / 2)
     values = (step(height), wl_y, nmos_bottom, nmos_top, row_a, row_b, pmos_bottom, pmos_top, well_bottom)
     return Frame(*(grid(value) for value in values))
+
+
+def draw_rows(cell, width, rows):
+    """The word line and both rails across the full width: their pins."""
+    line = rect(cell, rules.METAL1, 0, rows.wl_y - rules.CNT_A / 2, width, rows.wl_y + rules.CNT_A / 2)
+    rail_top = rect(cell, rules.METAL1, 0, rows.height - RAIL_HALF, width, rows.height + RAIL_HALF)
+    rail_bottom = rect(cell, rules.METAL1, 0, -RAIL_HALF, width, RAIL_HALF)
+    return [pin(cell, "WL", rules.METAL1, line, direction="INPUT"), pin(cell, "VDDC", rules.METAL1, rail_top, use="POWER"),
+            pin(cell, "VSS", rules.METAL1, rail_bottom, use="GROUND")]

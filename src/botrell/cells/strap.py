@@ -4,7 +4,7 @@ import gdstk
 
 from .. import rules
 from ..layout import Drawn, pin, rect, square
-from .frame import CONTACT_REGION, RAIL_HALF, SITE, frame, on_sites, step
+from .frame import CONTACT_REGION, SITE, draw_rows, frame, on_sites, step
 
 NAME = "brl_strap"
 
@@ -42,12 +42,7 @@ def strap(rows=None):
         reach = rules.V1_A / 2 + rules.MN_C1
         line = rect(cell, rules.METAL2, x - rules.MN_A / 2, -reach, x + rules.MN_A / 2, height + reach)
         pins.append(pin(cell, name, rules.METAL2, line, use="GROUND" if name == "VSS" else "POWER"))
-    line = rect(cell, rules.METAL1, 0, rows.wl_y - rules.CNT_A / 2, width, rows.wl_y + rules.CNT_A / 2)
-    pins.append(pin(cell, "WL", rules.METAL1, line, direction="INPUT"))
-    rail = rect(cell, rules.METAL1, 0, height - RAIL_HALF, width, height + RAIL_HALF)
-    pins.append(pin(cell, "VDDC", rules.METAL1, rail, use="POWER"))
-    rail = rect(cell, rules.METAL1, 0, -RAIL_HALF, width, RAIL_HALF)
-    pins.append(pin(cell, "VSS", rules.METAL1, rail, use="GROUND"))
+    pins += draw_rows(cell, width, rows)
 
     rect(cell, rules.PR_BOUNDARY, 0, 0, width, height)
     return Drawn(cell, width, height, pins, SITE, rows)
