@@ -37,9 +37,9 @@ def strap(rows=None):
     # word line through, rails, and rail straps on Metal2 with a via at each rail
     pins = []
     pitch = rules.MN_A + rules.MN_B
+    reach = rules.V1_A / 2 + rules.MN_C1
     for name, x, y in (("VSS", middle - pitch / 2, 0.0), ("VDDC", middle + pitch / 2, height)):
         square(cell, rules.VIA1, x, y, rules.V1_A)
-        reach = rules.V1_A / 2 + rules.MN_C1
         line = rect(cell, rules.METAL2, x - rules.MN_A / 2, -reach, x + rules.MN_A / 2, height + reach)
         pins.append(pin(cell, name, rules.METAL2, line, use="GROUND" if name == "VSS" else "POWER"))
     pins += draw_rows(cell, width, rows)
