@@ -1,5 +1,6 @@
 import pytest
 
+from botrell import spice
 from botrell.studies import review_cases as study
 
 LOG = """
@@ -12,7 +13,7 @@ Note: Simulation executed from .control section
 
 
 def test_measures_read():
-    figures = study.parse_measures(LOG, study.SWITCH_MEASURES)
+    figures = spice.printed(LOG, study.SWITCH_MEASURES)
     assert figures["settle"] == pytest.approx(0.8621718e-9)
     assert figures["after"] == pytest.approx(0.4770162)
 
@@ -20,19 +21,19 @@ def test_measures_read():
 def test_missing_measure_rejected():
     log = LOG.replace("after               =  4.770162e-01", " meas tran after find v(bl) at=6.3e-09 failed!")
     with pytest.raises(ValueError, match="after"):
-        study.parse_measures(log, study.SWITCH_MEASURES)
+        spice.printed(log, study.SWITCH_MEASURES)
 
 
 @pytest.mark.parametrize("line", ["after = failed", "after = 4.77e-", "after = nan", "after = inf", "after = 0.477V"])
 def test_garbled_measure_rejected(line):
     log = LOG.replace("after               =  4.770162e-01", line)
     with pytest.raises(ValueError):
-        study.parse_measures(log, study.SWITCH_MEASURES)
+        spice.printed(log, study.SWITCH_MEASURES)
 
 
 def test_repeated_measure_rejected():
     with pytest.raises(ValueError, match="after"):
-        study.parse_measures(LOG + "after = 4.8e-01\n", study.SWITCH_MEASURES)
+        spice.printed(LOG + "after = 4.8e-01\n", study.SWITCH_MEASURES)
 
 
 def test_points_read_and_checked():

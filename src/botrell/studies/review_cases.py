@@ -1,13 +1,12 @@
 import argparse
-import math
-import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from .. import spice
 
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125),
            "ff_cold": ("ff", -40), "ff_hot": ("ff", 125)}
@@ -25,20 +24,13 @@ LOWEST_TARGET = 0.7125
 BELOW_TARGET = 0.7025
 SEARCH = [round(1.2 - 0.005 * step, 4) for step in range(161)]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWITCH = "n.xsw.nsg13_lv_nmos"
 SWITCH_MEASURES = ("settle", "before", "after")
 
 
-def kit():
-    if "PDK_ROOT" not in os.environ:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice")
-
-
 def header(title, corner):
     process, temp = CORNERS[corner]
-    return f"* {title}\n.lib {kit() / 'models/cornerMOSlv.lib'} mos_{process}\n.temp {temp}\n"
+    return f"* {title}\n" + spice.corner_header(process, temp)
 
 
 def switch_deck(corner, target):
@@ -99,37 +91,7 @@ def cell_deck(corner, supplies):
 
 
 def run(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((kit() / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise RuntimeError(f"no OSDI models under {kit()}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = result.stdout + result.stderr
-    (folder / "log.txt").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}")
-    return log
-
-
-def number(text):
-    if not re.fullmatch(NUMBER, text):
-        raise ValueError(f"not a number: {text!r}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(f"not finite: {text!r}")
-    return value
-
-
-def parse_measures(log, names):
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise ValueError(f"measure {name} missing or repeated")
-        figures[name] = number(found[0])
-    return figures
+    return spice.run(folder, "deck", deck)
 
 
 def parse_points(log, supplies):
@@ -139,19 +101,12 @@ def parse_points(log, supplies):
             words = line.split()
             if len(words) != 4:
                 raise ValueError(f"garbled point: {line!r}")
-            supply, q, qb = (number(word) for word in words[1:])
+            supply, q, qb = (spice.number(word) for word in words[1:])
             points[round(supply, 4)] = (q, qb)
     missing = [supply for supply in supplies if round(supply, 4) not in points]
     if missing:
         raise ValueError(f"no operating point at {missing[0]} V")
     return points
-
-
-def load_columns(path, count, rows=None):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * count or (rows and data.shape[0] != rows) or not np.isfinite(data).all():
-        raise ValueError(f"unexpected data in {path}")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
 def held(q, qb, supply):
@@ -183,7 +138,7 @@ def held_again(points, first_fail):
 
 
 def overlap_estimate(folder, target):
-    gate, (cgdol, cgg, cjd, vth) = load_columns(folder / "caps.txt", 4)
+    gate, (cgdol, cgg, cjd, vth) = spice.table(folder / "caps.txt", 4)
     turn_off = target + vth[0]
     inside = gate <= turn_off
     charge = np.trapezoid(cgdol[inside], gate[inside])
@@ -195,7 +150,7 @@ def overlap_estimate(folder, target):
 
 
 def switch_job(folder, corner, target):
-    return parse_measures(run(folder, switch_deck(corner, target)), SWITCH_MEASURES)
+    return spice.printed(run(folder, switch_deck(corner, target)), SWITCH_MEASURES)
 
 
 def overlap_job(folder, target):
@@ -205,7 +160,7 @@ def overlap_job(folder, target):
 
 def cell_job(folder, corner, supplies):
     points = parse_points(run(folder, cell_deck(corner, supplies)), supplies)
-    supply, (q, qb) = load_columns(folder / "branch.txt", 2, len(SEARCH))
+    supply, (q, qb) = spice.table(folder / "branch.txt", 2, len(SEARCH))
     branch = {round(value, 4): (high, low) for value, high, low in zip(supply, q, qb)}
     return points, branch
 
@@ -314,7 +269,7 @@ def main(argv=None):
     for (kind, key), (folder, future) in jobs.items():
         try:
             outcome = future.result()
-        except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as error:
+        except (spice.SpiceError, ValueError, OSError, subprocess.SubprocessError) as error:
             outcome = error
             failures.append(f"{folder.name}: {error}")
         results[kind][key] = folder, outcome
