@@ -2,6 +2,7 @@ PYTHON ?= python3
 OUT ?= build
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
+RUN ?= cell bench of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 
 .PHONY: setup views test signoff pictures clean
 
@@ -24,6 +25,12 @@ signoff: views
 clean:
 	rm -rf $(OUT)
 
-pictures: views
+$(OUT)/.plot: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
+	mkdir -p $(OUT) && touch $@
+
+# the cell plots read the cell bench's runs of the last make signoff
+pictures: views $(OUT)/.plot
 	$(PYTHON) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 900
 	$(PYTHON) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 300
+	$(PYTHON) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"

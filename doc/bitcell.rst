@@ -126,7 +126,7 @@ The strap's schematic ``cells/brl_strap.spice`` holds no device.
 Sign-off
 --------
 
-Run: ``signoff run signoff/botrell.toml`` on this tree, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit 3941c71, 2026-12-23, after ``make views``.
 
 ==========  ===========================================  ===================================================
 Check       brl_bitcell                                  brl_strap
@@ -136,6 +136,9 @@ lvs         pass, 6 devices and 5 ports                  open: see below
 pex         pass, 2.72 fF of wiring capacitance          pass, 1.21 fF
 lef         pass (size, site, pins, cover)               pass
 rebuilt     committed ``lef/`` equals ``build/lef/``     same
+spec        hold_snm, read_snm, write_trip and            no row measures it
+            read_snm_mc met (see Characterization)
+faults      narrowed_pulldown and widened_pullup caught  none
 ==========  ===========================================  ===================================================
 
 ``signoff`` refuses LVS of every cell of an analog-kind library whose schematic holds no device, and a tap
@@ -145,8 +148,125 @@ every port of the schematic is labelled on one net of its own, that no gate is d
 Activ is a substrate tie on VSS or an n-well tie on VDDC. ``make test`` runs it on the built strap, and its own
 tests plant a short, an open rail, a missing via, swapped ties, a junction contact and a gate.
 
-The cell's rows (hold, read and write margins, leakage) are measured by the cell bench, which is not built
-yet.
+Characterization
+----------------
+
+The cell bench ``python -m botrell.characterize cell`` measures the netlist that ``signoff`` extracts from the
+layout. It copies the subcircuit with q and qb added as ports, includes the corner's model header, and runs
+four DC decks in the run folder, one ngspice thread each. VDDC is at VDD (1.2 V) throughout. The same decks run
+at the five corners and for 40 seeded mismatch samples at tt.
+
+==============  ================  ================  ================================================================
+Figure          WL                BL, BLB           Method
+==============  ================  ================  ================================================================
+hold SNM        0                 VDD               q forced from 0 to VDD in 1 mV steps with qb free, then the
+                                                    reverse; the side of the largest square in each lobe of the
+                                                    butterfly, the smaller lobe printed
+read SNM        VDD               VDD               the same curves with the word line high
+SVNM, SINM      VDD               VDD               N-curve of the same read sweep: the distance from the stable to
+                                                    the metastable crossing, and the peak current between them; the
+                                                    smaller of the two polarities
+write trip      VDD               one falls         BL falls in 1 mV steps with q at '1', then BLB with qb at '1'; the
+                                                    highest bitline voltage at which the cell has flipped (BWTV), the
+                                                    smaller side printed
+WWTV            rises             '1' side at 0     VDD minus the lowest word-line voltage that flips the cell, the
+                                                    smaller side printed
+leakage         0                 VDD               current drawn from VDDC, BL and BLB with q at '1' and with q at
+                                                    '0', the larger printed
+==============  ================  ================  ================================================================
+
+The largest square is found along the diagonal q - qb = c. A square inside a lobe has one corner on each curve,
+so its side is the distance in q between the curves on that line. The bench stops with a one-line reason, and
+prints nothing, when ngspice fails, a sweep does not bracket a trip, one lobe is closed, the curves do not cross,
+q or qb is missing from the netlist, or the state decks' read point does not lie on the forced curve (the decks
+would then have drawn different mismatch).
+
+Results
+~~~~~~~
+
+Run: ``signoff run signoff/botrell.toml`` on commit 3941c71, 2026-12-23, after ``make views``. Tables from
+``python -m botrell.characterize.plots build/signoff/botrell/spec/cell`` (``make pictures``).
+
+===============  ======  =======  ======  =======  =======  =====================
+Figure           tt      ss_cold  ss_hot  ff_cold  ff_hot   Specification
+===============  ======  =======  ======  =======  =======  =====================
+hold SNM (mV)    463.1   509.3    446.9   466.1    397.8    at least 300
+read SNM (mV)    251.1   288.8    238.8   255.4    188.1    at least 120
+write trip (mV)  409     365      430     401      464      at least 200
+WWTV (mV)        405     355      426     404      472
+SVNM (mV)        450.8   473.8    445.7   451      412.7
+SINM (uA)        215.02  210.67   151.08  268.06   162.53
+leakage (pA)     53.18   3.96     234.47  65.81    10434.4  at most 50 at tt (stretch)
+===============  ======  =======  ======  =======  =======  =====================
+
+Over 40 seeded mismatch samples at tt:
+
+===============  =====  =====  ==============  ======  ========
+Figure           mean   sigma  mean - 3 sigma  least   greatest
+===============  =====  =====  ==============  ======  ========
+hold SNM (mV)    457.4  7.47   435.0           444.1   473.6
+read SNM (mV)    244.4  7.02   223.3           223.4   257
+write trip (mV)  399.1  12.61  361.3           369     428
+WWTV (mV)        395.3  12.16  358.8           366     424
+SVNM (mV)        435.2  13.83  393.7           398.4   457.1
+SINM (uA)        207.6  5.82   190.1           195.64  220.38
+leakage (pA)     58.1   8.62   32.2            42.27   82.46
+===============  =====  =====  ==============  ======  ========
+
+Sigma is the sample deviation. The specification's read_snm_mc row (mean minus 3 sigma at least 40 mV) is met
+at 223.3 mV, as ``signoff`` also reports. Every binding row of the cell is met, and its worst corner is ff_hot
+for both noise margins and ss_cold for the write trip.
+
+.. image:: butterfly.png
+   :width: 90%
+
+.. image:: write_trip.png
+   :width: 60%
+
+Both plots come from the same run (``make pictures``). The dashed square is the smaller lobe's square at the
+worst corner.
+
+The leakage at tt is 53.18 pA against the stretch limit of 50 pA. With q at '1' it is drawn mostly from VDDC
+through the pull-up over q into the 0.80 um pull-down under q, which is off with 1.2 V across it. A narrower
+pull-down would cost read SNM, and the cell is drawn at the minimum length only, so the row stays missed and is
+printed. No size was changed after extraction: the plan's schematic sizes meet every binding row.
+
+Checks of the method
+~~~~~~~~~~~~~~~~~~~~
+
+======================================  =======================================  =========================
+Case                                    Second method                            Agreement
+======================================  =======================================  =========================
+SNM of two bench runs' read curves      brute-force search of squares on a       within 1.5 mV, both lobes
+(tt seed 1 and ff_hot, in               grid of corners
+``tests/cases/``)
+SNM of a butterfly of straight lines    hand calculation, 2.95/7 and 3.30/7 V    exact, lobes in order
+write trip, pull-up over q at 1.0 um    BL falling over 2 us in a transient      167 against 166.4 mV
+(schematic, tt)
+write trip, nominal cell (schematic,    the same transient                       409 against 408.3 mV
+tt)
+======================================  =======================================  =========================
+
+The tests are ``tests/test_curves.py`` and ``tests/test_cell_bench.py``. The last row was run once while the
+bench was written and is not a test.
+
+Faults
+~~~~~~
+
+Each fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the project, which it then
+rebuilds with ``make views`` before it reruns the one row.
+
+=================  ===========================================  ================  ===================================
+Fault              Patch                                        Row               Caught in the run above
+=================  ===========================================  ================  ===================================
+narrowed_pulldown  xpd_q drawn and netlisted at 0.15 um         spec:read_snm     45.1 mV at ff_hot, 2 of 5 corners
+                                                                                  under 120 mV
+widened_pullup     xpu_q drawn and netlisted at 1.0 um          spec:write_trip   140 mV at ff_hot, every corner
+                                                                                  under 200 mV (140 to 167 mV)
+=================  ===========================================  ================  ===================================
+
+The bench takes 1.4 to 1.6 s a corner or sample on one core (measured by running it alone on each corner's
+header and netlist of the run above), so the 45 runs of a sign-off take about 70 s of CPU.
 
 Reproduce
 ---------
@@ -154,6 +274,7 @@ Reproduce
 ::
 
    make views
-   make pictures
    signoff run signoff/botrell.toml
+   make pictures                                             # after the sign-off, for the cell plots
    python -m botrell.cells.bitcell --pd-q 0.80 --out build   # one cell with chosen sizes
+   signoff sim signoff/botrell.toml cell --corner ff_hot     # the cell bench at one corner

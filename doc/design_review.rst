@@ -53,15 +53,20 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - high
      - Every [[fault]] entry has build = "make views". The bitcell generator takes each device's width apart,
        so a patch changes one number in the generator and one line of the schematic.
-     - The fault entries, added with the cell bench.
-     - open
+     - ``[[fault]]`` narrowed_pulldown and widened_pullup in ``signoff/botrell.toml``, each with build =
+       "make views". ``signoff run`` on commit 3941c71 caught both on the rebuilt copy: read SNM 45.1 mV at
+       ff_hot, write trip 140 mV at ff_hot (``doc/bitcell.rst``, Faults).
+     - closed for the cell faults
    * - R5
      - The write trip swept from BL only missed a widened pull-up over qb (364 to 468 mV, nominal).
      - high
      - The cell bench sweeps from both bitlines and prints the smaller trip; its tests hold unequal sides in
        both orders.
-     - The cell bench and its tests, not built yet.
-     - open
+     - ``tests/test_cell_bench.py``: ``test_weaker_side_and_larger_leakage_in_both_orders`` (sides unequal in
+       both orders), ``test_pull_up_over_qb_is_caught_from_blb`` (this case on the schematic at tt: 409 mV
+       from BL, 167 mV from BLB, 167 mV printed), ``test_write_trip_against_slow_transient``. Fault
+       widened_pullup caught by spec:write_trip.
+     - closed
    * - R6
      - 16 read cycles of 2.5 ns on an 18 x 18 schematic array took 206 s at tt; a 64-cycle pattern at five
        corners overruns the 20 minutes given to benches.

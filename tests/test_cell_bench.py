@@ -11,6 +11,7 @@ from botrell.characterize.__main__ import main
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "brl_bitcell.spice"
 WIDE_PULL_UP = ROOT / "tests" / "cases" / "brl_bitcell_wide_pu_q.spice"
+WIDE_PULL_UP_QB = ROOT / "tests" / "cases" / "brl_bitcell_wide_pu_qb.spice"
 VDD = 1.2
 
 
@@ -193,6 +194,14 @@ def test_write_trip_against_slow_transient(tmp_path, header):
     # the widened pull-up sits over q, so the BL side is the weak one by far
     assert values["write_trip_mv"] < 250
     assert values["write_trip_mv"] == pytest.approx(transient * 1e3, abs=10)
+
+
+def test_pull_up_over_qb_is_caught_from_blb(tmp_path, header):
+    values = bench.measure(tmp_path, header, WIDE_PULL_UP_QB, VDD)
+    bitline, (high, low) = spice.table(tmp_path / "bwtv_q.txt", 2)
+    # swept from BL alone, this cell passes
+    assert bench.curves.first_flip(bitline, high, low, "from BL") > 0.35
+    assert values["write_trip_mv"] < 250
 
 
 def test_nominal_cell_at_tt(tmp_path, header):

@@ -161,3 +161,14 @@ def test_flip_back_fails():
     high[-1], low[-1] = VDD, 0.0
     with pytest.raises(curves.CurveError, match="flips back"):
         curves.first_flip(sweep, high, low, "from BL")
+
+
+def test_squares_sit_in_their_lobes():
+    qb_of_q, q_of_qb = vtc(0.45, 0.65), vtc(0.40, 0.60)
+    (x_high, y_high, high), (x_low, y_low, low) = curves.squares(SWEEP, qb_of_q, SWEEP, q_of_qb)
+    assert (high, low) == pytest.approx(curves.lobes(SWEEP, qb_of_q, SWEEP, q_of_qb))
+    curves_of = (SWEEP, qb_of_q, q_of_qb)
+    shrink = 1e-6
+    assert fits(np.array([x_high + shrink]), np.array([y_high + shrink]), high - 2 * shrink, curves_of, True).all()
+    assert fits(np.array([x_low + shrink]), np.array([y_low + shrink]), low - 2 * shrink, curves_of, False).all()
+    assert x_high > x_low

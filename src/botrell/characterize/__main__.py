@@ -1,7 +1,11 @@
 """python -m botrell.characterize cell"""
 
-import argparse
 import os
+
+# one thread: numpy's BLAS would start one a core for a few interpolations
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import argparse
 import sys
 
 from .. import spice

@@ -26,13 +26,8 @@ def _diagonal(sweep, value, name, sense):
     return position
 
 
-def lobes(q_forced, qb_of_q, qb_forced, q_of_qb):
-    """Sides of the largest squares in the two lobes of a butterfly, as (lobe with q high, lobe with q low).
-
-    One curve is qb against a forced q, the other q against a forced qb. In the (q, qb) plane a
-    square's diagonal runs along x - y = c with one corner on each curve, so its side is the
-    distance in x between the curves on that line; the curves are taken as piecewise linear.
-    """
+def _gaps(q_forced, qb_of_q, qb_forced, q_of_qb):
+    """The diagonal c, where it meets the qb-curve, the gap in x to the q-curve, and the two lobes."""
     x_a, y_a = _checked(q_forced, qb_of_q, "the curve of qb against q")
     y_b, x_b = _checked(qb_forced, q_of_qb, "the curve of q against qb")
     c_a = _diagonal(x_a, y_a, "the curve of qb against q", +1)
@@ -44,7 +39,8 @@ def lobes(q_forced, qb_of_q, qb_forced, q_of_qb):
         raise CurveError("the transfer curves never cross: they share no diagonal")
     c = np.union1d(c_a, c_b)
     c = c[(c >= low) & (c <= high)]
-    gap = np.interp(c, c_b, x_b) - np.interp(c, c_a, x_a)
+    x_on_a = np.interp(c, c_a, x_a)
+    gap = np.interp(c, c_b, x_b) - x_on_a
 
     sense = np.where(gap > DEAD_BAND, 1, np.where(gap < -DEAD_BAND, -1, 0))
     runs = []
@@ -69,7 +65,28 @@ def lobes(q_forced, qb_of_q, qb_forced, q_of_qb):
     low_lobe, high_lobe = signed[rises[0]], signed[rises[0] + 1]
     if low_lobe[1] == 0 or high_lobe[2] == len(gap):
         raise CurveError("a lobe runs to the end of the sweep: the curves do not reach a stable point")
-    return float(gap[high_lobe[1]:high_lobe[2]].max()), float(-gap[low_lobe[1]:low_lobe[2]].min())
+    return c, x_on_a, gap, slice(*high_lobe[1:]), slice(*low_lobe[1:])
+
+
+def lobes(q_forced, qb_of_q, qb_forced, q_of_qb):
+    """Sides of the largest squares in the two lobes of a butterfly, as (lobe with q high, lobe with q low).
+
+    One curve is qb against a forced q, the other q against a forced qb. In the (q, qb) plane a
+    square's diagonal runs along x - y = c with one corner on each curve, so its side is the
+    distance in x between the curves on that line; the curves are taken as piecewise linear.
+    """
+    _, _, gap, high, low = _gaps(q_forced, qb_of_q, qb_forced, q_of_qb)
+    return float(gap[high].max()), float(-gap[low].min())
+
+
+def squares(q_forced, qb_of_q, qb_forced, q_of_qb):
+    """The same squares as (q, qb, side) of their lower left corners, for plots."""
+    c, x_on_a, gap, high, low = _gaps(q_forced, qb_of_q, qb_forced, q_of_qb)
+    top = high.start + int(np.argmax(gap[high]))
+    bottom = low.start + int(np.argmin(gap[low]))
+    left = x_on_a[bottom] + gap[bottom]
+    return [(float(x_on_a[top]), float(x_on_a[top] - c[top]), float(gap[top])),
+            (float(left), float(left - c[bottom]), float(-gap[bottom]))]
 
 
 def snm(q_forced, qb_of_q, qb_forced, q_of_qb):
