@@ -245,10 +245,19 @@ write trip, pull-up over q at 1.0 um    BL falling over 2 us in a transient     
 (schematic, tt)
 write trip, nominal cell (schematic,    the same transient                       409 against 408.3 mV
 tt)
+WWTV, pull-up over q at 1.0 um          WL rising over 2 us in a transient       141 against 140.2 mV
+(schematic, tt)
+SVNM, the same cell                     distance between the read butterfly's    424.4 against 424 mV
+                                        stable and metastable crossings
+SINM, nominal cell (schematic, tt)      DC current injected into q in a read     holds at 0.97 times
+                                                                                 215.02 uA, flips at 1.03
+leakage, nominal cell (schematic, tt)   the six devices alone at the stored      54.68 against 54.68 pA
+                                        state's node voltages
 ======================================  =======================================  =========================
 
-The tests are ``tests/test_curves.py`` and ``tests/test_cell_bench.py``. The last row was run once while the
-bench was written and is not a test.
+The tests are ``tests/test_curves.py`` and ``tests/test_cell_bench.py``. The nominal write trip was run once
+while the bench was written and is not a test. The other figures of the last column were printed by the same
+decks as the tests, in runs that were not kept.
 
 Faults
 ~~~~~~

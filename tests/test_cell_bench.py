@@ -171,19 +171,22 @@ def test_figures_print_in_the_units_named():
 
 
 # on the schematic, with the kit's models
-def slow_write(folder, header, netlist, ramp=2e-6):
-    """BL falls from VDD to 0 in ramp with WL high and q at '1'; BL at the first point where q < qb."""
+def probe_run(folder, header, netlist, lines, control):
+    """One deck around the cell with q and qb brought out; the tables it wrote stay in folder."""
     _, copy = bench.probe_copy(Path(netlist).read_text(), "brl_bitcell")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probe.spice").write_text(copy)
-    deck = "\n".join([
-        "* slow write from BL", f".include {header}", f".include {folder / 'probe.spice'}",
-        "x1 bl blb wl vddc 0 q qb brl_bitcell_probe",
-        f"vvddc vddc 0 {VDD}", f"vwl wl 0 {VDD}", f"vblb blb 0 {VDD}",
-        f"vbl bl 0 pwl(0 {VDD} 10n {VDD} {10e-9 + ramp} 0)",
-        f".ic v(q)={VDD} v(qb)=0",
-        ".control", f"tran 1n {20e-9 + ramp} 0 1n", "wrdata slow.txt v(bl) v(q) v(qb)", ".endc", ".end", ""])
-    spice.run(folder, "slow", deck)
+    deck = "\n".join(["* cell bench cross-check", f".include {header}", f".include {folder / 'probe.spice'}",
+                      "x1 bl blb wl vddc 0 q qb brl_bitcell_probe", *lines, ".control", *control, ".endc", ".end", ""])
+    return spice.run(folder, "check", deck)
+
+
+def slow_write(folder, header, netlist, ramp=2e-6):
+    """BL falls from VDD to 0 in ramp with WL high and q at '1'; BL at the first point where q < qb."""
+    probe_run(folder, header, netlist,
+              [f"vvddc vddc 0 {VDD}", f"vwl wl 0 {VDD}", f"vblb blb 0 {VDD}",
+               f"vbl bl 0 pwl(0 {VDD} 10n {VDD} {10e-9 + ramp} 0)", f".ic v(q)={VDD} v(qb)=0"],
+              [f"tran 1n {20e-9 + ramp} 0 1n", "wrdata slow.txt v(bl) v(q) v(qb)"])
     _, (bitline, q, qb) = spice.table(folder / "slow.txt", 3)
     return float(bitline[np.argmax(q < qb)])
 
@@ -219,3 +222,54 @@ def test_seeds_carry_mismatch(tmp_path):
         read.append(bench.measure(tmp_path / f"run{run}", header, SCHEMATIC, VDD)["read_snm_mv"])
     assert read[0] == read[1]
     assert abs(read[2] - read[0]) > 0.5
+
+
+def test_word_line_trip_against_slow_transient(tmp_path, header):
+    bench.measure(tmp_path / "bench", header, WIDE_PULL_UP, VDD)
+    wordline, (high, low) = spice.table(tmp_path / "bench" / "wwtv_q.txt", 2)
+    dc = VDD - bench.curves.first_flip(wordline, high, low, "from WL")
+    probe_run(tmp_path / "slow", header, WIDE_PULL_UP,
+              [f"vvddc vddc 0 {VDD}", "vbl bl 0 0", f"vblb blb 0 {VDD}", f"vwl wl 0 pwl(0 0 10n 0 2010n {VDD})",
+               f".ic v(q)={VDD} v(qb)=0"],
+              ["tran 1n 2020n 0 1n", "wrdata slow.txt v(wl) v(q) v(qb)"])
+    _, (wl, q, qb) = spice.table(tmp_path / "slow" / "slow.txt", 3)
+    assert dc == pytest.approx(VDD - wl[np.argmax(q < qb)], abs=0.010)
+
+
+def test_svnm_against_butterfly_crossings(tmp_path, header):
+    bench.measure(tmp_path, header, WIDE_PULL_UP, VDD)
+    q_forced, (qb_of_q, current) = spice.table(tmp_path / "read_q.txt", 2)
+    qb_forced, (q_of_qb, _) = spice.table(tmp_path / "read_qb.txt", 2)
+    svnm, _ = bench.curves.n_curve(q_forced, -current)
+    # where the butterfly's curves cross, from q = 0 up: the stable and the metastable point
+    gap = np.interp(q_forced, q_of_qb[::-1], qb_forced[::-1]) - qb_of_q
+    cross = np.nonzero(np.diff(np.sign(gap)))[0]
+    assert svnm == pytest.approx(q_forced[cross[1]] - q_forced[cross[0]], abs=0.003)
+
+
+@pytest.mark.parametrize("scale, flips", [(0.97, False), (1.03, True)])
+def test_sinm_against_injected_current(tmp_path, header, scale, flips):
+    bench.measure(tmp_path / "bench", header, SCHEMATIC, VDD)
+    sweep, (_, current) = spice.table(tmp_path / "bench" / "read_q.txt", 2)
+    _, sinm = bench.curves.n_curve(sweep, -current)
+    log = probe_run(tmp_path / "inject", header, SCHEMATIC,
+                    [f"vvddc vddc 0 {VDD}", f"vwl wl 0 {VDD}", f"vbl bl 0 {VDD}", f"vblb blb 0 {VDD}",
+                     f"iinject 0 q {scale * sinm}", f".nodeset v(q)=0 v(qb)={VDD}"],
+                    ["op", "let high = v(q) - v(qb)", "print high"])
+    assert (spice.printed(log, ["high"])["high"] > 0) == flips
+
+
+def test_leakage_against_single_devices(tmp_path, header):
+    bench.measure(tmp_path / "bench", header, SCHEMATIC, VDD)
+    cell = spice.printed((tmp_path / "bench" / "state_q.log.txt").read_text(), ["standby_current"])["standby_current"]
+    # q at '1': each device alone at the stored state's node voltages, current from every node at VDD
+    deck = "\n".join(["* devices of the cell, one at a time", f".include {header}",
+                      f"vhigh high 0 {VDD}", "xpd_q high 0 0 0 sg13_lv_nmos w=0.80u l=0.13u",
+                      "xpu_q high 0 high high sg13_lv_pmos w=0.15u l=0.13u",
+                      "xpg_q high 0 high 0 sg13_lv_nmos w=0.40u l=0.13u",
+                      "xpd_qb 0 high 0 0 sg13_lv_nmos w=0.80u l=0.13u",
+                      "xpu_qb 0 high high high sg13_lv_pmos w=0.15u l=0.13u",
+                      "xpg_qb high 0 0 0 sg13_lv_nmos w=0.40u l=0.13u",
+                      ".control", "op", "let drawn = -i(vhigh)", "print drawn", ".endc", ".end", ""])
+    devices = spice.printed(spice.run(tmp_path / "devices", "devices", deck), ["drawn"])["drawn"]
+    assert cell == pytest.approx(devices, rel=0.10)
