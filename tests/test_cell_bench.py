@@ -86,6 +86,7 @@ def fake_ngspice(folder, script):
 @pytest.mark.parametrize("script, reason", [("exit 1\n", "exited with 1"),
                                             ("echo 'Error: no such vector vforce'\n", "no such vector"),
                                             ("echo garbage > hold_q.txt; echo garbage > read_q.txt\n", "cannot be read"),
+                                            ("echo 'dc simulation(s) aborted'\n", "aborted"),
                                             ("", "was not written")])
 def test_failed_or_garbled_simulation_fails(tmp_path, header, monkeypatch, capsys, script, reason):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
@@ -94,6 +95,17 @@ def test_failed_or_garbled_simulation_fails(tmp_path, header, monkeypatch, capsy
     error = capsys.readouterr()
     assert reason in error.err
     assert error.out == ""
+
+
+def test_tables_of_an_earlier_run_are_not_read(tmp_path, header, monkeypatch, capsys):
+    run = tmp_path / "run"
+    run.mkdir()
+    rows = "".join(f"{step / 1000:.3f} 1.2 {step / 1000:.3f} 0\n" for step in range(1201))
+    for name in ("hold_q.txt", "read_q.txt"):
+        (run / name).write_text(rows)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, ""))
+    assert main(["cell", "--header", str(header), "--netlist", str(SCHEMATIC), "--dir", str(run), "--vdd", "1.2"]) == 1
+    assert "hold_q.txt was not written" in capsys.readouterr().err
 
 
 def test_missing_simulator_fails(tmp_path, header, monkeypatch):

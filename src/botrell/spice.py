@@ -57,7 +57,8 @@ def run(folder, name, deck, timeout=HANG):
     (folder / f"{name}.log.txt").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {name}.sp in {folder}")
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
+              or re.search(r"simulation\(s\) aborted|timestep too small", line, re.IGNORECASE)]
     if errors:
         raise SpiceError(f"{name}.sp: {errors[0].strip()}")
     return log

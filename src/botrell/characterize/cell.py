@@ -122,6 +122,10 @@ def measure(folder, header, netlist, vdd, cell="brl_bitcell"):
             raise BenchError(f"the {name} {path} does not exist")
     ports, copy = probe_copy(Path(netlist).read_text(), cell)
     folder.mkdir(parents=True, exist_ok=True)
+    # a table left by an earlier run must not stand in for one that ngspice failed to write
+    for side in SIDES:
+        for kind in ("hold", "read", "bwtv", "wwtv"):
+            (folder / f"{kind}_{side.node}.txt").unlink(missing_ok=True)
     probe = folder / f"{cell}_probe.spice"
     probe.write_text(copy)
     paths = [Path(header).resolve(), Path(netlist).resolve(), probe.resolve()]
