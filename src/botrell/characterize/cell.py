@@ -151,13 +151,6 @@ def measure(folder, header, netlist, vdd, cell="brl_bitcell"):
 
 
 def figures(curves_of, states, vdd):
-    try:
-        return _figures(curves_of, states, vdd)
-    except curves.CurveError as error:
-        raise BenchError(str(error)) from None
-
-
-def _figures(curves_of, states, vdd):
     snm = {}
     for mode in ("hold", "read"):
         q_forced, (qb_of_q, _) = curves_of[mode, "q"]

@@ -28,11 +28,18 @@ def butterfly(folder, mode):
     return q_forced, qb_of_q, qb_forced, q_of_qb
 
 
-def plot_butterflies(folders, label, path):
+def pyplot():
+    """matplotlib's pyplot without a display; imported late, because only make pictures needs it."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_butterflies(folders, label, path):
     from matplotlib.patches import Rectangle
+
+    plt = pyplot()
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 4.6), constrained_layout=True)
     for axis, mode in zip(axes, ("hold", "read")):
@@ -56,9 +63,7 @@ def plot_butterflies(folders, label, path):
 
 
 def plot_write_trips(folders, label, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axis = plt.subplots(figsize=(6, 4.2), constrained_layout=True)
     for folder, colour in zip(folders, COLOURS):
