@@ -12,8 +12,11 @@ $(OUT)/.setup: pyproject.toml
 
 setup: $(OUT)/.setup
 
+ARRAYS ?= 8 16
+
 views: $(OUT)/.setup
 	$(PYTHON) -m botrell views --out $(OUT)
+	for size in $(ARRAYS); do $(PYTHON) -m botrell compile --rows $$size --cols $$size --out $(OUT) || exit 1; done
 
 test: views
 	$(PYTHON) -m pytest -q

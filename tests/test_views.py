@@ -11,7 +11,8 @@ from botrell.views import write_views
 def test_views_write_every_file(tmp_path):
     written = write_views(tmp_path)
     names = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    assert names == ["gds/brl_bitcell.gds", "gds/brl_strap.gds", "lef/brl_bitcell.lef", "lef/brl_site.lef", "lef/brl_strap.lef"]
+    assert names == ["gds/brl_bitcell.gds", "gds/brl_dummy.gds", "gds/brl_strap.gds", "lef/brl_bitcell.lef", "lef/brl_dummy.lef",
+                     "lef/brl_site.lef", "lef/brl_strap.lef"]
     assert not list(tmp_path.rglob("*.tmp"))
 
 

@@ -33,6 +33,7 @@ class Drawn:
     pins: list
     site: str = ""
     frame: object = None
+    sizes: dict = None
 
     @property
     def area(self):

@@ -65,6 +65,8 @@ MN_B = 0.21
 MN_C = 0.005   # enclosure of the via below
 MN_C1 = 0.05   # end cap
 MN_D = 0.144   # area, um2
+V2_A = 0.19    # Via2 size
+V2_B = 0.22    # Via2 space
 
 # NWell and pSD
 NW_A = 0.62

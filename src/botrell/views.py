@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import lef
 from .cells.bitcell import bitcell
+from .cells.dummy import dummy
 from .cells.frame import SITE, SITE_WIDTH
 from .cells.strap import strap
 from .layout import DrawError, write_gds, write_text
@@ -12,8 +13,8 @@ GENERATOR = "python -m botrell views"
 
 
 def drawn_cells():
-    cell = bitcell()
-    return [cell, strap(cell.frame)]
+    core = bitcell()
+    return [core, dummy(**core.sizes), strap(core.frame)]
 
 
 def write_cell(drawn, out):

@@ -43,14 +43,19 @@ def shared_source(left_gate, right_gate, left_width, right_width):
 
 def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15, length=0.13):
     """Draw the cell. Widths in um; q is the storage node on the BL side."""
-    sizes = {"pd_q": pd_q, "pd_qb": pd_qb, "pg_q": pg_q, "pg_qb": pg_qb, "pu_q": pu_q, "pu_qb": pu_qb}
-    for name, value in sizes.items():
-        check_size(name, value, rules.W_MIN)
-    check_size("length", length, rules.L_MIN)
-    if abs(length - rules.L_MIN) > 1e-9:
-        raise DrawError(f"length = {length:g} um: the cell is drawn at the minimum length {rules.L_MIN} um only")
+    sizes = {"pd_q": pd_q, "pd_qb": pd_qb, "pg_q": pg_q, "pg_qb": pg_qb, "pu_q": pu_q, "pu_qb": pu_qb, "length": length}
+    return draw(NAME, sizes, tied=False)
+
+
+def draw(name, sizes, tied):
+    """The six devices and their wiring; tied draws the edge dummy's ties in place of the word line contacts."""
+    for key, value in sizes.items():
+        check_size(key, value, rules.L_MIN if key == "length" else rules.W_MIN)
+    if abs(sizes["length"] - rules.L_MIN) > 1e-9:
+        raise DrawError(f"length = {sizes['length']:g} um: the cell is drawn at the minimum length {rules.L_MIN} um only")
+    pd_q, pd_qb, pg_q, pg_qb, pu_q, pu_qb = (sizes[key] for key in ("pd_q", "pd_qb", "pg_q", "pg_qb", "pu_q", "pu_qb"))
     rows = frame((pd_q, pd_qb), (pg_q, pg_qb), (pu_q, pu_qb))
-    cell = gdstk.Cell(NAME)
+    cell = gdstk.Cell(name)
 
     # x plan, left to right, from the BL contact
     x_bl = rules.ACT_B / 2 + HALF_REGION
@@ -118,7 +123,10 @@ def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15,
 
     # pass gates, down to the word line contacts
     y_wl = rows.wl_y
-    for x, width_n in ((x_pg_q, pg_q), (x_pg_qb, pg_qb)):
+    for x, width_n, edge in ((x_pg_q, pg_q, 0), (x_pg_qb, pg_qb, width)):
+        if tied:
+            pass_gate_tie(cell, x, edge, bottom + width_n + rules.GAT_C, pad)
+            continue
         rect(cell, rules.GATPOLY, x - HALF_GATE, y_wl, x + HALF_GATE, bottom + width_n + rules.GAT_C)
         square(cell, rules.GATPOLY, x, y_wl, 2 * pad)
         square(cell, rules.CONT, x, y_wl, rules.CNT_A)
@@ -138,6 +146,8 @@ def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15,
         rect(cell, rules.METAL1, x - HALF_CONT, y_n - HALF_CONT, x + HALF_CONT, y_p + HALF_CONT + cap)
     rect(cell, rules.METAL1, x_q - HALF_CONT, rows.row_a - HALF_CONT, x_c2 + HALF_CONT, rows.row_a + HALF_CONT)
     rect(cell, rules.METAL1, x_c1 - HALF_CONT, rows.row_b - HALF_CONT, x_qb + HALF_CONT, rows.row_b + HALF_CONT)
+    if tied:
+        rect(cell, rules.METAL1, x_qb - HALF_CONT, y_p, x_qb + HALF_CONT, height)
     for x, y in ((x_c2, rows.row_a), (x_c1, rows.row_b)):
         rect(cell, rules.METAL1, x - HALF_CONT, y - HALF_CONT - cap, x + HALF_CONT, y + HALF_CONT + cap)
 
@@ -158,7 +168,20 @@ def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15,
     rect(cell, rules.PSD, 0, rows.well_bottom, width, height + HALF_REGION + rules.PSD_C)
 
     rect(cell, rules.PR_BOUNDARY, 0, 0, width, height)
-    return Drawn(cell, width, height, pins, SITE, rows)
+    return Drawn(cell, width, height, pins, SITE, rows, dict(sizes))
+
+
+def pass_gate_tie(cell, x, edge, gate_top, pad):
+    """A pass gate's poly run to a contact in the VSS rail on the cell edge.
+
+    The contact sits on the edge so that the cells on both sides, and the mirrored row across the rail, share it,
+    and the poly arm stays a poly space off the rail's axis so that the mirrored arm clears it.
+    """
+    arm = rules.GAT_B / 2
+    rect(cell, rules.GATPOLY, x - HALF_GATE, arm, x + HALF_GATE, gate_top)
+    rect(cell, rules.GATPOLY, min(edge, x - HALF_GATE), arm, max(edge, x + HALF_GATE), arm + rules.GAT_A)
+    square(cell, rules.GATPOLY, edge, 0, 2 * pad)
+    square(cell, rules.CONT, edge, 0, rules.CNT_A)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,79 @@
+"""One array's GDS, SPICE and LEF, written together or not at all."""
+
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from .. import lef
+from ..layout import DrawError
+from ..views import drawn_cells
+from .netlist import netlist
+from .plan import plan
+from .tiler import tile
+
+GENERATOR = "python -m botrell compile"
+
+
+def leaf_cells():
+    return {drawn.cell.name: drawn for drawn in drawn_cells()}
+
+
+def build(rows, cols, schematics="cells"):
+    """The plan and the three views' contents: (plan, gdstk library, SPICE text, LEF text)."""
+    cells = leaf_cells()
+    layout = plan(rows, cols, cells)
+    command = f"{GENERATOR} --rows {rows} --cols {cols}"
+    spice = netlist(layout, schematics, command)
+    abstract = lef.block_lef(layout.name, layout.width, layout.height, layout.ports, layout.pins, command)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(tile(layout, cells), *(drawn.cell for drawn in cells.values()))
+    return layout, library, spice, abstract
+
+
+def targets(out, name):
+    out = Path(out)
+    return {"gds": out / "gds" / f"{name}.gds", "spice": out / "spice" / f"{name}.spice", "lef": out / "lef" / f"{name}.lef"}
+
+
+def writable(folder):
+    """Refuse a folder that is a file, or that exists and cannot be written, before anything is made."""
+    for step in [folder, *folder.parents]:
+        if step.exists():
+            if not step.is_dir():
+                raise DrawError(f"{step} is not a folder")
+            if not os.access(step, os.W_OK | os.X_OK):
+                raise DrawError(f"{step} cannot be written")
+            return
+
+
+def compile_array(rows, cols, out, schematics="cells"):
+    """Build the views of one array into out/gds, out/spice and out/lef; returns the plan and the paths."""
+    layout, library, spice, abstract = build(rows, cols, schematics)
+    paths = targets(out, layout.name)
+    for path in paths.values():
+        writable(path.parent)
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(dir=out, prefix=".compile."))
+    moved = []
+    try:
+        library.write_gds(str(staging / "gds"))
+        (staging / "spice").write_text(spice)
+        (staging / "lef").write_text(abstract)
+        for kind, path in paths.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            os.chmod(staging / kind, 0o644)
+        for kind, path in paths.items():
+            os.replace(staging / kind, path)
+            moved.append(path)
+    except OSError as error:
+        for path in moved:
+            path.unlink(missing_ok=True)
+        raise DrawError(f"cannot write {layout.name} under {out}: {error.strerror or error}") from None
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return layout, list(paths.values())
