@@ -36,8 +36,10 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        and VDDC fell to 545 mV at code 7.
      - high
      - The tvgen deck sets every cell by .nodeset, prints held_cells, and its code_error measure fails when a
-       cell has collapsed.
-     - The tvgen bench, not built yet.
+       cell has collapsed. The edge dummy has qb tied to VDDC, so it holds one state with no .nodeset.
+     - The tvgen bench, not built yet. For the dummy,
+       ``tests/test_cells.py::test_dummy_holds_one_state_without_nodeset`` (operating point at tt and ff_hot).
+
      - open
    * - R3
      - A thin cell's n-well stripe is isolated between p-wells, so the strap's n-well ties never reach its
@@ -45,8 +47,9 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - high
      - The n-well runs unbroken along the row, edge to edge under the VDDC rail.
      - ``signoff`` drc of brl_bitcell placed between two brl_strap, with the kit's extra deck (LU.a): pass.
-       ``tests/test_cells.py::test_well_runs_edge_to_edge``. The arrays repeat the check when they exist.
-     - closed for the cell
+       ``tests/test_cells.py::test_well_runs_edge_to_edge``. ``signoff run`` on commit f654c73: the extra deck
+       finds no LU.a error in brl_dummy between straps, brl_array8 or brl_array16 (``doc/array.rst``).
+     - closed
    * - R4
      - A fault entry without a build step keeps the unpatched GDS, so the narrowed pull-down read 188 mV (no
        catch) or LVS broke.
@@ -81,8 +84,10 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - medium
      - brl_tvgen and both arrays are extracted with parasitics = "rc" and their feeds are drawn short and equal.
        The bitcell and the strap carry no such current and keep the default "c".
-     - The [[cell]] entries of the generator and the arrays, not built yet.
-     - open
+     - The [[cell]] entries of brl_array8 and brl_array16 have parasitics = "rc"; ``signoff run`` on commit
+       f654c73 extracted 2361 and 7723 wiring resistors (``doc/array.rst``). The generator's entry comes with
+       the generator.
+     - closed for the arrays
    * - R8
      - The enable switch at 0.3 % of the ladder moves taps by 2.0 to 4.0 mV, not 1 mV, and rppd mismatch gave
        2.9 mV at 3 sigma against 2 mV budgeted.

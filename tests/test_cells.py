@@ -1,11 +1,13 @@
 import subprocess
+from pathlib import Path
 import sys
 
 import klayout.db as db
 import pytest
 
-from botrell import rules
+from botrell import rules, spice
 from botrell.cells.bitcell import bitcell
+from botrell.cells.dummy import dummy
 from botrell.cells.frame import frame
 from botrell.cells.strap import strap
 from botrell.layout import DrawError, write_gds
@@ -97,3 +99,59 @@ def test_command_draws_a_good_request(tmp_path):
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "gds" / "brl_bitcell.gds").stat().st_size > 0
     assert "SIZE 2.55 BY 3.005 ;" in (tmp_path / "lef" / "brl_bitcell.lef").read_text()
+
+
+def test_dummy_has_the_bitcell_outline_and_devices(tmp_path):
+    core, edge = bitcell(), dummy()
+    assert (edge.width, edge.height, edge.site) == (core.width, core.height, core.site)
+    assert [(one.name, one.box) for one in edge.pins] == [(one.name, one.box) for one in core.pins]
+    assert gate_widths(edge, tmp_path) == gate_widths(core, tmp_path)
+
+
+def test_dummy_follows_the_bitcell_sizes():
+    wide = bitcell(pu_q=1.0)
+    assert dummy(**wide.sizes).height == wide.height
+    assert dummy(**wide.sizes).sizes == wide.sizes
+
+
+def test_dummy_word_line_reaches_no_gate(tmp_path):
+    for drawn, contacts in ((bitcell(), 2), (dummy(), 0)):
+        region = regions(drawn, tmp_path)
+        line = [one.box for one in drawn.pins if one.name == "WL"][0]
+        track = db.Region(db.Box(*(round(value * 1000) for value in line)))
+        assert (region(rules.CONT) & track).count() == contacts
+
+
+def test_dummy_pass_gates_and_qb_are_tied(tmp_path):
+    drawn = dummy()
+    region = regions(drawn, tmp_path)
+    rails = {one.name: db.Region(db.Box(*(round(value * 1000) for value in one.box))) for one in drawn.pins if one.layer == rules.METAL1}
+
+    # both pass gates' poly runs to a contact in the VSS rail on a cell edge
+    poly = region(rules.GATPOLY)
+    in_rail = region(rules.CONT).interacting(rails["VSS"])
+    tied = poly.interacting(in_rail)
+    assert tied.count() == 2
+    assert sorted(round(piece.bbox().center().x / 1000, 3) for piece in in_rail.each()) == [0.0, 1.275, 2.55]
+    assert (tied & region(rules.ACTIV)).count() == 2
+
+    # the qb spine is one piece with the VDDC rail, the q spine is not
+    metal = region(rules.METAL1)
+    rail = metal.interacting(rails["VDDC"])
+    spines = [piece for piece in (region(rules.CONT) & region(rules.ACTIV)).each() if 2.3 < piece.bbox().center().y / 1000 < 2.6]
+    joined = [rail.interacting(db.Region(piece)).count() == 1 for piece in sorted(spines, key=lambda one: one.bbox().left)]
+    assert joined == [False, True]
+
+
+@pytest.mark.parametrize("process, temp", [("tt", 27), ("ff", 125)])
+def test_dummy_holds_one_state_without_nodeset(tmp_path, process, temp):
+    schematic = (Path(__file__).resolve().parents[1] / "cells" / "brl_dummy.spice").read_text()
+    deck = "\n".join([
+        "edge dummy operating point", spice.corner_header(process, temp), schematic,
+        "x1 bl blb wl vddc 0 brl_dummy", "vdd vddc 0 1.2", "vbl bl 0 1.2", "vblb blb 0 1.2", "vwl wl 0 1.2",
+        ".control", "op", "print v(x1.q)", "print -i(vdd)", ".endc", ".end", ""])
+    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
+    log = spice.run(tmp_path, "dummy", deck)
+    values = spice.printed(log, ["v(x1.q)", "-i(vdd)"])
+    assert abs(values["v(x1.q)"]) < 0.01
+    assert 0 < values["-i(vdd)"] < 20e-9

@@ -19,7 +19,7 @@ def layer_properties():
     return path
 
 
-def render(gds, cell, png, width=1200):
+def render(gds, cell, png, width=1200, text=True):
     if width < 1:
         raise ValueError(f"image width must be positive, not {width}.")
     lyp = layer_properties()
@@ -45,6 +45,7 @@ def render(gds, cell, png, width=1200):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-lazy-rendering", "false")
+    view.set_config("text-visible", "true" if text else "false")
     view.select_cell(top.cell_index(), index)
     view.max_hier()
 
@@ -81,9 +82,10 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1200, help="image width in pixels")
+    parser.add_argument("--no-text", action="store_true", help="leave the labels out")
     args = parser.parse_args(argv)
     try:
-        render(args.gds, args.cell, args.png, args.width)
+        render(args.gds, args.cell, args.png, args.width, not args.no_text)
     except (ValueError, RuntimeError) as error:
         sys.exit(f"render: {error}")
 
