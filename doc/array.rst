@@ -96,9 +96,9 @@ The strap columns tie the p-substrate to VSS and the n-well to VDDC in every row
 every row's rails. A strap stands after core columns 7, 15 and 23, so between two straps there are at most nine
 cell columns (22.95 um, one dummy and eight core columns) or, in a core of eight columns or fewer, the core
 and both dummy columns (25.5 um for eight). Every strap cell holds both ties at its centre, so no transistor
-is more than 13.15 um from a tie of its own kind. The kit's extra deck, which ``signoff`` runs on both arrays,
-reports no LU.a error. The deck has no check of LU.b (an n-channel device's distance to a substrate tie), which
-the same distance holds.
+is more than 13.15 um from a tie of its own kind. The kit's decks, which ``signoff`` runs on both arrays, report
+no LU.a error (extra deck, p-channel devices to an n-well tie) and no LU.b error (main deck, n-channel devices
+to a substrate tie), each against 20 um.
 
 brl_dummy
 ---------

@@ -24,13 +24,13 @@ def leaf_cells():
 def build(rows, cols, schematics="cells"):
     """The plan and the three views' contents: (plan, gdstk library, SPICE text, LEF text)."""
     cells = leaf_cells()
-    layout = plan(rows, cols, cells)
+    floorplan = plan(rows, cols, cells)
     command = f"{GENERATOR} --rows {rows} --cols {cols}"
-    spice = netlist(layout, schematics, command)
-    abstract = lef.block_lef(layout.name, layout.width, layout.height, layout.ports, layout.pins, command)
+    spice = netlist(floorplan, schematics, command)
+    abstract = lef.block_lef(floorplan.name, floorplan.width, floorplan.height, floorplan.ports, floorplan.pins, command)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(tile(layout, cells), *(drawn.cell for drawn in cells.values()))
-    return layout, library, spice, abstract
+    library.add(tile(floorplan, cells), *(drawn.cell for drawn in cells.values()))
+    return floorplan, library, spice, abstract
 
 
 def targets(out, name):
@@ -51,8 +51,8 @@ def writable(folder):
 
 def compile_array(rows, cols, out, schematics="cells"):
     """Build the views of one array into out/gds, out/spice and out/lef; returns the plan and the paths."""
-    layout, library, spice, abstract = build(rows, cols, schematics)
-    paths = targets(out, layout.name)
+    floorplan, library, spice, abstract = build(rows, cols, schematics)
+    paths = targets(out, floorplan.name)
     for path in paths.values():
         writable(path.parent)
 
@@ -73,7 +73,7 @@ def compile_array(rows, cols, out, schematics="cells"):
     except OSError as error:
         for path in moved:
             path.unlink(missing_ok=True)
-        raise DrawError(f"cannot write {layout.name} under {out}: {error.strerror or error}") from None
+        raise DrawError(f"cannot write {floorplan.name} under {out}: {error.strerror or error}") from None
     finally:
         shutil.rmtree(staging, ignore_errors=True)
-    return layout, list(paths.values())
+    return floorplan, list(paths.values())

@@ -171,26 +171,26 @@ def plan(rows, cols, cells):
     return result
 
 
-def array_pins(layout, cells):
+def array_pins(floorplan, cells):
     """Word lines on Metal1 at the left edge, bitlines on Metal2 at the lower edge, supplies on the Metal3 rails."""
     pins = []
     wl = pin_box(cells[STRAP], "WL")
-    for grid_row, kind in enumerate(layout.row_kinds):
+    for grid_row, kind in enumerate(floorplan.row_kinds):
         if kind == "dummy":
             continue
-        box = box_in_row(wl, layout.row_y(grid_row), layout.row_height, grid_row % 2 == 1)
+        box = box_in_row(wl, floorplan.row_y(grid_row), floorplan.row_height, grid_row % 2 == 1)
         pins.append(Pin(f"WL[{kind}]", rules.METAL1, (0.0, box[1], MARGIN, box[3]), direction="INPUT"))
 
-    for grid_col, kind in enumerate(layout.column_kinds):
+    for grid_col, kind in enumerate(floorplan.column_kinds):
         if not isinstance(kind, int):
             continue
         for port, net in zip(("BL", "BLB"), column_nets(kind)):
             x0, _, x1, _ = pin_box(cells[CORE], port)
-            left = layout.column_x[grid_col]
+            left = floorplan.column_x[grid_col]
             pins.append(Pin(net, rules.METAL2, (rules.snap(left + x0), 0.0, rules.snap(left + x1), MARGIN)))
 
-    for net, grid_row, use in (("VSS", 0, "GROUND"), ("VDDC", len(layout.row_kinds) - 1, "POWER")):
-        middle = layout.row_y(grid_row) + layout.row_height / 2
-        box = (0.0, rules.snap(middle - RAIL_WIDTH / 2), layout.width, rules.snap(middle + RAIL_WIDTH / 2))
+    for net, grid_row, use in (("VSS", 0, "GROUND"), ("VDDC", len(floorplan.row_kinds) - 1, "POWER")):
+        middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
+        box = (0.0, rules.snap(middle - RAIL_WIDTH / 2), floorplan.width, rules.snap(middle + RAIL_WIDTH / 2))
         pins.append(Pin(net, rules.METAL3, box, use=use))
     return pins
