@@ -56,7 +56,7 @@ def test_counts_follow_the_plan(tmp_path, rows, cols):
     assert header.split()[2:] == [port.name for port in floorplan.ports]
 
     # layout: references of each leaf, and channels once flattened
-    gds_layout, top, region = flat(paths[0], floorplan.name)
+    _, top, region = flat(paths[0], floorplan.name)
     placed = {}
     for instance in top.each_inst():
         placed[instance.cell.name] = placed.get(instance.cell.name, 0) + 1
