@@ -24,14 +24,14 @@ def main(argv=None):
     array.add_argument("--rows", type=count, required=True, help="core rows, 2 to 32")
     array.add_argument("--cols", type=count, required=True, help="core columns, 2 to 32")
     array.add_argument("--out", default="build", help="output folder (default build)")
-    array.add_argument("--cells", default="cells", help="folder of the leaf schematics (default cells)")
+    array.add_argument("--cells", help="folder of the leaf schematics (default: the project's cells/)")
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
             written = write_views(Path(args.out))
         else:
-            from .compiler.compile import compile_array
-            _, written = compile_array(args.rows, args.cols, Path(args.out), args.cells)
+            from .compiler.compile import CELLS, compile_array
+            _, written = compile_array(args.rows, args.cols, Path(args.out), args.cells or CELLS)
     except (DrawError, OSError) as error:
         print(f"botrell: {error}", file=sys.stderr)
         return 1

@@ -15,13 +15,14 @@ from .plan import plan
 from .tiler import tile
 
 GENERATOR = "python -m botrell compile"
+CELLS = Path(__file__).resolve().parents[3] / "cells"
 
 
 def leaf_cells():
     return {drawn.cell.name: drawn for drawn in drawn_cells()}
 
 
-def build(rows, cols, schematics="cells"):
+def build(rows, cols, schematics=CELLS):
     """The plan and the three views' contents: (plan, gdstk library, SPICE text, LEF text)."""
     cells = leaf_cells()
     floorplan = plan(rows, cols, cells)
@@ -49,7 +50,7 @@ def writable(folder):
             return
 
 
-def compile_array(rows, cols, out, schematics="cells"):
+def compile_array(rows, cols, out, schematics=CELLS):
     """Build the views of one array into out/gds, out/spice and out/lef; returns the plan and the paths."""
     floorplan, library, spice, abstract = build(rows, cols, schematics)
     paths = targets(out, floorplan.name)

@@ -1,0 +1,530 @@
+import argparse
+import collections
+import dataclasses
+import os
+import re
+import shlex
+import shutil
+import signal
+import subprocess
+import sys
+import threading
+import time
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from ..compiler.compile import CELLS
+from ..compiler.plan import LEAST, MOST, array_name
+
+SIZES = "2x2,3x5,4x12,12x4,8x8,9x9,16x16,17x31,32x32"
+LIMITS = {"compile": 300, "drc": 1800, "lvs": 1800}
+MARKERS = 3
+
+# density is a chip rule met by fill, so a bare array fails it whatever its layout
+DRC_SWITCHES = ["--mp=1", "--density_thr=1", "--no_density"]
+DRC_FINISHED = ("Running IHP-SG13G2 main checks", "Completed running Sg13g2_maximal checks")
+# flat mode names the top nets after the leaf cells' labels as well (BL,BL[0]), so its strict port check
+# fails, and at 32x32 its compare had not ended after 15 minutes
+LVS_SWITCHES = ["--run_mode=deep"]
+DECKS = ("DRC runs the kit main and extra rules (LU.a and LU.b among them) without density or antenna, "
+         "LVS runs the kit deck in deep mode with strict ports")
+
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
+NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+running = set()
+running_lock = threading.Lock()
+stopping = threading.Event()
+
+
+class StudyError(RuntimeError):
+    """A step that did not run, or whose output cannot be read."""
+
+
+def size(text):
+    found = re.fullmatch(r"(\d+)x(\d+)", text.strip())
+    if not found:
+        raise argparse.ArgumentTypeError(f"{text!r} is not ROWSxCOLUMNS")
+    rows, cols = int(found[1]), int(found[2])
+    if not (LEAST <= rows <= MOST and LEAST <= cols <= MOST):
+        raise argparse.ArgumentTypeError(f"{text}: rows and columns must be {LEAST} to {MOST}")
+    return rows, cols
+
+
+def size_list(text):
+    sizes = [size(item) for item in text.split(",")]
+    if len(set(sizes)) != len(sizes):
+        raise argparse.ArgumentTypeError(f"{text!r} names a size twice")
+    return sizes
+
+
+def positive(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return int(text)
+
+
+def kit_script(kind):
+    for name in ("PDK_ROOT", "PYTHON_EXE"):
+        if not os.environ.get(name):
+            raise StudyError(f"{name} is not set")
+    script = Path(os.environ["PDK_ROOT"], f"ihp-sg13g2/libs.tech/klayout/tech/{kind}/run_{kind}.py")
+    if not script.is_file():
+        raise StudyError(f"{script} is missing")
+    return [os.environ["PYTHON_EXE"], str(script)]
+
+
+# spice reading
+
+def logical_lines(text):
+    """Physical lines grouped into statements, a '+' line joining the one before."""
+    groups = []
+    for line in text.splitlines():
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def words(group):
+    return " ".join(line.lstrip("+") for line in group).split()
+
+
+def call(statement):
+    """(nets, target) of an X or M line: the positional words before and the last one."""
+    positional = [word for word in statement[1:] if "=" not in word]
+    if not positional:
+        raise StudyError(f"{statement[0]} names no nets")
+    return positional[:-1], positional[-1].lower()
+
+
+def circuits(text):
+    """Each subcircuit's element calls as (letter, target), by lower-case name."""
+    found, current = {}, None
+    for group in logical_lines(text):
+        statement = words(group)
+        if not statement or statement[0].startswith("*"):
+            continue
+        head = statement[0].lower()
+        if head == ".subckt":
+            if len(statement) < 2 or statement[1].lower() in found:
+                raise StudyError(f"bad or repeated subcircuit: {' '.join(statement[:2])}")
+            current = found[statement[1].lower()] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xm":
+            current.append((head[0], call(statement)[1]))
+    return found
+
+
+def census(text, top):
+    """(cells placed in top, devices under top) of a hierarchical netlist."""
+    found = circuits(text)
+    if top.lower() not in found:
+        raise StudyError(f"the netlist has no subcircuit {top}")
+    counted = {}
+
+    def devices(name):
+        if name not in counted:
+            total = 0
+            for letter, target in found[name]:
+                if letter == "m" or (target not in found and MOS.fullmatch(target)):
+                    total += 1
+                elif target in found:
+                    total += devices(target)
+                else:
+                    raise StudyError(f"{name} calls {target}, which is neither a subcircuit nor a kit MOS model")
+            counted[name] = total
+        return counted[name]
+
+    return len(found[top.lower()]), devices(top.lower())
+
+
+def kit_netlist(text):
+    """The netlist with every X call of a kit MOS model turned into an M element; returns (text, count)."""
+    # the kit reader makes devices of M, C, R, Q, L and D lines only. An X call of a model becomes an empty
+    # circuit, which the deck's purge drops together with every circuit above it.
+    defined = circuits(text)
+    lines, converted = [], 0
+    for group in logical_lines(text):
+        statement = words(group)
+        if statement and statement[0][0] in "xX":
+            nets, target = call(statement)
+            if target not in defined:
+                if not MOS.fullmatch(target):
+                    raise StudyError(f"{statement[0]} calls {target}, which is neither a subcircuit nor a kit MOS model")
+                if len(nets) != 4:
+                    raise StudyError(f"{statement[0]} gives {target} {len(nets)} nets, not 4")
+                group = ["M" + group[0], *group[1:]]
+                converted += 1
+        lines += group
+    note = "* kit MOS calls written as M elements, the only form the kit LVS reader takes as devices"
+    return "\n".join(lines[:1] + [note] + lines[1:]) + "\n", converted
+
+
+def lef_area(text, name):
+    found = re.search(rf"^MACRO {re.escape(name)}\b.*?^\s*SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;",
+                      text, re.M | re.S)
+    if not found:
+        raise StudyError(f"the LEF gives {name} no SIZE")
+    return float(found[1]) * float(found[2])
+
+
+# report reading
+
+def category_path(text):
+    """An item's category as a name; a quoted part may hold dots, dots outside quotes nest."""
+    parts = re.findall(r"'((?:[^'\\]|\\.)*)'|([^.']+)", text.strip())
+    if not parts or "".join(quoted + plain for quoted, plain in parts) == "":
+        raise StudyError(f"empty category {text!r}")
+    return ".".join(quoted or plain for quoted, plain in parts)
+
+
+def declared(element, prefix=""):
+    names = set()
+    for category in element.findall("category"):
+        name = category.findtext("name", "").strip()
+        if not name:
+            raise StudyError("a category has no name")
+        full = prefix + name
+        names.add(full)
+        inner = category.find("categories")
+        if inner is not None:
+            names |= declared(inner, full + ".")
+    return names
+
+
+def centre(values):
+    """Centre in um of the first marker shape, or None for a marker without coordinates."""
+    for value in values:
+        points = re.findall(rf"({NUMBER}),({NUMBER})", value.text or "")
+        if points:
+            xs = [float(x) for x, _ in points]
+            ys = [float(y) for _, y in points]
+            return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+    return None
+
+
+def drc_items(path):
+    """(rule, cell, centre) of every marker in a KLayout report database, in file order."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except FileNotFoundError:
+        raise StudyError(f"no DRC report at {path}") from None
+    except ElementTree.ParseError as error:
+        raise StudyError(f"garbled DRC report {path}: {error}") from None
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error.strerror}") from None
+    categories, items = root.find("categories"), root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise StudyError(f"{path} is not a KLayout report database with categories and items")
+
+    names = declared(categories)
+    found = []
+    for item in items.findall("item"):
+        rule = category_path(item.findtext("category", ""))
+        if rule not in names:
+            raise StudyError(f"{path}: a marker of {rule!r}, a category the report does not declare")
+        values = item.find("values")
+        found.append((rule, item.findtext("cell", "").strip(), centre([] if values is None else values)))
+    return found
+
+
+def counts(items):
+    return dict(collections.Counter(rule for rule, _, _ in items))
+
+
+def worst(tally):
+    """The rule with the most markers, the first by name among equals."""
+    return min(tally.items(), key=lambda pair: (-pair[1], pair[0]))
+
+
+def lvs_verdict(path):
+    """True when the deck's log says the netlists match, False when it says they don't."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise StudyError(f"no LVS log at {path}") from None
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error.strerror}") from None
+    match = "Congratulations! Netlists match." in text
+    mismatch = "ERROR : Netlists don't match" in text
+    if match == mismatch:
+        raise StudyError(f"{path} gives {'both verdicts' if match else 'no verdict'}")
+    return match
+
+
+def lvs_summary(path):
+    """A line on what the LVS database flags: unmatched objects and the first error messages."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        return f"no LVS database at {path}"
+    cross = text[text.find("\nZ("):] if "\nZ(" in text else text
+    kinds = {"X": "circuits", "N": "nets", "D": "devices", "P": "pins"}
+    unmatched = collections.Counter(re.findall(r"^\s*([XNDP])\(\S+ \S+ 0\)?\s*$", cross, re.M))
+    parts = [f"{kinds[kind]} {unmatched[kind]}" for kind in kinds if unmatched[kind]]
+    messages = [message.replace("\\'", "'") for message in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", cross)]
+    summary = []
+    if parts:
+        summary.append("unmatched " + ", ".join(parts))
+    if messages:
+        summary.append(f"{len(messages)} errors, first " + " / ".join(messages[:MARKERS]))
+    return "; ".join(summary) or "the LVS database flags nothing"
+
+
+# steps
+
+@dataclasses.dataclass
+class Outcome:
+    size: str
+    folder: Path
+    cells: int | None = None
+    devices: int | None = None
+    area: float | None = None
+    converted: int | None = None
+    seconds: dict = dataclasses.field(default_factory=dict)
+    drc: list | None = None    # markers, empty when clean
+    lvs: bool | None = None
+    lvs_summary: str = ""
+    errors: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def missed(self):
+        return bool(self.errors) or self.drc != [] or self.lvs is not True
+
+
+def last_words(path):
+    try:
+        lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    except OSError:
+        return "no log"
+    return lines[-1] if lines else "an empty log"
+
+
+def tool(outcome, step, command, limit):
+    """Run one tool in the size's folder with its own log; returns the exit code, a time-out fails."""
+    folder = outcome.folder
+    (folder / f"{step}.cmd").write_text(shlex.join(command) + "\n")
+    if stopping.is_set():
+        raise StudyError(f"{step} not started, the study was interrupted")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    start = time.monotonic()
+    with open(folder / f"{step}.log", "w") as log:
+        # own process group, so a time-out also ends the klayout the kit runner starts
+        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment, start_new_session=True)
+        with running_lock:
+            running.add(process.pid)
+        try:
+            return process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise StudyError(f"{step} did not finish in {limit} s") from None
+        finally:
+            outcome.seconds[step] = time.monotonic() - start
+            with running_lock:
+                running.discard(process.pid)
+
+
+def compile_step(outcome, rows, cols, cells):
+    name = array_name(rows, cols)
+    command = [sys.executable, "-m", "botrell", "compile", "--rows", str(rows), "--cols", str(cols),
+               "--out", str(outcome.folder), "--cells", str(cells)]
+    code = tool(outcome, "compile", command, LIMITS["compile"])
+    if code != 0:
+        raise StudyError(f"the compiler exited with {code}: {last_words(outcome.folder / 'compile.log')}")
+    views = {kind: outcome.folder / kind / f"{name}.{kind}" for kind in ("gds", "spice", "lef")}
+    missing = [str(path) for path in views.values() if not path.is_file()]
+    if missing:
+        raise StudyError(f"the compiler wrote no {missing[0]}")
+    outcome.cells, outcome.devices = census(views["spice"].read_text(), name)
+    outcome.area = lef_area(views["lef"].read_text(), name)
+    return views
+
+
+def drc_step(outcome, views):
+    name = views["gds"].stem
+    run = outcome.folder / "drc"
+    command = kit_script("drc") + [f"--path={views['gds']}", f"--topcell={name}", f"--run_dir={run}", *DRC_SWITCHES]
+    code = tool(outcome, "drc", command, LIMITS["drc"])
+    try:
+        items = drc_items(run / f"{name}_{name}_full.lyrdb")
+    except StudyError as error:
+        raise StudyError(f"{error}, run_drc.py exited with {code}: {last_words(outcome.folder / 'drc.log')}") from None
+    log = (outcome.folder / "drc.log").read_text(errors="replace")
+    for phrase in DRC_FINISHED:
+        if phrase not in log:
+            raise StudyError(f"drc.log lacks {phrase!r}, so a deck did not run")
+    if "Error parsing" in log:
+        raise StudyError("run_drc.py skipped a report it could not parse when merging")
+    if code != (1 if items else 0):
+        raise StudyError(f"run_drc.py exited with {code} and its report holds {len(items)} markers: "
+                         f"{last_words(outcome.folder / 'drc.log')}")
+    outcome.drc = items
+
+
+def lvs_step(outcome, views):
+    name = views["gds"].stem
+    netlist, outcome.converted = kit_netlist(views["spice"].read_text())
+    copy = outcome.folder / f"{name}_lvs.spice"
+    copy.write_text(netlist)
+    run = outcome.folder / "lvs"
+    command = kit_script("lvs") + [f"--layout={views['gds']}", f"--netlist={copy}", f"--topcell={name}",
+                                   f"--run_dir={run}", *LVS_SWITCHES]
+    code = tool(outcome, "lvs", command, LIMITS["lvs"])
+    if code != 0:
+        raise StudyError(f"run_lvs.py exited with {code}: {last_words(outcome.folder / 'lvs.log')}")
+    outcome.lvs = lvs_verdict(run / f"{name}.log")
+    if not outcome.lvs:
+        outcome.lvs_summary = lvs_summary(run / f"{name}.lvsdb")
+
+
+def run_size(rows, cols, out, cells):
+    outcome = Outcome(f"{rows}x{cols}", out / f"{rows}x{cols}")
+    shutil.rmtree(outcome.folder, ignore_errors=True)
+    outcome.folder.mkdir(parents=True)
+    try:
+        views = compile_step(outcome, rows, cols, cells)
+    except (StudyError, OSError) as error:
+        outcome.errors["compile"] = str(error)
+        return outcome
+    for step, action in (("drc", drc_step), ("lvs", lvs_step)):
+        try:
+            action(outcome, views)
+        except (StudyError, OSError) as error:
+            outcome.errors[step] = str(error)
+    return outcome
+
+
+# table
+
+def seconds(outcome, step):
+    if step == "compile" and step in outcome.errors:
+        return "miss"
+    value = outcome.seconds.get(step)
+    return "-" if value is None else f"{value:.1f}"
+
+
+def drc_cell(outcome):
+    if "drc" in outcome.errors:
+        return "miss"
+    if outcome.drc is None:
+        return "not run"
+    if not outcome.drc:
+        return "clean"
+    tally = counts(outcome.drc)
+    rule, count = worst(tally)
+    return f"{len(outcome.drc)} in {len(tally)} rules, worst {rule} {count}"
+
+
+def lvs_cell(outcome):
+    if "lvs" in outcome.errors:
+        return "miss"
+    if outcome.lvs is None:
+        return "not run"
+    return "match" if outcome.lvs else "mismatch"
+
+
+def marker(rule, cell, where):
+    place = "" if where is None else f" at ({where[0]:.3f}, {where[1]:.3f}) um"
+    return f"{rule}{place} in {cell or 'the top cell'}"
+
+
+def misses(outcome):
+    lines = [f"{outcome.size} {step}: {error}" for step, error in outcome.errors.items()]
+    if outcome.drc:
+        tally = ", ".join(f"{rule} {count}" for rule, count in sorted(counts(outcome.drc).items()))
+        first = "; ".join(marker(*item) for item in outcome.drc[:MARKERS])
+        lines.append(f"{outcome.size} drc: {tally}. First {first}")
+    if outcome.lvs is False:
+        lines.append(f"{outcome.size} lvs: mismatch, {outcome.lvs_summary}")
+    return lines
+
+
+def table(outcomes, out, wall=None):
+    header = ["size", "cells in grid", "devices", "area um2", "compile s", "DRC result", "DRC s", "LVS result", "LVS s"]
+    rows = [[outcome.size, "-" if outcome.cells is None else str(outcome.cells),
+             "-" if outcome.devices is None else str(outcome.devices),
+             "-" if outcome.area is None else f"{outcome.area:.1f}",
+             seconds(outcome, "compile"), drc_cell(outcome), seconds(outcome, "drc"),
+             lvs_cell(outcome), seconds(outcome, "lvs")] for outcome in outcomes]
+    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
+    rule = "   " + "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return ("   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths))).rstrip()
+
+    text = ["Array size sweep", "================", "", f".. table:: {DECKS}", "", rule, line(header), rule,
+            *(line(row) for row in rows), rule, ""]
+    converted = sorted({outcome.converted for outcome in outcomes if outcome.converted is not None})
+    text.append(f"Every size runs in {out}/ROWSxCOLUMNS, each step with its command line in STEP.cmd and its "
+                f"output in STEP.log. The LVS reads NAME_lvs.spice, a copy of the compiled netlist in which the "
+                f"{' or '.join(map(str, converted)) or 'no'} X calls of kit MOS models are written as M elements.")
+    if wall is not None:
+        text.append(f"The study took {wall:.0f} s.")
+    found = [line for outcome in outcomes for line in misses(outcome)]
+    if found:
+        text += ["", "Misses", "------", "", *(f"- {line}" for line in found)]
+    return "\n".join(text) + "\n"
+
+
+def stop_running():
+    stopping.set()
+    with running_lock:
+        for pid in running:
+            try:
+                os.killpg(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m botrell.studies.sizes")
+    parser.add_argument("--out", type=Path, required=True, help="study folder, one run folder a size")
+    parser.add_argument("--sizes", type=size_list, default=size_list(SIZES), help=f"ROWSxCOLUMNS list (default {SIZES})")
+    parser.add_argument("--jobs", type=positive, default=1, help="sizes run side by side (default 1)")
+    parser.add_argument("--cells", type=Path, default=CELLS, help="leaf schematics (default: the project's cells/)")
+    args = parser.parse_args(argv)
+    out, cells = args.out.resolve(), args.cells.resolve()
+    try:
+        for kind in ("drc", "lvs"):
+            kit_script(kind)
+    except StudyError as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 1
+
+    # largest first, so the long runs overlap the short ones
+    order = sorted(args.sizes, key=lambda pair: -pair[0] * pair[1])
+    start = time.monotonic()
+    outcomes = {}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = {pool.submit(run_size, rows, cols, out, cells): (rows, cols) for rows, cols in order}
+        try:
+            for done, job in enumerate(as_completed(jobs), 1):
+                rows, cols = jobs[job]
+                try:
+                    outcomes[rows, cols] = job.result()
+                except Exception as error:
+                    outcomes[rows, cols] = Outcome(f"{rows}x{cols}", out / f"{rows}x{cols}",
+                                                   errors={"study": f"{type(error).__name__}: {error}"})
+                print(f"\r{done}/{len(jobs)} sizes", end="", file=sys.stderr, flush=True)
+        except KeyboardInterrupt:
+            # the tools run in groups of their own, so the terminal's interrupt never reaches them
+            stop_running()
+            pool.shutdown(cancel_futures=True)
+            raise
+    print(file=sys.stderr)
+
+    report = table([outcomes[pair] for pair in args.sizes], out, time.monotonic() - start)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sizes.rst").write_text(report)
+    print(report, end="")
+    return 1 if any(outcome.missed for outcome in outcomes.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
