@@ -175,3 +175,44 @@ the same run, next to the bitcell and the strap.
 
 The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
 row and the generator are placed; until then their rows stand in ``signoff/pending``.
+
+Size sweep
+----------
+
+Run: ``python -m botrell.studies.sizes --out build/sizes --jobs 2`` on commit b5eca2b, 2026-12-23, two sizes
+side by side, one KLayout thread a tool run. The study compiles each size in a folder of its own, then runs the
+kit's DRC (``run_drc.py``, main and extra rule sets, LU.a and LU.b among them) and the kit's LVS
+(``run_lvs.py``, deep mode, strict ports) on it. These are the kit's KLayout decks, not the Magic and netgen
+flow of ``signoff``. Times are wall seconds on a loaded 8-core machine. Compile times include the start of
+the Python interpreter.
+
+=====  =============  =======  ========  =========  ==========  =====  ==========  =====
+Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
+=====  =============  =======  ========  =========  ==========  =====  ==========  =====
+2x2    24             96       166.7     0.4        clean       18.0   match       3.7
+3x5    45             210      327.7     0.5        clean       17.6   match       5.3
+4x12   102            504      744.1     0.5        clean       23.2   match       5.3
+12x4   112            504      771.0     0.4        clean       21.2   match       5.1
+8x8    120            600      872.5     0.4        clean       17.5   match       7.1
+9x9    154            726      1071.0    0.4        clean       20.3   match       4.9
+16x16  378            1944     2715.9    0.4        clean       31.0   match       11.8
+17x31  722            3762     5179.2    0.4        clean       40.3   match       16.2
+32x32  1326           6936     9460.7    0.5        clean       58.7   match       55.5
+=====  =============  =======  ========  =========  ==========  =====  ==========  =====
+
+The whole study took 189 s. No size missed. 3x5, 9x9 and 17x31 have an odd number of core rows, so the upper
+dummy row shares its VSS rail with a core row, whose word-line contacts then face the dummy's poly ties across
+the rail. 9x9 and 17x31 have interior strap columns next to a single core column or a dummy column.
+
+Two settings differ from the kit runners' defaults. The density rules are left out, because they are fill
+rules of a whole chip. In a probe run with density on (``build/sizes_probe``, not kept) the bare 2x2 array
+failed nine density categories, among them M1.j at 23 % of Metal1 against a least 35 %, and nothing else.
+The LVS runs in deep mode. In flat mode the leaf cells' labels join the names of the top-level nets (for
+example ``BL,BL[0]``), so the deck's strict port check fails on names alone, and at 32x32 its comparison had
+not ended after 15 minutes.
+
+The kit's LVS reader takes only M, C, R, Q, L and D lines as devices, so the study hands it a copy of the
+compiled netlist (``NAME_lvs.spice`` in the run folder) in which the 12 kit device calls of the leaf
+subcircuits are written as M elements. Read as written, an X call of ``sg13_lv_nmos`` is an empty subcircuit,
+which the deck removes together with every circuit above it, and the deck reports a mismatch without naming
+a cause. ``signoff``'s LVS and ngspice read the X form, which the kit's PSP models need.
