@@ -1,4 +1,4 @@
-"""LEF 5.8 abstracts of drawn cells: pins from the generator, obstructions from the metal that no pin covers."""
+"""LEF 5.8 abstracts of drawn cells and blocks: pins from the generator, obstructions from the metal that no pin covers."""
 
 import klayout.db as db
 
@@ -7,6 +7,7 @@ from .layout import DrawError
 
 DBU = 1000
 METALS = (rules.METAL1, rules.METAL2, rules.METAL3)
+HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
 
 
 def number(value):
@@ -25,22 +26,57 @@ def metal_region(cell, layer):
     return region.merged()
 
 
+def uncovered(region, pins, layer):
+    """Boxes, in um, of region less the pin shapes on layer."""
+    covered = db.Region([db.Box(*(round(value * DBU) for value in one.box)) for one in pins if one.layer == layer])
+    left = (region - covered).merged()
+    boxes = [piece.bbox() for piece in left.decompose_trapezoids_to_region().each()]
+    return sorted((box.left / DBU, box.bottom / DBU, box.right / DBU, box.top / DBU) for box in boxes)
+
+
 def obstructions(drawn):
     """{layer: [box]} of the metal outside every pin shape."""
-    found = {}
+    found = {layer: uncovered(metal_region(drawn.cell, layer), drawn.pins, layer) for layer in METALS}
+    return {layer: boxes for layer, boxes in found.items() if boxes}
+
+
+def block_obstructions(width, height, pins):
+    """{layer: [box]} of the whole outline on each metal, less the pin shapes."""
+    outline = db.Region(db.Box(0, 0, round(width * DBU), round(height * DBU)))
+    return {layer: uncovered(outline, pins, layer) for layer in METALS}
+
+
+def head(name, kind, width, height):
+    return [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+            f"  SIZE {number(width)} BY {number(height)} ;", "  SYMMETRY X Y ;"]
+
+
+def pin_lines(name, direction, use, shapes, abutment=False):
+    lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+    if abutment:
+        lines.append("    SHAPE ABUTMENT ;")
+    lines.append("    PORT")
     for layer in METALS:
-        covered = db.Region([db.Box(*(round(value * DBU) for value in one.box)) for one in drawn.pins if one.layer == layer])
-        left = metal_region(drawn.cell, layer) - covered
-        boxes = [piece.bbox() for piece in left.decompose_trapezoids_to_region().each()]
+        boxes = [one.box for one in shapes if one.layer == layer]
         if boxes:
-            found[layer] = sorted((box.left / DBU, box.bottom / DBU, box.right / DBU, box.top / DBU) for box in boxes)
-    return found
+            lines.append(f"      LAYER {rules.LEF_NAMES[layer]} ;")
+            lines += [f"        {box_line(box)}" for box in boxes]
+    return lines + ["    END", f"  END {name}"]
+
+
+def obstruction_lines(blocked):
+    if not blocked:
+        return []
+    lines = ["  OBS"]
+    for layer, boxes in blocked.items():
+        lines.append(f"    LAYER {rules.LEF_NAMES[layer]} ;")
+        lines += [f"      {box_line(box)}" for box in boxes]
+    return lines + ["  END"]
 
 
 def macro(drawn, kind="CORE"):
     cell = drawn.cell.name
-    lines = [f"MACRO {cell}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
-             f"  SIZE {number(drawn.width)} BY {number(drawn.height)} ;", "  SYMMETRY X Y ;"]
+    lines = head(cell, kind, drawn.width, drawn.height)
     if drawn.site:
         lines.append(f"  SITE {drawn.site} ;")
     grouped = {}
@@ -48,66 +84,24 @@ def macro(drawn, kind="CORE"):
         grouped.setdefault(one.name, []).append(one)
     for name, shapes in grouped.items():
         first = shapes[0]
-        lines += [f"  PIN {name}", f"    DIRECTION {first.direction} ;", f"    USE {first.use} ;"]
-        if first.use in ("POWER", "GROUND"):
-            lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
-        for layer in METALS:
-            boxes = [one.box for one in shapes if one.layer == layer]
-            if boxes:
-                lines.append(f"      LAYER {rules.LEF_NAMES[layer]} ;")
-                lines += [f"        {box_line(box)}" for box in boxes]
-        lines += ["    END", f"  END {name}"]
-    blocked = obstructions(drawn)
-    if blocked:
-        lines.append("  OBS")
-        for layer, boxes in blocked.items():
-            lines.append(f"    LAYER {rules.LEF_NAMES[layer]} ;")
-            lines += [f"      {box_line(box)}" for box in boxes]
-        lines.append("  END")
-    lines.append(f"END {cell}")
-    return lines
-
-
-def block_obstructions(width, height, pins):
-    """{layer: [box]} of the whole outline on each metal, less the pin shapes."""
-    outline = db.Region(db.Box(0, 0, round(width * DBU), round(height * DBU)))
-    found = {}
-    for layer in METALS:
-        covered = db.Region([db.Box(*(round(value * DBU) for value in one.box)) for one in pins if one.layer == layer])
-        left = (outline - covered).merged()
-        boxes = [piece.bbox() for piece in left.decompose_trapezoids_to_region().each()]
-        found[layer] = sorted((box.left / DBU, box.bottom / DBU, box.right / DBU, box.top / DBU) for box in boxes)
-    return found
+        lines += pin_lines(name, first.direction, first.use, shapes, first.use in ("POWER", "GROUND"))
+    return lines + obstruction_lines(obstructions(drawn)) + [f"END {cell}"]
 
 
 def block_lef(name, width, height, ports, pins, generator):
     """LEF of a block: its pins in port order, each metal under no pin an obstruction."""
-    lines = [f"# generated by {generator}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {number(width)} BY {number(height)} ;", "  SYMMETRY X Y ;"]
+    lines = [f"# generated by {generator}", *HEADER] + head(name, "BLOCK", width, height)
     for port in ports:
         shapes = [one for one in pins if one.name == port.name]
         if not shapes:
             raise DrawError(f"port {port.name} of {name} has no pin shape")
-        lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {port.use} ;", "    PORT"]
-        for layer in METALS:
-            boxes = [one.box for one in shapes if one.layer == layer]
-            if boxes:
-                lines.append(f"      LAYER {rules.LEF_NAMES[layer]} ;")
-                lines += [f"        {box_line(box)}" for box in boxes]
-        lines += ["    END", f"  END {port.name}"]
-    lines.append("  OBS")
-    for layer, boxes in block_obstructions(width, height, pins).items():
-        lines.append(f"    LAYER {rules.LEF_NAMES[layer]} ;")
-        lines += [f"      {box_line(box)}" for box in boxes]
-    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
-    return "\n".join(lines)
+        lines += pin_lines(port.name, port.direction, port.use, shapes)
+    lines += obstruction_lines(block_obstructions(width, height, pins))
+    return "\n".join(lines + [f"END {name}", "", "END LIBRARY", ""])
 
 
 def cell_lef(drawn, generator):
-    return "\n".join([f"# generated by {generator}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
-                     + macro(drawn) + ["", "END LIBRARY", ""])
+    return "\n".join([f"# generated by {generator}", *HEADER] + macro(drawn) + ["", "END LIBRARY", ""])
 
 
 def site_lef(name, width, height, generator):
