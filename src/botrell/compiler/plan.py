@@ -90,15 +90,19 @@ class Plan:
     ports: list
     pins: list           # Pin in array coordinates, one or more a port
 
-    @property
-    def area(self):
-        return self.width * self.height
-
     def row_y(self, grid_row):
         return MARGIN + grid_row * self.row_height
 
+    def row_box(self, box, grid_row):
+        """A leaf cell's box moved into grid row grid_row, flipped where the row is mirrored."""
+        return box_in_row(box, self.row_y(grid_row), self.row_height, mirrored(grid_row))
+
     def count(self, cell):
         return sum(1 for place in self.places if place.cell == cell)
+
+
+def mirrored(grid_row):
+    return grid_row % 2 == 1
 
 
 def row_net(kind):
@@ -163,7 +167,7 @@ def plan(rows, cols, cells):
             if cell != STRAP:
                 nets["BL"], nets["BLB"] = column_nets(col_kind)
             places.append(Place(f"xr{grid_row}c{grid_col}", cell, grid_row, grid_col, column_x[grid_col],
-                                rules.snap(MARGIN + grid_row * height), grid_row % 2 == 1, nets))
+                                rules.snap(MARGIN + grid_row * height), mirrored(grid_row), nets))
 
     result = Plan(array_name(rows, cols), rows, cols, width, total, height, kinds_r, kinds_c, column_x, places,
                   ports(rows, cols), [])
@@ -178,7 +182,7 @@ def array_pins(floorplan, cells):
     for grid_row, kind in enumerate(floorplan.row_kinds):
         if kind == "dummy":
             continue
-        box = box_in_row(wl, floorplan.row_y(grid_row), floorplan.row_height, grid_row % 2 == 1)
+        box = floorplan.row_box(wl, grid_row)
         pins.append(Pin(f"WL[{kind}]", rules.METAL1, (0.0, box[1], MARGIN, box[3]), direction="INPUT"))
 
     for grid_col, kind in enumerate(floorplan.column_kinds):

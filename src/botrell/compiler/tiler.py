@@ -36,24 +36,14 @@ def tile(floorplan, cells):
     return top
 
 
-def row_box(floorplan, box, grid_row):
-    """A strap's box in grid row grid_row of the left strap column."""
-    x0, y0, x1, y1 = box
-    bottom = floorplan.row_y(grid_row)
-    if grid_row % 2:
-        y0, y1 = floorplan.row_height - y1, floorplan.row_height - y0
-    left = floorplan.column_x[0]
-    return (rules.snap(left + x0), rules.snap(bottom + y0), rules.snap(left + x1), rules.snap(bottom + y1))
-
-
 def tie_word_lines(top, floorplan, cells):
     """A dummy row's word line track joined to its VSS rail in the left margin."""
     strap = cells[STRAP]
     for grid_row, kind in enumerate(floorplan.row_kinds):
         if kind != "dummy":
             continue
-        line = row_box(floorplan, pin_box(strap, "WL"), grid_row)
-        rail = row_box(floorplan, [one.box for one in strap.pins if one.name == "VSS" and one.layer == rules.METAL1][0], grid_row)
+        line = floorplan.row_box(pin_box(strap, "WL"), grid_row)
+        rail = floorplan.row_box([one.box for one in strap.pins if one.name == "VSS" and one.layer == rules.METAL1][0], grid_row)
         rect(top, rules.METAL1, MARGIN - TIE_REACH, min(line[1], rail[1]), MARGIN + rules.GRID, max(line[3], rail[3]))
 
 
