@@ -17,6 +17,19 @@ class SpiceError(RuntimeError):
     """A simulation that did not run, or whose output cannot be read."""
 
 
+def subcircuit(text, name):
+    """(port words, element lines) of .subckt NAME in a netlist's text, with continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise ValueError(f"no .subckt {name}")
+    end = next((n for n in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
+    if end is None:
+        raise ValueError(f".subckt {name} has no .ends")
+    body = [line for line in lines[start + 1:end] if line.strip() and not line.lstrip().startswith("*")]
+    return lines[start].split()[2:], body
+
+
 def kit():
     if not os.environ.get("PDK_ROOT"):
         raise SpiceError("PDK_ROOT is not set")

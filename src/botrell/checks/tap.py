@@ -4,13 +4,12 @@ python -m botrell.checks.tap GDS CELL SCHEMATIC [--substrate VSS] [--well VDDC]
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import rules
+from .. import rules, spice
 
 
 class CheckError(Exception):
@@ -23,17 +22,12 @@ def subckt_ports(schematic, cell):
         text = Path(schematic).read_text()
     except OSError as error:
         raise CheckError(f"cannot read the schematic {schematic}: {error.strerror}") from None
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise CheckError(f"{schematic} has no .subckt {cell}")
-    end = next((n for n in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
-    if end is None:
-        raise CheckError(f"{schematic}: .subckt {cell} has no .ends")
-    body = [line for line in lines[start + 1:end] if line.strip() and not line.lstrip().startswith("*")]
+    try:
+        ports, body = spice.subcircuit(text, cell)
+    except ValueError as error:
+        raise CheckError(f"{schematic}: {error}") from None
     if body:
         raise CheckError(f"{schematic}: {cell} holds '{body[0].strip()[:60]}'; a tap cell holds no element")
-    ports = lines[start].split()[2:]
     if not ports or any("=" in port for port in ports):
         raise CheckError(f"{schematic}: .subckt {cell} has no plain port list")
     return ports

@@ -1,9 +1,9 @@
 """Hierarchical SPICE of an array from its plan, with the leaf cells' schematics as subcircuits."""
 
-import re
 from pathlib import Path
 
 from ..layout import DrawError
+from ..spice import subcircuit
 from .plan import LEAF_CELLS
 
 LINE = 100
@@ -16,11 +16,10 @@ def read_leaf(folder, name):
         text = path.read_text()
     except OSError as error:
         raise DrawError(f"cannot read the leaf schematic {path}: {error.strerror}") from None
-    joined = re.sub(r"\n\+", " ", text)
-    header = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined, re.I | re.M)
-    if header is None or not re.search(rf"^\.ends\b", joined[header.end():], re.I | re.M):
-        raise DrawError(f"{path} holds no .subckt {name} ... .ends")
-    ports = header.group(1).split()
+    try:
+        ports, _ = subcircuit(text, name)
+    except ValueError as error:
+        raise DrawError(f"{path}: {error}") from None
     if not ports or any("=" in port for port in ports):
         raise DrawError(f"{path}: .subckt {name} has no plain port list")
     return text.rstrip() + "\n", ports
