@@ -2,9 +2,9 @@ Arrays and edge dummy
 =====================
 
 An array is a core of R x C ``brl_bitcell`` framed by edge dummies and tap straps. One row of ``brl_dummy``
-lies below the core and one above it, and one dummy column stands at each side, so every core cell sees the
-same neighbours. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth core column,
-unless the core ends there, so the two dummy columns are never left without a strap beside them. Rows are
+lies below the core and one above it, and one dummy column stands at each side, so no core cell lies on the
+array's edge. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth core column,
+unless the core ends there, because the outer strap then follows one dummy column later. Rows are
 mirrored about their rails: grid row 0 (the lower dummy row) is upright with VSS on its lower edge, and every
 odd grid row is flipped. Columns are not mirrored.
 
