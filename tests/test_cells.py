@@ -150,7 +150,6 @@ def test_dummy_holds_one_state_without_nodeset(tmp_path, process, temp):
         "edge dummy operating point", spice.corner_header(process, temp), schematic,
         "x1 bl blb wl vddc 0 brl_dummy", "vdd vddc 0 1.2", "vbl bl 0 1.2", "vblb blb 0 1.2", "vwl wl 0 1.2",
         ".control", "op", "print v(x1.q)", "print -i(vdd)", ".endc", ".end", ""])
-    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
     log = spice.run(tmp_path, "dummy", deck)
     values = spice.printed(log, ["v(x1.q)", "-i(vdd)"])
     assert abs(values["v(x1.q)"]) < 0.01
