@@ -34,8 +34,8 @@ $(OUT)/.plot: pyproject.toml
 
 # the cell plots read the cell bench's runs of the last make signoff
 pictures: views $(OUT)/.plot
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 900
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 300
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_dummy.gds brl_dummy doc/dummy.png --width 700
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 900 --no-text
+	$(PYTHON) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 300
+	$(PYTHON) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 350
+	$(PYTHON) -m botrell.render $(OUT)/gds/brl_dummy.gds brl_dummy doc/dummy.png --width 300
+	$(PYTHON) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text
 	$(PYTHON) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"

@@ -1,3 +1,3 @@
-* brl_strap: row tap, substrate tie to VSS and n-well tie to VDDC; WL passes through
-.subckt brl_strap VDDC VSS WL
+* brl_strap: row tap, substrate ties to VSS and an n-well tie to VDDC; BL and BLB pass through
+.subckt brl_strap BL BLB VDDC VSS
 .ends brl_strap

@@ -1,18 +1,23 @@
 Arrays and edge dummy
 =====================
 
-An array is a core of R x C ``brl_bitcell`` framed by edge dummies and tap straps. One row of ``brl_dummy``
-lies below the core and one above it, and one dummy column stands at each side, so no core cell lies on the
-array's edge. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth core column,
-unless the core ends there, because the outer strap then follows one dummy column later. Rows are
-mirrored about their rails: grid row 0 (the lower dummy row) is upright with VSS on its lower edge, and every
-odd grid row is flipped. Columns are not mirrored.
+An array is a core of R x C ``brl_bitcell`` framed by edge cells and tap straps. The bitcell's bitlines run
+along its row, so each grid row of the array holds one bit column and each grid column one word line. A dummy
+bit column lies below the core and one above it, and a dummy word line stands at each side, so no core cell
+lies on the array's edge. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth word
+line, unless the core ends there, because the outer strap then follows one dummy word line later.
+
+Grid row 0 (the lower dummy bit column) is upright and every odd grid row is flipped about its horizontal centre
+line, so neighbouring rows share their word-line contacts. Between two straps the cells alternate: the cell
+beside a strap is upright and the next one is turned about its vertical centre line, so neighbours in a row
+share their bitline, VSS and VDDC contacts.
 
 .. image:: array8.png
-   :width: 70%
+   :width: 40%
 
 ``brl_array8`` drawn from ``build/gds/brl_array8.gds`` by ``make pictures`` (``python -m botrell.render``,
-labels left out). The Metal3 rails are the red bands over the dummy rows; the dashed outlines are the leaf
+labels left out). The word lines run up the picture on Metal3, the bitlines across it on Metal2, and the
+Metal4 supply rails are the bands over the lower and upper dummy bit columns. The dashed outlines are the leaf
 cells' boundaries.
 
 The compiler reads one floorplan, ``botrell.compiler.plan``, which holds the grid, the net of every leaf
@@ -56,17 +61,19 @@ Apart from the leaf references, the top cell holds the following shapes.
 =============================  ==========================================================================
 Shape                          Purpose
 =============================  ==========================================================================
-word line tie (Metal1)         joins each dummy row's word-line track to its VSS rail in the left margin
-dummy bitline ties (Via1)      takes both bitlines of each dummy column to the lower VSS rail
-VSS rail (Metal3, 1.0 um)      over the lower dummy row, with two Via2 on each strap column's VSS line
-VDDC rail (Metal3, 1.0 um)     over the upper dummy row, with two Via2 on each strap column's VDDC line
-pin stubs (Metal1, Metal2)     carry each word line and bitline 0.5 um out to the outline's edge
+dummy bitline ties (Via2)      in each dummy bit column, BL to every strap's VDDC Metal3 line and BLB to
+                               its VSS Metal3 line
+VSS rail (Metal4, 1.0 um)      over the lower dummy bit column, with two Via3 on each strap column's VSS
+                               Metal3 line
+VDDC rail (Metal4, 1.0 um)     over the upper dummy bit column, with two Via3 on each strap column's VDDC
+                               Metal3 line
+pin stubs (Metal2, Metal3)     carry each bitline and word line 0.5 um out to the outline's edge
 pin shapes and labels          one a port, on the pin datatype of its metal
 PR boundary                    the outline
 =============================  ==========================================================================
 
-The outline is the grid plus a margin of 0.5 um on every side, which holds the rail halves, the dummies' poly
-ties, the strap's pSD and the n-well that passes the outer VDDC rail of an odd core.
+The outline is the grid plus a margin of 0.5 um on every side, which holds the edge cells' shared contacts and
+poly pads, the word-line strips' ends and the pin stubs.
 
 Ports
 -----
@@ -78,11 +85,11 @@ in the same place.
 ==============  =========  =======  =================================================================
 Port            Direction  Layer    Shape
 ==============  =========  =======  =================================================================
-WL[R-1:0]       input      Metal1   0.16 x 0.5 um at the left edge, on core row i's word-line track
-BL[C-1:0]       inout      Metal2   0.20 x 0.5 um at the lower edge, on core column j's BL line
-BLB[C-1:0]      inout      Metal2   0.20 x 0.5 um at the lower edge, on core column j's BLB line
-VDDC            supply     Metal3   1.0 um rail over the upper dummy row, full width
-VSS             ground     Metal3   1.0 um rail over the lower dummy row, full width
+WL[R-1:0]       input      Metal3   0.40 x 0.5 um at the lower edge, on word line i's strip
+BL[C-1:0]       inout      Metal2   0.5 x 0.20 um at the left edge, on bit column j's BL line
+BLB[C-1:0]      inout      Metal2   0.5 x 0.20 um at the left edge, on bit column j's BLB line
+VDDC            supply     Metal4   1.0 um rail over the upper dummy bit column, full width
+VSS             ground     Metal4   1.0 um rail over the lower dummy bit column, full width
 ==============  =========  =======  =================================================================
 
 The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines,
@@ -92,68 +99,75 @@ outline's edge only.
 Straps and latch-up
 -------------------
 
-The strap columns tie the p-substrate to VSS and the n-well to VDDC in every row, and their Metal2 lines join
-every row's rails. A strap stands after core columns 7, 15 and 23, so between two straps there are at most nine
-cell columns (22.95 um, one dummy and eight core columns) or, in a core of eight columns or fewer, the core
-and both dummy columns (25.5 um for eight). Every strap cell holds both ties at its centre, so no transistor
-is more than 13.15 um from a tie of its own kind. The kit's decks, which ``signoff`` runs on both arrays, report
+The strap columns tie the p-substrate to VSS and the n-well to VDDC in every grid row, join each row's two VSS
+lines and two VDDC lines through their Metal3 lines, and carry the bitlines through. Between two straps there
+are at most ten cell columns (10.5 um, in a core of eight word lines with both dummies), and every strap cell
+holds its ties at its centre, 11.82 um apart across such a run, so no transistor is more than 6 um from a tie
+of its own kind. The n-well of a grid row is one band from strap to strap, so each
+strap ties the pull-ups of its own row (LU.a). The kit's decks, which ``signoff`` runs on both arrays, report
 no LU.a error (extra deck, p-channel devices to an n-well tie) and no LU.b error (main deck, n-channel devices
 to a substrate tie), each against 20 um.
 
-brl_dummy
----------
+Edge cells
+----------
 
-``brl_dummy`` is the bitcell's drawing with three changes of wiring, so its outline, wells, rails and six
-devices are the bitcell's. Its word-line track is a plain Metal1 line that touches no gate, so in a dummy column
-the core row's word line passes through it. Each pass gate's poly runs under the track to a contact in the VSS
-rail on the cell's edge, where it is shared with the neighbouring dummy and with the mirrored row. The qb spine
-runs up into the VDDC rail. The pull-down under q is then on and its pull-up off, so q sits at VSS and the
-dummy holds one state without .nodeset (``tests/test_cells.py::test_dummy_holds_one_state_without_nodeset``
-finds q below 10 mV and the supply current below 20 nA in an operating point at tt and ff_hot). No node floats: in a dummy row the bitlines are the core's, and in a
-dummy column the tiler takes them to VSS.
+A dummy word line is a grid column of ``brl_dummy``. A dummy bit column is a grid row of ``brl_bitcell``
+whose bitlines the tiler ties to fixed levels, BL to VDDC and BLB to VSS. A dummy in the bit-column direction
+cannot turn its pass gates off inside the cell, because its word-line contacts are shared with the core cell
+in the next grid row, so the word line that selects a core row also selects the edge cell in that column. With
+BL at VDDC and BLB at VSS the selected edge cell is written to q = '1', which is the state it is then held in,
+and no current flows through its pass gates once it is there. The corners are ``brl_dummy``.
+
+``brl_dummy`` is the bitcell's drawing with two changes of wiring, so its outline, wells, lines and six devices
+are the bitcell's. Its word-line strip is tied to both VSS lines with Via2, so both pass gates are off, and the
+strip is a VSS pin. The qb node is tied to the upper VDDC line with a Via1 on the pull-up's drain contact. The
+pull-down under q is then on and its pull-up off, so q sits at VSS and the dummy holds one state without
+.nodeset (``tests/test_cells.py`` finds q below 10 mV and the supply current below 20 nA in an operating point
+at tt and ff_hot). No node floats: its bitlines are those of its grid row.
 
 .. image:: dummy.png
-   :width: 50%
+   :width: 25%
 
 Drawn from ``build/gds/brl_dummy.gds`` by ``make pictures``.
 
 ============  ============  ========  ====================  ==========
 Device        Model         W (um)    Drain, gate, source   Body
 ============  ============  ========  ====================  ==========
-xpg_q         sg13_lv_nmos  0.40      BL, VSS, q            VSS
-xpd_q         sg13_lv_nmos  0.80      q, VDDC, VSS          VSS
+xpg_q         sg13_lv_nmos  0.35      BL, VSS, q            VSS
+xpd_q         sg13_lv_nmos  0.40      q, VDDC, VSS          VSS
 xpu_q         sg13_lv_pmos  0.15      q, VDDC, VDDC         VDDC
-xpg_qb        sg13_lv_nmos  0.40      BLB, VSS, VDDC        VSS
-xpd_qb        sg13_lv_nmos  0.80      VDDC, q, VSS          VSS
+xpg_qb        sg13_lv_nmos  0.35      BLB, VSS, VDDC        VSS
+xpd_qb        sg13_lv_nmos  0.40      VDDC, q, VSS          VSS
 xpu_qb        sg13_lv_pmos  0.15      VDDC, q, VDDC         VDDC
 ============  ============  ========  ====================  ==========
 
 The schematic is ``cells/brl_dummy.spice``. The dummy is drawn with the bitcell's sizes
 (``dummy(**bitcell().sizes)``), so a fault that changes the bitcell's sizes changes the dummy's too and the row
-keeps one height. Its ports are those of the bitcell (BL, BLB, WL, VDDC, VSS, same shapes), and it is a row
-cell of ``brl_site``.
+keeps one height. Its ports are BL, BLB, VDDC and VSS with the bitcell's shapes, VSS also on the Metal3 strip,
+and it is a row cell of ``brl_site``.
 
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit f654c73, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit COMMIT, 2026-12-23, after ``make views``.
 
 ====================  ================  ================
 Figure                brl_array8        brl_array16
 ====================  ================  ================
 grid (rows x columns) 10 x 12           18 x 21
 bitcells              64                256
-edge dummies          36                68
+edge cells            36                68
 strap cells           20                54
 devices               600               1944
-outline (um)          28.10 x 31.05     49.30 x 55.09
-area (um2)            872.5             2715.9
-bitcell share         56 %              72 %
-wiring capacitance    280.9 fF          935.4 fF
-wiring resistors      2361              7723
+outline (um)          14.14 x 40.60     23.86 x 72.28
+area (um2)            574.1             1724.6
+bitcell share         46 %              62 %
+wiring capacitance    314.5 fF          1010.2 fF
+wiring resistors      3973              12028
 ====================  ================  ================
 
-The bitcell share is the area of R x C bitcells on their 7.663 um2 pitch over the outline.
+The bitcell share is the area of R x C bitcells on their 4.158 um2 pitch over the outline. Against the
+arrays of the tall cell (872.5 and 2715.9 um2), brl_array8 is 34 % and brl_array16 37 % smaller.
 
 Sign-off
 --------
@@ -170,7 +184,7 @@ lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
 ==========  ==============================================  ==============================================
 
-``brl_dummy`` passes drc between two straps, lvs (6 devices and 5 ports), pex (2.48 fF of wiring) and lef in
+``brl_dummy`` passes drc between two straps, lvs (6 devices and 4 ports), pex (2.42 fF of wiring) and lef in
 the same run, next to the bitcell and the strap.
 
 The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
@@ -179,37 +193,42 @@ row and the generator are placed; until then their rows stand in ``signoff/pendi
 Size sweep
 ----------
 
-Run: ``python -m botrell.studies.sizes --out build/sizes --jobs 2`` on commit b5eca2b, 2026-12-23, two sizes
-side by side, one KLayout thread a tool run. The study compiles each size in a folder of its own, then runs the
-kit's DRC (``run_drc.py``, main and extra rule sets, LU.a and LU.b among them) and the kit's LVS
-(``run_lvs.py``, deep mode, strict ports) on it. These are the kit's KLayout decks, not the Magic and netgen
-flow of ``signoff``. Times are wall seconds on a loaded 8-core machine. Compile times include the start of
-the Python interpreter.
+Run: ``python -m botrell.studies.sizes --out /work/runs/sizes_new --jobs 2`` on the working tree of commit
+COMMIT (the same cells and compiler), 2026-12-23, two sizes side by side, one KLayout thread a tool run. The
+study compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule
+sets, LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports) on it. These are
+the kit's KLayout decks, not the Magic and netgen flow of ``signoff``. Times are wall seconds on a loaded
+8-core machine. Compile times include the start of the Python interpreter.
 
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
-2x2    24             96       166.7     0.4        clean       18.0   match       3.7
-3x5    45             210      327.7     0.5        clean       17.6   match       5.3
-4x12   102            504      744.1     0.5        clean       23.2   match       5.3
-12x4   112            504      771.0     0.4        clean       21.2   match       5.1
-8x8    120            600      872.5     0.4        clean       17.5   match       7.1
-9x9    154            726      1071.0    0.4        clean       20.3   match       4.9
-16x16  378            1944     2715.9    0.4        clean       31.0   match       11.8
-17x31  722            3762     5179.2    0.4        clean       40.3   match       16.2
-32x32  1326           6936     9460.7    0.5        clean       58.7   match       55.5
+2x2    24             96       132.0     0.4        clean       12.7   mismatch    4.0
+3x5    49             210      255.3     0.3        clean       12.7   match       3.7
+4x12   112            504      561.0     0.3        clean       14.6   mismatch    3.6
+12x4   102            504      486.8     0.3        clean       13.8   match       3.9
+8x8    120            600      574.1     0.4        clean       15.1   mismatch    3.8
+9x9    154            726      735.7     0.4        clean       18.1   mismatch    4.0
+16x16  378            1944     1724.6    0.3        clean       25.2   match       8.8
+17x31  759            3762     3454.0    0.3        clean       27.8   mismatch    5.6
+32x32  1326           6936     5873.2    0.3        clean       40.5   match       43.7
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 189 s. No size missed. 3x5, 9x9 and 17x31 have an odd number of core rows, so the upper
-dummy row shares its VSS rail with a core row, whose word-line contacts then face the dummy's poly ties across
-the rail. 9x9 and 17x31 have interior strap columns next to a single core column or a dummy column.
+The whole study took 139 s. Every size is clean in the kit's DRC. The kit's LVS misses at five sizes, and at
+each of them, and at no other, the dummy word line at the right end of the core is turned (its run from the
+last strap has an odd length). In those runs the deck's hierarchical extraction returns ``brl_dummy`` with one
+device and three pins (``brl_array8_extracted.cir`` of the 8x8 run), having lifted the other devices to the
+level above, where a turned and an upright cell share Activ across their common edge; the comparison then fails
+inside ``brl_dummy`` ("Net $3 is not matching any net from reference netlist"). ``signoff``'s LVS, which
+flattens the layout, matches both arrays, and the drawing is the same for every size. The misses stay listed
+here. The kit's deck was not run in flat mode on these sizes, because in flat mode the leaf cells' labels join
+the names of the top-level nets (for example ``BL,BL[0]``) and the strict port check fails on names alone.
 
 Two settings differ from the kit runners' defaults. The density rules are left out, because they are fill
-rules of a whole chip. In a probe run with density on (``build/sizes_probe``, not kept) the bare 2x2 array
-failed nine density categories, among them M1.j at 23 % of Metal1 against a least 35 %, and nothing else.
-The LVS runs in deep mode. In flat mode the leaf cells' labels join the names of the top-level nets (for
-example ``BL,BL[0]``), so the deck's strict port check fails on names alone, and at 32x32 its comparison had
-not ended after 15 minutes.
+rules of a whole chip. In a probe run with density on (``build/sizes_probe``, not kept, on the tall cell's
+arrays) the bare 2x2 array failed nine density categories, among them M1.j at 23 % of Metal1 against a least
+35 %, and nothing else. The LVS runs in deep mode for the reason above, and at 32x32 flat mode had not ended
+its comparison after 15 minutes on the tall cell's array.
 
 The kit's LVS reader takes only M, C, R, Q, L and D lines as devices, so the study hands it a copy of the
 compiled netlist (``NAME_lvs.spice`` in the run folder) in which the 12 kit device calls of the leaf

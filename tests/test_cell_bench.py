@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -275,13 +276,14 @@ def test_leakage_against_single_devices(tmp_path, header):
     bench.measure(tmp_path / "bench", header, SCHEMATIC, VDD)
     cell = spice.printed((tmp_path / "bench" / "state_q.log.txt").read_text(), ["standby_current"])["standby_current"]
     # q at '1': each device alone at the stored state's node voltages, current from every node at VDD
+    width = dict(re.findall(r"^(x\w+) .* w=(\S+)", SCHEMATIC.read_text(), re.M))
     deck = "\n".join(["* devices of the cell, one at a time", f".include {header}",
-                      f"vhigh high 0 {VDD}", "xpd_q high 0 0 0 sg13_lv_nmos w=0.80u l=0.13u",
-                      "xpu_q high 0 high high sg13_lv_pmos w=0.15u l=0.13u",
-                      "xpg_q high 0 high 0 sg13_lv_nmos w=0.40u l=0.13u",
-                      "xpd_qb 0 high 0 0 sg13_lv_nmos w=0.80u l=0.13u",
-                      "xpu_qb 0 high high high sg13_lv_pmos w=0.15u l=0.13u",
-                      "xpg_qb high 0 0 0 sg13_lv_nmos w=0.40u l=0.13u",
+                      f"vhigh high 0 {VDD}", f"xpd_q high 0 0 0 sg13_lv_nmos w={width['xpd_q']} l=0.13u",
+                      f"xpu_q high 0 high high sg13_lv_pmos w={width['xpu_q']} l=0.13u",
+                      f"xpg_q high 0 high 0 sg13_lv_nmos w={width['xpg_q']} l=0.13u",
+                      f"xpd_qb 0 high 0 0 sg13_lv_nmos w={width['xpd_qb']} l=0.13u",
+                      f"xpu_qb 0 high high high sg13_lv_pmos w={width['xpu_qb']} l=0.13u",
+                      f"xpg_qb high 0 0 0 sg13_lv_nmos w={width['xpg_qb']} l=0.13u",
                       ".control", "op", "let drawn = -i(vhigh)", "print drawn", ".endc", ".end", ""])
     devices = spice.printed(spice.run(tmp_path / "devices", "devices", deck), ["drawn"])["drawn"]
     assert cell == pytest.approx(devices, rel=0.10)

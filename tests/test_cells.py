@@ -1,3 +1,4 @@
+import ast
 import subprocess
 from pathlib import Path
 import sys
@@ -12,43 +13,150 @@ from botrell.cells.frame import frame
 from botrell.cells.strap import strap
 from botrell.layout import DrawError, write_gds
 
+ROOT = Path(__file__).resolve().parents[1]
+EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
+STACK = [rules.GATPOLY, rules.CONT, rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3]
 
-def regions(drawn, tmp_path):
-    path = write_gds([drawn.cell], tmp_path / "cell.gds")
+
+def read_back(drawn, tmp_path):
+    path = write_gds([drawn.cell], tmp_path / f"{drawn.cell.name}.gds")
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.cell(drawn.cell.name)
+    return layout, layout.cell(drawn.cell.name)
+
+
+def regions(drawn, tmp_path):
+    layout, top = read_back(drawn, tmp_path)
     return lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
-def gate_widths(drawn, tmp_path):
-    """(x centre, width along the gate) of every channel, in um."""
-    region = regions(drawn, tmp_path)
-    gates = region(rules.ACTIV) & region(rules.GATPOLY)
-    return sorted((round(box.center().x / 1000, 3), round(box.height() / 1000, 3)) for box in (one.bbox() for one in gates.each()))
+def channels(region):
+    """(x, y, width) of every channel, in um."""
+    found = []
+    for piece in (region(rules.ACTIV) & region(rules.GATPOLY)).each():
+        box = piece.bbox()
+        found.append((round(box.center().x / 1000, 3), round(box.center().y / 1000, 3), round(box.height() / 1000, 3)))
+    return found
 
 
-def test_nominal_cell_size():
-    drawn = bitcell()
-    assert (drawn.width, drawn.height) == (2.55, 3.005)
-    assert drawn.area == pytest.approx(7.66275)
+def devices(drawn, tmp_path):
+    """{device: (x, y, width)} of every channel, named by its half and band."""
+    height, p_bottom = drawn.height, drawn.frame.p_bottom
+    halves = {"q": [], "qb": []}
+    for one in channels(regions(drawn, tmp_path)):
+        halves["q" if one[1] < height / 2 else "qb"].append(one)
+    named = {}
+    for side, found in halves.items():
+        # the qb half is the q half turned, so its pass gate is the n band device furthest right
+        n_band = sorted((one for one in found if (one[1] < p_bottom if side == "q" else one[1] > height - p_bottom)),
+                        reverse=side == "qb")
+        p_band = [one for one in found if one not in n_band]
+        assert len(n_band) == 2 and len(p_band) == 1, found
+        named.update({f"pg_{side}": n_band[0], f"pd_{side}": n_band[1], f"pu_{side}": p_band[0]})
+    return named
+
+
+def widths(drawn, tmp_path):
+    return {name: width for name, (_, _, width) in devices(drawn, tmp_path).items()}
+
+
+def nets(drawn, tmp_path):
+    """probe(layer, x, y): the net under a point, from poly up to Metal3."""
+    layout, top = read_back(drawn, tmp_path)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    made = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}d{layer[1]}") for layer in STACK}
+    for layer in STACK:
+        extractor.connect(made[layer])
+    for below, above in zip(STACK, STACK[1:]):
+        extractor.connect(made[below], made[above])
+    extractor.extract_netlist()
+
+    def probe(layer, x, y):
+        net = extractor.probe_net(made[layer], db.DPoint(x, y))
+        return net.cluster_id if net else None
+    return probe
+
+
+def centre(box):
+    return round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3)
+
+
+def test_even_cell_size():
+    drawn = bitcell(**EVEN)
+    assert (drawn.width, drawn.height) == (1.02, 3.76)
+    assert drawn.area == pytest.approx(3.8352)
     assert {one.name for one in drawn.pins} == {"BL", "BLB", "WL", "VDDC", "VSS"}
 
 
+def test_defaults_match_the_schematics():
+    sizes = bitcell().sizes
+    assert dummy().sizes == sizes
+    for name in ("brl_bitcell", "brl_dummy"):
+        lines = [line.split() for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines() if line.startswith("xp")]
+        written = {words[0][1:]: (words[6], words[7]) for words in lines}
+        assert written == {device: (f"w={sizes[device]:.2f}u", f"l={sizes['length']:.2f}u") for device in EVEN}, name
+
+
+def test_lines_and_word_line_strip():
+    drawn = bitcell()
+    lines = [(one.name, centre(one.box)[1]) for one in drawn.pins if one.layer == rules.METAL2]
+    assert lines == drawn.frame.lines()
+    assert [name for name, _ in lines] == ["BL", "VSS", "VDDC", "VDDC", "VSS", "BLB"]
+    for one in drawn.pins:
+        if one.layer == rules.METAL2:
+            assert (one.box[0], one.box[2], round(one.box[3] - one.box[1], 3)) == (0, drawn.width, 0.2), one.name
+
+    # word line strip
+    strip = [one for one in drawn.pins if one.name == "WL"]
+    assert len(strip) == 1 and strip[0].layer == rules.METAL3 and strip[0].direction == "INPUT"
+    x0, y0, x1, y1 = strip[0].box
+    assert (round(x1 - x0, 3), round(x0 + x1, 3)) == (0.4, drawn.width)
+    assert (y0, y1) == (-0.145, round(drawn.height + 0.145, 3))
+
+
 def test_drawn_widths_follow_the_sizes(tmp_path):
-    widths = [width for _, width in gate_widths(bitcell(), tmp_path)]
-    assert sorted(widths) == [0.15, 0.15, 0.4, 0.4, 0.8, 0.8]
+    assert widths(bitcell(**EVEN), tmp_path) == EVEN
+    sizes = {"pd_q": 0.5, "pd_qb": 0.45, "pg_q": 0.35, "pg_qb": 0.4, "pu_q": 0.2, "pu_qb": 0.25}
+    assert widths(bitcell(**sizes), tmp_path) == sizes
 
 
-@pytest.mark.parametrize("sizes, side, expected", [({"pd_q": 0.15}, "q", 0.15), ({"pu_q": 1.0}, "q", 1.0), ({"pd_qb": 0.15}, "qb", 0.15)])
-def test_one_device_changes_alone(tmp_path, sizes, side, expected):
-    drawn = bitcell(**sizes)
-    widths = gate_widths(drawn, tmp_path)
-    middle = drawn.width / 2
-    mine = [width for x, width in widths if (x < middle) == (side == "q")]
-    theirs = [width for x, width in widths if (x < middle) != (side == "q")]
-    assert expected in mine
-    assert sorted(theirs) == [0.15, 0.4, 0.8]
+def test_halves_lie_either_side_of_the_middle(tmp_path):
+    drawn = bitcell(**EVEN)
+    found = devices(drawn, tmp_path)
+    for device in ("pg", "pd", "pu"):
+        x_q, y_q, _ = found[f"{device}_q"]
+        x_qb, y_qb, _ = found[f"{device}_qb"]
+        assert y_q < drawn.height / 2 < y_qb
+        assert (round(x_q + x_qb, 3), round(y_q + y_qb, 3)) == (drawn.width, drawn.height), device
+
+
+@pytest.mark.parametrize("sizes", [{"pd_q": 0.15}, {"pu_q": 1.0}, {"pd_qb": 0.15}, {"pg_qb": 0.2}, {"pu_qb": 0.6}])
+def test_one_device_changes_alone(tmp_path, sizes):
+    assert widths(bitcell(**{**EVEN, **sizes}), tmp_path) == {**EVEN, **sizes}
+
+
+def test_narrow_device_widens_the_pitch():
+    even = bitcell(**EVEN)
+    for sizes in ({"pd_q": 0.15}, {"pg_qb": 0.295}, {"pu_q": 0.295}):
+        assert bitcell(**{**EVEN, **sizes}).width > even.width, sizes
+    assert bitcell(**{**EVEN, "pd_q": 0.35}).width == even.width
+
+    # either half wider
+    pull_down, pull_up = bitcell(**{**EVEN, "pd_q": 0.15}).width, bitcell(**{**EVEN, "pu_q": 0.15}).width
+    assert pull_down > pull_up > even.width
+    assert bitcell(**{**EVEN, "pu_q": 0.15, "pd_qb": 0.15}).width == pull_down
+    assert bitcell(**{**EVEN, "pd_q": 0.15, "pu_qb": 0.15}).width == pull_down
+
+
+@pytest.mark.parametrize("sizes, band", [
+    ({"pd_q": 0.6, "pg_qb": 0.5}, "n"), ({"pd_q": 0.5, "pg_qb": 0.6}, "n"),
+    ({"pg_q": 0.6, "pd_qb": 0.5}, "n"), ({"pg_q": 0.5, "pd_qb": 0.6}, "n"),
+    ({"pu_q": 0.6, "pu_qb": 0.5}, "p"), ({"pu_q": 0.5, "pu_qb": 0.6}, "p"),
+])
+def test_widest_device_sets_its_band(sizes, band):
+    rows = bitcell(**{**EVEN, **sizes}).frame
+    bottom, top = (rows.n_bottom, rows.n_top) if band == "n" else (rows.p_bottom, rows.p_top)
+    assert round(top - bottom, 3) == 0.6
 
 
 def test_strap_follows_the_row_frame():
@@ -56,11 +164,39 @@ def test_strap_follows_the_row_frame():
     assert wide.height > bitcell().height
     assert strap(wide.frame).height == wide.height
     assert strap().height == bitcell().height
-    assert strap().width == 0.8
+    assert strap().width == 1.32
+
+
+def test_strap_lines_pass_through():
+    drawn = strap()
+    lines = [(one.name, centre(one.box)[1]) for one in drawn.pins if one.layer == rules.METAL2]
+    assert lines == drawn.frame.lines()
+    for one in drawn.pins:
+        if one.layer == rules.METAL2:
+            assert (one.box[0], one.box[2]) == (0, drawn.width), one.name
+
+
+def test_strap_supply_lines_join_both_of_their_lines(tmp_path):
+    drawn = strap()
+    upright = {one.name: one.box for one in drawn.pins if one.layer == rules.METAL3}
+    assert {name: centre(box)[0] for name, box in upright.items()} == {"VSS": 0.455, "VDDC": 0.865}
+    for box in upright.values():
+        assert (box[1], box[3]) == (0, drawn.height)
+
+    # nets of the lines
+    probe = nets(drawn, tmp_path)
+    by_name = {}
+    for net, y in drawn.frame.lines():
+        by_name.setdefault(net, set()).add(probe(rules.METAL2, 0.05, y))
+        by_name.setdefault(net, set()).add(probe(rules.METAL2, drawn.width - 0.05, y))
+    for net, box in upright.items():
+        by_name[net].add(probe(rules.METAL3, *centre(box)))
+    assert all(len(found) == 1 for found in by_name.values()), by_name
+    assert len({next(iter(found)) for found in by_name.values()}) == 4
 
 
 def test_well_runs_edge_to_edge(tmp_path):
-    for drawn in (bitcell(), strap()):
+    for drawn in (bitcell(), dummy(), strap()):
         well = regions(drawn, tmp_path)(rules.NWELL)
         assert well.count() == 1
         box = well.bbox()
@@ -72,40 +208,110 @@ def test_well_runs_edge_to_edge(tmp_path):
     ({"pg_qb": -0.4}, "under the least"),
     ({"pu_q": "0.15"}, "must be a number"),
     ({"pd_qb": float("nan")}, "finite"),
+    ({"pu_qb": True}, "must be a number"),
     ({"pg_q": 0.4025}, "off the 0.005 um grid"),
-    ({"length": 0.2}, "minimum length"),
+    ({"length": 0.135}, "minimum length"),
+    ({"length": 0.125}, "under the least 0.13"),
 ])
 def test_bad_requests_fail(sizes, words):
     with pytest.raises(DrawError, match=words):
         bitcell(**sizes)
+    with pytest.raises(DrawError, match=words):
+        dummy(**sizes)
+
+
+def test_least_sizes_are_drawn():
+    # bands never drop under the contact region, so the least sizes keep the height
+    drawn = bitcell(**{name: 0.15 for name in EVEN})
+    assert drawn.height == bitcell(**EVEN).height
 
 
 def test_frame_refuses_a_narrow_device():
     with pytest.raises(DrawError):
         frame(pd=(0.10, 0.80))
+    with pytest.raises(DrawError):
+        frame(pu=(0.30, 0.145))
 
 
-@pytest.mark.parametrize("argv", [["--pd-q", "0.1"], ["--pu-qb", "-1"], ["--pg-q", "wide"], ["--pd-q", "0.801"]])
-def test_command_writes_nothing_on_a_bad_request(tmp_path, argv):
+def run_cells(*argv):
+    return subprocess.run([sys.executable, "-m", "botrell.cells", *argv], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["bitcell", "--pd-q", "0.145"], "pd_q = 0.145 um is under the least 0.15"),
+    (["bitcell", "--pu-qb", "-1"], "under the least"),
+    (["bitcell", "--pg-q", "wide"], "'wide' is not a size in um"),
+    (["bitcell", "--pd-q", ""], "is not a size in um"),
+    (["bitcell", "--pd-q", "0.801"], "off the 0.005 um grid"),
+    (["dummy", "--length", "0.135"], "minimum length"),
+    (["strap", "--pd-q", "0.3"], "unrecognized arguments"),
+    (["widget"], "invalid choice: 'widget'"),
+    ([], "required"),
+])
+def test_command_writes_nothing_on_a_bad_request(tmp_path, argv, words):
     out = tmp_path / "out"
-    result = subprocess.run([sys.executable, "-m", "botrell.cells.bitcell", *argv, "--out", str(out)], capture_output=True, text=True)
+    result = run_cells(*argv, "--out", str(out)) if argv else run_cells()
     assert result.returncode != 0
-    assert result.stderr.strip()
+    assert words in result.stderr
     assert not out.exists()
 
 
 def test_command_draws_a_good_request(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "botrell.cells.bitcell", "--pd-q", "0.7", "--out", str(tmp_path)], capture_output=True, text=True)
+    result = run_cells("bitcell", "--pd-q", "0.7", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "gds" / "brl_bitcell.gds").stat().st_size > 0
-    assert "SIZE 2.55 BY 3.005 ;" in (tmp_path / "lef" / "brl_bitcell.lef").read_text()
+    gds, lef = tmp_path / "gds" / "brl_bitcell.gds", tmp_path / "lef" / "brl_bitcell.lef"
+    assert result.stdout.split() == [str(gds), str(lef)]
+    expected = bitcell(pd_q=0.7)
+    assert expected.height != bitcell().height
+    assert f"SIZE {expected.width:g} BY {expected.height:g} ;" in lef.read_text()
+
+    # read back
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("brl_bitcell")
+    drawn = channels(lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged())
+    assert sorted(width for _, _, width in drawn) == sorted(widths(expected, tmp_path).values())
+    assert widths(expected, tmp_path)["pd_q"] == 0.7
+
+
+@pytest.mark.parametrize("name", ["dummy", "strap"])
+def test_command_draws_each_cell(tmp_path, name):
+    result = run_cells(name, "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == [f"gds/brl_{name}.gds", f"lef/brl_{name}.lef"]
+
+
+def test_generators_do_not_import_the_views():
+    # views imports every generator, so a generator that imports views closes an import circle
+    for path in sorted((ROOT / "src" / "botrell" / "cells").glob("*.py")):
+        if path.name == "__main__.py":
+            continue
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                base = node.module or ""
+                names = [base] + [f"{base}.{alias.name}".lstrip(".") for alias in node.names]
+                if node.level == 2:
+                    names = [f"botrell.{name}".rstrip(".") for name in names]
+                elif node.level == 1:
+                    names = [f"botrell.cells.{name}".rstrip(".") for name in names]
+            else:
+                continue
+            assert not any(name == "botrell.views" or name.startswith("botrell.views.") for name in names), path.name
+
+    loaded = subprocess.run([sys.executable, "-c", "import sys, botrell.cells.bitcell, botrell.cells.dummy, botrell.cells.strap; "
+                             "print('botrell.views' in sys.modules)"], capture_output=True, text=True)
+    assert loaded.stdout.strip() == "False", loaded.stderr
 
 
 def test_dummy_has_the_bitcell_outline_and_devices(tmp_path):
     core, edge = bitcell(), dummy()
     assert (edge.width, edge.height, edge.site) == (core.width, core.height, core.site)
-    assert [(one.name, one.box) for one in edge.pins] == [(one.name, one.box) for one in core.pins]
-    assert gate_widths(edge, tmp_path) == gate_widths(core, tmp_path)
+    renamed = [("VSS" if one.name == "WL" else one.name, one.layer, one.box) for one in core.pins]
+    assert [(one.name, one.layer, one.box) for one in edge.pins] == renamed
+    assert devices(edge, tmp_path) == devices(core, tmp_path)
 
 
 def test_dummy_follows_the_bitcell_sizes():
@@ -114,41 +320,57 @@ def test_dummy_follows_the_bitcell_sizes():
     assert dummy(**wide.sizes).sizes == wide.sizes
 
 
-def test_dummy_word_line_reaches_no_gate(tmp_path):
-    for drawn, contacts in ((bitcell(), 2), (dummy(), 0)):
+def test_dummy_strip_is_labelled_vss(tmp_path):
+    for drawn, name in ((bitcell(), "WL"), (dummy(), "VSS")):
+        layout, top = read_back(drawn, tmp_path)
+        labels = [shape.text.string for shape in top.shapes(layout.layer(*rules.METAL3_TEXT)).each() if shape.is_text()]
+        assert labels == [name]
+        strip = [one for one in drawn.pins if one.layer == rules.METAL3]
+        assert [one.name for one in strip] == [name]
+    assert "WL" not in {one.name for one in dummy().pins}
+    assert next(one for one in dummy().pins if one.layer == rules.METAL3).use == "GROUND"
+
+
+def test_dummy_strip_ties_to_the_ground_lines(tmp_path):
+    for drawn, ties in ((bitcell(), 0), (dummy(), 2)):
+        grounds = [y for net, y in drawn.frame.lines() if net == "VSS"]
         region = regions(drawn, tmp_path)
-        line = [one.box for one in drawn.pins if one.name == "WL"][0]
-        track = db.Region(db.Box(*(round(value * 1000) for value in line)))
-        assert (region(rules.CONT) & track).count() == contacts
+        x0, _, x1, _ = next(one.box for one in drawn.pins if one.layer == rules.METAL3)
+        on_ground = db.Region([db.Box(round(x0 * 1000), round((y - 0.1) * 1000), round(x1 * 1000), round((y + 0.1) * 1000))
+                               for y in grounds])
+        assert (region(rules.VIA2) & on_ground).count() == ties, drawn.cell.name
 
 
 def test_dummy_pass_gates_and_qb_are_tied(tmp_path):
-    drawn = dummy()
-    region = regions(drawn, tmp_path)
-    rails = {one.name: db.Region(db.Box(*(round(value * 1000) for value in one.box))) for one in drawn.pins if one.layer == rules.METAL1}
+    for drawn in (bitcell(), dummy()):
+        probe = nets(drawn, tmp_path)
+        gate = {name: probe(rules.GATPOLY, x, y) for name, (x, y, _) in devices(drawn, tmp_path).items()}
+        strip = probe(rules.METAL3, *centre(next(one.box for one in drawn.pins if one.layer == rules.METAL3)))
+        lines = [(net, probe(rules.METAL2, 0.05, y)) for net, y in drawn.frame.lines()]
+        ground = {found for net, found in lines if net == "VSS"}
+        supply = [found for net, found in lines if net == "VDDC"]
 
-    # both pass gates' poly runs to a contact in the VSS rail on a cell edge
-    poly = region(rules.GATPOLY)
-    in_rail = region(rules.CONT).interacting(rails["VSS"])
-    tied = poly.interacting(in_rail)
-    assert tied.count() == 2
-    assert sorted(round(piece.bbox().center().x / 1000, 3) for piece in in_rail.each()) == [0.0, 1.275, 2.55]
-    assert (tied & region(rules.ACTIV)).count() == 2
-
-    # the qb spine is one piece with the VDDC rail, the q spine is not
-    metal = region(rules.METAL1)
-    rail = metal.interacting(rails["VDDC"])
-    spines = [piece for piece in (region(rules.CONT) & region(rules.ACTIV)).each() if 2.3 < piece.bbox().center().y / 1000 < 2.6]
-    joined = [rail.interacting(db.Region(piece)).count() == 1 for piece in sorted(spines, key=lambda one: one.bbox().left)]
-    assert joined == [False, True]
+        # pd_q's gate is qb, pd_qb's gate is q
+        assert gate["pg_q"] == gate["pg_qb"] == strip
+        q, qb = gate["pd_qb"], gate["pd_q"]
+        assert q != qb
+        if drawn.cell.name == "brl_dummy":
+            assert ground == {strip}
+            assert qb == supply[1] != supply[0]
+            assert q not in {*ground, *supply}
+        else:
+            assert strip not in {*ground, *supply}
+            assert {q, qb}.isdisjoint({*ground, *supply})
 
 
 @pytest.mark.parametrize("process, temp", [("tt", 27), ("ff", 125)])
 def test_dummy_holds_one_state_without_nodeset(tmp_path, process, temp):
-    schematic = (Path(__file__).resolve().parents[1] / "cells" / "brl_dummy.spice").read_text()
+    schematic = (ROOT / "cells" / "brl_dummy.spice").read_text()
+    ports, _ = spice.subcircuit(schematic, "brl_dummy")
+    assert ports == ["BL", "BLB", "VDDC", "VSS"]
     deck = "\n".join([
         "edge dummy operating point", spice.corner_header(process, temp), schematic,
-        "x1 bl blb wl vddc 0 brl_dummy", "vdd vddc 0 1.2", "vbl bl 0 1.2", "vblb blb 0 1.2", "vwl wl 0 1.2",
+        "x1 bl blb vddc 0 brl_dummy", "vdd vddc 0 1.2", "vbl bl 0 1.2", "vblb blb 0 1.2",
         ".control", "op", "print v(x1.q)", "print -i(vdd)", ".endc", ".end", ""])
     log = spice.run(tmp_path, "dummy", deck)
     values = spice.printed(log, ["v(x1.q)", "-i(vdd)"])

@@ -8,13 +8,20 @@ import klayout.db as db
 import pytest
 
 from botrell import rules
+from botrell.cells.bitcell import bitcell
+from botrell.cells.dummy import dummy
+from botrell.cells.strap import strap
 from botrell.compiler.compile import build, compile_array, leaf_cells
 from botrell.compiler.netlist import netlist
-from botrell.compiler.plan import CORE, DUMMY, STRAP, column_kinds, plan
+from botrell.compiler.plan import (CORE, DUMMY, MARGIN, STRAP, bit_kinds, bit_nets, flipped, leaf, plan, turned,
+                                   word_kinds)
 from botrell.layout import DrawError
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 DEVICES = {CORE: 6, DUMMY: 6, STRAP: 0}
+EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
+STACK = [rules.GATPOLY, rules.CONT, rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3, rules.VIA3,
+         rules.METAL4]
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +31,8 @@ def leaves():
 
 def expected(rows, cols):
     """Instance counts worked out by hand from the floorplan rules."""
-    straps = 2 + (cols - 1) // 8
-    return {CORE: rows * cols, DUMMY: 2 * (cols + 2) + 2 * rows, STRAP: (rows + 2) * straps}
+    straps = 2 + (rows - 1) // 8
+    return {CORE: rows * (cols + 2), DUMMY: 2 * (cols + 2), STRAP: straps * (cols + 2)}
 
 
 def array_body(text, name):
@@ -42,43 +49,88 @@ def flat(gds, name):
     return layout, top, lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
+def nets(layout, top):
+    """probe(layer, x, y): the net under a point, from poly up to Metal4."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    made = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}d{layer[1]}") for layer in STACK}
+    for layer in STACK:
+        extractor.connect(made[layer])
+    for below, above in zip(STACK, STACK[1:]):
+        extractor.connect(made[below], made[above])
+    extractor.extract_netlist()
+
+    def probe(layer, x, y):
+        net = extractor.probe_net(made[layer], db.DPoint(x, y))
+        return net.cluster_id if net else None
+    return probe
+
+
+def in_place(place, cells, x, y):
+    """A point of a leaf cell moved to where the plan puts it."""
+    drawn = cells[place.cell]
+    x = drawn.width - x if place.turned else x
+    y = drawn.height - y if place.flipped else y
+    return round(place.x + x, 3), round(place.y + y, 3)
+
+
+def dbu_box(box):
+    return db.Box(*(round(value * 1000) for value in box))
+
+
 @pytest.mark.parametrize("rows, cols", [(4, 12), (12, 4)])
 def test_counts_follow_the_plan(tmp_path, rows, cols):
     floorplan, paths = compile_array(rows, cols, tmp_path)
     counts = expected(rows, cols)
     assert {cell: floorplan.count(cell) for cell in counts} == counts
 
-    # netlist: instances of each leaf, and devices once flattened
+    # netlist counts
     header, body = array_body(paths[1].read_text(), floorplan.name)
     used = {cell: sum(1 for line in body if line.split()[-1] == cell) for cell in counts}
     assert used == counts
-    assert sum(DEVICES[cell] * number for cell, number in used.items()) == 6 * (rows * cols + counts[DUMMY])
+    assert sum(DEVICES[cell] * number for cell, number in used.items()) == 6 * (rows + 2) * (cols + 2)
     assert header.split()[2:] == [port.name for port in floorplan.ports]
 
-    # layout: references of each leaf, and channels once flattened
+    # layout counts
     _, top, region = flat(paths[0], floorplan.name)
     placed = {}
     for instance in top.each_inst():
         placed[instance.cell.name] = placed.get(instance.cell.name, 0) + 1
     assert placed == counts
     channels = (region(rules.ACTIV) & region(rules.GATPOLY)).count()
-    assert channels == 6 * (rows * cols + counts[DUMMY])
+    assert channels == 6 * (rows + 2) * (cols + 2)
 
 
 def test_unequal_sides_are_not_swapped(leaves):
-    tall, wide = plan(12, 4, leaves), plan(4, 12, leaves)
-    assert (tall.rows, tall.cols) == (12, 4) and (wide.rows, wide.cols) == (4, 12)
-    assert tall.height > wide.height and tall.width < wide.width
-    assert [pin.name for pin in tall.pins if pin.name.startswith("WL[")][-1] == "WL[11]"
-    assert [pin.name for pin in wide.pins if pin.name.startswith("BL[")][-1] == "BL[11]"
+    words, bits = plan(12, 4, leaves), plan(4, 12, leaves)
+    assert (words.rows, words.cols) == (12, 4) and (bits.rows, bits.cols) == (4, 12)
+
+    # grid columns are word lines
+    assert words.width > bits.width and words.height < bits.height
+    assert (len(words.word_kinds), len(words.bit_kinds)) == (12 + 5, 4 + 2)
+    assert (len(bits.word_kinds), len(bits.bit_kinds)) == (4 + 4, 12 + 2)
+    assert [pin.name for pin in words.pins if pin.name.startswith("WL[")][-1] == "WL[11]"
+    assert [pin.name for pin in bits.pins if pin.name.startswith("BL[")][-1] == "BL[11]"
 
 
-def test_straps_for_a_width_that_is_no_multiple_of_eight(tmp_path, leaves):
-    assert column_kinds(12) == ["strap", "dummy", *range(8), "strap", *range(8, 12), "dummy", "strap"]
-    assert column_kinds(8) == ["strap", "dummy", *range(8), "dummy", "strap"]
-    assert column_kinds(17).count("strap") == 4
+def test_even_sized_arrays():
+    core = bitcell(**EVEN)
+    cells = {CORE: core, DUMMY: dummy(**EVEN), STRAP: strap(core.frame)}
+    for size, outline in ((8, (13.84, 38.6)), (16, (23.32, 68.68))):
+        floorplan = plan(size, size, cells)
+        assert (floorplan.width, floorplan.height) == outline
 
-    floorplan, paths = compile_array(3, 12, tmp_path)
+
+def test_straps_after_every_eighth_word_line(tmp_path, leaves):
+    assert word_kinds(2) == ["strap", "dummy", 0, 1, "dummy", "strap"]
+    assert word_kinds(8) == ["strap", "dummy", *range(8), "dummy", "strap"]
+    assert word_kinds(9) == ["strap", "dummy", *range(8), "strap", 8, "dummy", "strap"]
+    assert word_kinds(12) == ["strap", "dummy", *range(8), "strap", *range(8, 12), "dummy", "strap"]
+    assert word_kinds(16).count("strap") == 3
+    assert word_kinds(17).count("strap") == 4
+    assert word_kinds(32).count("strap") == 5
+    assert bit_kinds(2) == ["dummy", 0, 1, "dummy"]
+
+    floorplan, paths = compile_array(12, 3, tmp_path)
     strap_width, core_width = leaves[STRAP].width, leaves[CORE].width
     margin = floorplan.column_x[0]
     lefts = [margin, margin + strap_width + 9 * core_width, margin + 2 * strap_width + 14 * core_width]
@@ -90,11 +142,20 @@ def test_straps_for_a_width_that_is_no_multiple_of_eight(tmp_path, leaves):
 
 @pytest.mark.parametrize("rows, cols, words", [
     (1, 8, "rows = 1"), (33, 8, "rows = 33"), (8, 1, "columns = 1"), (8, 33, "columns = 33"),
-    (8.0, 8, "whole number"), (True, 8, "whole number"), (8, "8", "whole number"),
+    (8.0, 8, "whole number"), (True, 8, "whole number"), (8, "8", "whole number"), (None, 8, "whole number"),
 ])
 def test_refused_sizes(leaves, rows, cols, words):
     with pytest.raises(DrawError, match=words):
         plan(rows, cols, leaves)
+
+
+def test_refused_leaf_cells(leaves):
+    with pytest.raises(DrawError, match="brl_strap"):
+        plan(2, 2, {name: drawn for name, drawn in leaves.items() if name != STRAP})
+    with pytest.raises(DrawError, match="share one height"):
+        plan(2, 2, {**leaves, STRAP: strap(bitcell(pu_q=1.0).frame)})
+    with pytest.raises(DrawError, match="outline of brl_bitcell"):
+        plan(2, 2, {**leaves, DUMMY: dummy(**{**leaves[CORE].sizes, "pd_q": 0.15})})
 
 
 def test_missing_leaf_schematic(tmp_path):
@@ -110,20 +171,82 @@ def test_missing_leaf_schematic(tmp_path):
 def test_leaf_without_its_subcircuit(tmp_path):
     folder = tmp_path / "cells"
     shutil.copytree(CELLS, folder)
-    (folder / "brl_strap.spice").write_text("* brl_strap\n.subckt brl_tap VDDC VSS WL\n.ends\n")
+    (folder / "brl_strap.spice").write_text("* brl_strap\n.subckt brl_tap BL BLB VDDC VSS\n.ends\n")
     with pytest.raises(DrawError, match="no .subckt brl_strap"):
         build(2, 2, folder)
 
 
+def test_leaf_with_a_port_the_plan_lacks(tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(CELLS, folder)
+    (folder / "brl_dummy.spice").write_text("* brl_dummy\n.subckt brl_dummy BL BLB WL VDDC VSS\n.ends\n")
+    with pytest.raises(DrawError, match="brl_dummy no net for WL"):
+        build(2, 2, folder)
+
+
 def test_every_net_of_a_grid_cell(leaves):
-    floorplan = plan(2, 3, leaves)
+    floorplan = plan(3, 2, leaves)
+    assert floorplan.bit_kinds == ["dummy", 0, 1, "dummy"]
+    assert floorplan.word_kinds == ["strap", "dummy", 0, 1, 2, "dummy", "strap"]
     by_place = {(place.grid_row, place.grid_col): place for place in floorplan.places}
-    corner, edge_row, edge_col, core = by_place[0, 1], by_place[0, 2], by_place[1, 1], by_place[2, 4]
-    assert corner.nets == {"VDDC": "VDDC", "VSS": "VSS", "WL": "VSS", "BL": "VSS", "BLB": "VSS"}
-    assert edge_row.nets["WL"] == "VSS" and edge_row.nets["BL"] == "BL[0]"
-    assert edge_col.nets["WL"] == "WL[0]" and edge_col.nets["BLB"] == "VSS"
-    assert (core.cell, core.nets["WL"], core.nets["BL"], core.nets["BLB"]) == (CORE, "WL[1]", "BL[2]", "BLB[2]")
-    assert [place.mirrored for place in floorplan.places if place.grid_col == 0] == [False, True, False, True]
+    supplies = {"VDDC": "VDDC", "VSS": "VSS"}
+
+    # dummy grid rows
+    assert (by_place[0, 2].cell, by_place[0, 2].nets) == (CORE, {**supplies, "BL": "VDDC", "BLB": "VSS", "WL": "WL[0]"})
+    assert (by_place[3, 4].cell, by_place[3, 4].nets) == (CORE, {**supplies, "BL": "VDDC", "BLB": "VSS", "WL": "WL[2]"})
+
+    # dummy grid columns
+    assert (by_place[0, 1].cell, by_place[0, 1].nets) == (DUMMY, {**supplies, "BL": "VDDC", "BLB": "VSS"})
+    assert (by_place[1, 5].cell, by_place[1, 5].nets) == (DUMMY, {**supplies, "BL": "BL[0]", "BLB": "BLB[0]"})
+    assert (by_place[2, 0].cell, by_place[2, 0].nets) == (STRAP, {**supplies, "BL": "BL[1]", "BLB": "BLB[1]"})
+    assert (by_place[2, 4].cell, by_place[2, 4].nets) == (CORE, {**supplies, "BL": "BL[1]", "BLB": "BLB[1]", "WL": "WL[2]"})
+
+    for place in floorplan.places:
+        bit, word = floorplan.bit_kinds[place.grid_row], floorplan.word_kinds[place.grid_col]
+        assert place.cell == leaf(word)
+        assert (place.nets["BL"], place.nets["BLB"]) == bit_nets(bit)
+        assert place.nets.get("WL") == (f"WL[{word}]" if place.cell == CORE else None)
+    assert (bit_nets("dummy"), bit_nets(7)) == (("VDDC", "VSS"), ("BL[7]", "BLB[7]"))
+    assert (leaf("strap"), leaf("dummy"), leaf(0), leaf(31)) == (STRAP, DUMMY, CORE, CORE)
+
+
+def test_cells_beside_each_strap_start_unturned(leaves):
+    floorplan = plan(9, 2, leaves)
+    kinds = floorplan.word_kinds
+    assert kinds == ["strap", "dummy", *range(8), "strap", 8, "dummy", "strap"]
+    assert [turned(kinds, grid_col) for grid_col in range(len(kinds))] == \
+        [False, False, True, False, True, False, True, False, True, False, False, False, True, False]
+    assert [turned(word_kinds(2), grid_col) for grid_col in range(6)] == [False, False, True, False, True, False]
+    for grid_col, kind in enumerate(kinds):
+        if kind != "strap" and kinds[grid_col - 1] == "strap":
+            assert not turned(kinds, grid_col)
+        if kind != "strap" and kinds[grid_col - 1] != "strap":
+            assert turned(kinds, grid_col) != turned(kinds, grid_col - 1)
+
+    # flipped grid rows
+    assert [flipped(grid_row) for grid_row in range(4)] == [False, True, False, True]
+    for place in floorplan.places:
+        assert (place.flipped, place.turned) == (flipped(place.grid_row), turned(kinds, place.grid_col)), place.name
+
+
+def test_tiler_places_each_cell_as_planned(tmp_path, leaves):
+    floorplan, paths = compile_array(9, 2, tmp_path)
+    _, top, _ = flat(paths[0], floorplan.name)
+    by_box = {}
+    for place in floorplan.places:
+        drawn = leaves[place.cell]
+        by_box[round(place.x, 3), round(place.y, 3), round(place.x + drawn.width, 3), round(place.y + drawn.height, 3)] = place
+    instances = list(top.each_inst())
+    assert len(instances) == len(floorplan.places)
+
+    # two probe points a leaf
+    for instance in instances:
+        outline = instance.dbbox(instance.cell.layout().layer(*rules.PR_BOUNDARY))
+        place = by_box[round(outline.left, 3), round(outline.bottom, 3), round(outline.right, 3), round(outline.top, 3)]
+        assert instance.cell.name == place.cell
+        for x, y in ((0.1, 0.42), (0.3, 1.0)):
+            moved = instance.dcplx_trans * db.DPoint(x, y)
+            assert (round(moved.x, 3), round(moved.y, 3)) == in_place(place, leaves, x, y), place.name
 
 
 def test_netlist_lines_and_header(leaves):
@@ -136,39 +259,101 @@ def test_netlist_lines_and_header(leaves):
     assert len(body) == len(floorplan.places)
 
 
+def test_netlist_follows_the_leaf_ports(leaves):
+    floorplan = plan(3, 2, leaves)
+    _, body = array_body(netlist(floorplan, CELLS, "test"), floorplan.name)
+    lines = {line.split()[0]: line for line in body}
+    assert lines["xr0c2"] == "xr0c2 VDDC VSS WL[0] VDDC VSS brl_bitcell"
+    assert lines["xr2c4"] == "xr2c4 BL[1] BLB[1] WL[2] VDDC VSS brl_bitcell"
+    assert lines["xr1c1"] == "xr1c1 BL[0] BLB[0] VDDC VSS brl_dummy"
+    assert lines["xr3c6"] == "xr3c6 VDDC VSS VDDC VSS brl_strap"
+
+
 def test_dummy_ties_in_the_top_cell(tmp_path):
-    floorplan, paths = compile_array(3, 2, tmp_path)
-    _, top, region = flat(paths[0], floorplan.name)
-    metal1, metal2, via1 = region(rules.METAL1), region(rules.METAL2), region(rules.VIA1)
-    height, margin = floorplan.row_height, floorplan.column_x[0]
+    floorplan, paths = compile_array(9, 2, tmp_path)
+    layout, top, _ = flat(paths[0], floorplan.name)
+    straps = [grid_col for grid_col, kind in enumerate(floorplan.word_kinds) if kind == "strap"]
+    assert len(straps) == 3
+    strap_boxes = [db.DBox(floorplan.column_x[grid_col], 0, floorplan.column_x[grid_col] + floorplan.column_width[grid_col],
+                           floorplan.height) for grid_col in straps]
+    dummy_rows = [db.DBox(0, floorplan.row_y(grid_row), floorplan.width, floorplan.row_y(grid_row) + floorplan.row_height)
+                  for grid_row in (0, len(floorplan.bit_kinds) - 1)]
 
-    # each dummy row's word line track and its VSS rail are one piece of Metal1
-    for grid_row in (0, len(floorplan.row_kinds) - 1):
-        bottom = floorplan.row_y(grid_row)
-        wl = 0.365 if grid_row % 2 == 0 else height - 0.365
-        rail = 0.0 if grid_row % 2 == 0 else height
-        probe = db.Region([db.Box(round((margin + 0.4) * 1000), round((bottom + y) * 1000), round((margin + 0.41) * 1000),
-                                  round((bottom + y) * 1000) + 10) for y in (wl, rail)])
-        touched = [piece for piece in metal1.each() if probe.interacting(db.Region(piece)).count() == 2]
-        assert len(touched) == 1
+    def own(layer):
+        return [shape.dbbox() for shape in top.shapes(layout.layer(*layer)).each()]
 
-    # each dummy column's bitlines land on the lower rail through Via1
-    rail = db.Region(db.Box(0, round((floorplan.row_y(0) - 0.105) * 1000), round(floorplan.width * 1000), round((floorplan.row_y(0) + 0.105) * 1000)))
-    landed = via1 & rail
-    assert landed.count() == 4 + floorplan.column_kinds.count("strap")
-    assert metal2.interacting(landed).count() >= 4
+    # dummy bitline ties
+    via2 = own(rules.VIA2)
+    assert len(via2) == 2 * 2 * len(straps)
+    for box in via2:
+        assert any(one.contains(box.center()) for one in strap_boxes), box
+        assert any(one.contains(box.center()) for one in dummy_rows), box
+
+    # rails onto strap lines
+    via3 = own(rules.VIA3)
+    rails = [db.DBox(*one.box) for one in floorplan.pins if one.layer == rules.METAL4]
+    assert len(via3) == 2 * 2 * len(straps)
+    for rail in rails:
+        assert sum(1 for box in via3 if box.inside(rail)) == 2 * len(straps)
 
 
-def test_pins_lie_on_their_metal_and_edges(tmp_path):
-    floorplan, paths = compile_array(2, 9, tmp_path)
+def test_every_leaf_pin_on_its_planned_net(tmp_path, leaves):
+    floorplan, paths = compile_array(9, 3, tmp_path)
+    layout, top, _ = flat(paths[0], floorplan.name)
+    probe = nets(layout, top)
+
+    # array pins
+    found = {}
+    for one in floorplan.pins:
+        found.setdefault(one.name, set()).add(probe(one.layer, (one.box[0] + one.box[2]) / 2, (one.box[1] + one.box[3]) / 2))
+    assert sorted(found) == sorted(port.name for port in floorplan.ports)
+    assert all(len(net) == 1 and None not in net for net in found.values()), found
+    net_of = {name: next(iter(net)) for name, net in found.items()}
+    assert len(set(net_of.values())) == len(net_of)
+
+    # every leaf pin
+    for place in floorplan.places:
+        for one in leaves[place.cell].pins:
+            point = in_place(place, leaves, (one.box[0] + one.box[2]) / 2, (one.box[1] + one.box[3]) / 2)
+            assert probe(one.layer, *point) == net_of[place.nets[one.name]], (place.name, one.name, point)
+
+
+def test_pins_lie_on_their_metal_and_edges(tmp_path, leaves):
+    floorplan, paths = compile_array(9, 3, tmp_path)
     _, top, region = flat(paths[0], floorplan.name)
     for one in floorplan.pins:
-        box = db.Box(*(round(value * 1000) for value in one.box))
-        assert (db.Region(box) - region(one.layer)).is_empty(), one.name
-        assert box.left == 0 or box.bottom == 0, one.name
-    labels = {shape.text.string for layer in (rules.METAL1_TEXT, rules.METAL2_TEXT, rules.METAL3_TEXT)
+        assert (db.Region(dbu_box(one.box)) - region(one.layer)).is_empty(), one.name
+    labels = {shape.text.string for layer in (rules.METAL1_TEXT, rules.METAL2_TEXT, rules.METAL3_TEXT, rules.METAL4_TEXT)
               for shape in top.shapes(top.layout().layer(*layer)).each() if shape.is_text()}
     assert labels == {port.name for port in floorplan.ports}
+    assert sorted(one.name for one in floorplan.pins) == sorted(port.name for port in floorplan.ports)
+
+    # word line pins
+    strip = next(one.box for one in leaves[CORE].pins if one.name == "WL")
+    for grid_col, kind in enumerate(floorplan.word_kinds):
+        if isinstance(kind, int):
+            one = next(pin for pin in floorplan.pins if pin.name == f"WL[{kind}]")
+            left = floorplan.column_x[grid_col]
+            assert (one.layer, one.box[1], one.box[3]) == (rules.METAL3, 0, MARGIN)
+            assert (round(one.box[0] - left, 3), round(one.box[2] - left, 3)) == (strip[0], strip[2])
+
+    # bitline pins
+    for grid_row, kind in enumerate(floorplan.bit_kinds):
+        if isinstance(kind, int):
+            for port in ("BL", "BLB"):
+                one = next(pin for pin in floorplan.pins if pin.name == f"{port}[{kind}]")
+                line = next(pin.box for pin in leaves[CORE].pins if pin.name == port)
+                bottom = floorplan.row_y(grid_row)
+                y0, y1 = (floorplan.row_height - line[3], floorplan.row_height - line[1]) if grid_row % 2 else (line[1], line[3])
+                assert (one.layer, one.box[0], one.box[2]) == (rules.METAL2, 0, MARGIN)
+                assert (round(one.box[1] - bottom, 3), round(one.box[3] - bottom, 3)) == (round(y0, 3), round(y1, 3))
+
+    # supply rails
+    for name, grid_row in (("VSS", 0), ("VDDC", len(floorplan.bit_kinds) - 1)):
+        one = next(pin for pin in floorplan.pins if pin.name == name)
+        middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
+        assert one.layer == rules.METAL4
+        assert one.box == pytest.approx((0, middle - 0.5, floorplan.width, middle + 0.5))
 
 
 def test_lef_lists_every_port_and_blocks_the_rest(tmp_path):
@@ -178,13 +363,16 @@ def test_lef_lists_every_port_and_blocks_the_rest(tmp_path):
     assert re.findall(r"^  PIN (\S+)$", text, re.M) == [port.name for port in floorplan.ports]
     assert f"SIZE {floorplan.width:g} BY {floorplan.height:g} ;" in text
     assert "CLASS BLOCK ;" in text and "SITE" not in text
+    for name, layer in (("WL[0]", "Metal3"), ("BL[0]", "Metal2"), ("VSS", "Metal4"), ("VDDC", "Metal4")):
+        block = text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0]
+        assert re.findall(r"LAYER (\S+) ;", block) == [layer], name
 
     # obstructions and pins tile the outline of every metal
     section = text.split("  OBS\n")[1].split("  END\n")[0]
-    for name, layer in (("Metal1", rules.METAL1), ("Metal2", rules.METAL2), ("Metal3", rules.METAL3)):
+    for name, layer in (("Metal1", rules.METAL1), ("Metal2", rules.METAL2), ("Metal3", rules.METAL3), ("Metal4", rules.METAL4)):
         rows = section.split(f"LAYER {name} ;")[1].split("LAYER")[0]
         boxes = [db.Box(*(round(float(value) * 1000) for value in line.split()[1:5])) for line in rows.splitlines() if "RECT" in line]
-        pins = [db.Box(*(round(value * 1000) for value in one.box)) for one in floorplan.pins if one.layer == layer]
+        pins = [dbu_box(one.box) for one in floorplan.pins if one.layer == layer]
         outline = db.Region(db.Box(0, 0, round(floorplan.width * 1000), round(floorplan.height * 1000)))
         assert (db.Region(boxes + pins) ^ outline).is_empty()
         assert (db.Region(boxes) & db.Region(pins)).is_empty()

@@ -2,10 +2,19 @@ import re
 
 import pytest
 
+from botrell import rules
 from botrell.cells.bitcell import bitcell
+from botrell.cells.dummy import dummy
+from botrell.cells.strap import strap
 from botrell.layout import DrawError
 from botrell.lef import obstructions
-from botrell.views import write_views
+from botrell.views import drawn_cells, write_views
+
+
+def pin_layers(text, name):
+    """The metal layers of one PIN in a LEF macro."""
+    block = text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0]
+    return re.findall(r"LAYER (\S+) ;", block)
 
 
 def test_views_write_every_file(tmp_path):
@@ -31,8 +40,38 @@ def test_lef_has_site_pins_and_obstructions(tmp_path):
     assert re.search(r"SITE brl_site ;", text)
     for name in ("BL", "BLB", "WL", "VDDC", "VSS"):
         assert f"PIN {name}\n" in text
+    assert "OBS\n" in text
+    core = bitcell()
     site = (tmp_path / "lef" / "brl_site.lef").read_text()
-    assert "SIZE 0.05 BY 3.005 ;" in site
+    assert f"SIZE 0.01 BY {core.height:g} ;" in site
+    assert f"SIZE {core.width:g} BY {core.height:g} ;" in text
+
+
+def test_lef_pins_on_their_metals(tmp_path):
+    write_views(tmp_path)
+    lef = {name: (tmp_path / "lef" / f"{name}.lef").read_text() for name in ("brl_bitcell", "brl_dummy", "brl_strap")}
+    assert pin_layers(lef["brl_bitcell"], "WL") == ["Metal3"]
+    assert re.search(r"PIN WL\n    DIRECTION INPUT ;", lef["brl_bitcell"])
+    for name in ("BL", "BLB", "VDDC"):
+        assert pin_layers(lef["brl_bitcell"], name) == ["Metal2"], name
+        assert pin_layers(lef["brl_dummy"], name) == ["Metal2"], name
+
+    # dummy and strap
+    assert "PIN WL\n" not in lef["brl_dummy"]
+    assert pin_layers(lef["brl_dummy"], "VSS") == ["Metal2", "Metal3"]
+    assert "PIN WL\n" not in lef["brl_strap"]
+    for name in ("VSS", "VDDC"):
+        assert pin_layers(lef["brl_strap"], name) == ["Metal2", "Metal3"], name
+
+
+def test_views_draw_the_leaves_in_one_frame():
+    core, edge, tap = drawn_cells()
+    assert [one.cell.name for one in (core, edge, tap)] == ["brl_bitcell", "brl_dummy", "brl_strap"]
+    assert edge.sizes == core.sizes == bitcell().sizes
+    assert edge.height == tap.height == core.height
+    assert tap.frame == core.frame
+    wide = bitcell(pu_q=1.0)
+    assert (dummy(**wide.sizes).height, strap(wide.frame).height) == (wide.height, wide.height)
 
 
 def test_obstructions_leave_out_the_pins():
@@ -43,3 +82,14 @@ def test_obstructions_leave_out_the_pins():
     for boxes in blocked.values():
         for box in boxes:
             assert box not in pins
+
+    # every leaf
+    for drawn in (bitcell(), dummy(), strap()):
+        blocked = obstructions(drawn)
+        assert rules.METAL3 not in blocked, drawn.cell.name
+        for layer, boxes in blocked.items():
+            for box in boxes:
+                for one in drawn.pins:
+                    if one.layer == layer:
+                        overlap = min(box[2], one.box[2]) - max(box[0], one.box[0]), min(box[3], one.box[3]) - max(box[1], one.box[1])
+                        assert min(overlap) <= 1e-9, (drawn.cell.name, box, one.name)

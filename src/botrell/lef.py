@@ -6,7 +6,7 @@ from . import rules
 from .layout import DrawError
 
 DBU = 1000
-METALS = (rules.METAL1, rules.METAL2, rules.METAL3)
+METALS = (rules.METAL1, rules.METAL2, rules.METAL3, rules.METAL4)
 HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
 
 

@@ -19,11 +19,16 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
 NWELL = (31, 0)
 PR_BOUNDARY = (189, 4)
 
-PINS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT), METAL3: (METAL3_PIN, METAL3_TEXT)}
-LEF_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3"}
+PINS = {METAL1: (METAL1_PIN, METAL1_TEXT), METAL2: (METAL2_PIN, METAL2_TEXT), METAL3: (METAL3_PIN, METAL3_TEXT),
+        METAL4: (METAL4_PIN, METAL4_TEXT)}
+LEF_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4"}
 
 GRID = 0.005
 
@@ -67,6 +72,8 @@ MN_C1 = 0.05   # end cap
 MN_D = 0.144   # area, um2
 V2_A = 0.19    # Via2 size
 V2_B = 0.22    # Via2 space
+V3_A = 0.19    # Via3 size
+V3_B = 0.22    # Via3 space
 
 # NWell and pSD
 NW_A = 0.62
@@ -76,7 +83,8 @@ NW_E = 0.24    # enclosure of an NWell tie
 NW_F = 0.24    # space to a substrate tie
 PSD_A = 0.31
 PSD_B = 0.31
-PSD_C = 0.18   # enclosure of P+ Activ
+PSD_C = 0.18   # enclosure of P+ Activ in NWell
+PSD_C1 = 0.03  # enclosure of P+ Activ in PWell
 PSD_D = 0.18   # space to N+ Activ in PWell
 PSD_I = 0.30   # enclosure of a PFET gate
 PSD_J = 0.30   # space to an NFET gate

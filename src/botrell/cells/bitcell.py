@@ -1,16 +1,14 @@
-"""brl_bitcell: the 6T cell, tall form, n-well band under the VDDC rail."""
+"""brl_bitcell: the 6T cell, thin form turned so that its bitlines run along the row."""
 
 import gdstk
 
 from .. import rules
 from ..layout import Drawn, DrawError, check_size, pin, rect, square
-from .frame import CONTACT_REGION, SITE, draw_rows, frame, on_sites, step
+from .frame import (CONTACT_REGION, HALF_CONT, HALF_GATE, HALF_REGION, LINE, PAD_HALF, SITE, SUPPLY_PAD, WL_PAD,
+                    WL_STRIP, frame, on_sites, step)
 
 NAME = "brl_bitcell"
-HALF_GATE = rules.GAT_A / 2
-HALF_CONT = rules.CNT_A / 2
-HALF_REGION = CONTACT_REGION / 2
-VIA_PAD = (rules.V1_A + 2 * rules.V1_C1, rules.V1_A + 2 * rules.V1_C)
+VIA_CAP = rules.V1_A / 2 + rules.V1_C1
 
 
 def contact_to_gate(width):
@@ -18,174 +16,168 @@ def contact_to_gate(width):
     return rules.CNT_F if width >= CONTACT_REGION - 1e-9 else rules.CNT_C + rules.GAT_D
 
 
-def pitch(width_n, width_p=None):
-    """Cont centre to gate centre along one band, or the larger of two bands that share the gate."""
-    widths = [width_n] + ([width_p] if width_p is not None else [])
+def pitch(*widths):
+    """Cont centre to gate centre, for the widest need of the bands that share the gate."""
     return HALF_CONT + max(contact_to_gate(width) for width in widths) + HALF_GATE
 
 
 def reach_past(gate, contact):
-    """Where a device's own width ends towards a shared contact: at the contact, or Act.c past the gate."""
+    """Where a device's own width ends towards a contact: at the contact, or Act.c past the gate."""
     extension = HALF_GATE + rules.ACT_C
     return min(contact, gate - extension) if contact < gate else max(contact, gate + extension)
 
 
-def shared_source(left_gate, right_gate, left_width, right_width):
-    """Where each device's width ends in the source that two gates share: the wider one runs to Gat.d of the other."""
-    middle = rules.snap((left_gate + right_gate) / 2)
-    near_left, near_right = left_gate + HALF_GATE + rules.GAT_D, right_gate - HALF_GATE - rules.GAT_D
-    if left_width > right_width:
-        return near_right, middle
-    if right_width > left_width:
-        return middle, near_left
-    return middle, middle
+class Half:
+    """One storage node's devices and wiring, drawn for the q half; the qb half is the same turned by 180 degrees."""
+
+    def __init__(self, cell, width, rows, turned):
+        self.cell, self.width, self.rows, self.turned = cell, width, rows, turned
+
+    def place(self, x, y):
+        if self.turned:
+            return self.width - x, self.rows.height - y
+        return x, y
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return rect(self.cell, layer, *self.place(x0, y0), *self.place(x1, y1))
+
+    def square(self, layer, x, y, size):
+        return square(self.cell, layer, *self.place(x, y), size)
 
 
-def bitcell(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15, length=0.13):
+def plan_x(pg, pd, pu):
+    """Positions in one half, from the BL edge: (pass gate, n node contact, p node contact, inverter gate, width).
+
+    A pull-up narrower than its contact region needs more room on both sides of its gate; its drain contact moves
+    left of the n band's node contact instead of pushing the gate right.
+    """
+    x_pg = pitch(pg)
+    x_node = 2 * x_pg
+    x_inv = x_node + pitch(pd)
+    return x_pg, x_node, x_inv - pitch(pu), x_inv, x_inv + max(pitch(pd), pitch(pu))
+
+
+def bitcell(pd_q=0.40, pd_qb=0.40, pg_q=0.35, pg_qb=0.35, pu_q=0.15, pu_qb=0.15, length=0.13):
     """Draw the cell. Widths in um; q is the storage node on the BL side."""
     sizes = {"pd_q": pd_q, "pd_qb": pd_qb, "pg_q": pg_q, "pg_qb": pg_qb, "pu_q": pu_q, "pu_qb": pu_qb, "length": length}
     return draw(NAME, sizes, tied=False)
 
 
 def draw(name, sizes, tied):
-    """The six devices and their wiring; tied draws the edge dummy's ties in place of the word line contacts."""
+    """The six devices and their wiring; tied draws the edge dummy, word line on VSS and qb on VDDC."""
     for key, value in sizes.items():
         check_size(key, value, rules.L_MIN if key == "length" else rules.W_MIN)
     if abs(sizes["length"] - rules.L_MIN) > 1e-9:
         raise DrawError(f"length = {sizes['length']:g} um: the cell is drawn at the minimum length {rules.L_MIN} um only")
-    pd_q, pd_qb, pg_q, pg_qb, pu_q, pu_qb = (sizes[key] for key in ("pd_q", "pd_qb", "pg_q", "pg_qb", "pu_q", "pu_qb"))
-    rows = frame((pd_q, pd_qb), (pg_q, pg_qb), (pu_q, pu_qb))
+    rows = frame((sizes["pd_q"], sizes["pd_qb"]), (sizes["pg_q"], sizes["pg_qb"]), (sizes["pu_q"], sizes["pu_qb"]))
     cell = gdstk.Cell(name)
-
-    # x plan, left to right, from the BL contact
-    x_bl = rules.ACT_B / 2 + HALF_REGION
-    x_pg_q = x_bl + pitch(pg_q)
-    x_q = x_pg_q + pitch(pg_q)
-    a_q, a_qb = pitch(pd_q, pu_q), pitch(pd_qb, pu_qb)
-    x_p1 = x_q + a_q
-
-    # gate pads reach out from the spines; the gates stand apart by a space beyond the facing pad
-    reach = HALF_CONT + rules.M1_B + HALF_CONT
-    pad_q = max(reach - a_q + rules.CNT_D + HALF_CONT, HALF_GATE)
-    pad_qb = max(reach - a_qb + rules.CNT_D + HALF_CONT, HALF_GATE)
-    stub = rules.ACT_A + 2 * rules.GAT_D + rules.GAT_A
-    unequal = rules.GAT_A + rules.GAT_D + rules.ACT_C
-    apart = step(max(stub, unequal, pad_q + rules.GAT_B + HALF_GATE, pad_qb + rules.GAT_B + HALF_GATE))
-    x_p2 = x_p1 + apart
-    x_qb = x_p2 + a_qb
-    x_pg_qb = x_qb + pitch(pg_qb)
-    x_blb = x_pg_qb + pitch(pg_qb)
-    raw = x_blb + HALF_REGION + rules.ACT_B / 2
-    width = on_sites(raw)
-    shift = rules.snap((width - raw) / 2)
-    x_bl, x_pg_q, x_q, x_p1, x_p2, x_qb, x_pg_qb, x_blb = (x + shift for x in (x_bl, x_pg_q, x_q, x_p1, x_p2, x_qb, x_pg_qb, x_blb))
-    middle = rules.snap((x_p1 + x_p2) / 2)
     height = rows.height
 
-    # n band, bottom aligned; a device keeps its own width for Act.c past its gate
-    bottom = rows.nmos_bottom
-    for x in (x_bl, x_q, x_qb, x_blb):
-        rect(cell, rules.ACTIV, x - HALF_REGION, bottom, x + HALF_REGION, bottom + CONTACT_REGION)
-    split_q, split_qb = shared_source(x_p1, x_p2, pd_q, pd_qb)
-    for left, right, width_n in ((x_bl - HALF_REGION, reach_past(x_pg_q, x_q), pg_q), (reach_past(x_p1, x_q), split_q, pd_q),
-                                 (split_qb, reach_past(x_p2, x_qb), pd_qb), (reach_past(x_pg_qb, x_qb), x_blb + HALF_REGION, pg_qb)):
-        rect(cell, rules.ACTIV, left, bottom, right, bottom + width_n)
+    plans = {side: plan_x(sizes[f"pg_{side}"], sizes[f"pd_{side}"], sizes[f"pu_{side}"]) for side in ("q", "qb")}
+    width = on_sites(max(plan[4] for plan in plans.values()))
+    halves = {"q": Half(cell, width, rows, False), "qb": Half(cell, width, rows, True)}
 
-    # p band, top aligned
-    top = rows.pmos_top
-    for x in (x_q, x_qb):
-        rect(cell, rules.ACTIV, x - HALF_REGION, top - CONTACT_REGION, x + HALF_REGION, top)
-    split_q, split_qb = shared_source(x_p1, x_p2, pu_q, pu_qb)
-    for left, right, width_p in ((reach_past(x_p1, x_q), split_q, pu_q), (split_qb, reach_past(x_p2, x_qb), pu_qb)):
-        rect(cell, rules.ACTIV, left, top - width_p, right, top)
+    for side, other in (("q", "qb"), ("qb", "q")):
+        x_pg, x_node, x_drain, x_inv, _ = plans[side]
+        cross_x = width - plans[other][3]
+        draw_half(halves[side], sizes, side, (x_pg, x_node, x_drain, x_inv), cross_x)
 
-    # supply stubs to the rail contacts on the cell edges
-    stub_half = min(HALF_REGION, (apart - rules.GAT_A) / 2 - rules.GAT_D)
-    rect(cell, rules.ACTIV, middle - stub_half, 0, middle + stub_half, bottom)
-    rect(cell, rules.ACTIV, middle - HALF_REGION, -HALF_REGION, middle + HALF_REGION, HALF_REGION)
-    rect(cell, rules.ACTIV, middle - stub_half, top, middle + stub_half, height)
-    rect(cell, rules.ACTIV, middle - HALF_REGION, height - HALF_REGION, middle + HALF_REGION, height + HALF_REGION)
-    square(cell, rules.CONT, middle, 0, rules.CNT_A)
-    square(cell, rules.CONT, middle, height, rules.CNT_A)
-
-    # inverter gates, n end cap to p end cap
-    for x in (x_p1, x_p2):
-        rect(cell, rules.GATPOLY, x - HALF_GATE, bottom - rules.GAT_C, x + HALF_GATE, top + rules.GAT_C)
-
-    # cross-coupling: P2 (q) on row a, P1 (qb) on row b
-    x_c1 = x_q + reach
-    x_c2 = x_qb - reach
-    pad = rules.CNT_A / 2 + rules.CNT_D
-    square(cell, rules.GATPOLY, x_c1, rows.row_b, 2 * pad)
-    square(cell, rules.GATPOLY, x_c2, rows.row_a, 2 * pad)
-    square(cell, rules.CONT, x_c1, rows.row_b, rules.CNT_A)
-    square(cell, rules.CONT, x_c2, rows.row_a, rules.CNT_A)
-
-    # pass gates, down to the word line contacts
-    y_wl = rows.wl_y
-    for x, width_n, edge in ((x_pg_q, pg_q, 0), (x_pg_qb, pg_qb, width)):
-        if tied:
-            pass_gate_tie(cell, x, edge, bottom + width_n + rules.GAT_C, pad)
-            continue
-        rect(cell, rules.GATPOLY, x - HALF_GATE, y_wl, x + HALF_GATE, bottom + width_n + rules.GAT_C)
-        square(cell, rules.GATPOLY, x, y_wl, 2 * pad)
-        square(cell, rules.CONT, x, y_wl, rules.CNT_A)
-
-    # diffusion contacts
-    y_n = bottom + rules.CNT_C + HALF_CONT
-    y_p = top - rules.CNT_C - HALF_CONT
-    for x in (x_bl, x_q, x_qb, x_blb):
-        square(cell, rules.CONT, x, y_n, rules.CNT_A)
-    for x in (x_q, x_qb):
-        square(cell, rules.CONT, x, y_p, rules.CNT_A)
-
-    # storage node spines with their cross wires
-    cap = rules.M1_C1
-    for x in (x_q, x_qb):
-        rect(cell, rules.METAL1, x - HALF_CONT - cap, y_n - HALF_CONT, x + HALF_CONT + cap, y_n + HALF_CONT)
-        rect(cell, rules.METAL1, x - HALF_CONT, y_n - HALF_CONT, x + HALF_CONT, y_p + HALF_CONT + cap)
-    rect(cell, rules.METAL1, x_q - HALF_CONT, rows.row_a - HALF_CONT, x_c2 + HALF_CONT, rows.row_a + HALF_CONT)
-    rect(cell, rules.METAL1, x_c1 - HALF_CONT, rows.row_b - HALF_CONT, x_qb + HALF_CONT, rows.row_b + HALF_CONT)
-    if tied:
-        rect(cell, rules.METAL1, x_qb - HALF_CONT, y_p, x_qb + HALF_CONT, height)
-    for x, y in ((x_c2, rows.row_a), (x_c1, rows.row_b)):
-        rect(cell, rules.METAL1, x - HALF_CONT, y - HALF_CONT - cap, x + HALF_CONT, y + HALF_CONT + cap)
-
-    # bitline contacts up to Metal2, pads grown upwards to M1.d
-    pad_height = max(VIA_PAD[1], step(rules.M1_D / VIA_PAD[0]))
+    # lines along the row
     pins = []
-    for name, x in (("BL", x_bl), ("BLB", x_blb)):
-        rect(cell, rules.METAL1, x - VIA_PAD[0] / 2, y_n - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y_n - VIA_PAD[1] / 2 + pad_height)
-        square(cell, rules.VIA1, x, y_n, rules.V1_A)
-        line = rect(cell, rules.METAL2, x - rules.MN_A / 2, 0, x + rules.MN_A / 2, height)
-        pins.append(pin(cell, name, rules.METAL2, line))
+    for net, y in rows.lines():
+        line = rect(cell, rules.METAL2, 0, y - LINE / 2, width, y + LINE / 2)
+        pins.append(pin(cell, net, rules.METAL2, line, use={"VSS": "GROUND", "VDDC": "POWER"}.get(net, "SIGNAL")))
 
-    pins += draw_rows(cell, width, rows)
+    # word line across, with a Via2 on each pad
+    middle = width / 2
+    strip = rect(cell, rules.METAL3, middle - WL_STRIP / 2, -VIA_CAP, middle + WL_STRIP / 2, height + VIA_CAP)
+    offset = WL_STRIP / 2 - rules.V2_A / 2 - rules.MN_C
+    for half in halves.values():
+        half.square(rules.VIA2, middle - offset, 0, rules.V2_A)
+    if tied:
+        for y in (rows.ground, height - rows.ground):
+            square(cell, rules.VIA2, middle, y, rules.V2_A)
+        x_node = width - plans["qb"][2]
+        square(cell, rules.VIA1, x_node, height - rows.supply, rules.V1_A)
+        rect(cell, rules.METAL1, x_node - VIA_CAP, height - rows.supply - rules.V1_A / 2 - rules.V1_C,
+             x_node + VIA_CAP, height - rows.supply + rules.V1_A / 2 + rules.V1_C)
+        pins.append(pin(cell, "VSS", rules.METAL3, strip, use="GROUND"))
+    else:
+        pins.append(pin(cell, "WL", rules.METAL3, strip, direction="INPUT"))
 
-    # wells, unbroken edge to edge
-    well_top = height + HALF_REGION + rules.NW_C
-    rect(cell, rules.NWELL, 0, rows.well_bottom, width, well_top)
-    rect(cell, rules.PSD, 0, rows.well_bottom, width, height + HALF_REGION + rules.PSD_C)
+    # wells across the row
+    rect(cell, rules.NWELL, 0, rows.well, width, height - rows.well)
+    rect(cell, rules.PSD, 0, rows.implant, width, height - rows.implant)
 
     rect(cell, rules.PR_BOUNDARY, 0, 0, width, height)
     return Drawn(cell, width, height, pins, SITE, rows, dict(sizes))
 
 
-def pass_gate_tie(cell, x, edge, gate_top, pad):
-    """A pass gate's poly run to a contact in the VSS rail on the cell edge.
+def draw_half(half, sizes, side, places, cross_x):
+    """Pass gate, pull-down and pull-up of one node, its contacts, and the wire to the other inverter's gate."""
+    rows, width = half.rows, half.width
+    pg, pd, pu = (sizes[f"{kind}_{side}"] for kind in ("pg", "pd", "pu"))
+    x_pg, x_node, x_drain, x_inv = places
 
-    The contact sits on the edge so that the cells on both sides, and the mirrored row across the rail, share it,
-    and the poly arm stays a poly space off the rail's axis so that the mirrored arm clears it.
-    """
-    arm = rules.GAT_B / 2
-    rect(cell, rules.GATPOLY, x - HALF_GATE, arm, x + HALF_GATE, gate_top)
-    rect(cell, rules.GATPOLY, min(edge, x - HALF_GATE), arm, max(edge, x + HALF_GATE), arm + rules.GAT_A)
-    square(cell, rules.GATPOLY, edge, 0, 2 * pad)
-    square(cell, rules.CONT, edge, 0, rules.CNT_A)
+    # n band, bottom aligned: BL contact, pass gate, node, pull-down, VSS contact
+    bottom = rows.n_bottom
+    for x in (0, x_node, width):
+        half.rect(rules.ACTIV, x - HALF_REGION, bottom, x + HALF_REGION, bottom + CONTACT_REGION)
+    half.rect(rules.ACTIV, reach_past(x_pg, 0), bottom, reach_past(x_pg, x_node), bottom + pg)
+    half.rect(rules.ACTIV, reach_past(x_inv, x_node), bottom, reach_past(x_inv, width), bottom + pd)
 
+    # p band, bottom aligned: node, pull-up, VDDC contact
+    low = rows.p_bottom
+    for x in (x_drain, width):
+        half.rect(rules.ACTIV, x - HALF_REGION, low, x + HALF_REGION, low + CONTACT_REGION)
+    half.rect(rules.ACTIV, reach_past(x_inv, x_drain), low, reach_past(x_inv, width), low + pu)
 
-if __name__ == "__main__":
-    import sys
+    # pass gate down to the word line contact on the edge
+    half.rect(rules.GATPOLY, x_pg - HALF_GATE, 0, x_pg + HALF_GATE, bottom + pg + rules.GAT_C)
+    half.square(rules.GATPOLY, x_pg, 0, 2 * PAD_HALF)
+    half.square(rules.CONT, x_pg, 0, rules.CNT_A)
 
-    from .cli import run
-    sys.exit(run(bitcell, "botrell.cells.bitcell"))
+    # inverter gate, up to its cross contact in the other half
+    top = rows.height - rows.cross
+    half.rect(rules.GATPOLY, x_inv - HALF_GATE, bottom - rules.GAT_C, x_inv + HALF_GATE, top)
+    half.square(rules.GATPOLY, x_inv, top, 2 * PAD_HALF)
+    half.square(rules.CONT, x_inv, top, rules.CNT_A)
+
+    # diffusion contacts
+    for x in (0, x_node, width):
+        half.square(rules.CONT, x, rows.bitline, rules.CNT_A)
+    for x in (x_drain, width):
+        half.square(rules.CONT, x, rows.supply, rules.CNT_A)
+
+    # node wire: n band, p band, then across to the other inverter's gate
+    cap = rules.M1_C1
+    half.rect(rules.METAL1, x_node - HALF_CONT - cap, rows.bitline - HALF_CONT, x_node + HALF_CONT + cap, rows.bitline + HALF_CONT)
+    half.rect(rules.METAL1, x_node - HALF_CONT, rows.bitline - HALF_CONT, x_node + HALF_CONT, rows.cross + HALF_CONT)
+    if x_drain < x_node:
+        half.rect(rules.METAL1, x_drain - HALF_CONT - cap, rows.supply - HALF_CONT, x_drain + HALF_CONT + cap, rows.supply + HALF_CONT)
+    half.rect(rules.METAL1, min(cross_x - HALF_CONT - cap, x_node - HALF_CONT), rows.cross - HALF_CONT,
+              max(cross_x + HALF_CONT + cap, x_node + HALF_CONT), rows.cross + HALF_CONT)
+
+    # BL contact up to its line, pad grown upwards to M1.d
+    pad_height = rules.M1_D / (2 * VIA_CAP)
+    half.rect(rules.METAL1, -VIA_CAP, rows.bitline - rules.V1_A / 2 - rules.V1_C, VIA_CAP,
+              rows.bitline - rules.V1_A / 2 - rules.V1_C + step(pad_height))
+    half.square(rules.VIA1, 0, rows.bitline, rules.V1_A)
+
+    # VSS contact up to the ground line, pull-up source to the supply line
+    half.rect(rules.METAL1, width - rules.V1_A / 2 - rules.V1_C, rows.bitline - HALF_CONT - cap,
+              width + rules.V1_A / 2 + rules.V1_C, rows.ground + VIA_CAP)
+    half.square(rules.VIA1, width, rows.ground, rules.V1_A)
+    half.square(rules.METAL1, width, rows.supply, SUPPLY_PAD)
+    half.square(rules.VIA1, width, rows.supply, rules.V1_A)
+
+    # word line contact: Metal1 pad, Via1, Metal2 pad out to the Via2 under the strip
+    left = rules.M1_B / 2
+    half.rect(rules.METAL1, left, -WL_PAD[1] / 2, left + WL_PAD[0], WL_PAD[1] / 2)
+    via = left + WL_PAD[0] / 2
+    half.square(rules.VIA1, via, 0, rules.V1_A)
+    strip_via = width / 2 - (WL_STRIP / 2 - rules.V2_A / 2 - rules.MN_C)
+    pad_left, pad_half = rules.MN_B / 2, rows.bitline - LINE / 2 - rules.MN_B
+    pad_right = max(pad_left + rules.MN_D / (2 * pad_half), strip_via + rules.V2_A / 2 + rules.MN_C1)
+    half.rect(rules.METAL2, pad_left, -pad_half, step(pad_right), pad_half)
+

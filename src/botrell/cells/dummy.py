@@ -1,18 +1,12 @@
-"""brl_dummy: the edge dummy, the bitcell's devices with the pass gates tied to VSS and qb tied to VDDC."""
+"""brl_dummy: the edge dummy, the bitcell's devices with the word line on VSS and qb tied to VDDC."""
 
 from .bitcell import draw
 
 NAME = "brl_dummy"
 
 
-def dummy(pd_q=0.80, pd_qb=0.80, pg_q=0.40, pg_qb=0.40, pu_q=0.15, pu_qb=0.15, length=0.13):
+def dummy(pd_q=0.40, pd_qb=0.40, pg_q=0.35, pg_qb=0.35, pu_q=0.15, pu_qb=0.15, length=0.13):
     """Draw the dummy with the bitcell's sizes, so that its outline and devices are the bitcell's."""
     sizes = {"pd_q": pd_q, "pd_qb": pd_qb, "pg_q": pg_q, "pg_qb": pg_qb, "pu_q": pu_q, "pu_qb": pu_qb, "length": length}
     return draw(NAME, sizes, tied=True)
 
-
-if __name__ == "__main__":
-    import sys
-
-    from .cli import run
-    sys.exit(run(dummy, "botrell.cells.dummy"))

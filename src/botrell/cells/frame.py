@@ -1,15 +1,28 @@
-"""The row frame that the bitcell and every row cell beside it share: height, rails, word line, wells."""
+"""The row frame that the bitcell and every row cell beside it share.
+
+The cell is a thin 6T cell turned so that its bitlines run along the row: x follows BL and BLB, y follows the
+word line. The q half lies below the middle and the qb half is the same drawing turned by 180 degrees.
+"""
 
 import dataclasses
 import math
 
 from .. import rules
-from ..layout import check_size, grid, pin, rect
+from ..layout import check_size, grid
 
-RAIL_HALF = 0.105      # rails of 0.21 um, centred on the cell edge, so that Via1 lands in them
 CONTACT_REGION = rules.CNT_A + 2 * rules.CNT_C
-SITE_WIDTH = 0.05
+LINE = rules.MN_A                          # Metal2 and Metal3 lines
+LINE_PITCH = rules.MN_A + rules.MN_B
+SITE_WIDTH = 0.01
 SITE = "brl_site"
+
+HALF_GATE = rules.GAT_A / 2
+HALF_CONT = rules.CNT_A / 2
+HALF_REGION = CONTACT_REGION / 2
+PAD_HALF = HALF_CONT + rules.CNT_D          # poly pad around a gate contact
+WL_PAD = (0.34, 0.27)                      # Metal1 at a word line contact, M1.d
+SUPPLY_PAD = 0.30                          # Metal1 at a pull-up source, M1.d
+WL_STRIP = 0.40                            # Metal3 word line, centred on the cell
 
 
 def step(value):
@@ -24,51 +37,49 @@ def on_sites(value):
 
 @dataclasses.dataclass(frozen=True)
 class Frame:
-    """Vertical positions, in um from the VSS edge, of everything a row cell lines up with."""
+    """Heights, in um from the lower edge, of the q half; the qb half is at height minus each."""
 
     height: float
-    wl_y: float          # word line centre (Metal1)
-    nmos_bottom: float
-    nmos_top: float
-    row_a: float         # lower cross-coupling contact row, centre
-    row_b: float         # upper cross-coupling contact row, centre
-    pmos_bottom: float
-    pmos_top: float
-    well_bottom: float   # NWell and pSD lower edge; both run past the VDDC edge
+    n_bottom: float      # n band: pass gate and pull-down
+    n_top: float
+    bitline: float       # contact row of the n band, BL line
+    ground: float        # VSS line
+    p_bottom: float      # p band: pull-up
+    p_top: float
+    supply: float        # contact row of the p band, VDDC line
+    cross: float         # contact on the gate that q drives; the qb one is at height minus this
+    well: float          # NWell lower edge; the upper is at height minus this
+    implant: float       # pSD lower edge, likewise
+
+    def lines(self):
+        """The Metal2 lines along the row, bottom to top: (net, centre)."""
+        h = self.height
+        return [("BL", self.bitline), ("VSS", self.ground), ("VDDC", self.supply),
+                ("VDDC", grid(h - self.supply)), ("VSS", grid(h - self.ground)), ("BLB", grid(h - self.bitline))]
 
 
-def frame(pd=(0.80, 0.80), pg=(0.40, 0.40), pu=(0.15, 0.15)):
+def frame(pd=(0.40, 0.40), pg=(0.35, 0.35), pu=(0.15, 0.15)):
     """The frame for a bitcell with these widths (q side, qb side)."""
     for name, pair in (("pd", pd), ("pg", pg), ("pu", pu)):
         for value in pair:
             check_size(name, value, rules.W_MIN)
 
-    # word line below the n band
-    wl_bottom = RAIL_HALF + rules.M1_B
-    wl_y = wl_bottom + rules.CNT_A / 2
-    nmos_bottom = wl_bottom + rules.CNT_A + rules.CNT_E
-    nmos_top = nmos_bottom + max(*pd, *pg, CONTACT_REGION)
+    # n band: end caps of the mirrored row's pull-downs, and the word line contact, below it
+    n_bottom = max(rules.GAT_B / 2 + rules.GAT_C, HALF_CONT + rules.CNT_E)
+    bitline = n_bottom + HALF_REGION
+    n_top = n_bottom + max(*pd, *pg, CONTACT_REGION)
+    ground = bitline + LINE_PITCH
 
-    # two poly contact rows; their pads face each other across the gap
-    row_a = nmos_top + rules.CNT_E + rules.CNT_A / 2
-    pitch = rules.CNT_A + 2 * rules.CNT_D + rules.GAT_B
-    row_b = row_a + pitch
+    # p band past the well edge; its supply pad clears the ground stub (M1.b)
+    p_bottom = max(n_top + rules.NW_D + rules.NW_C,
+                   ground + rules.V1_A / 2 + rules.V1_C1 + rules.M1_B + SUPPLY_PAD / 2 - HALF_REGION)
+    supply = p_bottom + HALF_REGION
+    p_top = p_bottom + max(*pu, CONTACT_REGION)
 
-    # p band: contact regions hang below the channels, tops aligned
-    pmos_bottom = max(row_b + rules.CNT_A / 2 + rules.CNT_E, nmos_top + rules.NW_D + rules.NW_C)
-    pmos_top = pmos_bottom + max(*pu, CONTACT_REGION)
-
-    # supply stub pad clears the gate end caps
-    height = pmos_top + rules.GAT_C + rules.GAT_D + CONTACT_REGION / 2
-    well_bottom = step(nmos_top + rules.NW_D + (pmos_bottom - nmos_top - rules.NW_D - rules.NW_C) / 2)
-    values = (step(height), wl_y, nmos_bottom, nmos_top, row_a, row_b, pmos_bottom, pmos_top, well_bottom)
+    # cross contacts: the pad clears the p band (Gat.d), the two wires clear each other (M1.b)
+    cross = p_top + rules.GAT_D + PAD_HALF
+    height = 2 * cross + rules.CNT_A + rules.M1_B
+    well = n_top + rules.NW_D
+    implant = p_bottom - rules.PSD_I
+    values = (step(height), n_bottom, n_top, bitline, ground, p_bottom, p_top, supply, cross, well, implant)
     return Frame(*(grid(value) for value in values))
-
-
-def draw_rows(cell, width, rows):
-    """The word line and both rails across the full width: their pins."""
-    line = rect(cell, rules.METAL1, 0, rows.wl_y - rules.CNT_A / 2, width, rows.wl_y + rules.CNT_A / 2)
-    rail_top = rect(cell, rules.METAL1, 0, rows.height - RAIL_HALF, width, rows.height + RAIL_HALF)
-    rail_bottom = rect(cell, rules.METAL1, 0, -RAIL_HALF, width, RAIL_HALF)
-    return [pin(cell, "WL", rules.METAL1, line, direction="INPUT"), pin(cell, "VDDC", rules.METAL1, rail_top, use="POWER"),
-            pin(cell, "VSS", rules.METAL1, rail_bottom, use="GROUND")]

@@ -1,55 +1,72 @@
-"""brl_strap: the row's tap column, a substrate tie to VSS and an n-well tie to VDDC."""
+"""brl_strap: the row's tap column, substrate ties to VSS and an n-well tie to VDDC, with the lines passing through."""
 
 import gdstk
 
 from .. import rules
 from ..layout import Drawn, pin, rect, square
-from .frame import CONTACT_REGION, SITE, draw_rows, frame, on_sites, step
+from .bitcell import bitcell
+from .frame import CONTACT_REGION, HALF_REGION, LINE, LINE_PITCH, SITE, on_sites
 
 NAME = "brl_strap"
+VIA_CAP = rules.V1_A / 2 + rules.V1_C1
+USE = {"VSS": "GROUND", "VDDC": "POWER"}
 
 
 def strap(rows=None):
     """Draw the strap in the row frame of the bitcell beside it (by default, the nominal one)."""
-    rows = rows or frame()
+    rows = rows or bitcell().frame
     height = rows.height
     cell = gdstk.Cell(NAME)
 
-    # the n-well tie stays NW.e inside the well where the strap ends a row
-    width = on_sites(CONTACT_REGION + 2 * rules.NW_E)
+    # a cell's edge contacts reach half a contact region in; pSD covers the p ones (pSD.c), the ties keep clear
+    implant = HALF_REGION + rules.PSD_C
+    inset = max(implant + rules.PSD_D, HALF_REGION + rules.ACT_B)
+    width = on_sites(2 * inset + CONTACT_REGION)
     middle = rules.snap(width / 2)
-    half = CONTACT_REGION / 2
+    half = HALF_REGION
 
-    # ties: centred on the rails, tall enough for Act.d
-    tall = max(half, step(rules.ACT_D / CONTACT_REGION / 2))
+    # pSD over the neighbours' pull-up contacts
+    for x0, x1 in ((0, implant), (width - implant, width)):
+        rect(cell, rules.PSD, x0, rows.p_bottom - rules.PSD_C, x1, height - rows.p_bottom + rules.PSD_C)
 
-    # substrate tie under VSS
-    rect(cell, rules.ACTIV, middle - half, -tall, middle + half, tall)
-    square(cell, rules.CONT, middle, 0, rules.CNT_A)
-    implant = max(tall + rules.CNT_G, rules.PSD_K / width / 2)
-    rect(cell, rules.PSD, 0, -step(implant), width, step(implant))
+    tie = HALF_REGION + rules.ACT_B
+    for turned in (False, True):
+        def y_of(y):
+            return height - y if turned else y
 
-    # n-well tie under VDDC
-    rect(cell, rules.ACTIV, middle - half, height - tall, middle + half, height + tall)
-    square(cell, rules.CONT, middle, height, rules.CNT_A)
-    rect(cell, rules.NWELL, 0, rows.well_bottom, width, height + max(half + rules.NW_C, tall + rules.NW_E))
+        # substrate tie beside the n band, its pSD out to the edge shared with the mirrored row
+        low, high = sorted((y_of(rows.n_bottom), y_of(rows.n_bottom + CONTACT_REGION)))
+        rect(cell, rules.ACTIV, tie, low, width - tie, high)
+        low, high = sorted((y_of(0), y_of(rows.n_bottom + CONTACT_REGION + rules.PSD_C1)))
+        rect(cell, rules.PSD, implant, low, width - implant, high)
+        square(cell, rules.CONT, middle, y_of(rows.bitline), rules.CNT_A)
+        low, high = sorted((y_of(rows.bitline - rules.CNT_A / 2 - rules.M1_C1), y_of(rows.ground + VIA_CAP)))
+        rect(cell, rules.METAL1, middle - rules.V1_A / 2 - rules.V1_C, low, middle + rules.V1_A / 2 + rules.V1_C, high)
+        square(cell, rules.VIA1, middle, y_of(rows.ground), rules.V1_A)
 
-    # word line through, rails, and rail straps on Metal2 with a via at each rail
+    # n-well tie between the two supply lines
+    rect(cell, rules.ACTIV, middle - half, rows.supply - half, middle + half, height - rows.supply + half)
+    for y in (rows.supply, height / 2, height - rows.supply):
+        square(cell, rules.CONT, middle, rules.snap(y), rules.CNT_A)
+    rect(cell, rules.METAL1, middle - rules.V1_A / 2 - rules.V1_C, rows.supply - VIA_CAP,
+         middle + rules.V1_A / 2 + rules.V1_C, height - rows.supply + VIA_CAP)
+    for y in (rows.supply, height - rows.supply):
+        square(cell, rules.VIA1, middle, y, rules.V1_A)
+    rect(cell, rules.NWELL, 0, rows.well, width, height - rows.well)
+
+    # lines through, and one Metal3 line a supply that joins both of its lines
     pins = []
-    pitch = rules.MN_A + rules.MN_B
-    reach = rules.V1_A / 2 + rules.MN_C1
-    for name, x, y in (("VSS", middle - pitch / 2, 0.0), ("VDDC", middle + pitch / 2, height)):
-        square(cell, rules.VIA1, x, y, rules.V1_A)
-        line = rect(cell, rules.METAL2, x - rules.MN_A / 2, -reach, x + rules.MN_A / 2, height + reach)
-        pins.append(pin(cell, name, rules.METAL2, line, use="GROUND" if name == "VSS" else "POWER"))
-    pins += draw_rows(cell, width, rows)
+    for net, y in rows.lines():
+        line = rect(cell, rules.METAL2, 0, y - LINE / 2, width, y + LINE / 2)
+        pins.append(pin(cell, net, rules.METAL2, line, use=USE.get(net, "SIGNAL")))
+    for net, x in (("VSS", middle - LINE_PITCH / 2), ("VDDC", middle + LINE_PITCH / 2)):
+        x = rules.snap(x)
+        line = rect(cell, rules.METAL3, x - LINE / 2, 0, x + LINE / 2, height)
+        pins.append(pin(cell, net, rules.METAL3, line, use=USE[net]))
+        for one, y in rows.lines():
+            if one == net:
+                square(cell, rules.VIA2, x, y, rules.V2_A)
 
     rect(cell, rules.PR_BOUNDARY, 0, 0, width, height)
     return Drawn(cell, width, height, pins, SITE, rows)
 
-
-if __name__ == "__main__":
-    import sys
-
-    from .cli import run
-    sys.exit(run(strap, "botrell.cells.strap"))

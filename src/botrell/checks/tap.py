@@ -1,4 +1,4 @@
-"""Connectivity check of a tap cell, which holds ties and wires on Metal1 and Metal2 but no device.
+"""Connectivity check of a tap cell, which holds ties and wires on Metal1 to Metal3 but no device.
 
 python -m botrell.checks.tap GDS CELL SCHEMATIC [--substrate VSS] [--well VDDC]
 """
@@ -10,6 +10,10 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import rules, spice
+
+
+METALS = (rules.METAL1, rules.METAL2, rules.METAL3)
+VIAS = (("Via1", rules.VIA1, rules.METAL1, rules.METAL2), ("Via2", rules.VIA2, rules.METAL2, rules.METAL3))
 
 
 class CheckError(Exception):
@@ -65,15 +69,14 @@ def check(gds, cell, schematic, substrate="VSS", well="VDDC"):
         if name not in ports:
             raise CheckError(f"{name} is no port of {cell} in {schematic}")
     active, poly, cont = (region(layout, top, layer) for layer in (rules.ACTIV, rules.GATPOLY, rules.CONT))
-    metal, upper, vias = (region(layout, top, layer) for layer in (rules.METAL1, rules.METAL2, rules.VIA1))
     nwell, implant = region(layout, top, rules.NWELL), region(layout, top, rules.PSD)
     faults = []
 
     if not (gates := active & poly).is_empty():
         faults.append(f"a gate lies at {where(next(gates.each()).bbox(), dbu)}; a tap holds no transistor")
 
-    # nets: Metal1 and Metal2 pieces joined through Via1
-    pieces = [(rules.METAL1, piece) for piece in metal.each()] + [(rules.METAL2, piece) for piece in upper.each()]
+    # nets: metal pieces joined through the vias between them
+    pieces = [(layer, piece) for layer in METALS for piece in region(layout, top, layer).each()]
     parent = list(range(len(pieces)))
 
     def root(n):
@@ -82,17 +85,19 @@ def check(gds, cell, schematic, substrate="VSS", well="VDDC"):
             n = parent[n]
         return n
 
-    for via in vias.each():
-        touched = [n for n, (_, piece) in enumerate(pieces) if not (db.Region(piece) & db.Region(via)).is_empty()]
-        if len({pieces[n][0] for n in touched}) < 2:
-            faults.append(f"the Via1 at {where(via.bbox(), dbu)} does not join Metal1 to Metal2")
-        for n in touched[1:]:
-            parent[root(n)] = root(touched[0])
+    for name, via_layer, below, above in VIAS:
+        for via in region(layout, top, via_layer).each():
+            touched = [n for n, (layer, piece) in enumerate(pieces)
+                       if layer in (below, above) and not (db.Region(piece) & db.Region(via)).is_empty()]
+            if {pieces[n][0] for n in touched} != {below, above}:
+                faults.append(f"the {name} at {where(via.bbox(), dbu)} does not join {rules.LEF_NAMES[below]} to {rules.LEF_NAMES[above]}")
+            for n in touched[1:]:
+                parent[root(n)] = root(touched[0])
 
     # labels on the metal of their layer
     found = {}
-    for layer, text_layer in ((rules.METAL1, rules.METAL1_TEXT), (rules.METAL2, rules.METAL2_TEXT)):
-        index = layout.find_layer(*text_layer)
+    for layer in METALS:
+        index = layout.find_layer(*rules.PINS[layer][1])
         for shape in top.begin_shapes_rec(index) if index is not None else []:
             if not shape.shape().is_text():
                 continue

@@ -1,7 +1,8 @@
-"""The array's floorplan: the grid of leaf cells, the nets of each row and column, and the pins.
+"""The array's floorplan: the grid of leaf cells, the nets of each grid row and column, and the pins.
 
-The tiler, the netlister and the LEF writer all read one Plan. Positions are in um from the lower-left corner
-of the array's outline; grid row 0 is the lower dummy row and grid column 0 the left strap column.
+The tiler, the netlister and the LEF writer all read one Plan. The bitcell's bitlines run along its row, so a
+grid row holds one bit column and a grid column one word line. Positions are in um from the lower-left corner of
+the array's outline; grid row 0 is the lower dummy bit column and grid column 0 the left strap column.
 """
 
 import dataclasses
@@ -12,9 +13,9 @@ from ..layout import DrawError, Pin
 CORE, DUMMY, STRAP = "brl_bitcell", "brl_dummy", "brl_strap"
 LEAF_CELLS = (CORE, DUMMY, STRAP)
 LEAST, MOST = 2, 32
-STRAP_PITCH = 8        # core columns between strap columns
+STRAP_PITCH = 8        # word lines between strap columns
 MARGIN = 0.5           # outline past the grid: rails, poly ties, implants and n-well
-RAIL_WIDTH = 1.0       # Metal3 supply rails over the dummy rows
+RAIL_WIDTH = 1.0       # Metal4 supply rails over the dummy grid rows
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,24 +47,25 @@ def check_count(what, value):
     return value
 
 
-def column_kinds(cols):
-    """Kinds of the grid columns left to right: 'strap', 'dummy', or the core column's index."""
+def word_kinds(rows):
+    """Kinds of the grid columns left to right: 'strap', 'dummy', or the word line's index."""
     kinds = ["strap", "dummy"]
-    for col in range(cols):
-        kinds.append(col)
-        if (col + 1) % STRAP_PITCH == 0 and col + 1 < cols:
+    for row in range(rows):
+        kinds.append(row)
+        if (row + 1) % STRAP_PITCH == 0 and row + 1 < rows:
             kinds.append("strap")
     return kinds + ["dummy", "strap"]
 
 
-def row_kinds(rows):
-    """Kinds of the grid rows bottom to top: 'dummy' or the core row's index."""
-    return ["dummy", *range(rows), "dummy"]
+def bit_kinds(cols):
+    """Kinds of the grid rows bottom to top: 'dummy' or the bit column's index."""
+    return ["dummy", *range(cols), "dummy"]
 
 
 @dataclasses.dataclass(frozen=True)
 class Place:
-    """One leaf cell of the grid. A mirrored row is flipped about its own horizontal centre line."""
+    """One leaf cell of the grid. A flipped cell is mirrored about its own horizontal centre line, a turned one
+    about its vertical centre line."""
 
     name: str
     cell: str
@@ -71,7 +73,8 @@ class Place:
     grid_col: int
     x: float
     y: float
-    mirrored: bool
+    flipped: bool
+    turned: bool
     nets: dict
 
 
@@ -83,9 +86,10 @@ class Plan:
     width: float
     height: float
     row_height: float
-    row_kinds: list
-    column_kinds: list
+    bit_kinds: list      # grid rows
+    word_kinds: list     # grid columns
     column_x: list       # left edge of each grid column
+    column_width: list
     places: list
     ports: list
     pins: list           # Pin in array coordinates, one or more a port
@@ -94,47 +98,64 @@ class Plan:
         return MARGIN + grid_row * self.row_height
 
     def row_box(self, box, grid_row):
-        """A leaf cell's box moved into grid row grid_row, flipped where the row is mirrored."""
-        return box_in_row(box, self.row_y(grid_row), self.row_height, mirrored(grid_row))
+        """A leaf cell's box moved into grid row grid_row, flipped where the row is flipped."""
+        return box_in_row(box, self.row_y(grid_row), self.row_height, flipped(grid_row))
+
+    def column_box(self, box, grid_col):
+        """A leaf cell's box moved into grid column grid_col, turned where the column is turned."""
+        x0, y0, x1, y1 = box
+        left, width = self.column_x[grid_col], self.column_width[grid_col]
+        if turned(self.word_kinds, grid_col):
+            return (rules.snap(left + width - x1), y0, rules.snap(left + width - x0), y1)
+        return (rules.snap(left + x0), y0, rules.snap(left + x1), y1)
 
     def count(self, cell):
         return sum(1 for place in self.places if place.cell == cell)
 
 
-def mirrored(grid_row):
+def flipped(grid_row):
     return grid_row % 2 == 1
 
 
-def row_net(kind):
-    return "VSS" if kind == "dummy" else f"WL[{kind}]"
+def turned(kinds, grid_col):
+    """Cells between two straps alternate, so that each shares its edge contacts with the next."""
+    if kinds[grid_col] == "strap":
+        return False
+    run = 0
+    for kind in reversed(kinds[:grid_col]):
+        if kind == "strap":
+            break
+        run += 1
+    return run % 2 == 1
 
 
-def column_nets(kind):
-    """(BL, BLB) of a grid column; a dummy column's bitlines are tied to VSS at the lower edge."""
+def bit_nets(kind):
+    """(BL, BLB) of a grid row. A dummy bit column holds BL at VDDC and BLB at VSS, so that a word line that
+    selects its cell writes q high against no current."""
     if kind == "dummy":
-        return ("VSS", "VSS")
+        return ("VDDC", "VSS")
     return (f"BL[{kind}]", f"BLB[{kind}]")
 
 
-def leaf(row_kind, col_kind):
-    if col_kind == "strap":
+def leaf(word_kind):
+    if word_kind == "strap":
         return STRAP
-    return CORE if row_kind != "dummy" and col_kind != "dummy" else DUMMY
+    return DUMMY if word_kind == "dummy" else CORE
 
 
-def box_in_row(box, row_y, row_height, mirrored):
-    """A cell's box moved into its row, flipped in a mirrored row."""
+def box_in_row(box, row_y, row_height, flip):
+    """A cell's box moved into its row, flipped in a flipped row."""
     x0, y0, x1, y1 = box
-    if mirrored:
+    if flip:
         return (x0, rules.snap(row_y + row_height - y1), x1, rules.snap(row_y + row_height - y0))
     return (x0, rules.snap(row_y + y0), x1, rules.snap(row_y + y1))
 
 
-def pin_box(drawn, name):
-    found = [one.box for one in drawn.pins if one.name == name]
-    if len(found) != 1:
-        raise DrawError(f"{drawn.cell.name} has {len(found)} {name} pins on its own metal, the plan needs one")
-    return found[0]
+def pin_boxes(drawn, name, layer):
+    found = [one.box for one in drawn.pins if one.name == name and one.layer == layer]
+    if not found:
+        raise DrawError(f"{drawn.cell.name} has no {name} pin on its metal, the plan needs one")
+    return found
 
 
 def plan(rows, cols, cells):
@@ -151,50 +172,50 @@ def plan(rows, cols, cells):
     if abs(cells[DUMMY].width - cells[CORE].width) > 1e-9:
         raise DrawError(f"{DUMMY} must have the outline of {CORE}")
 
-    kinds_r, kinds_c = row_kinds(rows), column_kinds(cols)
-    column_x, x = [], MARGIN
+    kinds_r, kinds_c = bit_kinds(cols), word_kinds(rows)
+    column_x, column_width, x = [], [], MARGIN
     for kind in kinds_c:
         column_x.append(rules.snap(x))
-        x += cells[STRAP if kind == "strap" else CORE].width
+        column_width.append(cells[leaf(kind)].width)
+        x += cells[leaf(kind)].width
     width = rules.snap(x + MARGIN)
     total = rules.snap(2 * MARGIN + len(kinds_r) * height)
 
     places = []
-    for grid_row, row_kind in enumerate(kinds_r):
-        for grid_col, col_kind in enumerate(kinds_c):
-            cell = leaf(row_kind, col_kind)
-            nets = {"VDDC": "VDDC", "VSS": "VSS", "WL": row_net(row_kind)}
-            if cell != STRAP:
-                nets["BL"], nets["BLB"] = column_nets(col_kind)
+    for grid_row, bit_kind in enumerate(kinds_r):
+        bl, blb = bit_nets(bit_kind)
+        for grid_col, word_kind in enumerate(kinds_c):
+            cell = leaf(word_kind)
+            nets = {"BL": bl, "BLB": blb, "VDDC": "VDDC", "VSS": "VSS"}
+            if cell == CORE:
+                nets["WL"] = f"WL[{word_kind}]"
             places.append(Place(f"xr{grid_row}c{grid_col}", cell, grid_row, grid_col, column_x[grid_col],
-                                rules.snap(MARGIN + grid_row * height), mirrored(grid_row), nets))
+                                rules.snap(MARGIN + grid_row * height), flipped(grid_row), turned(kinds_c, grid_col), nets))
 
-    result = Plan(array_name(rows, cols), rows, cols, width, total, height, kinds_r, kinds_c, column_x, places,
-                  ports(rows, cols), [])
+    result = Plan(array_name(rows, cols), rows, cols, width, total, height, kinds_r, kinds_c, column_x, column_width,
+                  places, ports(rows, cols), [])
     result.pins = array_pins(result, cells)
     return result
 
 
 def array_pins(floorplan, cells):
-    """Word lines on Metal1 at the left edge, bitlines on Metal2 at the lower edge, supplies on the Metal3 rails."""
+    """Word lines on Metal3 at the lower edge, bitlines on Metal2 at the left edge, supplies on the Metal4 rails."""
     pins = []
-    wl = pin_box(cells[STRAP], "WL")
-    for grid_row, kind in enumerate(floorplan.row_kinds):
-        if kind == "dummy":
-            continue
-        box = floorplan.row_box(wl, grid_row)
-        pins.append(Pin(f"WL[{kind}]", rules.METAL1, (0.0, box[1], MARGIN, box[3]), direction="INPUT"))
+    strip = pin_boxes(cells[CORE], "WL", rules.METAL3)[0]
+    for grid_col, kind in enumerate(floorplan.word_kinds):
+        if isinstance(kind, int):
+            x0, _, x1, _ = floorplan.column_box(strip, grid_col)
+            pins.append(Pin(f"WL[{kind}]", rules.METAL3, (x0, 0.0, x1, MARGIN), direction="INPUT"))
 
-    for grid_col, kind in enumerate(floorplan.column_kinds):
+    for grid_row, kind in enumerate(floorplan.bit_kinds):
         if not isinstance(kind, int):
             continue
-        for port, net in zip(("BL", "BLB"), column_nets(kind)):
-            x0, _, x1, _ = pin_box(cells[CORE], port)
-            left = floorplan.column_x[grid_col]
-            pins.append(Pin(net, rules.METAL2, (rules.snap(left + x0), 0.0, rules.snap(left + x1), MARGIN)))
+        for port, net in zip(("BL", "BLB"), bit_nets(kind)):
+            _, y0, _, y1 = floorplan.row_box(pin_boxes(cells[CORE], port, rules.METAL2)[0], grid_row)
+            pins.append(Pin(net, rules.METAL2, (0.0, y0, MARGIN, y1)))
 
-    for net, grid_row, use in (("VSS", 0, "GROUND"), ("VDDC", len(floorplan.row_kinds) - 1, "POWER")):
+    for net, grid_row, use in (("VSS", 0, "GROUND"), ("VDDC", len(floorplan.bit_kinds) - 1, "POWER")):
         middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
         box = (0.0, rules.snap(middle - RAIL_WIDTH / 2), floorplan.width, rules.snap(middle + RAIL_WIDTH / 2))
-        pins.append(Pin(net, rules.METAL3, box, use=use))
+        pins.append(Pin(net, rules.METAL4, box, use=use))
     return pins

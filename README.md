@@ -5,9 +5,9 @@ sg13_lv_nmos, sg13_lv_pmos or rppd drawn by the library's own code with gdstk an
 compiler tiles the primitives into 8x8 and 16x16 arrays with SPICE, GDS and LEF views, and an on-array
 test-voltage generator will lower the cell supply or the bitlines to screen weak bits.
 
-The bitcell, the edge dummy and the tap strap are drawn, and the extracted bitcell meets its hold, read,
-write-trip and mismatch rows at every corner. The 8x8 and 16x16 cores (bitcells, edge dummies and strap
-columns) are clean in DRC, LVS, extraction and LEF. The periphery row, the generator, the guard ring and the
+The bitcell (a thin cell of 4.158 um2 with its bitlines along the row), the edge dummy and the tap strap are
+drawn, and the extracted bitcell meets its hold, read, write-trip and mismatch rows at every corner. The 8x8
+and 16x16 cores (bitcells, edge cells and strap columns) are clean in DRC, LVS, extraction and LEF. The periphery row, the generator, the guard ring and the
 benches that need them are not built yet; they are listed, each with its reason, in `signoff/pending`, so the
 sign-off ends `SIGNOFF OPEN` for now.
 
@@ -55,7 +55,7 @@ models from `$PDK_ROOT`.
 
 | Path | Contents |
 |---|---|
-| src/botrell/cells/ | one generator a primitive (`python -m botrell.cells.bitcell --help`) |
+| src/botrell/cells/ | one generator a primitive (`python -m botrell.cells bitcell --help`) |
 | src/botrell/compiler/ | the array compiler: plan, tiler, netlister (`python -m botrell compile --help`) |
 | src/botrell/characterize/ | the cell bench (`python -m botrell.characterize cell`), its curve analysis and plots |
 | src/botrell/checks/ | the project's own layout checks |
@@ -69,7 +69,8 @@ models from `$PDK_ROOT`.
 
 ## Documents
 
-- `doc/bitcell.rst`: the bitcell and the tap strap, the cell bench's results at every corner, and the faults.
+- `doc/bitcell.rst`: the bitcell and the tap strap, the study of layouts and sizes, the cell bench's results at
+  every corner, and the faults.
 - `doc/array.rst`: the edge dummy, the array compiler, the arrays' ports, sizes and sign-off, and the size sweep.
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/tvgen.rst`: rules that the test-voltage generator must meet when it is built.
