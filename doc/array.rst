@@ -149,7 +149,7 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit COMMIT, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit a51a22b, 2026-12-23, after ``make views``.
 
 ====================  ================  ================
 Figure                brl_array8        brl_array16
@@ -194,7 +194,7 @@ Size sweep
 ----------
 
 Run: ``python -m botrell.studies.sizes --out /work/runs/sizes_new --jobs 2`` on the working tree of commit
-COMMIT (the same cells and compiler), 2026-12-23, two sizes side by side, one KLayout thread a tool run. The
+a51a22b (the same cells and compiler), 2026-12-23, two sizes side by side, one KLayout thread a tool run. The
 study compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule
 sets, LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports) on it. These are
 the kit's KLayout decks, not the Magic and netgen flow of ``signoff``. Times are wall seconds on a loaded

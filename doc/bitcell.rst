@@ -242,7 +242,7 @@ The strap's schematic ``cells/brl_strap.spice`` holds no device.
 Sign-off
 --------
 
-Run: ``signoff run signoff/botrell.toml`` on commit COMMIT, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit a51a22b, 2026-12-23, after ``make views``.
 
 ==========  ===========================================  ===================================================
 Check       brl_bitcell                                  brl_strap
@@ -300,7 +300,7 @@ would then have drawn different mismatch).
 Results
 ~~~~~~~
 
-Run: ``signoff run signoff/botrell.toml`` on commit COMMIT, 2026-12-23, after ``make views``. Tables from
+Run: ``signoff run signoff/botrell.toml`` on commit a51a22b, 2026-12-23, after ``make views``. Tables from
 ``python -m botrell.characterize.plots build/signoff/botrell/spec/cell`` (``make pictures``).
 
 ===============  ======  =======  ======  =======  =======  =====================

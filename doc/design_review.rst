@@ -50,7 +50,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        row tie it. Drawn across the row, the same cell's stripe fails LU.a and NW.b1 in ``signoff``'s row
        model (small case in ``tests/cases/row_model``, ``doc/bitcell.rst``).
      - ``signoff`` drc of brl_bitcell placed between two brl_strap, with the kit's extra deck (LU.a): pass.
-       ``tests/test_cells.py::test_well_runs_edge_to_edge``. ``signoff run`` on commit COMMIT: the extra deck
+       ``tests/test_cells.py::test_well_runs_edge_to_edge``. ``signoff run`` on commit a51a22b: the extra deck
        finds no LU.a error in brl_bitcell or brl_dummy between straps, brl_array8 or brl_array16
        (``doc/array.rst``).
      - closed
@@ -61,7 +61,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Every [[fault]] entry has build = "make views". The bitcell generator takes each device's width apart,
        so a patch changes one number in the generator and one line of the schematic.
      - ``[[fault]]`` narrowed_pulldown and widened_pullup in ``signoff/botrell.toml``, each with build =
-       "make views". ``signoff run`` on commit COMMIT caught both on the rebuilt copy of the thin cell: read
+       "make views". ``signoff run`` on commit a51a22b caught both on the rebuilt copy of the thin cell: read
        SNM 103.9 mV at ff_hot, write trip 186 mV at ss_cold (``doc/bitcell.rst``, Faults).
      - closed for the cell faults
    * - R5
@@ -89,7 +89,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - brl_tvgen and both arrays are extracted with parasitics = "rc" and their feeds are drawn short and equal.
        The bitcell and the strap carry no such current and keep the default "c".
      - The [[cell]] entries of brl_array8 and brl_array16 have parasitics = "rc"; ``signoff run`` on commit
-       COMMIT extracted 3973 and 12028 wiring resistors (``doc/array.rst``). The generator's entry comes with
+       a51a22b extracted 3973 and 12028 wiring resistors (``doc/array.rst``). The generator's entry comes with
        the generator.
      - closed for the arrays
    * - R8
