@@ -99,18 +99,9 @@ def load_limits(path=LIMITS):
 
 
 def header(corner, seed=None):
-    """Model cards of one corner, or of one mismatch sample at it, in the form signoff writes."""
-    models = spice.kit() / "models"
-    mismatch = "" if seed is None else "_mismatch"
-    process = corner["process"]
-    sections = [("cornerMOSlv", f"mos_{process}{mismatch}"), ("cornerMOShv", f"mos_{process}{mismatch}"),
-                ("cornerRES", f"res_{corner['res']}{mismatch}"), ("cornerCAP", f"cap_{corner['cap']}{mismatch}"),
-                ("cornerHBT", f"hbt_typ{mismatch}"), ("cornerDIO", f"dio_{process}")]
+    """Model cards of one corner, or of one mismatch sample at it; the cell holds MOS devices only."""
     title = corner["name"] if seed is None else f"{corner['name']} sample {seed}"
-    lines = [f"* {title}", *(f".lib {models / library}.lib {section}" for library, section in sections),
-             f".include {models / 'sg13g2_bondpad.lib'}", f".option seed={1 if seed is None else seed}",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    return "\n".join(lines) + "\n"
+    return f"* {title}\n" + spice.corner_header(corner["process"], corner["temp"], mismatch=seed is not None, seed=seed)
 
 
 # netlist copy
