@@ -4,11 +4,10 @@ import gdstk
 
 from .. import rules
 from ..layout import Drawn, DrawError, check_size, pin, rect, square
-from .frame import (CONTACT_REGION, HALF_CONT, HALF_GATE, HALF_REGION, LINE, PAD_HALF, SITE, SUPPLY_PAD, WL_PAD,
-                    WL_STRIP, frame, on_sites, step)
+from .frame import (CONTACT_REGION, HALF_CONT, HALF_GATE, HALF_REGION, LINE, PAD_HALF, SITE, SUPPLY_PAD, VIA_CAP,
+                    WL_PAD, WL_STRIP, draw_lines, frame, on_sites, step)
 
 NAME = "brl_bitcell"
-VIA_CAP = rules.V1_A / 2 + rules.V1_C1
 
 
 def contact_to_gate(width):
@@ -82,11 +81,7 @@ def draw(name, sizes, tied):
         cross_x = width - plans[other][3]
         draw_half(halves[side], sizes, side, (x_pg, x_node, x_drain, x_inv), cross_x)
 
-    # lines along the row
-    pins = []
-    for net, y in rows.lines():
-        line = rect(cell, rules.METAL2, 0, y - LINE / 2, width, y + LINE / 2)
-        pins.append(pin(cell, net, rules.METAL2, line, use={"VSS": "GROUND", "VDDC": "POWER"}.get(net, "SIGNAL")))
+    pins = draw_lines(cell, width, rows)
 
     # word line across, with a Via2 on each pad
     middle = width / 2

@@ -8,7 +8,7 @@ import dataclasses
 import math
 
 from .. import rules
-from ..layout import check_size, grid
+from ..layout import check_size, grid, pin, rect
 
 CONTACT_REGION = rules.CNT_A + 2 * rules.CNT_C
 LINE = rules.MN_A                          # Metal2 and Metal3 lines
@@ -23,6 +23,8 @@ PAD_HALF = HALF_CONT + rules.CNT_D          # poly pad around a gate contact
 WL_PAD = (0.34, 0.27)                      # Metal1 at a word line contact, M1.d
 SUPPLY_PAD = 0.30                          # Metal1 at a pull-up source, M1.d
 WL_STRIP = 0.40                            # Metal3 word line, centred on the cell
+VIA_CAP = rules.V1_A / 2 + rules.V1_C1      # Via1 half plus Metal1 end cap
+USE = {"VSS": "GROUND", "VDDC": "POWER"}
 
 
 def step(value):
@@ -83,3 +85,12 @@ def frame(pd=(0.40, 0.40), pg=(0.35, 0.35), pu=(0.15, 0.15)):
     implant = p_bottom - rules.PSD_I
     values = (step(height), n_bottom, n_top, bitline, ground, p_bottom, p_top, supply, cross, well, implant)
     return Frame(*(grid(value) for value in values))
+
+
+def draw_lines(cell, width, rows):
+    """The six Metal2 lines along the row, across the full width: their pins."""
+    pins = []
+    for net, y in rows.lines():
+        line = rect(cell, rules.METAL2, 0, y - LINE / 2, width, y + LINE / 2)
+        pins.append(pin(cell, net, rules.METAL2, line, use=USE.get(net, "SIGNAL")))
+    return pins

@@ -5,11 +5,9 @@ import gdstk
 from .. import rules
 from ..layout import Drawn, pin, rect, square
 from .bitcell import bitcell
-from .frame import CONTACT_REGION, HALF_REGION, LINE, LINE_PITCH, SITE, on_sites
+from .frame import CONTACT_REGION, HALF_REGION, LINE, LINE_PITCH, SITE, USE, VIA_CAP, draw_lines, on_sites
 
 NAME = "brl_strap"
-VIA_CAP = rules.V1_A / 2 + rules.V1_C1
-USE = {"VSS": "GROUND", "VDDC": "POWER"}
 
 
 def strap(rows=None):
@@ -55,10 +53,7 @@ def strap(rows=None):
     rect(cell, rules.NWELL, 0, rows.well, width, height - rows.well)
 
     # lines through, and one Metal3 line a supply that joins both of its lines
-    pins = []
-    for net, y in rows.lines():
-        line = rect(cell, rules.METAL2, 0, y - LINE / 2, width, y + LINE / 2)
-        pins.append(pin(cell, net, rules.METAL2, line, use=USE.get(net, "SIGNAL")))
+    pins = draw_lines(cell, width, rows)
     for net, x in (("VSS", middle - LINE_PITCH / 2), ("VDDC", middle + LINE_PITCH / 2)):
         x = rules.snap(x)
         line = rect(cell, rules.METAL3, x - LINE / 2, 0, x + LINE / 2, height)
