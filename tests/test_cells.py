@@ -97,21 +97,35 @@ def test_defaults_match_the_schematics():
         assert written == {device: (f"w={sizes[device]:.2f}u", f"l={sizes['length']:.2f}u") for device in EVEN}, name
 
 
+def strip_of(drawn):
+    """The Metal3 strip centred on the cell: the word line, or the dummy's tied one."""
+    return next(one for one in drawn.pins if one.layer == rules.METAL3 and round(one.box[0] + one.box[2], 3) == drawn.width)
+
+
 def test_lines_and_word_line_strip():
     drawn = bitcell()
-    lines = [(one.name, centre(one.box)[1]) for one in drawn.pins if one.layer == rules.METAL2]
+    full = [one for one in drawn.pins if one.layer == rules.METAL2 and (one.box[0], one.box[2]) == (0, drawn.width)]
+    lines = [(one.name, centre(one.box)[1]) for one in full]
     assert lines == drawn.frame.lines()
     assert [name for name, _ in lines] == ["BL", "VSS", "VDDC", "VDDC", "VSS", "BLB"]
-    for one in drawn.pins:
-        if one.layer == rules.METAL2:
-            assert (one.box[0], one.box[2], round(one.box[3] - one.box[1], 3)) == (0, drawn.width, 0.2), one.name
+    assert all(round(one.box[3] - one.box[1], 3) == 0.2 for one in full)
 
     # word line strip
     strip = [one for one in drawn.pins if one.name == "WL"]
     assert len(strip) == 1 and strip[0].layer == rules.METAL3 and strip[0].direction == "INPUT"
     x0, y0, x1, y1 = strip[0].box
-    assert (round(x1 - x0, 3), round(x0 + x1, 3)) == (0.4, drawn.width)
+    assert (round(x1 - x0, 3), round(x0 + x1, 3)) == (0.38, drawn.width)
     assert (y0, y1) == (-0.145, round(drawn.height + 0.145, 3))
+
+
+def test_supply_lines_joined_in_the_cell():
+    drawn = bitcell()
+    supply = [y for net, y in drawn.frame.lines() if net == "VDDC"]
+    jumper = [one.box for one in drawn.pins if one.name == "VDDC" and one.layer == rules.METAL2 and one.box[0] > 0]
+    assert jumper == [(round(drawn.width / 2 - 0.1, 3), round(supply[0] - 0.1, 3), round(drawn.width / 2 + 0.1, 3),
+                       round(supply[1] + 0.1, 3))]
+    edge = [one.box for one in drawn.pins if one.name == "VSS" and one.layer == rules.METAL3]
+    assert edge == [(round(drawn.width - 0.1, 3), 0, round(drawn.width + 0.1, 3), drawn.height)]
 
 
 def test_drawn_widths_follow_the_sizes(tmp_path):
@@ -324,18 +338,17 @@ def test_dummy_strip_is_labelled_vss(tmp_path):
     for drawn, name in ((bitcell(), "WL"), (dummy(), "VSS")):
         layout, top = read_back(drawn, tmp_path)
         labels = [shape.text.string for shape in top.shapes(layout.layer(*rules.METAL3_TEXT)).each() if shape.is_text()]
-        assert labels == [name]
-        strip = [one for one in drawn.pins if one.layer == rules.METAL3]
-        assert [one.name for one in strip] == [name]
+        assert sorted(labels) == sorted([name, "VSS"])
+        assert strip_of(drawn).name == name
     assert "WL" not in {one.name for one in dummy().pins}
-    assert next(one for one in dummy().pins if one.layer == rules.METAL3).use == "GROUND"
+    assert strip_of(dummy()).use == "GROUND"
 
 
 def test_dummy_strip_ties_to_the_ground_lines(tmp_path):
     for drawn, ties in ((bitcell(), 0), (dummy(), 2)):
         grounds = [y for net, y in drawn.frame.lines() if net == "VSS"]
         region = regions(drawn, tmp_path)
-        x0, _, x1, _ = next(one.box for one in drawn.pins if one.layer == rules.METAL3)
+        x0, _, x1, _ = strip_of(drawn).box
         on_ground = db.Region([db.Box(round(x0 * 1000), round((y - 0.1) * 1000), round(x1 * 1000), round((y + 0.1) * 1000))
                                for y in grounds])
         assert (region(rules.VIA2) & on_ground).count() == ties, drawn.cell.name
@@ -345,7 +358,7 @@ def test_dummy_pass_gates_and_qb_are_tied(tmp_path):
     for drawn in (bitcell(), dummy()):
         probe = nets(drawn, tmp_path)
         gate = {name: probe(rules.GATPOLY, x, y) for name, (x, y, _) in devices(drawn, tmp_path).items()}
-        strip = probe(rules.METAL3, *centre(next(one.box for one in drawn.pins if one.layer == rules.METAL3)))
+        strip = probe(rules.METAL3, *centre(strip_of(drawn).box))
         lines = [(net, probe(rules.METAL2, 0.05, y)) for net, y in drawn.frame.lines()]
         ground = {found for net, found in lines if net == "VSS"}
         supply = [found for net, found in lines if net == "VDDC"]
@@ -354,9 +367,10 @@ def test_dummy_pass_gates_and_qb_are_tied(tmp_path):
         assert gate["pg_q"] == gate["pg_qb"] == strip
         q, qb = gate["pd_qb"], gate["pd_q"]
         assert q != qb
+        assert len(ground) == 1 and supply[0] == supply[1]
         if drawn.cell.name == "brl_dummy":
             assert ground == {strip}
-            assert qb == supply[1] != supply[0]
+            assert qb == supply[0]
             assert q not in {*ground, *supply}
         else:
             assert strip not in {*ground, *supply}

@@ -56,7 +56,7 @@ def plan_x(pg, pd, pu):
     return x_pg, x_node, x_inv - pitch(pu), x_inv, x_inv + max(pitch(pd), pitch(pu))
 
 
-def bitcell(pd_q=0.40, pd_qb=0.40, pg_q=0.35, pg_qb=0.35, pu_q=0.15, pu_qb=0.15, length=0.13):
+def bitcell(pd_q=0.60, pd_qb=0.60, pg_q=0.30, pg_qb=0.30, pu_q=0.15, pu_qb=0.15, length=0.13):
     """Draw the cell. Widths in um; q is the storage node on the BL side."""
     sizes = {"pd_q": pd_q, "pd_qb": pd_qb, "pg_q": pg_q, "pg_qb": pg_qb, "pu_q": pu_q, "pu_qb": pu_qb, "length": length}
     return draw(NAME, sizes, tied=False)
@@ -82,6 +82,15 @@ def draw(name, sizes, tied):
         draw_half(halves[side], sizes, side, (x_pg, x_node, x_drain, x_inv), cross_x)
 
     pins = draw_lines(cell, width, rows)
+
+    # both lines of a supply joined in the cell: VDDC by a Metal2 jumper, VSS by a Metal3 line on the edge
+    jumper = rect(cell, rules.METAL2, width / 2 - LINE / 2, rows.supply - LINE / 2, width / 2 + LINE / 2,
+                  height - rows.supply + LINE / 2)
+    pins.append(pin(cell, "VDDC", rules.METAL2, jumper, use="POWER"))
+    edge = rect(cell, rules.METAL3, width - LINE / 2, 0, width + LINE / 2, height)
+    for y in (rows.ground, height - rows.ground):
+        square(cell, rules.VIA2, width, y, rules.V2_A)
+    pins.append(pin(cell, "VSS", rules.METAL3, edge, use="GROUND"))
 
     # word line across, with a Via2 on each pad
     middle = width / 2

@@ -22,7 +22,7 @@ HALF_REGION = CONTACT_REGION / 2
 PAD_HALF = HALF_CONT + rules.CNT_D          # poly pad around a gate contact
 WL_PAD = (0.34, 0.27)                      # Metal1 at a word line contact, M1.d
 SUPPLY_PAD = 0.30                          # Metal1 at a pull-up source, M1.d
-WL_STRIP = 0.40                            # Metal3 word line, centred on the cell
+WL_STRIP = 0.38                            # Metal3 word line, under the wide-line width of M3.e
 VIA_CAP = rules.V1_A / 2 + rules.V1_C1      # Via1 half plus Metal1 end cap
 USE = {"VSS": "GROUND", "VDDC": "POWER"}
 
@@ -60,7 +60,7 @@ class Frame:
                 ("VDDC", grid(h - self.supply)), ("VSS", grid(h - self.ground)), ("BLB", grid(h - self.bitline))]
 
 
-def frame(pd=(0.40, 0.40), pg=(0.35, 0.35), pu=(0.15, 0.15)):
+def frame(pd=(0.60, 0.60), pg=(0.30, 0.30), pu=(0.15, 0.15)):
     """The frame for a bitcell with these widths (q side, qb side)."""
     for name, pair in (("pd", pd), ("pg", pg), ("pu", pu)):
         for value in pair:
