@@ -174,13 +174,15 @@ def fault(name, value, corner="ff_hot"):
     return study.Fault(name, TARGET[name], worst=(value, corner))
 
 
-def verdict(pd, pg, area, met=True, read=100.0, write=150.0):
+def verdict(pd, pg, area, met=True, read=100.0, write=150.0, held=770.0, load=4.0):
     found = study.Verdict(pd, pg, 0.15, width=1.05, height=round(area / 1.05, 6), area=area)
     if not met:
         found.misses.append("read_snm")
         return found
     found.faults = {"narrowed_pulldown": fault("narrowed_pulldown", read),
                     "widened_pullup": fault("widened_pullup", write, "ss_cold")}
+    found.held = {corner: (held if corner == "ss_cold" else 700.0, "q=1") for corner in CORNERS}
+    found.load = {target: load if target == 825.0 else 3.0 for target in study.TARGETS}
     return found
 
 
@@ -301,10 +303,228 @@ def test_pair_without_fault_runs_is_not_picked():
 
 
 def test_no_pair_fit():
-    pairs = [verdict(0.30, 0.15, 3.9, met=False), verdict(0.40, 0.40, 4.158, write=210.0)]
+    pairs = [verdict(0.30, 0.15, 3.9, met=False), verdict(0.40, 0.40, 4.158, write=210.0),
+             verdict(0.40, 0.35, 4.158, held=780.0), verdict(0.45, 0.35, 4.368, load=4.6)]
     assert study.pick(pairs) is None
-    assert study.unfit(pairs) == "none of the 1 pairs that meet every binding row catches both planted faults by 5 mV"
+    assert study.unfit(pairs) == ("none of the 3 pairs that meet every binding row passes all three checks "
+                                  "(2 catch both planted faults by 5 mV, 2 are held at 777.5 mV at every corner, "
+                                  "2 keep the VDDC load within 4.5 mV)")
     assert study.unfit(pairs[:1]) == "no pair meets every binding row"
+
+
+# held cells and VDDC load
+GRID = 1.2 - 0.0025 * np.arange(281)
+
+
+def sweep_table(path, limits, supply=GRID):
+    """A held.txt with v(high) and v(low) of each state, held down to its limit in mV (None: never lost)."""
+    columns = []
+    for state in study.STATES:
+        limit = limits[state]
+        held = np.ones(len(supply), bool) if limit is None else supply * 1e3 >= limit - 1e-6
+        high = np.where(held, supply, 0.6 * supply)
+        low = np.where(held, 0.1 * supply, 0.6 * supply)
+        columns += [supply, high, supply, low]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+    return path
+
+
+@pytest.mark.parametrize("limit, held", [(780.0, False), (777.5, True), (None, True)])
+def test_held_at_the_lowest_target(tmp_path, limit, held):
+    limits = study.read_held(sweep_table(tmp_path / "held.txt", {"q=1": limit, "q=0": 700.0}), 1.2)
+    assert limits == {"q=1": limit, "q=0": 700.0}
+    found = verdict(0.40, 0.30, 4.158)
+    found.held["ss_hot"] = study.worse_state(limits)
+    assert found.worst_held == ((limit, "ss_hot", "q=1") if limit else (770.0, "ss_cold", "q=1"))
+    assert found.held_ok is held and found.fit is held
+    assert (study.pick([found]) is not None) is held
+
+
+def test_held_needs_each_node_on_its_side_of_half_the_supply():
+    supply = GRID
+    # the low node creeps over half of VDDC under 700 mV while q - qb stays above it
+    high = np.where(supply >= 0.7, supply, 0.72)
+    low = np.where(supply >= 0.7, 0.1, supply / 2 + 0.001)
+    assert (np.abs(high - low) > supply / 2).all()
+    assert study.held_limit(supply, high, low) == 700.0
+    # q - qb shrinks under half of VDDC under 720 mV while each node stays on its own side
+    high = np.where(supply >= 0.72, supply, supply / 2 + 0.05)
+    low = np.where(supply >= 0.72, 0.1, supply / 2 - 0.05)
+    assert study.held_limit(supply, high, low) is None
+
+
+def test_cell_never_lost_reads_as_below_the_sweep(tmp_path):
+    limits = study.read_held(sweep_table(tmp_path / "held.txt", {"q=1": None, "q=0": None}), 1.2)
+    assert limits == {"q=1": None, "q=0": None}
+    found = verdict(0.80, 0.40, 4.998)
+    found.held = {corner: (None, "q=1") for corner in CORNERS}
+    assert found.worst_held == (None, "tt", "q=1")
+    assert found.held_margin == 277.5 and found.held_ok
+    assert study.held_text(None) == "<500"
+    assert study.held_margin_text(found) == ">+277.5"
+
+
+@pytest.mark.parametrize("limits", [{"q=1": 1202.5, "q=0": 700.0}, {"q=1": 700.0, "q=0": 1202.5}])
+def test_sweep_that_loses_the_cell_at_the_first_point_fails(tmp_path, limits):
+    with pytest.raises(study.StudyError, match="not held at the first point, 1200.0 mV"):
+        study.read_held(sweep_table(tmp_path / "held.txt", limits), 1.2)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda path: path.unlink(), "was not written"),
+    (lambda path: path.write_text(path.read_text().replace("e-01", "e-0x", 1)), "cannot be read"),
+    (lambda path: path.write_text(path.read_text().replace("e-01", "e-01 1.2", 1)), "cannot be read"),
+    (lambda path: path.write_text(re.sub(r"^(\S+ )\S+", r"\1nan", path.read_text())), "finite"),
+    (lambda path: path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n"), "not 281"),
+    (lambda path: path.write_text(""), "cannot be read|does not hold"),
+    (lambda path: sweep_table(path, {"q=1": 700.0, "q=0": 700.0}, 1.1 - 0.0025 * np.arange(281)), "does not sweep"),
+])
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_garbled_or_missing_sweep_table_fails(tmp_path, damage, reason):
+    path = sweep_table(tmp_path / "held.txt", {"q=1": 700.0, "q=0": 700.0})
+    damage(path)
+    with pytest.raises(study.StudyError, match=reason):
+        study.read_held(path, 1.2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worse_polarity_in_either_order(tmp_path, reverse):
+    limits = {"q=1": 772.5, "q=0": 765.0}
+    if reverse:
+        limits = {"q=1": 765.0, "q=0": 772.5}
+    found = study.worse_state(study.read_held(sweep_table(tmp_path / "held.txt", limits), 1.2))
+    assert found == (772.5, "q=0" if reverse else "q=1")
+    assert study.worse_state(dict(reversed(limits.items()))) == found
+    assert study.worse_state({"q=1": None, "q=0": 705.0}) == (705.0, "q=0")
+    assert study.worse_state({"q=1": 705.0, "q=0": None}) == (705.0, "q=1")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_held_corner_in_either_order(reverse):
+    found = verdict(0.40, 0.30, 4.158)
+    found.held = {"tt": (745.0, "q=1"), "ss_cold": (775.0, "q=0"), "ss_hot": (765.0, "q=1"),
+                  "ff_cold": (None, "q=1"), "ff_hot": (717.5, "q=1")}
+    if reverse:
+        found.held = dict(reversed(found.held.items()))
+    assert found.worst_held == (775.0, "ss_cold", "q=0")
+    assert found.held_margin == pytest.approx(2.5)
+
+
+def test_held_runs_by_corner():
+    found = {corner: study.Run(corner, values={"q=1": 700.0, "q=0": 702.5}) for corner in CORNERS}
+    found["ss_cold"] = study.Run("ss_cold", reason="q=1: the cell is not held at the first point, 1200.0 mV")
+    del found["ff_hot"]
+    held, errors = study.judge_held(CORNERS, found)
+    assert held == {"tt": (702.5, "q=0"), "ss_hot": (702.5, "q=0"), "ff_cold": (702.5, "q=0")}
+    assert errors == ["held at ss_cold: q=1: the cell is not held at the first point, 1200.0 mV",
+                      "held: no run at ff_hot"]
+    broken = verdict(0.40, 0.30, 4.158)
+    broken.held, broken.held_errors = held, errors
+    assert not broken.held_ok and not broken.fit
+    assert errors[0] in study.reasons(broken)
+
+
+def test_load_against_a_hand_calculation():
+    assert study.load_mv(1.0e-6, 5e-9) == pytest.approx((16 * 1.0e-6 + 308 * 5e-9) * 600 * 1e3)
+    assert study.load_mv(1.0e-6, 5e-9) == pytest.approx(10.524)
+    assert study.load_mv(-1.0e-6, -5e-9) == pytest.approx(10.524)
+    assert study.TARGETS == (1050.0, 1012.5, 975.0, 937.5, 900.0, 862.5, 825.0, 787.5)
+    assert study.HELD_AT == 777.5
+
+
+@pytest.mark.parametrize("load, fit", [(4.5, True), (4.5001, False)])
+def test_load_at_its_limit(load, fit):
+    found = verdict(0.40, 0.30, 4.158, load=load)
+    assert found.worst_load == (load, 825.0)
+    assert found.load_ok is fit and found.fit is fit
+    assert (study.pick([found]) is not None) is fit
+    assert any("VDDC load 4.50 mV at 825 mV, over 4.5" in line for line in study.reasons(found)) is not fit
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("miss", [{"held": 780.0}, {"load": 4.6}])
+def test_pair_that_is_not_held_or_loads_too_much_is_not_picked(reverse, miss):
+    pairs = [verdict(0.30, 0.30, 3.948, **miss), verdict(0.40, 0.30, 4.158)]
+    if reverse:
+        pairs.reverse()
+    assert pairs[reverse].met and pairs[reverse].clear and not pairs[reverse].fit
+    assert (study.pick(pairs).pd, study.pick(pairs).pg) == (0.40, 0.30)
+
+
+def test_pair_without_cell_supply_runs_is_not_picked():
+    unrun = verdict(0.30, 0.30, 3.948)
+    unrun.held = {}
+    assert study.pick([unrun]) is None
+    unrun = verdict(0.30, 0.30, 3.948)
+    unrun.load, unrun.load_errors = study.judge_load(study.Run("ff_hot", reason="ngspice exited with 1 on load.sp"))
+    assert study.pick([unrun]) is None
+    assert "load at ff_hot: ngspice exited with 1 on load.sp" in study.reasons(unrun)
+
+
+def test_supply_deck_drives_the_ports_by_name():
+    deck = study.supply_deck("title", "/h.spice", SCHEMATIC, 1.2, list(study.STATES), ["op"]).splitlines()
+    assert deck[0] == "* title"
+    assert "xone bl blb wl vddc 0 brl_bitcell" in deck
+    assert "xzero bl blb wl vddc 0 brl_bitcell" in deck
+    assert ".nodeset v(xone.q)=1.2 v(xone.qb)=0 v(xzero.qb)=1.2 v(xzero.q)=0" in deck
+    assert {"vwl wl 0 1.2", "vbl bl 0 1.2", "vblb blb 0 1.2", "vvddc vddc 0 1.2"} <= set(deck)
+
+
+def test_supply_deck_of_a_cell_with_other_ports_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(SCHEMATIC.read_text().replace("BL BLB WL VDDC VSS", "BL BLB WL VDD VSS"))
+    with pytest.raises(study.StudyError, match="has ports BL BLB WL VDD VSS"):
+        study.instance("x1", netlist)
+
+
+def supply_runner(held=lambda widths, corner: 700.0, current=lambda widths, name: 1e-7 if "asserted" in name else 5e-9,
+                  fail=None):
+    """A stand-in for spice.run: held.txt from held(widths, corner) for both states, printed currents for loads."""
+    def run(folder, name, deck):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        header, netlist = re.findall(r"^\.include (\S+)", deck, re.M)
+        widths = {device: float(value) for device, value in
+                  re.findall(r"^(x\w+) .* w=([\d.]+)u", Path(netlist).read_text(), re.M)}
+        if fail and fail(widths, name):
+            raise study.spice.SpiceError(f"ngspice exited with 1 on {name}.sp in {folder}")
+        if name == "held":
+            limit = held(widths, Path(header).stem)
+            sweep_table(folder / "held.txt", {"q=1": limit, "q=0": limit})
+            return ""
+        figures = re.findall(r"^print (\S+)", deck, re.M)
+        return "".join(f"{figure} = {current(widths, figure):.6e}\n" for figure in figures)
+    return run
+
+
+def test_load_run_reads_each_target(tmp_path, monkeypatch):
+    currents = {"asserted": 1.0e-6, "unselected": 5e-9}
+    monkeypatch.setattr(study.spice, "run", supply_runner(
+        current=lambda widths, name: currents[name.split("_")[0]] * (1 + int(name.split("_")[1]) / 10)))
+    run = study.load_run("ff_hot", tmp_path / "load", tmp_path / "ff_hot.spice", SCHEMATIC, 1.2)
+    assert run.reason == ""
+    assert list(run.values) == list(study.TARGETS)
+    assert run.values[1050.0] == pytest.approx(10.524)
+    assert run.values[787.5] == pytest.approx(10.524 * 1.7)
+    deck = (tmp_path / "load" / "load.sp").read_text()
+    assert deck.count("\nop\n") == 16
+    assert "alter vvddc dc=0.7875\nalter vwl dc=0\nop\n" in deck
+    assert ".nodeset v(xone.q)=1.2 v(xone.qb)=0" in deck
+
+
+def test_load_run_with_a_missing_figure_fails(tmp_path, monkeypatch):
+    runner = supply_runner()
+    monkeypatch.setattr(study.spice, "run", lambda folder, name, deck: runner(folder, name, deck).replace(
+        "unselected_3_i", "unselected_3_x"))
+    run = study.load_run("ff_hot", tmp_path / "load", tmp_path / "ff_hot.spice", SCHEMATIC, 1.2)
+    assert run.values is None and "unselected_3_i is missing" in run.reason
+
+
+def test_held_run_of_a_failed_simulation_gives_its_reason(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.spice, "run", supply_runner(fail=lambda widths, name: True))
+    run = study.held_run("tt", tmp_path / "tt", tmp_path / "tt.spice", SCHEMATIC, 1.2)
+    assert run.values is None and run.reason.startswith("ngspice exited with 1 on held.sp")
 
 
 def test_drawn_sizes_come_from_the_generator(monkeypatch):
@@ -426,6 +646,8 @@ def fake_drawn(pd, pg, pu):
 def fake_study(tmp_path, fake_bench, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(study, "drawn", fake_drawn)
+    monkeypatch.setattr(study.spice, "run", supply_runner(
+        held=lambda widths, corner: None if corner == "ff_cold" else 700.0 + 50 * (corner == "ss_cold")))
     fake_bench(FAKE)
     return fake_bench
 
@@ -438,6 +660,11 @@ def test_study_on_a_fake_bench(tmp_path, fake_study, capsys):
     assert "picked: PD 0.50 um, PG 0.30 um, PU 0.15 um, cell 1.05 x 4.16 um, 4.368 um2" in printed
     assert "  narrowed_pulldown: worst read_snm 85.5 mV at tt, +34.5 mV past 120" in printed
     assert "  widened_pullup: worst write_trip 100.0 mV at tt, +100.0 mV past 200" in printed
+    assert ("  held down to (mV, worse of q=1 and q=0): "
+            "tt 700.0, ss_cold 750.0, ss_hot 700.0, ff_cold <500, ff_hot 700.0") in printed
+    assert "    worst 750.0 mV at ss_cold (q=1), +27.5 mV under 777.5" in printed
+    assert "  VDDC load at ff_hot (mV at target mV): 1.88 at 1050, 1.88 at 1012.5," in printed
+    assert "    worst 1.88 mV at 1050 mV, +2.62 mV within 4.5" in printed
 
     entries = table(out)
     assert [(entry["pd_um"], entry["pg_um"]) for entry in entries] == [
@@ -456,13 +683,61 @@ def test_study_on_a_fake_bench(tmp_path, fake_study, capsys):
     assert (out / "headers" / "ff_hot.spice").is_file()
 
 
+def test_study_refuses_the_least_area_when_it_is_not_held(tmp_path, fake_study, monkeypatch, capsys):
+    monkeypatch.setattr(study.spice, "run", supply_runner(
+        held=lambda widths, corner: 580.0 + 400 * widths["xpg_q"] / widths["xpd_q"] + 20 * (corner == "ss_cold")))
+    out = tmp_path / "study"
+    argv = ["--out", str(out), "--jobs", "4", "--pd", "0.3,0.4,0.5", "--pg", "0.15,0.2,0.3", "--samples", "3"]
+    assert study.main(argv) == 0
+    printed = capsys.readouterr().out
+    assert "picked: PD 0.40 um, PG 0.15 um, PU 0.15 um, cell 1.11 x 3.96 um, 4.3956 um2" in printed
+    assert "    worst 750.0 mV at ss_cold (q=1), +27.5 mV under 777.5" in printed
+
+    entries = {(entry["pd_um"], entry["pg_um"]): entry for entry in table(out)}
+    assert [entry["fit"] for entry in entries.values()] == ["no", "no", "no", "yes", "no", "no", "yes", "yes", "no"]
+    least = entries["0.50", "0.30"]
+    assert (least["held_mv"], least["held_corner"], least["held_state"], least["held_margin_mv"]) == \
+        ("840.00", "ss_cold", "q=1", "-62.50")
+    assert least["held_tt_mv"] == "820.00"
+    assert least["reason"] == "held only down to 840 mV at ss_cold (q=1), not 777.5"
+    assert (least["load_mv"], least["load_target_mv"], least["load_margin_mv"]) == ("1.884", "1050", "2.616")
+    assert entries["0.30", "0.30"]["held_mv"] == ""
+    assert (out / "held" / "pd0.50_pg0.30" / "ss_cold" / "held.sp").is_file()
+    assert (out / "load" / "pd0.50_pg0.30" / "load.sp").is_file()
+    assert not (out / "held" / "pd0.30_pg0.30").exists()
+
+
+def test_study_where_every_pair_loads_too_much_exits_non_zero(tmp_path, fake_study, monkeypatch, capsys):
+    monkeypatch.setattr(study.spice, "run", supply_runner(current=lambda widths, name: 1e-6))
+    argv = ["--out", str(tmp_path / "study"), "--jobs", "4", "--pd", "0.5", "--pg", "0.15,0.2", "--samples", "2"]
+    assert study.main(argv) == 1
+    printed = capsys.readouterr().out
+    assert ("no pick: none of the 2 pairs that meet every binding row passes all three checks (2 catch both planted "
+            "faults by 5 mV, 2 are held at 777.5 mV at every corner, 0 keep the VDDC load within 4.5 mV)") in printed
+    assert [entry["reason"] for entry in table(tmp_path / "study")] == ["VDDC load 194.40 mV at 1050 mV, over 4.5"] * 2
+
+
+def test_study_where_a_held_run_fails_exits_non_zero(tmp_path, fake_study, monkeypatch, capsys):
+    monkeypatch.setattr(study.spice, "run", supply_runner(
+        held=lambda widths, corner: 1202.5 if corner == "ss_hot" else 700.0,
+        fail=lambda widths, name: name == "load"))
+    argv = ["--out", str(tmp_path / "study"), "--jobs", "2", "--pd", "0.5", "--pg", "0.15", "--samples", "2"]
+    assert study.main(argv) == 1
+    printed = capsys.readouterr().out
+    assert "pd0.50_pg0.15 held at ss_hot: q=1: the cell is not held at the first point, 1200.0 mV" in printed
+    assert "pd0.50_pg0.15 load at ff_hot: ngspice exited with 1 on load.sp" in printed
+    entry = table(tmp_path / "study")[0]
+    assert (entry["met"], entry["held_mv"], entry["held_ss_hot_mv"], entry["load_mv"], entry["fit"]) == \
+        ("yes", "700.00", "", "", "no")
+
+
 def test_study_where_a_fault_escapes_exits_non_zero(tmp_path, fake_study, capsys):
     fake_study(FAKE.replace("300 - 200 * max", "300 - 50 * max"))
     out = tmp_path / "study"
     argv = ["--out", str(out), "--jobs", "4", "--pd", "0.4", "--pg", "0.15,0.2", "--samples", "2"]
     assert study.main(argv) == 1
     printed = capsys.readouterr().out
-    assert "no pick: none of the 2 pairs that meet every binding row catches both planted faults" in printed
+    assert "no pick: none of the 2 pairs that meet every binding row passes all three checks (0 catch" in printed
     assert [entry["widened_pullup_caught"] for entry in table(out)] == ["no", "no"]
     assert [entry["reason"] for entry in table(out)] == ["widened_pullup not caught"] * 2
 
@@ -504,3 +779,16 @@ def test_one_pair_at_tt(tmp_path):
     assert run.reason == ""
     assert run.values["hold_snm_mv"] == pytest.approx(463.1, abs=0.05)
     assert run.values["read_snm_mv"] == pytest.approx(251.1, abs=0.05)
+
+
+@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the kit")
+def test_held_and_load_of_one_pair(tmp_path):
+    netlist = tmp_path / "brl_bitcell.spice"
+    netlist.write_text(study.resized(SCHEMATIC.read_text(), study.pair_widths(0.8, 0.4, 0.15)))
+    for corner in ("ss_cold", "ff_hot"):
+        (tmp_path / f"{corner}.spice").write_text(study.header(CORNERS[corner]))
+    run = study.held_run("ss_cold", tmp_path / "held", tmp_path / "ss_cold.spice", netlist, 1.2)
+    assert run.values == {"q=1": 770.0, "q=0": 770.0}
+    run = study.load_run("ff_hot", tmp_path / "load", tmp_path / "ff_hot.spice", netlist, 1.2)
+    assert max(run.values, key=run.values.get) == 825.0
+    assert run.values[825.0] == pytest.approx(4.39, abs=0.01)

@@ -42,6 +42,26 @@ CATCH_MARGIN = 5.0
 # bench failures on a faulted cell that signoff counts as caught: the cell cannot be written or read
 STOPS = ("the sweep does not bracket the trip", "one lobe of the butterfly is closed")
 
+# cell-supply window
+LADDER_TOP = 1200.0    # mV
+LADDER = 32    # ladder units
+TAPS = tuple(range(28, 20, -1))
+TARGETS = tuple(LADDER_TOP * tap / LADDER for tap in TAPS)    # mV, highest first
+HELD_BELOW = 10.0    # mV under the lowest target
+HELD_AT = TARGETS[-1] - HELD_BELOW
+
+# held sweep
+SWEEP_FLOOR = 500.0    # mV
+SWEEP_STEP = 2.5    # mV
+STATES = {"q=1": ("xone", "q", "qb"), "q=0": ("xzero", "qb", "q")}    # instance, high node, low node
+
+# generator load
+LOAD_CORNER = "ff_hot"
+SOURCE = 600.0    # ohm
+ASSERTED = 16    # cells on the asserted word line
+UNSELECTED = 308    # held cells, word line low
+LOAD_LIMIT = 4.5    # mV
+
 
 class StudyError(RuntimeError):
     """A run, netlist or limits file that gives no usable figure."""
@@ -177,10 +197,10 @@ def run_one(name, folder, header_path, netlist, vdd):
 
 
 def run_all(tasks, jobs):
-    """tasks: {key: (run name, folder, header, netlist, vdd)}; returns {key: Run}."""
+    """tasks: {key: (job, run name, folder, header, netlist, vdd)}, each job returning a Run; returns {key: Run}."""
     runs = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run_one, *task): key for key, task in tasks.items()}
+        futures = {pool.submit(*task): key for key, task in tasks.items()}
         try:
             for done, future in enumerate(as_completed(futures), 1):
                 runs[futures[future]] = future.result()
@@ -194,6 +214,105 @@ def run_all(tasks, jobs):
 
 def sample_name(seed):
     return f"{TYPICAL}_sample_{seed}"
+
+
+# cell-supply runs
+
+def instance(name, netlist):
+    """An instance line of the cell with its ports on the supply decks' nets."""
+    nets = {"bl": "bl", "blb": "blb", "wl": "wl", "vddc": "vddc", "vss": "0"}
+    try:
+        ports, _ = spice.subcircuit(Path(netlist).read_text(), CELL)
+    except ValueError as error:
+        raise StudyError(f"{Path(netlist).name}: {error}") from None
+    if sorted(port.lower() for port in ports) != sorted(nets):
+        raise StudyError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(port.upper() for port in nets)}")
+    return f"{name} {' '.join(nets[port.lower()] for port in ports)} {CELL}"
+
+
+def supply_deck(title, header_path, netlist, vdd, states, control):
+    lines = [f"* {title}", f".include {header_path}", f".include {netlist}"]
+    lines += [instance(STATES[state][0], netlist) for state in states]
+    lines += [f"vvddc vddc 0 {vdd:g}", f"vwl wl 0 {vdd:g}", f"vbl bl 0 {vdd:g}", f"vblb blb 0 {vdd:g}"]
+    settings = []
+    for state in states:
+        cell, high, low = STATES[state]
+        settings.append(f"v({cell}.{high})={vdd:g} v({cell}.{low})=0")
+    lines += [".nodeset " + " ".join(settings), ".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_points(vdd):
+    return int(round((vdd * 1e3 - SWEEP_FLOOR) / SWEEP_STEP)) + 1
+
+
+def held_limit(supply, high, low):
+    """Lowest VDDC in mV down to which a falling sweep holds the cell at every point; None if it never loses it."""
+    held = (high > supply / 2) & (low < supply / 2)
+    if not held[0]:
+        raise StudyError(f"the cell is not held at the first point, {supply[0] * 1e3:.1f} mV")
+    if held.all():
+        return None
+    return round(float(supply[np.argmin(held) - 1]) * 1e3, 6)
+
+
+def read_held(path, vdd):
+    """{state: held limit} of the sweep table, which holds v(high) and v(low) of each state in STATES order."""
+    count = sweep_points(vdd)
+    try:
+        supply, vectors = spice.table(path, 2 * len(STATES), count)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
+    expected = vdd - SWEEP_STEP / 1e3 * np.arange(count)
+    if not np.allclose(supply, expected, rtol=0, atol=1e-6):
+        raise StudyError(f"{Path(path).name} does not sweep VDDC from {vdd:g} V down in {SWEEP_STEP:g} mV steps")
+    limits = {}
+    for index, state in enumerate(STATES):
+        try:
+            limits[state] = held_limit(supply, vectors[2 * index], vectors[2 * index + 1])
+        except StudyError as error:
+            raise StudyError(f"{state}: {error}") from None
+    return limits
+
+
+def held_run(name, folder, header_path, netlist, vdd):
+    """Run with values {state: lowest held VDDC in mV, or None below the sweep}."""
+    table_path = folder / "held.txt"
+    vectors = " ".join(f"v({cell}.{high}) v({cell}.{low})" for cell, high, low in STATES.values())
+    control = [f"dc vvddc {vdd:g} {SWEEP_FLOOR / 1e3:g} -{SWEEP_STEP / 1e3:g}", f"wrdata held.txt {vectors}"]
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        table_path.unlink(missing_ok=True)
+        deck = supply_deck(f"{CELL} held at low VDDC, {name}", header_path, netlist, vdd, list(STATES), control)
+        spice.run(folder, "held", deck)
+        return Run(name, values=read_held(table_path, vdd))
+    except (StudyError, spice.SpiceError, OSError) as error:
+        return Run(name, reason=str(error))
+
+
+def load_mv(asserted, unselected):
+    """The generator's error in mV from the current that one cell of each kind draws from VDDC, in A."""
+    # the tap moves with the net current in either direction
+    return abs(ASSERTED * asserted + UNSELECTED * unselected) * SOURCE * 1e3
+
+
+def load_run(name, folder, header_path, netlist, vdd):
+    """Run with values {target mV: load mV}, from one operating point a target with the word line high and one low."""
+    modes = (("asserted", vdd), ("unselected", 0))
+    control = []
+    for index, target in enumerate(TARGETS):
+        for mode, wordline in modes:
+            figure = f"{mode}_{index}"
+            control += [f"alter vvddc dc={target / 1e3:g}", f"alter vwl dc={wordline:g}", "op",
+                        f"let {figure}_i = -i(vvddc)", f"print {figure}_i"]
+    try:
+        deck = supply_deck(f"{CELL} load on VDDC, {name}", header_path, netlist, vdd, ["q=1"], control)
+        log = spice.run(folder, "load", deck)
+        currents = spice.printed(log, [f"{mode}_{index}_i" for index in range(len(TARGETS)) for mode, _ in modes])
+    except (StudyError, spice.SpiceError, ValueError, OSError) as error:
+        return Run(name, reason=str(error))
+    return Run(name, values={target: load_mv(currents[f"asserted_{index}_i"], currents[f"unselected_{index}_i"])
+                             for index, target in enumerate(TARGETS)})
 
 
 # judging
@@ -270,6 +389,48 @@ def judge_fault(name, target, runs):
     return fault
 
 
+def below(limit, other):
+    """Whether held limit lies under other, None being under every figure of the sweep."""
+    if other is None:
+        return False
+    return limit is None or limit < other - 1e-9
+
+
+def worse_state(limits):
+    """(limit, state) of the state held to the highest VDDC; the first in order among equals."""
+    found = None
+    for state, limit in limits.items():
+        if found is None or below(found[0], limit):
+            found = limit, state
+    return found
+
+
+def judge_held(corners, runs):
+    """({corner: (limit, state)}, errors) from the held runs by corner."""
+    held, errors = {}, []
+    for corner in corners:
+        run = runs.get(corner)
+        if run is None:
+            errors.append(f"held: no run at {corner}")
+        elif run.values is None:
+            errors.append(f"held at {corner}: {run.reason}")
+        else:
+            held[corner] = worse_state(run.values)
+    return held, errors
+
+
+def judge_load(run):
+    """({target: load}, errors) from the load run."""
+    if run is None:
+        return {}, [f"load: no run at {LOAD_CORNER}"]
+    if run.values is None:
+        return {}, [f"load at {LOAD_CORNER}: {run.reason}"]
+    missing = [target for target in TARGETS if target not in run.values]
+    if missing:
+        return {}, [f"load at {LOAD_CORNER}: no figure at {missing[0]:g} mV"]
+    return dict(run.values), []
+
+
 @dataclasses.dataclass
 class Verdict:
     pd: float
@@ -283,16 +444,61 @@ class Verdict:
     misses: list = dataclasses.field(default_factory=list)   # binding rows not met
     errors: list = dataclasses.field(default_factory=list)   # runs that gave no figures, or no layout
     faults: dict = dataclasses.field(default_factory=dict)   # fault name: Fault, for met pairs
+    held: dict = dataclasses.field(default_factory=dict)     # corner: (lowest held VDDC in mV or None, state)
+    load: dict = dataclasses.field(default_factory=dict)     # target mV: load mV at LOAD_CORNER
+    held_errors: list = dataclasses.field(default_factory=list)
+    load_errors: list = dataclasses.field(default_factory=list)
 
     @property
     def met(self):
         return not self.misses and not self.errors
 
     @property
-    def fit(self):
-        """Meets every binding row, is drawn, and catches every planted fault clearly."""
-        return (self.met and self.area is not None and all(name in self.faults for name, _, _ in FAULTS)
+    def clear(self):
+        return (all(name in self.faults for name, _, _ in FAULTS)
                 and all(fault.clear for fault in self.faults.values()))
+
+    @property
+    def worst_held(self):
+        """(limit, corner, state) of the corner held to the highest VDDC; the first in order among equals."""
+        found = None
+        for corner, (limit, state) in self.held.items():
+            if found is None or below(found[0], limit):
+                found = limit, corner, state
+        return found
+
+    @property
+    def held_margin(self):
+        """HELD_AT less the worst held limit; for a cell never lost, the margin to the end of the sweep."""
+        worst = self.worst_held
+        return None if worst is None else HELD_AT - (SWEEP_FLOOR if worst[0] is None else worst[0])
+
+    @property
+    def held_ok(self):
+        return bool(self.held) and not self.held_errors and self.held_margin >= -1e-9
+
+    @property
+    def worst_load(self):
+        """(load, target) of the target with the largest load; the first in order among equals."""
+        found = None
+        for target, load in self.load.items():
+            if found is None or load > found[0]:
+                found = load, target
+        return found
+
+    @property
+    def load_margin(self):
+        worst = self.worst_load
+        return None if worst is None else LOAD_LIMIT - worst[0]
+
+    @property
+    def load_ok(self):
+        return bool(self.load) and not self.load_errors and self.load_margin >= -1e-9
+
+    @property
+    def fit(self):
+        """Meets every binding row, is drawn, catches every fault clearly, is held and loads VDDC within budget."""
+        return self.met and self.area is not None and self.clear and self.held_ok and self.load_ok
 
     def value(self, row):
         if row.samples:
@@ -354,7 +560,10 @@ def unfit(verdicts):
     met = [verdict for verdict in verdicts if verdict.met]
     if not met:
         return "no pair meets every binding row"
-    return f"none of the {len(met)} pairs that meet every binding row catches both planted faults by {CATCH_MARGIN:g} mV"
+    return (f"none of the {len(met)} pairs that meet every binding row passes all three checks "
+            f"({sum(verdict.clear for verdict in met)} catch both planted faults by {CATCH_MARGIN:g} mV, "
+            f"{sum(verdict.held_ok for verdict in met)} are held at {HELD_AT:g} mV at every corner, "
+            f"{sum(verdict.load_ok for verdict in met)} keep the VDDC load within {LOAD_LIMIT:g} mV)")
 
 
 # output
@@ -371,7 +580,7 @@ def suffix(row):
     return f"_{row.unit.lower()}" if row.unit else ""
 
 
-def columns(rows):
+def columns(rows, corners):
     names = ["pd_um", "pg_um", "pu_um", "width_um", "height_um", "area_um2"]
     for row in rows:
         if row.samples:
@@ -385,11 +594,23 @@ def columns(rows):
         unit = suffix(next(row for row in rows if row.name == target))
         names += [f"{fault}_{target}{unit}", f"{fault}_corner", f"{fault}_margin{unit}", f"{fault}_stops",
                   f"{fault}_caught"]
+    names += ["held_mv", "held_corner", "held_state", "held_margin_mv", *(f"held_{corner}_mv" for corner in corners)]
+    names += ["load_mv", "load_target_mv", "load_margin_mv"]
     return names + ["fit", "reason"]
 
 
 def area(value):
     return f"{round(value, 6):g}"
+
+
+def held_text(limit, digits=1):
+    return f"<{SWEEP_FLOOR:g}" if limit is None else f"{limit:.{digits}f}"
+
+
+def held_margin_text(verdict, form="+.1f"):
+    """The margin, marked as a bound when no corner loses the cell in the sweep."""
+    bound = ">" if verdict.worst_held[0] is None else ""
+    return f"{bound}{verdict.held_margin:{form}}"
 
 
 def caught(fault):
@@ -408,10 +629,17 @@ def reasons(verdict):
             found.append(f"{fault.name} not caught")
         elif not fault.errors and not fault.clear:
             found.append(f"{fault.name} caught by less than {CATCH_MARGIN:g} mV")
+    found += verdict.held_errors + verdict.load_errors
+    if verdict.held and not verdict.held_errors and not verdict.held_ok:
+        limit, corner, state = verdict.worst_held
+        found.append(f"held only down to {limit:g} mV at {corner} ({state}), not {HELD_AT:g}")
+    if verdict.load and not verdict.load_errors and not verdict.load_ok:
+        load, target = verdict.worst_load
+        found.append(f"VDDC load {load:.2f} mV at {target:g} mV, over {LOAD_LIMIT:g}")
     return found
 
 
-def csv_row(verdict, rows):
+def csv_row(verdict, rows, corners):
     cells = [um(verdict.pd), um(verdict.pg), um(verdict.pu)]
     if verdict.area is None:
         cells += ["", "", ""]
@@ -434,14 +662,25 @@ def csv_row(verdict, rows):
         else:
             cells += [f"{fault.worst[0]:.2f}", fault.worst[1], f"{fault.margin:.2f}"]
         cells += ["" if fault is None else " ".join(corner for corner, _ in fault.stops), caught(fault)]
+    if verdict.worst_held is None:
+        cells += ["", "", "", ""]
+    else:
+        limit, corner, state = verdict.worst_held
+        cells += [held_text(limit, 2), corner, state, held_margin_text(verdict, ".2f")]
+    cells += [held_text(verdict.held[corner][0], 2) if corner in verdict.held else "" for corner in corners]
+    if verdict.worst_load is None:
+        cells += ["", "", ""]
+    else:
+        load, target = verdict.worst_load
+        cells += [f"{load:.3f}", f"{target:g}", f"{verdict.load_margin:.3f}"]
     return cells + ["yes" if verdict.fit else "no", "; ".join(reasons(verdict))]
 
 
-def write_csv(path, verdicts, rows):
+def write_csv(path, verdicts, rows, corners):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(columns(rows))
-        writer.writerows(csv_row(verdict, rows) for verdict in verdicts)
+        writer.writerow(columns(rows, corners))
+        writer.writerows(csv_row(verdict, rows, corners) for verdict in verdicts)
 
 
 def text_table(verdicts, rows):
@@ -452,6 +691,7 @@ def text_table(verdicts, rows):
     header.append("met")
     for fault, _, target in FAULTS:
         header += [" ".join(filter(None, [fault, by_name[target].unit])), "caught"]
+    header += ["held mV", "margin", "load mV", "margin", "fit"]
     lines = []
     for verdict in verdicts:
         cells = [um(verdict.pd), um(verdict.pg)]
@@ -472,6 +712,21 @@ def text_table(verdicts, rows):
             fault = verdict.faults.get(name)
             cells.append("-" if fault is None or fault.worst is None else f"{fault.worst[0]:.1f} {fault.worst[1]}")
             cells.append(caught(fault))
+        if verdict.held_errors:
+            cells += ["error", "-"]
+        elif verdict.worst_held is None:
+            cells += ["-", "-"]
+        else:
+            limit, corner, _ = verdict.worst_held
+            cells += [f"{held_text(limit)} {corner}", held_margin_text(verdict)]
+        if verdict.load_errors:
+            cells += ["error", "-"]
+        elif verdict.worst_load is None:
+            cells += ["-", "-"]
+        else:
+            load, target = verdict.worst_load
+            cells += [f"{load:.2f} at {target:g}", f"{verdict.load_margin:+.2f}"]
+        cells.append("yes" if verdict.fit else "no")
         lines.append(cells)
     widths = [max(len(line[column]) for line in [header, *lines]) for column in range(len(header))]
     return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)).rstrip()
@@ -490,6 +745,7 @@ def notes(verdicts):
             for corner, reason in fault.stops:
                 corners.setdefault(reason, []).append(corner)
             lines += [f"{name} {fault.name} stops at {', '.join(names)}: {reason}" for reason, names in corners.items()]
+        lines += [f"{name} {error}" for error in verdict.held_errors + verdict.load_errors]
     return lines
 
 
@@ -508,6 +764,16 @@ def summary(chosen, rows):
                       f"{fault.margin:+.1f} {row.unit} past {row.limit:g}")
         stops = f", bench stops at {', '.join(corner for corner, _ in fault.stops)}" if fault.stops else ""
         lines.append(f"  {fault.name}: {figure}{stops}")
+
+    limit, corner, state = chosen.worst_held
+    held = ", ".join(f"{name} {held_text(value)}" for name, (value, _) in chosen.held.items())
+    lines.append(f"  held down to (mV, worse of q=1 and q=0): {held}")
+    lines.append(f"    worst {held_text(limit)} mV at {corner} ({state}), "
+                 f"{held_margin_text(chosen)} mV under {HELD_AT:g}")
+    load, target = chosen.worst_load
+    loads = ", ".join(f"{value:.2f} at {name:g}" for name, value in chosen.load.items())
+    lines.append(f"  VDDC load at {LOAD_CORNER} (mV at target mV): {loads}")
+    lines.append(f"    worst {load:.2f} mV at {target:g} mV, {chosen.load_margin:+.2f} mV within {LOAD_LIMIT:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -546,7 +812,7 @@ def sweep(args, cards, rows):
         netlist = folder / f"{CELL}.spice"
         netlist.write_text(resized(schematic, pair_widths(pd, pg, args.pu)))
         for name, (path, vdd) in cards.items():
-            tasks[(pd, pg), name] = (name, folder / name, path, netlist, vdd)
+            tasks[(pd, pg), name] = (run_one, name, folder / name, path, netlist, vdd)
 
     groups = grouped(run_all(tasks, args.jobs))
     verdicts = [judge(pd, pg, args.pu, rows, groups[pd, pg], args.samples) for pd, pg in pairs]
@@ -570,13 +836,35 @@ def fault_sweep(args, cards, corners, rows, verdicts):
             netlist.write_text(resized(schematic, {**base, **change}))
             for name in corners:
                 path, vdd = cards[name]
-                tasks[(verdict.pd, verdict.pg, fault), name] = (name, folder / name, path, netlist, vdd)
+                tasks[(verdict.pd, verdict.pg, fault), name] = (run_one, name, folder / name, path, netlist, vdd)
 
     groups = grouped(run_all(tasks, args.jobs)) if tasks else {}
     for verdict in met:
         for fault, _, target in FAULTS:
             runs = groups.get((verdict.pd, verdict.pg, fault), {})
             verdict.faults[fault] = judge_fault(fault, by_name[target], runs)
+
+
+def supply_sweep(args, cards, corners, verdicts):
+    """Held limits at every corner and the VDDC load at LOAD_CORNER of each met pair; fills in the verdicts."""
+    met = [verdict for verdict in verdicts if verdict.met]
+    tasks = {}
+    for verdict in met:
+        name = label(verdict.pd, verdict.pg)
+        netlist = args.out / name / f"{CELL}.spice"
+        for corner in corners:
+            path, vdd = cards[corner]
+            tasks[(verdict.pd, verdict.pg, "held"), corner] = (held_run, corner, args.out / "held" / name / corner,
+                                                              path, netlist, vdd)
+        path, vdd = cards[LOAD_CORNER]
+        tasks[(verdict.pd, verdict.pg, "load"), LOAD_CORNER] = (load_run, LOAD_CORNER, args.out / "load" / name,
+                                                               path, netlist, vdd)
+
+    groups = grouped(run_all(tasks, args.jobs)) if tasks else {}
+    for verdict in met:
+        verdict.held, verdict.held_errors = judge_held(corners, groups.get((verdict.pd, verdict.pg, "held"), {}))
+        loads = groups.get((verdict.pd, verdict.pg, "load"), {})
+        verdict.load, verdict.load_errors = judge_load(loads.get(LOAD_CORNER))
 
 
 def width(text):
@@ -623,6 +911,8 @@ def main(argv=None):
         for fault, _, target in FAULTS:
             if target not in by_name or by_name[target].samples:
                 raise StudyError(f"{fault} must fail {target}, which is no corner row of the limits file")
+        if LOAD_CORNER not in corners:
+            raise StudyError(f"the limits file has no corner {LOAD_CORNER}, where the VDDC load is taken")
         samples = max(row.samples for row in rows)
         args.samples = args.samples or samples
         if samples and args.samples < 2:
@@ -632,7 +922,8 @@ def main(argv=None):
         cards = write_headers(args.out, corners, args.samples)
         verdicts = sweep(args, cards, rows)
         fault_sweep(args, cards, corners, rows, verdicts)
-        write_csv(args.out / "sizes.csv", verdicts, rows)
+        supply_sweep(args, cards, corners, verdicts)
+        write_csv(args.out / "sizes.csv", verdicts, rows, corners)
     except (StudyError, spice.SpiceError, OSError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
@@ -641,7 +932,10 @@ def main(argv=None):
     print("".join(f"{line}\n" for line in notes(verdicts)), end="")
     chosen = pick(verdicts)
     print(f"{len(verdicts)} pairs, {sum(verdict.met for verdict in verdicts)} met, "
-          f"{sum(verdict.fit for verdict in verdicts)} catch both faults, "
+          f"{sum(verdict.met and verdict.clear for verdict in verdicts)} catch both faults, "
+          f"{sum(verdict.held_ok for verdict in verdicts)} held at {HELD_AT:g} mV, "
+          f"{sum(verdict.load_ok for verdict in verdicts)} load within {LOAD_LIMIT:g} mV, "
+          f"{sum(verdict.fit for verdict in verdicts)} fit, "
           f"{time.monotonic() - start:.0f} s, table in {args.out / 'sizes.csv'}")
     if chosen is None:
         print(f"no pick: {unfit(verdicts)}")
