@@ -85,7 +85,7 @@ in the same place.
 ==============  =========  =======  =================================================================
 Port            Direction  Layer    Shape
 ==============  =========  =======  =================================================================
-WL[R-1:0]       input      Metal3   0.40 x 0.5 um at the lower edge, on word line i's strip
+WL[R-1:0]       input      Metal3   0.38 x 0.5 um at the lower edge, on word line i's strip
 BL[C-1:0]       inout      Metal2   0.5 x 0.20 um at the left edge, on bit column j's BL line
 BLB[C-1:0]      inout      Metal2   0.5 x 0.20 um at the left edge, on bit column j's BLB line
 VDDC            supply     Metal4   1.0 um rail over the upper dummy bit column, full width
@@ -133,41 +133,41 @@ Drawn from ``build/gds/brl_dummy.gds`` by ``make pictures``.
 ============  ============  ========  ====================  ==========
 Device        Model         W (um)    Drain, gate, source   Body
 ============  ============  ========  ====================  ==========
-xpg_q         sg13_lv_nmos  0.35      BL, VSS, q            VSS
-xpd_q         sg13_lv_nmos  0.40      q, VDDC, VSS          VSS
+xpg_q         sg13_lv_nmos  0.30      BL, VSS, q            VSS
+xpd_q         sg13_lv_nmos  0.60      q, VDDC, VSS          VSS
 xpu_q         sg13_lv_pmos  0.15      q, VDDC, VDDC         VDDC
-xpg_qb        sg13_lv_nmos  0.35      BLB, VSS, VDDC        VSS
-xpd_qb        sg13_lv_nmos  0.40      VDDC, q, VSS          VSS
+xpg_qb        sg13_lv_nmos  0.30      BLB, VSS, VDDC        VSS
+xpd_qb        sg13_lv_nmos  0.60      VDDC, q, VSS          VSS
 xpu_qb        sg13_lv_pmos  0.15      VDDC, q, VDDC         VDDC
 ============  ============  ========  ====================  ==========
 
 The schematic is ``cells/brl_dummy.spice``. The dummy is drawn with the bitcell's sizes
 (``dummy(**bitcell().sizes)``), so a fault that changes the bitcell's sizes changes the dummy's too and the row
-keeps one height. Its ports are BL, BLB, VDDC and VSS with the bitcell's shapes, VSS also on the Metal3 strip,
+keeps one height. Its ports are BL, BLB, VDDC and VSS with the bitcell's shapes, VSS also on the centred Metal3 strip,
 and it is a row cell of ``brl_site``.
 
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit a51a22b, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit 4269285, 2026-12-23, after ``make views``.
 
-====================  ================  ================
-Figure                brl_array8        brl_array16
-====================  ================  ================
-grid (rows x columns) 10 x 12           18 x 21
-bitcells              64                256
-edge cells            36                68
-strap cells           20                54
-devices               600               1944
-outline (um)          14.14 x 40.60     23.86 x 72.28
-area (um2)            574.1             1724.6
-bitcell share         46 %              62 %
-wiring capacitance    314.5 fF          1010.2 fF
-wiring resistors      3973              12028
-====================  ================  ================
+======================  ================  ================
+Figure                  brl_array8        brl_array16
+======================  ================  ================
+grid (rows x columns)   10 x 12           18 x 21
+bitcells                64                256
+edge cells              36                68
+strap cells             20                54
+devices                 600               1944
+outline (um)            14.14 x 44.60     23.86 x 79.48
+area (um2)              630.6             1896.4
+bitcell share           46 %              62 %
+wiring capacitance      369.4 fF          1213.5 fF
+wiring resistors        5761              18931
+======================  ================  ================
 
-The bitcell share is the area of R x C bitcells on their 4.158 um2 pitch over the outline. Against the
-arrays of the tall cell (872.5 and 2715.9 um2), brl_array8 is 34 % and brl_array16 37 % smaller.
+The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. Against the
+arrays of the tall cell (872.5 and 2715.9 um2), brl_array8 is 28 % and brl_array16 30 % smaller.
 
 Sign-off
 --------
@@ -184,7 +184,7 @@ lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
 ==========  ==============================================  ==============================================
 
-``brl_dummy`` passes drc between two straps, lvs (6 devices and 4 ports), pex (2.42 fF of wiring) and lef in
+``brl_dummy`` passes drc between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in
 the same run, next to the bitcell and the strap.
 
 The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
@@ -193,33 +193,34 @@ row and the generator are placed; until then their rows stand in ``signoff/pendi
 Size sweep
 ----------
 
-Run: ``python -m botrell.studies.sizes --out /work/runs/sizes_new --jobs 2`` on the working tree of commit
-a51a22b (the same cells and compiler), 2026-12-23, two sizes side by side, one KLayout thread a tool run. The
-study compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule
-sets, LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports) on it. These are
-the kit's KLayout decks, not the Magic and netgen flow of ``signoff``. Times are wall seconds on a loaded
-8-core machine. Compile times include the start of the Python interpreter.
+Run: ``python -m botrell.studies.sizes --out DIR --jobs 2``, with DIR a folder outside the repository that
+was not kept, on commit 4269285, 2026-12-23, two sizes side by side, one KLayout thread a tool run. The study
+compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule sets,
+LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports) on it. These are the
+kit's KLayout decks, not the Magic and netgen flow of ``signoff``. Times are wall seconds on a loaded 8-core
+machine. Compile times include the start of the Python interpreter.
 
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
-2x2    24             96       132.0     0.4        clean       12.7   mismatch    4.0
-3x5    49             210      255.3     0.3        clean       12.7   match       3.7
-4x12   112            504      561.0     0.3        clean       14.6   mismatch    3.6
-12x4   102            504      486.8     0.3        clean       13.8   match       3.9
-8x8    120            600      574.1     0.4        clean       15.1   mismatch    3.8
-9x9    154            726      735.7     0.4        clean       18.1   mismatch    4.0
-16x16  378            1944     1724.6    0.3        clean       25.2   match       8.8
-17x31  759            3762     3454.0    0.3        clean       27.8   mismatch    5.6
-32x32  1326           6936     5873.2    0.3        clean       40.5   match       43.7
+2x2    24             96       144.6     0.3        clean       11.6   mismatch    3.1
+3x5    49             210      280.2     0.3        clean       11.8   match       3.8
+4x12   112            504      616.7     0.3        clean       14.5   mismatch    3.7
+12x4   102            504      534.0     0.3        clean       13.4   match       3.7
+8x8    120            600      630.6     0.3        clean       14.7   mismatch    4.0
+9x9    154            726      808.3     0.3        clean       14.2   mismatch    4.1
+16x16  378            1944     1896.4    0.3        clean       18.1   match       6.0
+17x31  759            3762     3800.2    0.3        clean       26.6   mismatch    5.0
+32x32  1326           6936     6462.1    0.3        clean       37.8   match       33.1
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 139 s. Every size is clean in the kit's DRC. The kit's LVS misses at five sizes, and at
+The whole study took 122 s. Every size is clean in the kit's DRC. The kit's LVS misses at five sizes, and at
 each of them, and at no other, the dummy word line at the right end of the core is turned (its run from the
 last strap has an odd length). In those runs the deck's hierarchical extraction returns ``brl_dummy`` with one
 device and three pins (``brl_array8_extracted.cir`` of the 8x8 run), having lifted the other devices to the
 level above, where a turned and an upright cell share Activ across their common edge; the comparison then fails
-inside ``brl_dummy`` ("Net $3 is not matching any net from reference netlist"). ``signoff``'s LVS, which
+inside ``brl_dummy`` ("Net $2 is not matching any net from reference netlist"). Joining each cell's supply
+lines inside the cell did not change this (the same five sizes missed before and after). ``signoff``'s LVS, which
 flattens the layout, matches both arrays, and the drawing is the same for every size. The misses stay listed
 here. The kit's deck was not run in flat mode on these sizes, because in flat mode the leaf cells' labels join
 the names of the top-level nets (for example ``BL,BL[0]``) and the strict port check fails on names alone.

@@ -16,8 +16,10 @@ Each inverter's gate runs straight from its n band across its p band into the ot
 poly contact. The other node's Metal1 wire rises from its n band through its p band to that contact, so the two
 cross wires meet in the middle of the cell, one M1.b space apart. The n-well is one band across the middle,
 unbroken from the left edge to the right, so the strap columns at the ends of a row tie every pull-up (LU.a).
-BL, BLB, two VSS lines and two VDDC lines run along the row on Metal2. The word line is a Metal3 strip across
-the cell, reached from each pass gate's poly contact on the edge through Metal1, Via1, a Metal2 pad and Via2.
+BL, BLB, two VSS lines and two VDDC lines run along the row on Metal2. A Metal2 jumper in the middle joins the
+two VDDC lines and a Metal3 line on the right edge, shared with the turned neighbour, joins the two VSS lines.
+The word line is a Metal3 strip across the cell, reached from each pass gate's poly contact on the edge through
+Metal1, Via1, a Metal2 pad and Via2.
 
 .. image:: bitcell.png
    :width: 25%
@@ -33,11 +35,11 @@ All devices have L = 0.13 um. The schematic is ``cells/brl_bitcell.spice``.
 ============  ============  ========  ====================  ==========
 Device        Model         W (um)    Drain, gate, source   Body
 ============  ============  ========  ====================  ==========
-xpg_q         sg13_lv_nmos  0.35      BL, WL, q             VSS
-xpd_q         sg13_lv_nmos  0.40      q, qb, VSS            VSS
+xpg_q         sg13_lv_nmos  0.30      BL, WL, q             VSS
+xpd_q         sg13_lv_nmos  0.60      q, qb, VSS            VSS
 xpu_q         sg13_lv_pmos  0.15      q, qb, VDDC           VDDC
-xpg_qb        sg13_lv_nmos  0.35      BLB, WL, qb           VSS
-xpd_qb        sg13_lv_nmos  0.40      qb, q, VSS            VSS
+xpg_qb        sg13_lv_nmos  0.30      BLB, WL, qb           VSS
+xpd_qb        sg13_lv_nmos  0.60      qb, q, VSS            VSS
 xpu_qb        sg13_lv_pmos  0.15      qb, q, VDDC           VDDC
 ============  ============  ========  ====================  ==========
 
@@ -52,29 +54,31 @@ Ports
 Port   Direction  Layer    Shape
 =====  =========  =======  =========================================================
 BL     inout      Metal2   0.20 um line over the full width, y = 0.32 to 0.52 um
-BLB    inout      Metal2   0.20 um line over the full width, y = 3.44 to 3.64 um
-WL     input      Metal3   0.40 um strip over the full height, x = 0.325 to 0.725 um
-VSS    ground     Metal2   two 0.20 um lines, y = 0.73 to 0.93 and 3.03 to 3.23 um
-VDDC   supply     Metal2   two 0.20 um lines, y = 1.34 to 1.54 and 2.42 to 2.62 um
+BLB    inout      Metal2   0.20 um line over the full width, y = 3.84 to 4.04 um
+WL     input      Metal3   0.38 um strip over the full height, x = 0.335 to 0.715 um
+VSS    ground     Metal2   two 0.20 um lines, y = 0.73 to 0.93 and 3.43 to 3.63 um;
+                  Metal3   0.20 um line on the right edge, x = 0.95 to 1.15 um, full height
+VDDC   supply     Metal2   two 0.20 um lines, y = 1.54 to 1.74 and 2.62 to 2.82 um, and the jumper
+                           between them, x = 0.425 to 0.625 um
 =====  =========  =======  =========================================================
 
-The two lines of VSS and of VDDC are joined by the strap columns, not inside the cell, so ``signoff`` takes
-them as joined by the level above (``joined = ["VDDC", "VSS"]``). The storage nodes are q (BL side) and qb.
-Magic's extraction keeps both names.
+Both lines of each supply are joined inside the cell, so the cell passes LVS on its own. The word-line strip is
+0.38 um wide so that it stays under the width at which M3.e asks 0.24 um to the VSS line on the edge. The
+storage nodes are q (BL side) and qb. Magic's extraction keeps both names.
 
 Size
 ~~~~
 
-The cell is 1.05 um wide and 3.96 um tall, 4.158 um2 on the row pitch. That is 54 % of the tall form it
-replaces (7.663 um2) and 4 % over the specification's stretch row cell_area (at most 4.0 um2). The smallest
-drawing of the same form, with every n-channel device at 0.30 um, is 3.948 um2, but one of the planted faults
-then escapes (see `Sizing`_).
+The cell is 1.05 um wide and 4.36 um tall, 4.578 um2 on the row pitch. That is 60 % of the tall form it
+replaces (7.663 um2) and 14 % over the specification's stretch row cell_area (at most 4.0 um2). The smallest
+drawing of the same form, with every n-channel device at 0.30 um, is 3.948 um2, but it loses its data in the
+generator's cell-supply mode and one of the planted faults escapes (see `Sizing`_).
 
-``signoff`` prints the stretch row as 5.751 um2, "the bounding box of brl_bitcell". That box (1.35 x 4.26 um)
+``signoff`` prints the stretch row as 6.291 um2, "the bounding box of brl_bitcell". That box (1.35 x 4.66 um)
 holds every drawn shape, including the halves of the edge contacts, their Activ and Metal1, and the word-line
 poly pads and Metal3 strip that lie over the neighbours. It is not the area that the cell takes in an array,
 which is its outline (the LEF SIZE and PR boundary), and which ``signoff`` itself reports as
-``brl_bitcell.area_um2`` = 4.158 in the same run. tool: the stretch row cell_area measures the drawn bounding
+``brl_bitcell.area_um2`` = 4.578 in the same run. tool: the stretch row cell_area measures the drawn bounding
 box of the cell, not its outline, so it counts shared shapes twice. The drawing was not changed to move that
 figure. The issue-3 cell had the same difference (9.218 against 7.663 um2).
 
@@ -89,17 +93,17 @@ n band, lower edge                    0.27        Gat.c 0.18 below it, and half 
                                                   pull-down end cap
 BL line and n band contacts           0.42        half a contact region up; Mn.b 0.21 above the word line's
                                                   Metal2 pad
-n band, upper edge                    0.67        pull-down width 0.40
 VSS line                              0.83        one Metal2 pitch (0.41) above the BL line
-p band, lower edge                    1.29        NW.d 0.31 and NW.c 0.31 above the n band
-VDDC line and p band contacts         1.44        half a contact region up
-p band, upper edge                    1.59        contact region 0.30 (pull-up 0.15)
-cross contact on the gate q drives    1.81        Gat.d 0.07 from the p band to the poly pad, Cnt.d 0.07
-cross contact on the gate qb drives   2.15        M1.b 0.18 between the two cross wires, Cnt.a 0.16
-upper edge                            3.96        the qb half, turned
+n band, upper edge                    0.87        pull-down width 0.60
+p band, lower edge                    1.49        NW.d 0.31 and NW.c 0.31 above the n band
+VDDC line and p band contacts         1.64        half a contact region up
+p band, upper edge                    1.79        contact region 0.30 (pull-up 0.15)
+cross contact on the gate q drives    2.01        Gat.d 0.07 from the p band to the poly pad, Cnt.d 0.07
+cross contact on the gate qb drives   2.35        M1.b 0.18 between the two cross wires, Cnt.a 0.16
+upper edge                            4.36        the qb half, turned
 ====================================  ==========  ============================================================
 
-The n-well runs from 0.98 to 2.98 um (NW.d above the n bands) and the pSD from 0.99 to 2.97 um (pSD.i below the
+The n-well runs from 1.18 to 3.18 um (NW.d above the n bands) and the pSD from 1.19 to 3.17 um (pSD.i below the
 p bands). The width is set along the n band, from the BL edge.
 
 ====================================  ==========  ============================================================
@@ -115,8 +119,9 @@ VSS and VDDC contacts, right edge     1.05        the pull-up's step again, 0.28
 ====================================  ==========  ============================================================
 
 A device narrower than the 0.30 um contact region needs 0.03 um more on each side of its gate for the step
-(Cnt.c plus Gat.d against Cnt.f), and a device wider than it makes its band taller. The cell is therefore
-smallest with every n-channel device at 0.30 um. The 0.15 um pull-ups cost 0.03 um of width.
+(Cnt.c plus Gat.d against Cnt.f), and a device wider than it makes its band taller, by its own excess in each
+half. The cell is therefore smallest with every n-channel device at 0.30 um. The 0.15 um pull-ups cost 0.03 um
+of width, and the 0.60 um pull-downs 0.60 um of height.
 
 Study of the layouts
 ~~~~~~~~~~~~~~~~~~~~
@@ -132,20 +137,22 @@ tall form (issue 3)              PD 0.80,   2.55 x      7.663   band along the r
                                  PG 0.40    3.005               strap columns at the row ends
 tall form                        PD 0.30,   2.55 x      6.388   the same
                                  PG 0.30    2.505
-tall form                        PD 0.40,   2.55 x      6.643   the same
-                                 PG 0.35    2.605
-thin cell, bitlines across the   PD 0.40,   3.96 x      4.158   one stripe along each column's bitlines;
-row                              PG 0.35    1.05                a tap beside the cell in the row never
+tall form                        PD 0.60,   2.55 x      7.153   the same
+                                 PG 0.30    2.805
+thin cell, bitlines across the   PD 0.60,   4.36 x      4.578   one stripe along each column's bitlines;
+row                              PG 0.30    1.05                a tap beside the cell in the row never
                                                                 reaches it, so only strap rows across the
                                                                 array could tie it
-thin cell, bitlines along the    PD 0.40,   1.05 x      4.158   one band along the row, tied by the strap
-row (drawn)                      PG 0.35    3.96                columns at the row ends and every eighth
+thin cell, bitlines along the    PD 0.60,   1.05 x      4.578   one band along the row, tied by the strap
+row (drawn)                      PG 0.30    4.36                columns at the row ends and every eighth
                                                                 word line
 ===============================  =========  ==========  ======  ==========================================
 
 Every form has PU 0.15. The tall form keeps four gates side by side along its word line and two rows of poly
 contacts between its bands, so its width does not change with the sizes. The thin cell puts the inverters side
-by side across the word line, and its two halves share every edge contact with a neighbour.
+by side across the word line, and its two halves share every edge contact with a neighbour. In every form the
+p-substrate is tied by the substrate ties of the same straps that tie the n-well (LU.b), and no form has a tie
+of its own.
 
 Both thin forms are the same drawing. Across the row, the n-well stripe of each column is a net of its own in
 ``signoff``'s row model, where the cell is placed between two taps of the library in one row. Along the row,
@@ -170,7 +177,8 @@ Item               Need
 n-well             one piece from the left edge to the right, met by the tap's n-well on both sides
 supply pins        a USE POWER and a USE GROUND pin across the whole width, on any metal and at any height
                    (the lef check's "rail"); the drawn cell has both on Metal2 lines
-joined ports       a supply in several pieces is listed in ``joined`` and joined by the tap
+joined ports       a supply in several pieces is listed in ``joined`` and joined by the tap, or joined in the
+                   cell, as the drawn cell does
 tap                the library tap (``brl_strap``) on both sides, unturned, with the cell's height; it must
                    clear the cell's edge contacts, which reach 0.15 um into it, and cover their p-channel
                    contact regions with pSD (pSD.c 0.18)
@@ -181,36 +189,62 @@ site and size      the LEF SIZE equals the drawn boundary, and both widths are w
 Sizing
 ~~~~~~
 
-``python -m botrell.studies.cell_sizing --out DIR --jobs 5`` runs the cell bench on the schematic at the five
-corners and on 40 seeded mismatch samples at tt for each pair of pull-down and pass-gate widths, with PU 0.15,
-and runs both planted faults on each pair that meets every row.
+Run: ``python -m botrell.studies.cell_sizing --out DIR --jobs 5`` on commit 7c10335, 2026-12-23, with DIR a
+folder outside the repository that was not kept, 452 s on five cores. The study runs the cell bench on the
+schematic at the five corners and on 40 seeded mismatch samples at tt for each pair of pull-down and pass-gate
+widths (PD 0.30 to 0.60 um, PG 0.15 to 0.40 um, PU 0.15 um), takes each pair's drawn size from the generator,
+and for every pair that meets the rows runs both planted faults and two conditions of the generator's
+cell-supply mode, in which VDDC is lowered while one word line and both bitlines stay at 1.2 V.
 
-Every pair of the sweep met every binding row, the all-minimum cell (0.15 um everywhere) too, with 143.3 mV of
-read SNM at ff_hot (run in ``/work/runs/sizing/below``, not kept). The rows therefore set no lower bound on the
-sizes, and the choice came from the layout and from the faults.
+================  ================================================================================================
+Condition         Rule
+================  ================================================================================================
+rows              hold_snm, read_snm, write_trip and read_snm_mc met at every corner
+faults            narrowed_pulldown and widened_pullup each caught by at least 5 mV, so that neither the bench's
+                  1 mV step nor the extraction decides the catch
+held              a nominal cell held (low node under half of VDDC, high node over it, both states) at 777.5 mV,
+                  10 mV under the lowest target of taps 28 to 21, at every corner
+load              at ff_hot, 16 cells on the asserted word line and 308 held cells draw at most 4.5 mV through
+                  600 ohm at every target of taps 28 to 21 (1050 to 787.5 mV)
+pick              the least drawn area that meets every condition
+================  ================================================================================================
 
-=========  ==========  ===========  ===========  ============  ==============  ===============  ========
-PD, PG     Cell (um2)  read SNM     write trip   hold SNM      narrowed        widened pull-up  Chosen
-(um)                   (mV)         (mV)         (mV)          pull-down (mV)  (mV)
-=========  ==========  ===========  ===========  ============  ==============  ===============  ========
-0.30 0.30  3.948       155.4        377          422.7         133.6, escapes  172, caught
-0.35 0.35  4.053       149.5        not run      not run       111.1, caught   not run
-0.40 0.35  4.158       157.6        384          419.0         103.9, caught   186, caught      yes
-0.45 0.35  4.263       165.0        377          416.6         97.0, caught    173, caught
-=========  ==========  ===========  ===========  ============  ==============  ===============  ========
+The held and load conditions are the plan's, for the window that the held test of the issue-3 cell needs
+(``doc/tvgen.rst``). Every pair of the sweep met every row, so the rows set no lower bound on the sizes. The
+generator's conditions and the faults do. Some pairs of the table:
 
-Figures are the worst over the five corners on the schematic (ff_hot for the noise margins, ss_cold or ff_hot
-for the write trip), from the bench runs in ``/work/runs/faultprobe`` (not kept). The extracted cell of the
-chosen pair gives the same figures within 0.1 mV (see `Results`_).
+=========  ============  ========  ==========  ===========  =============  ===============  ==========  ========
+PD, PG     Cell          read SNM  write trip  narrowed     widened        held down to     load (mV,   Chosen
+(um)       (um2)         (mV)      (mV)        pull-down    pull-up (mV)   (mV, corner)     worst)
+                                               (mV)
+=========  ============  ========  ==========  ===========  =============  ===============  ==========  ========
+0.30 0.30  3.948         155.4     377         133.6,       172            882.5 ff_hot     14.02
+                                               escapes
+0.40 0.30  4.158         172.5     360         119.3,       129            837.5 ff_hot     10.90
+                                               narrowly
+0.40 0.35  4.158         157.6     384         103.9        186            867.5 ff_hot     12.35
+0.50 0.30  4.368         186.7     346         106.1        91             797.5 ss_hot     9.35
+0.60 0.30  4.578         198.3     335         94.7         58             775.0 ss_cold    4.27        yes
+0.60 0.25  4.840         212.8     309         110.3        35             760.0 ss_cold    2.63
+=========  ============  ========  ==========  ===========  =============  ===============  ==========  ========
 
-The smallest cell, 0.30 um everywhere, holds a read SNM of 133.6 mV at ff_hot with its pull-down under q
-narrowed to 0.15 um, so the planted fault narrowed_pulldown escapes. A 0.15 um sg13_lv_nmos also carries more
-current than its width suggests (30.0 uA against 28.2 uA for 0.20 um at a drain voltage of 0.1 V at tt, in the
-kit's model), which makes the narrowed device a milder fault than a halved width. The fault is caught from a
-pass gate of 0.35 um. At PD 0.35 um that costs 6 mV of read SNM against the smallest cell, so the cell would be
-made weaker to catch a fault. At PD 0.40 um the read SNM (157.6 mV), its mismatch figure and the write trip are
-at or above the smallest cell's, hold SNM is 3.7 mV lower, and both faults are caught with 14 to 16 mV to spare.
-That is the drawn pair, at 5 % more area than the smallest cell.
+Figures are the worst over the five corners (ff_hot for read SNM, ss_cold or ff_hot for the write trip). Three
+pairs meet every condition, all with PD 0.60 um, and the study picks PD 0.60, PG 0.30 um, the drawn pair. It is
+held down to 745.0, 775.0, 765.0, 717.5 and 717.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its load
+peaks at 4.27 mV at the 825 mV target. Both are close to their bounds (2.5 and 0.23 mV) and close to the issue-3
+cell's (770.0 mV at ss_cold, 4.39 mV at 825 mV), on which the plan's budget was drawn up. The generator's
+pre-study repeats the held test on the extracted cell before the taps are fixed. The extracted cell gives the
+schematic's corner figures within 0.1 mV (see `Results`_). PD 0.55 um, between two grid points, was held down to
+785 mV at ss_cold in a schematic run of the same test outside the study (folder not kept), so it misses the
+held condition.
+
+The first thin drawing had PD 0.40, PG 0.35 um, chosen on the rows and the faults alone. It lost its data
+below 822.5 to 870 mV and loaded VDDC with up to 12.35 mV (review rows T1 and T2), because a lower beta lets the
+node that stores '0' rise further when the word line is high over a lowered VDDC. The smallest cell, 0.30 um
+everywhere (3.948 um2, or 3.835 um2 with 0.30 um pull-ups), fails both of those and lets the narrowed pull-down
+escape (133.6 mV at ff_hot; 148.9 mV in ``signoff``'s fault run on the 3.835 um2 drawing). A 0.15 um
+sg13_lv_nmos carries about as much current as a 0.20 um one (30.0 against 28.2 uA at a drain voltage of 0.1 V
+at tt in the kit's model), which makes the narrowed device a milder fault than its width suggests.
 
 brl_strap
 ---------
@@ -242,14 +276,14 @@ The strap's schematic ``cells/brl_strap.spice`` holds no device.
 Sign-off
 --------
 
-Run: ``signoff run signoff/botrell.toml`` on commit a51a22b, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit 4269285, 2026-12-23, after ``make views``.
 
 ==========  ===========================================  ===================================================
 Check       brl_bitcell                                  brl_strap
 ==========  ===========================================  ===================================================
 drc         pass, placed between two straps              pass, placed between bitcells and straps
 lvs         pass, 6 devices and 5 ports                  open: see below
-pex         pass, 3.19 fF of wiring capacitance          pass, 2.31 fF
+pex         pass, 4.02 fF of wiring capacitance          pass, 2.30 fF
 lef         pass (size, site, pins, cover)               pass
 rebuilt     committed ``lef/`` equals ``build/lef/``     same
 spec        hold_snm, read_snm, write_trip and            no row measures it
@@ -300,38 +334,38 @@ would then have drawn different mismatch).
 Results
 ~~~~~~~
 
-Run: ``signoff run signoff/botrell.toml`` on commit a51a22b, 2026-12-23, after ``make views``. Tables from
+Run: ``signoff run signoff/botrell.toml`` on commit 4269285, 2026-12-23, after ``make views``. Tables from
 ``python -m botrell.characterize.plots build/signoff/botrell/spec/cell`` (``make pictures``).
 
 ===============  ======  =======  ======  =======  =======  =====================
 Figure           tt      ss_cold  ss_hot  ff_cold  ff_hot   Specification
 ===============  ======  =======  ======  =======  =======  =====================
-hold SNM (mV)    481.6   525.4    472.2   476.5    419      at least 300
-read SNM (mV)    216.8   251.7    203.2   222.2    157.6    at least 120
-write trip (mV)  429     384      452     417      493      at least 200
-WWTV (mV)        402     352      422     400      471
-SVNM (mV)        413.8   434.1    408.8   415      377.6
-SINM (uA)        102.23  99.05    70.99   129.73   77.61
-leakage (pA)     26.61   1.71     134.09  27.34    7374.32  at most 50 at tt (stretch)
+hold SNM (mV)    471.9   516.5    458.3   471.9    408.5    at least 300
+read SNM (mV)    256     289.8    245.5   259.2    198.3    at least 120
+write trip (mV)  377     335      395     371      428      at least 200
+WWTV (mV)        367     320      385     369      430
+SVNM (mV)        454.2   474.6    448.3   455.3    418.3
+SINM (uA)        160.13  154.14   113.12  200.27   126.06
+leakage (pA)     37.62   2.8      168.76  45.7     8435.79  at most 50 at tt (stretch)
 ===============  ======  =======  ======  =======  =======  =====================
 
 Over 40 seeded mismatch samples at tt:
 
-===============  =====  =====  ==============  =====  ========
-Figure           mean   sigma  mean - 3 sigma  least  greatest
-===============  =====  =====  ==============  =====  ========
-hold SNM (mV)    474.5  5.66   457.5           456.7  484.5
-read SNM (mV)    206.3  9.67   177.3           181.6  225.9
-write trip (mV)  420.3  13.16  380.8           387    446
-WWTV (mV)        393.2  12.03  357.2           363    419
-SVNM (mV)        391.7  16.79  341.3           342.2  416.4
-SINM (uA)        97.2   3.84   85.7            90.09  103.72
-leakage (pA)     31.0   6.05   12.8            21.96  48.57
-===============  =====  =====  ==============  =====  ========
+===============  =====  =====  ==============  ======  ========
+Figure           mean   sigma  mean - 3 sigma  least   greatest
+===============  =====  =====  ==============  ======  ========
+hold SNM (mV)    464.1  8.27   439.3           444.9   478.9
+read SNM (mV)    246.7  8.09   222.4           229.3   262.3
+write trip (mV)  366.0  14.64  322.1           334     392
+WWTV (mV)        355.4  13.95  313.5           327     382
+SVNM (mV)        436.2  13.88  394.6           404.2   460.6
+SINM (uA)        154.0  4.43   140.7           141.58  163.62
+leakage (pA)     43.4   7.62   20.5            29.34   65.42
+===============  =====  =====  ==============  ======  ========
 
 Sigma is the sample deviation. The specification's read_snm_mc row (mean minus 3 sigma at least 40 mV) is met
-at 177.3 mV, as ``signoff`` also reports. Every binding row of the cell is met, and its worst corner is ff_hot
-for both noise margins and ss_cold for the write trip. The standby leakage at tt, 26.61 pA, meets the stretch
+at 222.4 mV, as ``signoff`` also reports. Every binding row of the cell is met, and its worst corner is ff_hot
+for both noise margins and ss_cold for the write trip. The standby leakage at tt, 37.62 pA, meets the stretch
 row cell_leakage (at most 50 pA).
 
 .. image:: butterfly.png
@@ -343,9 +377,9 @@ row cell_leakage (at most 50 pA).
 Both plots come from the same run (``make pictures``). The dashed square is the smaller lobe's square at the
 worst corner.
 
-Against the issue-3 cell (PD 0.80, PG 0.40), read SNM at ff_hot fell from 188.1 to 157.6 mV and read SNM over
-mismatch (mean minus 3 sigma) from 223.3 to 177.3 mV. Hold SNM at ff_hot rose from 397.8 to 419.0 mV, the write
-trip at ss_cold from 365 to 384 mV, and the leakage at tt fell from 53.18 to 26.61 pA.
+Against the issue-3 cell (PD 0.80, PG 0.40), read SNM at ff_hot rose from 188.1 to 198.3 mV, hold SNM at
+ff_hot from 397.8 to 408.5 mV, and read SNM over mismatch (mean minus 3 sigma) stayed at 222.4 mV against
+223.3 mV. The write trip at ss_cold fell from 365 to 335 mV and the leakage at tt from 53.18 to 37.62 pA.
 
 Checks of the method
 ~~~~~~~~~~~~~~~~~~~~
@@ -359,21 +393,21 @@ SNM of two bench runs' read curves      brute-force search of squares on a      
 SNM of a butterfly of straight lines    hand calculation, 2.95/7 and 3.30/7 V    exact, lobes in order
 write trip, pull-up over q at 1.0 um    BL falling over 2 us in a transient      167 against 166.4 mV
 (issue-3 sizes, ``tests/cases/``, tt)
-write trip, nominal cell (schematic,    the same transient                       429 against 428.2 mV
+write trip, nominal cell (schematic,    the same transient                       377 against 377.6 mV
 tt)
 WWTV, pull-up over q at 1.0 um          WL rising over 2 us in a transient       141 against 140.2 mV
 (issue-3 sizes, tt)
 SVNM, the same cell                     distance between the read butterfly's    424.4 against 424 mV
                                         stable and metastable crossings
 SINM, nominal cell (schematic, tt)      DC current injected into q in a read     holds at 0.97 times
-                                                                                 102.23 uA, flips at 1.03
-leakage, nominal cell (schematic, tt)   the six devices alone at the stored      27.68 against 27.68 pA
+                                                                                 160.13 uA, flips at 1.03
+leakage, nominal cell (schematic, tt)   the six devices alone at the stored      38.83 against 38.83 pA
                                         state's node voltages
 ======================================  =======================================  =========================
 
 The tests are ``tests/test_curves.py`` and ``tests/test_cell_bench.py``. The nominal write trip was run once,
 on the present schematic, and is not a test. The figures of the nominal rows were printed by the tests' decks
-in a run on the present schematic (``/work/runs/methods``, not kept); those of the other rows come from the
+in a run on the present schematic (folder not kept); those of the other rows come from the
 issue-3 runs on the fixed netlists in ``tests/cases/``, which the tests still hold.
 
 Faults
@@ -385,10 +419,10 @@ rebuilds with ``make views`` before it reruns the one row.
 =================  ===========================================  ================  ===================================
 Fault              Patch                                        Row               Caught in the run above
 =================  ===========================================  ================  ===================================
-narrowed_pulldown  xpd_q drawn and netlisted at 0.15 um         spec:read_snm     103.9 mV at ff_hot, 1 of 5 corners
+narrowed_pulldown  xpd_q drawn and netlisted at 0.15 um         spec:read_snm     94.7 mV at ff_hot, 1 of 5 corners
                                                                                   under 120 mV
-widened_pullup     xpu_q drawn and netlisted at 1.0 um          spec:write_trip   186 mV at ss_cold, 4 of 5 corners
-                                                                                  under 200 mV (186 to 205 mV)
+widened_pullup     xpu_q drawn and netlisted at 1.0 um          spec:write_trip   58 mV at ff_hot, 5 of 5 corners
+                                                                                  under 200 mV (58 to 103 mV)
 =================  ===========================================  ================  ===================================
 
 Reproduce
@@ -399,6 +433,6 @@ Reproduce
    make views
    signoff run signoff/botrell.toml
    make pictures                                         # after the sign-off, for the cell plots
-   python -m botrell.cells bitcell --pd-q 0.30 --out build   # one cell with chosen sizes
+   python -m botrell.cells bitcell --pd-q 0.40 --out build   # one cell with chosen sizes
    python -m botrell.studies.cell_sizing --out build/sizing --jobs 4
    signoff sim signoff/botrell.toml cell --corner ff_hot # the cell bench at one corner

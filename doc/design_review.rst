@@ -8,7 +8,10 @@ Their fixes change the plan for the test-voltage generator (``doc/tvgen.rst``). 
 requirements and the plan only, to one reviewer who had no part in it; its findings are V1 to V9. Their
 figures come from the reviewer's own schematic runs (the other 31 bitlines lumped into one, VT fed through
 600 ohm, 30 fF a bitline, an assumed 1 um precharge PMOS, no rppd or wire parasitics), which were not kept in
-the repository. The generator's pre-study and bench repeat each case on the extracted array.
+the repository. The generator's pre-study and bench repeat each case on the extracted array. T1 to T11 come
+from the review of the thin bitcell turned along the row and of the array around it, given to one reviewer who
+had no part in it, with the requirements, the plan and a description of the change; their figures come from the
+reviewer's own schematic runs and hand estimates, which were not kept in the repository.
 A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
 ``signoff/pending``.
 
@@ -50,7 +53,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        row tie it. Drawn across the row, the same cell's stripe fails LU.a and NW.b1 in ``signoff``'s row
        model (small case in ``tests/cases/row_model``, ``doc/bitcell.rst``).
      - ``signoff`` drc of brl_bitcell placed between two brl_strap, with the kit's extra deck (LU.a): pass.
-       ``tests/test_cells.py::test_well_runs_edge_to_edge``. ``signoff run`` on commit a51a22b: the extra deck
+       ``tests/test_cells.py::test_well_runs_edge_to_edge``. ``signoff run`` on commit 4269285: the extra deck
        finds no LU.a error in brl_bitcell or brl_dummy between straps, brl_array8 or brl_array16
        (``doc/array.rst``).
      - closed
@@ -61,8 +64,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Every [[fault]] entry has build = "make views". The bitcell generator takes each device's width apart,
        so a patch changes one number in the generator and one line of the schematic.
      - ``[[fault]]`` narrowed_pulldown and widened_pullup in ``signoff/botrell.toml``, each with build =
-       "make views". ``signoff run`` on commit a51a22b caught both on the rebuilt copy of the thin cell: read
-       SNM 103.9 mV at ff_hot, write trip 186 mV at ss_cold (``doc/bitcell.rst``, Faults).
+       "make views". ``signoff run`` on commit 4269285 caught both on the rebuilt copy of the thin cell: read
+       SNM 94.7 mV at ff_hot, write trip 58 mV at ff_hot (``doc/bitcell.rst``, Faults).
      - closed for the cell faults
    * - R5
      - The write trip swept from BL only missed a widened pull-up over qb (364 to 468 mV, nominal).
@@ -89,7 +92,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - brl_tvgen and both arrays are extracted with parasitics = "rc" and their feeds are drawn short and equal.
        The bitcell and the strap carry no such current and keep the default "c".
      - The [[cell]] entries of brl_array8 and brl_array16 have parasitics = "rc"; ``signoff run`` on commit
-       a51a22b extracted 3973 and 12028 wiring resistors (``doc/array.rst``). The generator's entry comes with
+       4269285 extracted 5761 and 18931 wiring resistors (``doc/array.rst``). The generator's entry comes with
        the generator.
      - closed for the arrays
    * - R8
@@ -211,3 +214,92 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        polarity.
      - The tvgen bench, not built yet.
      - open
+   * - T1
+     - The first sizes of the thin cell (PD 0.40, PG 0.35, beta 1.14) lose a nominal cell in cell-supply mode
+       (word line and bitlines at 1.2 V, VDDC lowered) below 822.5 mV at ss_cold and 870 mV at ff_hot, so every
+       window the plan allows fails the held test.
+     - high
+     - PD 0.60, PG 0.30 (beta 2): held down to 775 mV at ss_cold, 765 at ss_hot and 730 at ff_hot on the
+       schematic, against 770, 732.5 and 692.5 mV for the issue-3 cell. The sizing study now requires every
+       pair it picks to be held at 777.5 mV, 10 mV under the lowest target of taps 28 to 21, at every corner.
+     - ``python -m botrell.studies.cell_sizing`` (``doc/bitcell.rst``, Sizing). The generator's pre-study
+       repeats it on the extracted cell, not built yet.
+     - closed for the sizes
+   * - T2
+     - With the same first sizes each cell on the asserted word line draws 0.66 to 1.2 uA from VDDC at ff_hot,
+       so the array load through 600 ohm is 7.2 to 12.4 mV against 4.5 mV budgeted.
+     - high
+     - The sizes of T1: 2.7 to 4.2 mV over the window at ff_hot. The sizing study requires at most 4.5 mV at
+       every target of taps 28 to 21.
+     - The sizing study; the tvgen bench, not built yet.
+     - closed for the sizes
+   * - T3
+     - Precharge and equaliser cells on the dummy bit columns, whose BL is tied to VDDC and BLB to VSS, would
+       join VDD to VSS while PCH_B is low and pull VT by up to 278 mV.
+     - high
+     - The periphery goes on the core bit columns only, with a filler on the dummy rows; the dummy bitlines
+       keep their ties in the straps and are no array pins.
+     - The periphery column, not built yet (``doc/array.rst``, Edge cells).
+     - open
+   * - T4
+     - A bitline of the turned array is about 9 fF (12 fF with the periphery), not the 30 fF of C1, so the 2 um
+       test switch would leave 93 to 144 mV and leakage would drift the floating bitline by 1.15 to 1.5 mV/ns at
+       ff_hot against 0.5 mV budgeted.
+     - high
+     - The bitline-mode budget, the switch and the sample time are redone against the extracted bitline; a
+       fixed load of about 20 fF a bitline in the periphery column is one way (split time stays near 50 ps).
+     - The periphery and the tvgen bench, not built yet; pending row ``plan:review:bitline_turn_off``.
+     - open
+   * - T5
+     - The fault predictions of the plan no longer held for the first sizes (narrowed pull-down caught at one
+       corner by 16 mV, widened pull-up by 4 to 14 mV), and a 1.0 um pull-up was taken not to fit the cell.
+     - medium
+     - The generator makes the p band as tall as the widest pull-up, so the patched cell grows. With PD 0.60
+       and PG 0.30 both faults are caught with room (``doc/bitcell.rst``, Faults).
+     - ``signoff run`` faults check.
+     - closed
+   * - T6
+     - The edge contacts that a bitcell shares with its neighbour meet the strap at every strap column and in
+       the row model, so a substrate tie near the BL half diffusion would short BL to VSS.
+     - medium
+     - The strap keeps its ties 0.36 um from each edge and covers the p-channel half contacts with pSD.
+     - ``signoff`` drc of the bitcell and the dummy between straps and of both arrays.
+     - closed
+   * - T7
+     - The two VSS and two VDDC lines of a cell were joined only in the straps, so a lone cell extracts two
+       nets of each.
+     - medium
+     - A Metal2 jumper joins the two VDDC lines and a Metal3 line on the cell's edge the two VSS lines, so the
+       cells pass LVS without ``joined``.
+     - ``signoff`` lvs of brl_bitcell and brl_dummy.
+     - closed
+   * - T8
+     - After power-up the first access writes the edge cells of a dummy bit column; in cell-supply mode that
+       charge comes from VT, a dip of about 7 to 15 mV.
+     - low
+     - The benches set the edge cells to q = 1 by .nodeset, and the datasheet asks for each word line to be
+       raised once in normal mode before a test read.
+     - The tvgen bench and the screening study, not built yet.
+     - open
+   * - T9
+     - The array sizes of the change did not follow from the grid.
+     - low
+     - They include the 0.5 um margin on each side, which ``doc/array.rst`` states.
+     - ``doc/array.rst``.
+     - closed in the text
+   * - T10
+     - The generator's outputs can no longer run into the array on Metal3, the periphery's n-wells need 1.8 um
+       from the end strap's n-well (NW.b1), and a periphery at the left end would meet the BL pins.
+     - low
+     - The periphery column goes at the right end of the bitlines, the generator at its upper end beside the
+       Metal4 VDDC rail, and VT runs on Metal3 along the column.
+     - The periphery and the generator's placement, not built yet.
+     - open
+   * - T11
+     - Lines of the plan contradict the change (a thin cell "is not used", the sizing table, a 30 fF bitline,
+       the periphery row).
+     - low
+     - The plan lies outside the repository; ``doc/bitcell.rst`` and ``doc/array.rst`` hold the change.
+     - ``doc/bitcell.rst``, ``doc/array.rst``.
+     - closed in the text
+

@@ -55,6 +55,11 @@ changes with the code, so a fixed trim cannot absorb it. A complementary transmi
 A slower TPCH edge moved the step by 2 to 17 mV only (row V2) and is not a fix unless a simulation on the
 extracted array shows otherwise.
 
+The array's bitlines now run along its grid rows (``doc/array.rst``), and a bitline is about 9 fF, or 12 fF with
+the periphery, by the hand estimate of row T4. The same switch then leaves 93 to 144 mV, and leakage drifts a
+floating bitline by up to 1.5 mV/ns at ff_hot. The terms above are redone against the extracted bitline, or the
+periphery column gives each core bitline a fixed load near 20 fF.
+
 With all 32 bitlines on a 600 ohm source, VT rose to 0.94 V at the start and code 0 needed 8.9 ns to settle at
 ss_cold (row V3). An NMOS-only switch also limits the bitline window to about 600 mV: 637.5 mV needed 34 ns at
 ss_cold.
@@ -76,7 +81,9 @@ ss_cold and ss_hot. Its held state ended at 770 mV at ss_cold.
   With the word line and both bitlines high the pass gates keep ``|q - qb|`` above half of VDDC at tt and ff_cold
   down to 400 mV, and at ss_cold they hold q near 0.68 V and qb near 0.41 V below collapse, so neither the
   magnitude nor the sign alone shows that a cell still holds its data.
-- The bitcell's sizes are fixed before the taps. A later sizing change reruns the held test.
+- The bitcell's sizes are fixed before the taps. A later sizing change reruns the held test. The thin cell's
+  sizes (PD 0.60, PG 0.30) were chosen with the held test on the schematic: held down to 775 mV at ss_cold
+  (``doc/bitcell.rst``, Sizing; row T1).
 
 The held rule pushes the window up. At ss_cold it needs a lowest target of at least 780 mV, which is tap 21 of
 32 and a window of taps 28 to 21 (1050 to 787.5 mV). At tt, cells with 30, 60 and 100 mV of pull-down offset

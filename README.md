@@ -5,7 +5,7 @@ sg13_lv_nmos, sg13_lv_pmos or rppd drawn by the library's own code with gdstk an
 compiler tiles the primitives into 8x8 and 16x16 arrays with SPICE, GDS and LEF views, and an on-array
 test-voltage generator will lower the cell supply or the bitlines to screen weak bits.
 
-The bitcell (a thin cell of 4.158 um2 with its bitlines along the row), the edge dummy and the tap strap are
+The bitcell (a thin cell of 4.578 um2 with its bitlines along the row), the edge dummy and the tap strap are
 drawn, and the extracted bitcell meets its hold, read, write-trip and mismatch rows at every corner. The 8x8
 and 16x16 cores (bitcells, edge cells and strap columns) are clean in DRC, LVS, extraction and LEF. The periphery row, the generator, the guard ring and the
 benches that need them are not built yet; they are listed, each with its reason, in `signoff/pending`, so the
