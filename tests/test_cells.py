@@ -1,7 +1,7 @@
 import ast
 import subprocess
-from pathlib import Path
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -12,10 +12,10 @@ from botrell.cells.dummy import dummy
 from botrell.cells.frame import frame
 from botrell.cells.strap import strap
 from botrell.layout import DrawError, write_gds
+from netprobe import probe_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
-STACK = [rules.GATPOLY, rules.CONT, rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3]
 
 
 def read_back(drawn, tmp_path):
@@ -61,20 +61,7 @@ def widths(drawn, tmp_path):
 
 
 def nets(drawn, tmp_path):
-    """probe(layer, x, y): the net under a point, from poly up to Metal3."""
-    layout, top = read_back(drawn, tmp_path)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    made = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}d{layer[1]}") for layer in STACK}
-    for layer in STACK:
-        extractor.connect(made[layer])
-    for below, above in zip(STACK, STACK[1:]):
-        extractor.connect(made[below], made[above])
-    extractor.extract_netlist()
-
-    def probe(layer, x, y):
-        net = extractor.probe_net(made[layer], db.DPoint(x, y))
-        return net.cluster_id if net else None
-    return probe
+    return probe_nets(*read_back(drawn, tmp_path))
 
 
 def centre(box):

@@ -16,12 +16,11 @@ from botrell.compiler.netlist import netlist
 from botrell.compiler.plan import (CORE, DUMMY, MARGIN, STRAP, bit_kinds, bit_nets, flipped, leaf, plan, turned,
                                    word_kinds)
 from botrell.layout import DrawError
+from netprobe import probe_nets
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 DEVICES = {CORE: 6, DUMMY: 6, STRAP: 0}
 EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
-STACK = [rules.GATPOLY, rules.CONT, rules.METAL1, rules.VIA1, rules.METAL2, rules.VIA2, rules.METAL3, rules.VIA3,
-         rules.METAL4]
 
 
 @pytest.fixture(scope="module")
@@ -47,22 +46,6 @@ def flat(gds, name):
     layout.read(str(gds))
     top = layout.cell(name)
     return layout, top, lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def nets(layout, top):
-    """probe(layer, x, y): the net under a point, from poly up to Metal4."""
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    made = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}d{layer[1]}") for layer in STACK}
-    for layer in STACK:
-        extractor.connect(made[layer])
-    for below, above in zip(STACK, STACK[1:]):
-        extractor.connect(made[below], made[above])
-    extractor.extract_netlist()
-
-    def probe(layer, x, y):
-        net = extractor.probe_net(made[layer], db.DPoint(x, y))
-        return net.cluster_id if net else None
-    return probe
 
 
 def in_place(place, cells, x, y):
@@ -300,7 +283,7 @@ def test_dummy_ties_in_the_top_cell(tmp_path):
 def test_every_leaf_pin_on_its_planned_net(tmp_path, leaves):
     floorplan, paths = compile_array(9, 3, tmp_path)
     layout, top, _ = flat(paths[0], floorplan.name)
-    probe = nets(layout, top)
+    probe = probe_nets(layout, top)
 
     # array pins
     found = {}

@@ -16,6 +16,7 @@ import numpy as np
 from .. import spice
 from ..cells.bitcell import bitcell
 from ..layout import DrawError
+from .sizes import positive
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "botrell.limits.toml"
@@ -883,12 +884,6 @@ def width_list(text):
     if len(set(widths)) != len(widths):
         raise argparse.ArgumentTypeError(f"{text!r} names a width twice")
     return widths
-
-
-def positive(text):
-    if not text.isdigit() or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
-    return int(text)
 
 
 def main(argv=None):
