@@ -11,6 +11,7 @@ from botrell import rules
 from botrell.cells.bitcell import bitcell
 from botrell.cells.dummy import dummy
 from botrell.cells.strap import strap
+from botrell.compiler import tiler
 from botrell.compiler.compile import build, compile_array, leaf_cells
 from botrell.compiler.netlist import netlist
 from botrell.compiler.plan import (CORE, DUMMY, MARGIN, STRAP, bit_kinds, bit_nets, flipped, leaf, plan, turned,
@@ -405,3 +406,32 @@ def test_command_writes_the_three_views(tmp_path):
     committed = Path(__file__).resolve().parents[1] / "views"
     for kind in ("lef", "spice"):
         assert (tmp_path / kind / f"brl_array8.{kind}").read_text() == (committed / f"brl_array8.{kind}").read_text()
+
+
+@pytest.mark.parametrize("rows", [2, 9])
+def test_strap_edges_leave_the_flat_layout_unchanged(tmp_path, monkeypatch, rows):
+    floorplan, paths = compile_array(rows, 3, tmp_path / "edges")
+    layout, top, region = flat(paths[0], floorplan.name)
+    drawn = db.Region(top.shapes(layout.layer(*rules.ACTIV)))
+
+    # only inside straps, on both sides of each strap that has a row cell there
+    straps = [grid_col for grid_col, kind in enumerate(floorplan.word_kinds) if kind == "strap"]
+    boxes = db.Region()
+    for grid_col in straps:
+        left, width = floorplan.column_x[grid_col], floorplan.column_width[grid_col]
+        for grid_row in range(len(floorplan.bit_kinds)):
+            bottom = floorplan.row_y(grid_row)
+            box = dbu_box((left, bottom, left + width, bottom + floorplan.row_height))
+            boxes.insert(box)
+            for side, inner in ((grid_col - 1, (left, bottom, left + width / 2, bottom + floorplan.row_height)),
+                                (grid_col + 1, (left + width / 2, bottom, left + width, bottom + floorplan.row_height))):
+                if 0 <= side < len(floorplan.word_kinds):
+                    assert not (drawn & db.Region(dbu_box(inner))).is_empty(), (grid_row, grid_col, side)
+    assert (drawn - boxes).is_empty()
+
+    monkeypatch.setattr(tiler, "strap_edges", lambda *args: None)
+    _, bare = compile_array(rows, 3, tmp_path / "bare")
+    bare_layout, bare_top, bare_region = flat(bare[0], floorplan.name)
+    assert db.Region(bare_top.shapes(bare_layout.layer(*rules.ACTIV))).is_empty()
+    for layer in (rules.ACTIV, rules.GATPOLY, rules.CONT, rules.METAL1, rules.PSD, rules.NWELL):
+        assert (region(layer) ^ bare_region(layer)).is_empty(), layer

@@ -15,6 +15,7 @@ def tile(floorplan, cells):
     height = floorplan.row_height
 
     # leaf cells, flipped about their row's centre line and turned about their column's
+    references = {}
     for place in floorplan.places:
         width = cells[place.cell].width
         if place.flipped and place.turned:
@@ -26,7 +27,9 @@ def tile(floorplan, cells):
         else:
             reference = gdstk.Reference(cells[place.cell].cell, (place.x, place.y))
         top.add(reference)
+        references[place.grid_row, place.grid_col] = reference
 
+    strap_edges(top, floorplan, references)
     tie_dummy_bitlines(top, floorplan, cells)
     supply_rails(top, floorplan, cells)
 
@@ -47,6 +50,30 @@ def strap_line(cells, net):
     """Centre x of the strap's Metal3 line of net."""
     x0, _, x1, _ = pin_boxes(cells[STRAP], net, rules.METAL3)[0]
     return (x0 + x1) / 2
+
+
+def strap_edges(top, floorplan, references):
+    """Activ of each row cell that reaches into a strap beside it, drawn again in the top cell.
+
+    KLayout's hierarchical extraction keeps a device in its leaf only when the leaf's diffusion island meets no
+    other cell's Activ in any placement. Between two row cells every edge island is shared, but beside a strap
+    it is not, so whether a dummy's pull-up stays in brl_dummy would follow the parity of the word-line run. With
+    the edge drawn again here every device is extracted at the array's level at every size, and the flattened
+    layout is unchanged.
+    """
+    kinds = floorplan.word_kinds
+    for (grid_row, grid_col), reference in references.items():
+        if kinds[grid_col] == "strap":
+            continue
+        bottom = floorplan.row_y(grid_row)
+        for side in (grid_col - 1, grid_col + 1):
+            if kinds[side] != "strap":
+                continue
+            left = floorplan.column_x[side]
+            outline = gdstk.rectangle((left, bottom), (left + floorplan.column_width[side], bottom + floorplan.row_height))
+            shapes = reference.get_polygons(layer=rules.ACTIV[0], datatype=rules.ACTIV[1])
+            for piece in gdstk.boolean(shapes, outline, "and", layer=rules.ACTIV[0], datatype=rules.ACTIV[1]):
+                top.add(piece)
 
 
 def tie_dummy_bitlines(top, floorplan, cells):
