@@ -14,6 +14,7 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+from ..checks.kit_lvs import MOS, KitError, circuits, compare, kit_script, last_words
 from ..compiler.compile import CELLS
 from ..compiler.plan import LEAST, MOST, array_name
 
@@ -24,13 +25,9 @@ MARKERS = 3
 # density is a chip rule met by fill, so a bare array fails it whatever its layout
 DRC_SWITCHES = ["--mp=1", "--density_thr=1", "--no_density"]
 DRC_FINISHED = ("Running IHP-SG13G2 main checks", "Completed running Sg13g2_maximal checks")
-# flat mode names the top nets after the leaf cells' labels as well (BL,BL[0]), so its strict port check
-# fails, and at 32x32 its compare had not ended after 15 minutes
-LVS_SWITCHES = ["--run_mode=deep"]
 DECKS = ("DRC runs the kit main and extra rules (LU.a and LU.b among them) without density or antenna, "
          "LVS runs the kit deck in deep mode with strict ports")
 
-MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 running = set()
@@ -38,7 +35,7 @@ running_lock = threading.Lock()
 stopping = threading.Event()
 
 
-class StudyError(RuntimeError):
+class StudyError(KitError):
     """A step that did not run, or whose output cannot be read."""
 
 
@@ -65,59 +62,7 @@ def positive(text):
     return int(text)
 
 
-def kit_script(kind):
-    for name in ("PDK_ROOT", "PYTHON_EXE"):
-        if not os.environ.get(name):
-            raise StudyError(f"{name} is not set")
-    script = Path(os.environ["PDK_ROOT"], f"ihp-sg13g2/libs.tech/klayout/tech/{kind}/run_{kind}.py")
-    if not script.is_file():
-        raise StudyError(f"{script} is missing")
-    return [os.environ["PYTHON_EXE"], str(script)]
-
-
 # spice reading
-
-def logical_lines(text):
-    """Physical lines grouped into statements, a '+' line joining the one before."""
-    groups = []
-    for line in text.splitlines():
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def words(group):
-    return " ".join(line.lstrip("+") for line in group).split()
-
-
-def call(statement):
-    """(nets, target) of an X or M line: the positional words before and the last one."""
-    positional = [word for word in statement[1:] if "=" not in word]
-    if not positional:
-        raise StudyError(f"{statement[0]} names no nets")
-    return positional[:-1], positional[-1].lower()
-
-
-def circuits(text):
-    """Each subcircuit's element calls as (letter, target), by lower-case name."""
-    found, current = {}, None
-    for group in logical_lines(text):
-        statement = words(group)
-        if not statement or statement[0].startswith("*"):
-            continue
-        head = statement[0].lower()
-        if head == ".subckt":
-            if len(statement) < 2 or statement[1].lower() in found:
-                raise StudyError(f"bad or repeated subcircuit: {' '.join(statement[:2])}")
-            current = found[statement[1].lower()] = []
-        elif head == ".ends":
-            current = None
-        elif current is not None and head[0] in "xm":
-            current.append((head[0], call(statement)[1]))
-    return found
-
 
 def census(text, top):
     """(cells placed in top, devices under top) of a hierarchical netlist."""
@@ -140,28 +85,6 @@ def census(text, top):
         return counted[name]
 
     return len(found[top.lower()]), devices(top.lower())
-
-
-def kit_netlist(text):
-    """The netlist with every X call of a kit MOS model turned into an M element; returns (text, count)."""
-    # the kit reader makes devices of M, C, R, Q, L and D lines only. An X call of a model becomes an empty
-    # circuit, which the deck's purge drops together with every circuit above it.
-    defined = circuits(text)
-    lines, converted = [], 0
-    for group in logical_lines(text):
-        statement = words(group)
-        if statement and statement[0][0] in "xX":
-            nets, target = call(statement)
-            if target not in defined:
-                if not MOS.fullmatch(target):
-                    raise StudyError(f"{statement[0]} calls {target}, which is neither a subcircuit nor a kit MOS model")
-                if len(nets) != 4:
-                    raise StudyError(f"{statement[0]} gives {target} {len(nets)} nets, not 4")
-                group = ["M" + group[0], *group[1:]]
-                converted += 1
-        lines += group
-    note = "* kit MOS calls written as M elements, the only form the kit LVS reader takes as devices"
-    return "\n".join(lines[:1] + [note] + lines[1:]) + "\n", converted
 
 
 def lef_area(text, name):
@@ -241,40 +164,6 @@ def worst(tally):
     return min(tally.items(), key=lambda pair: (-pair[1], pair[0]))
 
 
-def lvs_verdict(path):
-    """True when the deck's log says the netlists match, False when it says they don't."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise StudyError(f"no LVS log at {path}") from None
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    match = "Congratulations! Netlists match." in text
-    mismatch = "ERROR : Netlists don't match" in text
-    if match == mismatch:
-        raise StudyError(f"{path} gives {'both verdicts' if match else 'no verdict'}")
-    return match
-
-
-def lvs_summary(path):
-    """A line on what the LVS database flags: unmatched objects and the first error messages."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError:
-        return f"no LVS database at {path}"
-    cross = text[text.find("\nZ("):] if "\nZ(" in text else text
-    kinds = {"X": "circuits", "N": "nets", "D": "devices", "P": "pins"}
-    unmatched = collections.Counter(re.findall(r"^\s*([XNDP])\(\S+ \S+ 0\)?\s*$", cross, re.M))
-    parts = [f"{kinds[kind]} {unmatched[kind]}" for kind in kinds if unmatched[kind]]
-    messages = [message.replace("\\'", "'") for message in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", cross)]
-    summary = []
-    if parts:
-        summary.append("unmatched " + ", ".join(parts))
-    if messages:
-        summary.append(f"{len(messages)} errors, first " + " / ".join(messages[:MARKERS]))
-    return "; ".join(summary) or "the LVS database flags nothing"
-
-
 # steps
 
 @dataclasses.dataclass
@@ -294,14 +183,6 @@ class Outcome:
     @property
     def missed(self):
         return bool(self.errors) or self.drc != [] or self.lvs is not True
-
-
-def last_words(path):
-    try:
-        lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
-    except OSError:
-        return "no log"
-    return lines[-1] if lines else "an empty log"
 
 
 def tool(outcome, step, command, limit):
@@ -368,19 +249,13 @@ def drc_step(outcome, views):
 
 
 def lvs_step(outcome, views):
+    def run(command, folder, step):
+        return tool(outcome, step, command, LIMITS["lvs"])
+
     name = views["gds"].stem
-    netlist, outcome.converted = kit_netlist(views["spice"].read_text())
-    copy = outcome.folder / f"{name}_lvs.spice"
-    copy.write_text(netlist)
-    run = outcome.folder / "lvs"
-    command = kit_script("lvs") + [f"--layout={views['gds']}", f"--netlist={copy}", f"--topcell={name}",
-                                   f"--run_dir={run}", *LVS_SWITCHES]
-    code = tool(outcome, "lvs", command, LIMITS["lvs"])
-    if code != 0:
-        raise StudyError(f"run_lvs.py exited with {code}: {last_words(outcome.folder / 'lvs.log')}")
-    outcome.lvs = lvs_verdict(run / f"{name}.log")
+    outcome.lvs, detail, outcome.converted = compare(views["gds"], views["spice"], name, outcome.folder, run)
     if not outcome.lvs:
-        outcome.lvs_summary = lvs_summary(run / f"{name}.lvsdb")
+        outcome.lvs_summary = detail
 
 
 def run_size(rows, cols, out, cells):
@@ -389,13 +264,13 @@ def run_size(rows, cols, out, cells):
     outcome.folder.mkdir(parents=True)
     try:
         views = compile_step(outcome, rows, cols, cells)
-    except (StudyError, OSError) as error:
+    except (KitError, OSError) as error:
         outcome.errors["compile"] = str(error)
         return outcome
     for step, action in (("drc", drc_step), ("lvs", lvs_step)):
         try:
             action(outcome, views)
-        except (StudyError, OSError) as error:
+        except (KitError, OSError) as error:
             outcome.errors[step] = str(error)
     return outcome
 
@@ -493,7 +368,7 @@ def main(argv=None):
     try:
         for kind in ("drc", "lvs"):
             kit_script(kind)
-    except StudyError as error:
+    except KitError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
