@@ -99,6 +99,23 @@ def rst_table(rows):
     return "\n".join([rule, lines[0], rule, *lines[1:], rule]) + "\n"
 
 
+def sample_folders(runs):
+    """The seeded mismatch runs at tt, in sample order."""
+    samples = sorted(Path(runs).glob("tt_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise ValueError(f"no mismatch samples in {runs}")
+    return samples
+
+
+def spread(values):
+    """(mean, sample deviation, mean - 3 sigma, least, greatest) of one figure over the samples."""
+    data = np.array(values, dtype=float)
+    if len(data) < 2:
+        raise ValueError(f"{len(data)} samples give no deviation")
+    mean, sigma = data.mean(), data.std(ddof=1)
+    return mean, sigma, mean - 3 * sigma, data.min(), data.max()
+
+
 def summary(runs, folders):
     """The datasheet's tables: every figure at every corner, and the seeded samples at tt."""
     corners = [["Figure", *CORNERS]]
@@ -106,16 +123,13 @@ def summary(runs, folders):
     for name, title in FIGURES:
         corners.append([title, *(f"{values[corner][name]:g}" for corner in CORNERS)])
 
-    samples = sorted(Path(runs).glob("tt_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
-    if not samples:
-        raise ValueError(f"no mismatch samples in {runs}")
-    drawn = {name: np.array([printed_figures(folder)[name] for folder in samples]) for name, _ in FIGURES}
-    spread = [["Figure", "mean", "sigma", "mean - 3 sigma", "least", "greatest"]]
+    samples = sample_folders(runs)
+    drawn = [printed_figures(folder) for folder in samples]
+    table = [["Figure", "mean", "sigma", "mean - 3 sigma", "least", "greatest"]]
     for name, title in FIGURES:
-        data = drawn[name]
-        mean, sigma = data.mean(), data.std(ddof=1)
-        spread.append([title, f"{mean:.1f}", f"{sigma:.2f}", f"{mean - 3 * sigma:.1f}", f"{data.min():g}", f"{data.max():g}"])
-    return rst_table(corners) + f"\n{len(samples)} samples\n\n" + rst_table(spread)
+        mean, sigma, low, least, greatest = spread([one[name] for one in drawn])
+        table.append([title, f"{mean:.1f}", f"{sigma:.2f}", f"{low:.1f}", f"{least:g}", f"{greatest:g}"])
+    return rst_table(corners) + f"\n{len(samples)} samples\n\n" + rst_table(table)
 
 
 def main(argv=None):
