@@ -1,41 +1,54 @@
 PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
 OUT ?= build
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT ?= /opt/pdk
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 RUN ?= cell bench of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: setup views test signoff pictures clean
+.PHONY: setup views test signoff check-datasheets pictures clean
 
-$(OUT)/.setup: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	mkdir -p $(OUT) && touch $@
+# third-party packages only: botrell runs from src/ of the tree that make starts in
+$(VENV)/.ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m botrell.requirements pyproject.toml test > $(VENV)/requirements.txt
+	$(PY) -m pip install --quiet -r $(VENV)/requirements.txt
+	touch $@
 
-setup: $(OUT)/.setup
+setup: $(VENV)/.ready
 
 ARRAYS ?= 8 16
 
-views: $(OUT)/.setup
-	$(PYTHON) -m botrell views --out $(OUT)
-	for size in $(ARRAYS); do $(PYTHON) -m botrell compile --rows $$size --cols $$size --out $(OUT) || exit 1; done
+views: $(VENV)/.ready
+	$(PY) -m botrell views --out $(OUT)
+	for size in $(ARRAYS); do $(PY) -m botrell compile --rows $$size --cols $$size --out $(OUT) || exit 1; done
 
 test: views
-	$(PYTHON) -m pytest -q
-	$(PYTHON) -m botrell.checks.tap $(OUT)/gds/brl_strap.gds brl_strap cells/brl_strap.spice
+	$(PY) -m pytest -q
+	$(PY) -m botrell.checks.tap $(OUT)/gds/brl_strap.gds brl_strap cells/brl_strap.spice
+	for size in $(ARRAYS); do $(PY) -m botrell.checks.kit_lvs $(OUT)/gds/brl_array$$size.gds $(OUT)/spice/brl_array$$size.spice --out $(OUT)/kit_lvs || exit 1; done
 
 signoff: views
 	signoff run signoff/botrell.toml
+	$(MAKE) check-datasheets
+
+# after a sign-off run: the datasheets' tables against its figures and the compiled arrays
+check-datasheets: $(VENV)/.ready
+	$(PY) -m botrell.checks.datasheet --run $(OUT)/signoff/botrell --views $(OUT)
 
 clean:
 	rm -rf $(OUT)
 
-$(OUT)/.plot: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
-	mkdir -p $(OUT) && touch $@
+$(VENV)/.plot: $(VENV)/.ready
+	$(PY) -m botrell.requirements pyproject.toml plot | $(PY) -m pip install --quiet -r /dev/stdin
+	touch $@
 
 # the cell plots read the cell bench's runs of the last make signoff
-pictures: views $(OUT)/.plot
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 300
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 350
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_dummy.gds brl_dummy doc/dummy.png --width 300
-	$(PYTHON) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text
-	$(PYTHON) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"
+pictures: views $(VENV)/.plot
+	$(PY) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 300
+	$(PY) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 350
+	$(PY) -m botrell.render $(OUT)/gds/brl_dummy.gds brl_dummy doc/dummy.png --width 300
+	$(PY) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text
+	$(PY) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"
