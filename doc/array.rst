@@ -67,6 +67,8 @@ VSS rail (Metal4, 1.0 um)      over the lower dummy bit column, with two Via3 on
                                Metal3 line
 VDDC rail (Metal4, 1.0 um)     over the upper dummy bit column, with two Via3 on each strap column's VDDC
                                Metal3 line
+strap edge Activ               each row cell's edge Activ that reaches into a strap beside it, drawn
+                               again (see Kit LVS); the flattened layout does not change
 pin stubs (Metal2, Metal3)     carry each bitline and word line 0.5 um out to the outline's edge
 pin shapes and labels          one a port, on the pin datatype of its metal
 PR boundary                    the outline
@@ -149,7 +151,10 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit 4269285, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` on commit 52f4bb0, 2026-12-23, after ``make views``. The run on
+commit 4269285 gave the same figures. After every sign-off run CI compares this table with the compiled views
+and the run's extraction (``make check-datasheets``); any difference in a size or count fails, and so does a
+wiring capacitance more than 1 % away.
 
 ======================  ================  ================
 Figure                  brl_array8        brl_array16
@@ -182,48 +187,116 @@ lvs         pass, 600 devices and 26 ports, flattened       pass, 1944 devices a
 pex         pass, parasitics = "rc"                         pass, parasitics = "rc"
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
+kit lvs     match, 589 devices, all in the top cell, 3.8 s  match, 1925 devices, all in the top cell, 6.3 s
 ==========  ==============================================  ==============================================
 
+The kit lvs row is not part of ``signoff``: ``make test`` runs ``python -m botrell.checks.kit_lvs`` on both
+built arrays (times from ``make test`` on commit 52f4bb0, on an 8-core machine with a sign-off running beside it).
 ``brl_dummy`` passes drc between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in
 the same run, next to the bitcell and the strap.
 
 The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
 row and the generator are placed; until then their rows stand in ``signoff/pending``.
 
+Kit LVS
+-------
+
+The specification asks for the arrays to be clean in the kit's KLayout DRC and LVS. ``signoff`` runs the kit's
+DRC deck, and its LVS is Magic and netgen on the flattened layout, so ``make test`` also runs the kit's own
+LVS deck (``run_lvs.py``, deep mode) on both arrays through ``python -m botrell.checks.kit_lvs GDS SPICE --out
+DIR``. The check fails when the deck reports a mismatch, when a device is extracted anywhere but in the array's
+top cell, when ``$PYTHON_EXE`` or the runner is missing, when the runner exits non-zero or runs past 30 minutes,
+and when its log gives no verdict or both. It hands the deck a copy of the netlist with the kit device calls
+written as M elements (below).
+
+The leaf cells share diffusion across their side edges: every edge contact region of ``brl_bitcell`` and
+``brl_dummy`` is centred on the cell's side edge, so no device's diffusion lies wholly inside one leaf. KLayout
+extracts a device in the cell that holds its whole diffusion island, and lifts it to the level above when that
+island meets another cell's Activ in any placement (abutting diffusion counts as much as overlapping
+diffusion; the poly pads shared across the upper and lower edges lift nothing). Between two row cells every
+edge island is shared, but where a row cell meets a strap it was not. The pull-up of a dummy whose qb half
+faced a strap in every placement therefore stayed in ``brl_dummy``, which happens exactly when the dummy word
+line at the right end is turned, and the compare then failed inside ``brl_dummy`` (1 device and 3 pins against 6
+and 4). ``brl_array16`` matched only because its last run of word lines has an even length.
+
+The tiler now draws, in the top cell, the part of each row cell's edge Activ that lies inside the strap
+beside it, so every edge island meets Activ of another cell at every strap as well. Every device is then
+extracted at the array's level at every size, by construction and not by the parity of the word-line runs.
+The shapes repeat Activ that the row cell already draws, so the flattened layout is the same on every layer
+(``tests/test_compiler.py::test_strap_edges_leave_the_flat_layout_unchanged`` XORs it against a tiling
+without them), and the wiring figures of ``signoff``'s extraction did not change.
+
+The compare is therefore device-flat: the deck extracts one circuit of all the array's devices and matches it
+against the netlist's, rather than one leaf of six devices placed many times. That costs run time that grows
+faster than the device count (3.8 s at 8x8, 6.1 s at 16x16, 33 s at 32x32 in the sweep below), and a fault
+inside a leaf is reported at each of its places in the array rather than once in the leaf. The other way, a
+bitcell whose diffusion stays inside its outline, would need its own contact regions at both side edges and
+the diffusion space between neighbours, about 0.5 um more on a cell 1.05 um long (a hand estimate from
+Act.b and the 0.30 um contact region). The deck combines parallel devices of the edge cells before the
+compare, so it reports fewer devices (589 and 1925) than the netlist holds (600 and 1944).
+
+``tests/test_kit_lvs.py`` runs the deck on 2x2 and 9x9, whose right-end dummy is turned, and holds the match
+with every device in the top cell. The same test with the strap edges left out misses, and the check's own
+cases (a mismatch, a device below the top cell, a crash, a time-out, a log without a verdict, a missing runner
+or ``$PYTHON_EXE``) run on a stand-in runner.
+
 Size sweep
 ----------
 
-Run: ``python -m botrell.studies.sizes --out DIR --jobs 2``, with DIR a folder outside the repository that
-was not kept, on commit 4269285, 2026-12-23, two sizes side by side, one KLayout thread a tool run. The study
+Run: ``python -m botrell.studies.sizes --out DIR --jobs 3 --sizes SIZES``, with DIR a folder outside the
+repository that was not kept, on commit 52f4bb0, 2026-12-23, with SIZES the study's default sizes followed by
+every other square from 3x3 to 31x31, three sizes side by side, one KLayout thread a tool run. The study
 compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule sets,
-LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports) on it. These are the
-kit's KLayout decks, not the Magic and netgen flow of ``signoff``. Times are wall seconds on a loaded 8-core
-machine. Compile times include the start of the Python interpreter.
+LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports, through the compare of
+``botrell.checks.kit_lvs``) on it. These are the kit's KLayout decks, not the Magic and netgen flow of
+``signoff``. Times are wall seconds on a loaded 8-core machine. Compile times include the start of the Python
+interpreter.
 
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
-2x2    24             96       144.6     0.3        clean       11.6   mismatch    3.1
-3x5    49             210      280.2     0.3        clean       11.8   match       3.8
-4x12   112            504      616.7     0.3        clean       14.5   mismatch    3.7
-12x4   102            504      534.0     0.3        clean       13.4   match       3.7
-8x8    120            600      630.6     0.3        clean       14.7   mismatch    4.0
-9x9    154            726      808.3     0.3        clean       14.2   mismatch    4.1
-16x16  378            1944     1896.4    0.3        clean       18.1   match       6.0
-17x31  759            3762     3800.2    0.3        clean       26.6   mismatch    5.0
-32x32  1326           6936     6462.1    0.3        clean       37.8   match       33.1
+2x2    24             96       144.6     0.3        clean       11.2   match       3.1
+3x5    49             210      280.2     0.3        clean       11.7   match       3.3
+4x12   112            504      616.7     0.3        clean       13.1   match       3.7
+12x4   102            504      534.0     0.3        clean       12.9   match       3.6
+8x8    120            600      630.6     0.3        clean       13.6   match       3.8
+9x9    154            726      808.3     0.3        clean       14.4   match       4.1
+16x16  378            1944     1896.4    0.3        clean       17.7   match       6.1
+17x31  759            3762     3800.2    0.3        clean       25.7   match       12.2
+32x32  1326           6936     6462.1    0.3        clean       41.5   match       33.0
+3x3    35             150      202.7     0.3        clean       11.1   match       3.1
+4x4    48             216      270.0     0.3        clean       12.0   match       3.4
+5x5    63             294      346.4     0.3        clean       12.7   match       3.5
+6x6    80             384      432.0     0.3        clean       11.9   match       3.5
+7x7    99             486      526.7     0.3        clean       12.4   match       3.6
+10x10  180            864      936.3     0.4        clean       15.1   match       4.1
+11x11  208            1014     1073.4    0.4        clean       17.0   match       4.8
+12x12  238            1176     1219.7    0.4        clean       16.9   match       5.1
+13x13  270            1350     1375.1    0.3        clean       17.2   match       5.2
+14x14  304            1536     1539.7    0.3        clean       18.0   match       5.2
+15x15  340            1734     1713.5    0.4        clean       19.4   match       6.5
+17x17  437            2166     2199.1    0.3        clean       19.1   match       6.6
+18x18  480            2400     2406.1    0.3        clean       19.9   match       8.3
+19x19  525            2646     2622.2    0.3        clean       20.4   match       8.3
+20x20  572            2904     2847.5    0.3        clean       21.7   match       9.0
+21x21  621            3174     3082.0    0.3        clean       22.9   match       10.1
+22x22  672            3456     3325.5    0.3        clean       23.7   match       10.7
+23x23  725            3750     3578.3    0.3        clean       25.3   match       12.3
+24x24  780            4056     3840.2    0.3        clean       26.2   match       14.3
+25x25  864            4374     4268.0    0.3        clean       28.2   match       15.4
+26x26  924            4704     4554.0    0.3        clean       29.5   match       17.3
+27x27  986            5046     4849.1    0.3        clean       30.3   match       19.3
+28x28  1050           5400     5153.4    0.3        clean       30.9   match       21.5
+29x29  1116           5766     5466.8    0.3        clean       32.4   match       24.0
+30x30  1184           6144     5789.4    0.3        clean       38.0   match       27.9
+31x31  1254           6534     6121.2    0.3        clean       39.2   match       30.2
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 122 s. Every size is clean in the kit's DRC. The kit's LVS misses at five sizes, and at
-each of them, and at no other, the dummy word line at the right end of the core is turned (its run from the
-last strap has an odd length). In those runs the deck's hierarchical extraction returns ``brl_dummy`` with one
-device and three pins (``brl_array8_extracted.cir`` of the 8x8 run), having lifted the other devices to the
-level above, where a turned and an upright cell share Activ across their common edge; the comparison then fails
-inside ``brl_dummy`` ("Net $2 is not matching any net from reference netlist"). Joining each cell's supply
-lines inside the cell did not change this (the same five sizes missed before and after). ``signoff``'s LVS, which
-flattens the layout, matches both arrays, and the drawing is the same for every size. The misses stay listed
-here. The kit's deck was not run in flat mode on these sizes, because in flat mode the leaf cells' labels join
-the names of the top-level nets (for example ``BL,BL[0]``) and the strict port check fails on names alone.
+The whole study took 371 s (6 min 12 s of wall time, 17 min of CPU). Every size is clean in the kit's DRC and
+matches in the kit's LVS with every device in the top cell. On commit 4269285, before the strap edges, the LVS
+missed at 2x2, 4x12, 8x8, 9x9 and 17x31, exactly the sizes whose right-end dummy word line is turned. The kit's
+deck was not run in flat mode, because in flat mode the leaf cells' labels join the names of the top-level
+nets (for example ``BL,BL[0]``) and the strict port check fails on names alone.
 
 Two settings differ from the kit runners' defaults. The density rules are left out, because they are fill
 rules of a whole chip. In a probe run with density on (``build/sizes_probe``, not kept, on the tall cell's

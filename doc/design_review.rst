@@ -11,7 +11,10 @@ figures come from the reviewer's own schematic runs (the other 31 bitlines lumpe
 the repository. The generator's pre-study and bench repeat each case on the extracted array. T1 to T11 come
 from the review of the thin bitcell turned along the row and of the array around it, given to one reviewer who
 had no part in it, with the requirements, the plan and a description of the change; their figures come from the
-reviewer's own schematic runs and hand estimates, which were not kept in the repository.
+reviewer's own schematic runs and hand estimates, which were not kept in the repository. D1 to D5 come from the
+third review of the plan, after it was amended for the turned array and its periphery; one reviewer who had no
+part in the amendment read the requirements, the amended plan and the next work items, ran no simulation, and
+worked each case by hand from the plan's own figures.
 A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
 ``signoff/pending``.
 
@@ -291,8 +294,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - The generator's outputs can no longer run into the array on Metal3, the periphery's n-wells need 1.8 um
        from the end strap's n-well (NW.b1), and a periphery at the left end would meet the BL pins.
      - low
-     - The periphery column goes at the right end of the bitlines, the generator at its upper end beside the
-       Metal4 VDDC rail, and VT runs on Metal3 along the column.
+     - The periphery column goes at the right end of the bitlines and VT runs on Metal3 along the column. The
+       generator was first put at the upper end beside the Metal4 VDDC rail; D1 moves it to the lower end.
      - The periphery and the generator's placement, not built yet.
      - open
    * - T11
@@ -302,4 +305,61 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - The plan lies outside the repository; ``doc/bitcell.rst`` and ``doc/array.rst`` hold the change.
      - ``doc/bitcell.rst``, ``doc/array.rst``.
      - closed in the text
-
+   * - D1
+     - Bitline mode at code 7 (262.5 mV) at ff_hot, with the generator at the upper end beside the VDDC rail and
+       the only VSS pin on the lower rail about 80 um away: about 1 mA of ladder current through 3 to 5 ohm of
+       strap lines and ring lifts the ladder's bottom by 3 to 5 mV and tap 7 by 2.3 to 3.9 mV, against 0.5 mV
+       budgeted for the feeds.
+     - high
+     - The generator stands at the lower end of the periphery column beside the VSS rail. The ladder is fed
+       from VDD and returned to the VSS pin on lines of its own that no array current shares, and the extracted
+       feed resistances go into the budget.
+     - The generator's placement in the arrays (issue 26) and the tvgen bench, not built yet; pending rows
+       ``plan:cell:brl_tvgen`` and ``botrell:spec:code_error``.
+     - open
+   * - D2
+     - Bitline mode at ff_hot, any code: 1.5 mV/ns of leakage on a 9 to 12 fF bitline gives 1.5 mV of drift at
+       the earliest allowed sample (1 ns after TPCH falls) against 0.5 mV budgeted, and even 20 fF of load leaves
+       0.56 mV.
+     - medium
+     - Turn-off residue and drift share 3.5 mV, measured at the word line's rise after a stated delay. The switch
+       cell must add a fixed load of at least 36 fF a bitline, cut the leakage into the bitline, or hold VT
+       with a buffer (the last under a review of its own).
+     - The test switches (issue 24) and the tvgen bench, not built yet; pending row
+       ``plan:review:bitline_turn_off``.
+     - open
+   * - D3
+     - The switch was to be designed before its taps were fixed, so a moved bitline window's top code at ss_cold
+       would first be seen in the array's tvgen bench, after the pattern test and the generator are signed
+       off; settling and residue change strongly with the tap (V1, V3).
+     - medium
+     - The windows are fixed first, from flip points taken with a testbench switch that opens without residue,
+       at the bare bitline and with 40 fF more. The switch is then designed for the fixed taps, and the
+       precharge is sized for up to 40 fF more on each bitline.
+     - The generator pre-study (issue 23), the test switches (issue 24) and the precharge (issue 22), not built
+       yet; pending rows ``plan:review:supply_window_held`` and ``botrell:spec:split_time``.
+     - open
+   * - D4
+     - ``signoff`` probes only nets labelled in the top cell under a layout fault, so a tvgen deck that sets and
+       reads q and qb of 324 cells cannot run in the opened-ladder-tap copy, and that fault could never be
+       caught.
+     - high
+     - The tvgen deck is one transient on the array's ports: it writes a checkerboard through the bitlines,
+       steps both modes, reads the array back and compares the VDDC current with a held array's. Figures of
+       inner nets are extras that no measure uses.
+     - The tvgen bench and the fault ``opened_ladder_tap``, not built yet; pending row
+       ``plan:fault:opened_ladder_tap``.
+     - open
+   * - D5
+     - The narrowed pull-down run: ``signoff`` copies the project, ``.venv`` included, and an editable install
+       there points back at the unpatched clone, so the copy draws PD at 0.60 um beside a schematic at 0.15 um
+       and the fault is not caught.
+     - high
+     - ``make`` keeps third-party packages only in ``.venv`` inside the clone (``python -m
+       botrell.requirements`` lists them from ``pyproject.toml``) and runs botrell from ``src/`` of the tree it
+       starts in. ``.ci/run`` installs nothing into the machine's Python.
+     - ``tests/test_build_copy.py::test_patched_copy_builds_its_own_sources``: a copy of the tree with its
+       ``.venv``, the narrowed_pulldown patch applied and ``make views`` run there; botrell is not found in the
+       environment alone, resolves inside the copy with ``PYTHONPATH=src``, and the copy's GDS holds a third
+       0.15 um channel that this tree's does not. ``signoff run`` faults check (narrowed_pulldown caught).
+     - closed
