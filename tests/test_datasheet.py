@@ -236,8 +236,8 @@ def test_size_just_off_is_caught(tmp_path, views, label, column, shown, caught):
     doc = tmp_path / "array.rst"
     text = (ROOT / "doc" / "array.rst").read_text()
     table = sizes_table(ROOT / "doc" / "array.rst")
-    line = next(one for one in text.splitlines() if one.startswith(label))
     old = table[label][column - 1]
+    line = next(one for one in text.splitlines() if one.startswith(label) and old in one)
     start = line.index(old, len(label) if column == 1 else line.index(table[label][0]) + len(table[label][0]))
     doc.write_text(text.replace(line, line[:start] + shown.ljust(len(old)) + line[start + len(old):]))
     faults = array_faults(doc, views, run)

@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 from ..characterize.plots import CORNERS, FIGURES, printed_figures, sample_folders, spread
-from .kit_lvs import MOS, KitError, call, logical_lines, words
+from ..lef import NUMBER, macro_size
+from .kit_lvs import MOS, KitError, call, subcircuits
 
 BITCELL_DOC = Path("doc/bitcell.rst")
 ARRAY_DOC = Path("doc/array.rst")
@@ -24,7 +25,6 @@ WIRING_PERCENT = 1.0
 
 SIZE_ROWS = ("grid (rows x columns)", "bitcells", "edge cells", "strap cells", "devices", "outline (um)", "area (um2)",
              "bitcell share", "wiring capacitance", "wiring resistors")
-NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
 class SheetError(ValueError):
@@ -192,19 +192,9 @@ def compiled(views, name):
     except FileNotFoundError as error:
         raise SheetError(f"no compiled view {error.filename}") from None
 
-    ports, body, top = {}, {}, None
-    for group in logical_lines(text):
-        statement = words(group)
-        if not statement or statement[0].startswith("*"):
-            continue
-        head = statement[0].lower()
-        if head == ".subckt":
-            top = statement[1]
-            ports[top], body[top] = statement[2:], []
-        elif head == ".ends":
-            top = None
-        elif top is not None:
-            body[top].append(statement)
+    found = subcircuits(text)
+    ports = {circuit: pair[0] for circuit, pair in found.items()}
+    body = {circuit: pair[1] for circuit, pair in found.items()}
     if name not in body:
         raise SheetError(f"{spice_path} has no subcircuit {name}")
 
@@ -216,7 +206,7 @@ def compiled(views, name):
         if not place or leaf_name not in body:
             raise SheetError(f"{spice_path}: {statement[0]} is not a placed leaf cell")
         grid.add((int(place[1]), int(place[2])))
-        devices += sum(1 for line in body[leaf_name] if line[0][0] in "xXmM" and MOS.fullmatch(call(line)[1]))
+        devices += sum(1 for line in body[leaf_name] if MOS.fullmatch(call(line)[1]))
         nets = dict(zip(ports[leaf_name], statement[1:-1]))
         if leaf_name == "brl_strap":
             counts["strap cells"] += 1
@@ -236,10 +226,10 @@ def compiled(views, name):
 
 
 def lef_size(text, name, path):
-    found = re.search(rf"^MACRO {re.escape(name)}\b.*?^\s*SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", text, re.M | re.S)
-    if not found:
+    size = macro_size(text, name)
+    if size is None:
         raise SheetError(f"{path} gives {name} no SIZE")
-    return float(found[1]), float(found[2])
+    return size
 
 
 def extracted(run, name):

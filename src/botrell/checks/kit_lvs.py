@@ -61,8 +61,8 @@ def call(statement):
     return positional[:-1], positional[-1].lower()
 
 
-def circuits(text):
-    """Each subcircuit's element calls as (letter, target), by lower-case name."""
+def subcircuits(text):
+    """Each subcircuit's ports and X and M statements, by name as written."""
     found, current = {}, None
     for group in logical_lines(text):
         statement = words(group)
@@ -70,14 +70,21 @@ def circuits(text):
             continue
         head = statement[0].lower()
         if head == ".subckt":
-            if len(statement) < 2 or statement[1].lower() in found:
+            if len(statement) < 2 or statement[1].lower() in {name.lower() for name in found}:
                 raise KitError(f"bad or repeated subcircuit: {' '.join(statement[:2])}")
-            current = found[statement[1].lower()] = []
+            current = statement[1]
+            found[current] = (statement[2:], [])
         elif head == ".ends":
             current = None
         elif current is not None and head[0] in "xm":
-            current.append((head[0], call(statement)[1]))
+            found[current][1].append(statement)
     return found
+
+
+def circuits(text):
+    """Each subcircuit's element calls as (letter, target), by lower-case name."""
+    return {name.lower(): [(statement[0][0].lower(), call(statement)[1]) for statement in body]
+            for name, (_, body) in subcircuits(text).items()}
 
 
 def kit_netlist(text):

@@ -17,6 +17,7 @@ from pathlib import Path
 from ..checks.kit_lvs import MOS, KitError, circuits, compare, kit_script, last_words
 from ..compiler.compile import CELLS
 from ..compiler.plan import LEAST, MOST, array_name
+from ..lef import NUMBER, macro_size
 
 SIZES = "2x2,3x5,4x12,12x4,8x8,9x9,16x16,17x31,32x32"
 LIMITS = {"compile": 300, "drc": 1800, "lvs": 1800}
@@ -28,7 +29,6 @@ DRC_FINISHED = ("Running IHP-SG13G2 main checks", "Completed running Sg13g2_maxi
 DECKS = ("DRC runs the kit main and extra rules (LU.a and LU.b among them) without density or antenna, "
          "LVS runs the kit deck in deep mode with strict ports")
 
-NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 running = set()
 running_lock = threading.Lock()
@@ -88,11 +88,10 @@ def census(text, top):
 
 
 def lef_area(text, name):
-    found = re.search(rf"^MACRO {re.escape(name)}\b.*?^\s*SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;",
-                      text, re.M | re.S)
-    if not found:
+    size = macro_size(text, name)
+    if size is None:
         raise StudyError(f"the LEF gives {name} no SIZE")
-    return float(found[1]) * float(found[2])
+    return size[0] * size[1]
 
 
 # report reading
