@@ -244,6 +244,21 @@ def test_size_just_off_is_caught(tmp_path, views, label, column, shown, caught):
     assert bool([one for one in faults if label in one]) is caught, faults
 
 
+def test_resistors_are_r_lines_only(tmp_path):
+    run = fake_run(tmp_path / "run", {"brl_array8": 369.4}, {"brl_array8": 3})
+    netlist = run / "netlists" / "brl_array8.spice"
+    netlist.write_text(netlist.read_text() + "\n\nC1 a b 1f\n+ r=1\nr4 a b 2\n")
+    assert datasheet.extracted(run, "brl_array8") == (369.4, 4)
+
+
+@pytest.mark.parametrize("report", ["[]", '{"figures": []}', '{"figures": {"brl_array8.wiring_fF": "369.4"}}', "{}"])
+def test_report_without_the_figure_fails(tmp_path, report):
+    run = fake_run(tmp_path / "run", {"brl_array8": 369.4}, {"brl_array8": 3})
+    (run / "report.json").write_text(report)
+    with pytest.raises(SheetError, match="no brl_array8.wiring_fF"):
+        datasheet.extracted(run, "brl_array8")
+
+
 def test_array_run_without_report_fails(tmp_path, views):
     with pytest.raises(SheetError, match="report.json"):
         array_faults(ROOT / "doc" / "array.rst", views, tmp_path / "nothing")

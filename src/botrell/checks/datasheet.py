@@ -242,10 +242,11 @@ def extracted(run, name):
         raise SheetError(f"the run has no {error.filename}") from None
     except json.JSONDecodeError as error:
         raise SheetError(f"the run's report.json cannot be read: {error}") from None
-    capacitance = report.get("figures", {}).get(f"{name}.wiring_fF")
+    figures = report.get("figures") if isinstance(report, dict) else None
+    capacitance = figures.get(f"{name}.wiring_fF") if isinstance(figures, dict) else None
     if not isinstance(capacitance, (int, float)):
         raise SheetError(f"the run gives no {name}.wiring_fF")
-    resistors = sum(1 for line in netlist.splitlines() if line[:1] in "Rr")
+    resistors = sum(1 for line in netlist.splitlines() if line[:1] in ("R", "r"))
     return capacitance, resistors
 
 
