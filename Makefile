@@ -10,11 +10,14 @@ RUN ?= cell bench of signoff run signoff/botrell.toml, $(shell git rev-parse --s
 
 .PHONY: setup views test signoff check-datasheets pictures clean
 
+# pip asks rustc for its version, and the machine's rustup would then write its settings under HOME
+PIP_RUN := RUSTUP_HOME=$(CURDIR)/$(VENV)/rustup
+
 # third-party packages only: botrell runs from src/ of the tree that make starts in
 $(VENV)/.ready: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(PIP_RUN) $(PYTHON) -m venv $(VENV)
 	$(PY) -m botrell.requirements pyproject.toml test > $(VENV)/requirements.txt
-	$(PY) -m pip install --quiet -r $(VENV)/requirements.txt
+	$(PIP_RUN) $(PY) -m pip install --quiet -r $(VENV)/requirements.txt
 	touch $@
 
 setup: $(VENV)/.ready
@@ -42,7 +45,7 @@ clean:
 	rm -rf $(OUT)
 
 $(VENV)/.plot: $(VENV)/.ready
-	$(PY) -m botrell.requirements pyproject.toml plot | $(PY) -m pip install --quiet -r /dev/stdin
+	$(PY) -m botrell.requirements pyproject.toml plot | $(PIP_RUN) $(PY) -m pip install --quiet -r /dev/stdin
 	touch $@
 
 # the cell plots read the cell bench's runs of the last make signoff
