@@ -39,7 +39,7 @@ signoff: views
 
 # after a sign-off run: the datasheets' tables against its figures and the compiled arrays
 check-datasheets: $(VENV)/.ready
-	$(PY) -m botrell.checks.datasheet --run $(OUT)/signoff/botrell --views $(OUT)
+	$(PY) -m botrell.checks.datasheet --run build/signoff/botrell --views $(OUT)
 
 clean:
 	rm -rf $(OUT)
