@@ -187,11 +187,11 @@ lvs         pass, 600 devices and 26 ports, flattened       pass, 1944 devices a
 pex         pass, parasitics = "rc"                         pass, parasitics = "rc"
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
-kit lvs     match, 589 devices, all in the top cell, 3.8 s  match, 1925 devices, all in the top cell, 6.3 s
+kit lvs     match, 589 devices, all in the top cell, 3.7 s  match, 1925 devices, all in the top cell, 5.9 s
 ==========  ==============================================  ==============================================
 
 The kit lvs row is not part of ``signoff``: ``make test`` runs ``python -m botrell.checks.kit_lvs`` on both
-built arrays (times from ``make test`` on commit 52f4bb0, on an 8-core machine with a sign-off running beside it).
+built arrays (times from ``.ci/run`` on a fresh clone of commit e010901, on an 8-core machine).
 ``brl_dummy`` passes drc between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in
 the same run, next to the bitcell and the strap.
 
@@ -228,7 +228,7 @@ without them), and the wiring figures of ``signoff``'s extraction did not change
 
 The compare is therefore device-flat: the deck extracts one circuit of all the array's devices and matches it
 against the netlist's, rather than one leaf of six devices placed many times. That costs run time that grows
-faster than the device count (3.8 s at 8x8, 6.1 s at 16x16, 33 s at 32x32 in the sweep below), and a fault
+faster than the device count (3.9 s at 8x8, 6.6 s at 16x16, 31.6 s at 32x32 in the sweep below), and a fault
 inside a leaf is reported at each of its places in the array rather than once in the leaf. The other way, a
 bitcell whose diffusion stays inside its outline, would need its own contact regions at both side edges and
 the diffusion space between neighbours, about 0.5 um more on a cell 1.05 um long (a hand estimate from
@@ -244,55 +244,56 @@ Size sweep
 ----------
 
 Run: ``python -m botrell.studies.sizes --out DIR --jobs 3 --sizes SIZES``, with DIR a folder outside the
-repository that was not kept, on commit 52f4bb0, 2026-12-23, with SIZES the study's default sizes followed by
+repository that was not kept, on commit e010901, 2026-12-23, with SIZES the study's default sizes followed by
 every other square from 3x3 to 31x31, three sizes side by side, one KLayout thread a tool run. The study
 compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule sets,
 LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports, through the compare of
 ``botrell.checks.kit_lvs``) on it. These are the kit's KLayout decks, not the Magic and netgen flow of
-``signoff``. Times are wall seconds on a loaded 8-core machine. Compile times include the start of the Python
-interpreter.
+``signoff``. Times are wall seconds on an 8-core machine that ran nothing else. Compile times include the start
+of the Python interpreter.
 
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
-2x2    24             96       144.6     0.3        clean       11.2   match       3.1
-3x5    49             210      280.2     0.3        clean       11.7   match       3.3
-4x12   112            504      616.7     0.3        clean       13.1   match       3.7
-12x4   102            504      534.0     0.3        clean       12.9   match       3.6
-8x8    120            600      630.6     0.3        clean       13.6   match       3.8
-9x9    154            726      808.3     0.3        clean       14.4   match       4.1
-16x16  378            1944     1896.4    0.3        clean       17.7   match       6.1
-17x31  759            3762     3800.2    0.3        clean       25.7   match       12.2
-32x32  1326           6936     6462.1    0.3        clean       41.5   match       33.0
-3x3    35             150      202.7     0.3        clean       11.1   match       3.1
-4x4    48             216      270.0     0.3        clean       12.0   match       3.4
-5x5    63             294      346.4     0.3        clean       12.7   match       3.5
-6x6    80             384      432.0     0.3        clean       11.9   match       3.5
-7x7    99             486      526.7     0.3        clean       12.4   match       3.6
-10x10  180            864      936.3     0.4        clean       15.1   match       4.1
-11x11  208            1014     1073.4    0.4        clean       17.0   match       4.8
-12x12  238            1176     1219.7    0.4        clean       16.9   match       5.1
-13x13  270            1350     1375.1    0.3        clean       17.2   match       5.2
-14x14  304            1536     1539.7    0.3        clean       18.0   match       5.2
-15x15  340            1734     1713.5    0.4        clean       19.4   match       6.5
-17x17  437            2166     2199.1    0.3        clean       19.1   match       6.6
-18x18  480            2400     2406.1    0.3        clean       19.9   match       8.3
-19x19  525            2646     2622.2    0.3        clean       20.4   match       8.3
-20x20  572            2904     2847.5    0.3        clean       21.7   match       9.0
-21x21  621            3174     3082.0    0.3        clean       22.9   match       10.1
-22x22  672            3456     3325.5    0.3        clean       23.7   match       10.7
-23x23  725            3750     3578.3    0.3        clean       25.3   match       12.3
-24x24  780            4056     3840.2    0.3        clean       26.2   match       14.3
-25x25  864            4374     4268.0    0.3        clean       28.2   match       15.4
-26x26  924            4704     4554.0    0.3        clean       29.5   match       17.3
-27x27  986            5046     4849.1    0.3        clean       30.3   match       19.3
-28x28  1050           5400     5153.4    0.3        clean       30.9   match       21.5
-29x29  1116           5766     5466.8    0.3        clean       32.4   match       24.0
-30x30  1184           6144     5789.4    0.3        clean       38.0   match       27.9
-31x31  1254           6534     6121.2    0.3        clean       39.2   match       30.2
+2x2    24             96       144.6     0.3        clean       12.1   match       3.7
+3x5    49             210      280.2     0.3        clean       11.5   match       3.3
+4x12   112            504      616.7     0.4        clean       14.2   match       3.6
+12x4   102            504      534.0     0.3        clean       13.7   match       3.6
+8x8    120            600      630.6     0.3        clean       14.2   match       3.9
+9x9    154            726      808.3     0.3        clean       14.8   match       4.3
+16x16  378            1944     1896.4    0.3        clean       18.2   match       6.6
+17x31  759            3762     3800.2    0.3        clean       23.3   match       12.5
+32x32  1326           6936     6462.1    0.3        clean       36.9   match       31.6
+3x3    35             150      202.7     0.3        clean       12.2   match       3.6
+4x4    48             216      270.0     0.3        clean       11.8   match       3.4
+5x5    63             294      346.4     0.3        clean       11.7   match       3.3
+6x6    80             384      432.0     0.3        clean       13.4   match       3.6
+7x7    99             486      526.7     0.3        clean       13.2   match       3.8
+10x10  180            864      936.3     0.3        clean       14.9   match       4.2
+11x11  208            1014     1073.4    0.3        clean       16.2   match       4.5
+12x12  238            1176     1219.7    0.4        clean       17.1   match       4.9
+13x13  270            1350     1375.1    0.3        clean       18.9   match       5.2
+14x14  304            1536     1539.7    0.4        clean       20.2   match       5.4
+15x15  340            1734     1713.5    0.3        clean       21.6   match       6.1
+17x17  437            2166     2199.1    0.3        clean       20.6   match       7.0
+18x18  480            2400     2406.1    0.3        clean       21.0   match       7.9
+19x19  525            2646     2622.2    0.3        clean       20.8   match       8.2
+20x20  572            2904     2847.5    0.3        clean       22.1   match       8.7
+21x21  621            3174     3082.0    0.3        clean       23.4   match       10.0
+22x22  672            3456     3325.5    0.3        clean       21.9   match       10.5
+23x23  725            3750     3578.3    0.3        clean       23.3   match       12.0
+24x24  780            4056     3840.2    0.3        clean       25.2   match       13.2
+25x25  864            4374     4268.0    0.3        clean       27.1   match       14.7
+26x26  924            4704     4554.0    0.3        clean       28.1   match       16.6
+27x27  986            5046     4849.1    0.3        clean       28.7   match       18.6
+28x28  1050           5400     5153.4    0.3        clean       30.2   match       20.8
+29x29  1116           5766     5466.8    0.3        clean       31.5   match       23.2
+30x30  1184           6144     5789.4    0.3        clean       34.1   match       25.6
+31x31  1254           6534     6121.2    0.3        clean       35.6   match       28.5
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 371 s (6 min 12 s of wall time, 17 min of CPU). Every size is clean in the kit's DRC and
+The whole study took 366 s of wall time and 18 min of CPU. A run on commit 52f4bb0, before the last mends of
+the checks, gave the same verdicts at every size. Every size is clean in the kit's DRC and
 matches in the kit's LVS with every device in the top cell. On commit 4269285, before the strap edges, the LVS
 missed at 2x2, 4x12, 8x8, 9x9 and 17x31, exactly the sizes whose right-end dummy word line is turned. The kit's
 deck was not run in flat mode, because in flat mode the leaf cells' labels join the names of the top-level

@@ -364,12 +364,12 @@ leakage (pA)     43.4   7.62   20.5            29.34   65.42
 ===============  =====  =====  ==============  ======  ========
 
 Sigma is the sample deviation. After every sign-off run CI compares both tables with the run's bench logs
-(``make check-datasheets``, ``python -m botrell.checks.datasheet``) and fails when a voltage differs by more than
-0.5 mV, a current by more than 1 %, or a figure or row is missing. The run on commit 52f4bb0 gave every figure
-of both tables again. The specification's read_snm_mc row (mean minus 3 sigma at least 40 mV) is met
-at 222.4 mV, as ``signoff`` also reports. Every binding row of the cell is met, and its worst corner is ff_hot
-for both noise margins and ss_cold for the write trip. The standby leakage at tt, 37.62 pA, meets the stretch
-row cell_leakage (at most 50 pA).
+(``make check-datasheets``, ``python -m botrell.checks.datasheet``) and fails when a voltage differs by more
+than 0.5 mV, a current by more than 1 %, or a figure or row is missing. The runs on commit 52f4bb0 and on a
+fresh clone of commit e010901 gave every figure of both tables again. The specification's read_snm_mc row (mean
+minus 3 sigma at least 40 mV) is met at 222.4 mV, as ``signoff`` also reports. Every binding row of the cell is
+met, and its worst corner is ff_hot for both noise margins and ss_cold for the write trip. The standby leakage
+at tt, 37.62 pA, meets the stretch row cell_leakage (at most 50 pA).
 
 .. image:: butterfly.png
    :width: 90%
