@@ -111,14 +111,19 @@ def kit_netlist(text):
 
 # report reading
 
-def lvs_verdict(path):
-    """True when the deck's log says the netlists match, False when it says they don't."""
+def read_output(path, what):
+    """Text of one file the deck wrote; a missing or unreadable file fails."""
     try:
-        text = Path(path).read_text(errors="replace")
+        return Path(path).read_text(errors="replace")
     except FileNotFoundError:
-        raise KitError(f"no LVS log at {path}") from None
+        raise KitError(f"no {what} at {path}") from None
     except OSError as error:
         raise KitError(f"cannot read {path}: {error.strerror}") from None
+
+
+def lvs_verdict(path):
+    """True when the deck's log says the netlists match, False when it says they don't."""
+    text = read_output(path, "LVS log")
     match = "Congratulations! Netlists match." in text
     mismatch = "ERROR : Netlists don't match" in text
     if match == mismatch:
@@ -147,12 +152,7 @@ def lvs_summary(path):
 
 def extracted_devices(path, top):
     """Devices of the extracted netlist: (in the top circuit, in any other circuit)."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise KitError(f"no extracted netlist at {path}") from None
-    except OSError as error:
-        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    text = read_output(path, "extracted netlist")
     inside, below, current = 0, 0, None
     for group in logical_lines(text):
         statement = words(group)
