@@ -50,7 +50,7 @@ the specification in `signoff/botrell.limits.toml` (a locked copy, never edited 
 ## Python
 
 The package needs Python 3.11 or newer, gdstk, numpy and the `klayout` module. `make` keeps them in a virtual
-environment inside the clone (`.venv`, ignored by git) and writes nothing outside the clone. The environment
+environment inside the clone (`.venv`, ignored by git) and installs nothing outside it. The environment
 holds third-party packages only, listed from `pyproject.toml` by `python -m botrell.requirements`; botrell
 itself always runs from `src/` of the tree that `make` starts in (`PYTHONPATH`), so a copy of the folder, such
 as the one in which `signoff` plants a fault, runs its own sources. `pyproject.toml` pins klayout 0.30.12
