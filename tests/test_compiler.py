@@ -14,7 +14,7 @@ from botrell.cells.strap import strap
 from botrell.compiler import tiler
 from botrell.compiler.compile import build, compile_array, leaf_cells
 from botrell.compiler.netlist import netlist
-from botrell.compiler.plan import (CORE, DUMMY, MARGIN, STRAP, bit_kinds, bit_nets, flipped, leaf, plan, turned,
+from botrell.compiler.plan import (CORE, DUMMY, MARGIN, RING_WIDTH, STRAP, bit_kinds, bit_nets, flipped, leaf, plan, turned,
                                    word_kinds)
 from botrell.layout import DrawError
 from netprobe import probe_nets
@@ -99,7 +99,8 @@ def test_unequal_sides_are_not_swapped(leaves):
 def test_even_sized_arrays():
     core = bitcell(**EVEN)
     cells = {CORE: core, DUMMY: dummy(**EVEN), STRAP: strap(core.frame)}
-    for size, outline in ((8, (13.84, 38.6)), (16, (23.32, 68.68))):
+    # grid plus 1.545 um a side: ring edge 0.185, ring 1.0, gap 0.36
+    for size, outline in ((8, (15.93, 40.69)), (16, (25.41, 70.77))):
         floorplan = plan(size, size, cells)
         assert (floorplan.width, floorplan.height) == outline
 
@@ -266,12 +267,22 @@ def test_dummy_ties_in_the_top_cell(tmp_path):
     def own(layer):
         return [shape.dbbox() for shape in top.shapes(layout.layer(*layer)).each()]
 
-    # dummy bitline ties
-    via2 = own(rules.VIA2)
+    # dummy bitline ties, then the ring's ties outside the grid
+    grid_box = db.DBox(0, floorplan.row_y(0), floorplan.width, floorplan.row_y(len(floorplan.bit_kinds)))
+    via2 = [box for box in own(rules.VIA2) if grid_box.contains(box.center())]
     assert len(via2) == 2 * 2 * len(straps)
     for box in via2:
         assert any(one.contains(box.center()) for one in strap_boxes), box
         assert any(one.contains(box.center()) for one in dummy_rows), box
+    x0, y0, x1, y1 = floorplan.ring
+    sides = [db.DBox(x0, y0, x1, y0 + RING_WIDTH), db.DBox(x0, y1 - RING_WIDTH, x1, y1)]
+    for layer in (rules.VIA1, rules.VIA2):
+        ties = [box for box in own(layer) if not grid_box.contains(box.center())]
+        assert len(ties) == 2 * 2 * len(straps)
+        for side in sides:
+            assert sum(1 for box in ties if box.inside(side)) == 2 * len(straps)
+        for box in ties:
+            assert any(one.contains(box.center()) for one in strap_boxes), box
 
     # rails onto strap lines
     via3 = own(rules.VIA3)
@@ -412,7 +423,9 @@ def test_command_writes_the_three_views(tmp_path):
 def test_strap_edges_leave_the_flat_layout_unchanged(tmp_path, monkeypatch, rows):
     floorplan, paths = compile_array(rows, 3, tmp_path / "edges")
     layout, top, region = flat(paths[0], floorplan.name)
-    drawn = db.Region(top.shapes(layout.layer(*rules.ACTIV)))
+    x0, y0, x1, y1 = floorplan.ring
+    band = db.Region(dbu_box((x0, y0, x1, y1))) - db.Region(dbu_box((x0 + RING_WIDTH, y0 + RING_WIDTH, x1 - RING_WIDTH, y1 - RING_WIDTH)))
+    drawn = db.Region(top.shapes(layout.layer(*rules.ACTIV))) - band
 
     # only inside straps, on both sides of each strap that has a row cell there
     straps = [grid_col for grid_col, kind in enumerate(floorplan.word_kinds) if kind == "strap"]
@@ -432,6 +445,6 @@ def test_strap_edges_leave_the_flat_layout_unchanged(tmp_path, monkeypatch, rows
     monkeypatch.setattr(tiler, "strap_edges", lambda *args: None)
     _, bare = compile_array(rows, 3, tmp_path / "bare")
     bare_layout, bare_top, bare_region = flat(bare[0], floorplan.name)
-    assert db.Region(bare_top.shapes(bare_layout.layer(*rules.ACTIV))).is_empty()
+    assert (db.Region(bare_top.shapes(bare_layout.layer(*rules.ACTIV))) - band).is_empty()
     for layer in (rules.ACTIV, rules.GATPOLY, rules.CONT, rules.METAL1, rules.PSD, rules.NWELL):
         assert (region(layer) ^ bare_region(layer)).is_empty(), layer

@@ -8,13 +8,17 @@ the array's outline; grid row 0 is the lower dummy bit column and grid column 0 
 import dataclasses
 
 from .. import rules
+from ..cells import ring
 from ..layout import DrawError, Pin
 
 CORE, DUMMY, STRAP = "brl_bitcell", "brl_dummy", "brl_strap"
 LEAF_CELLS = (CORE, DUMMY, STRAP)
 LEAST, MOST = 2, 32
 STRAP_PITCH = 8        # word lines between strap columns
-MARGIN = 0.5           # outline past the grid: rails, poly ties, implants and n-well
+RING_WIDTH = ring.WIDTH
+RING_GAP = 0.36        # grid to ring: M1.e from the edge cells' Metal1, 0.135 um past the grid
+RING_EDGE = 0.185      # ring to outline: half of pSD.b past the ring's pSD
+MARGIN = rules.snap(RING_EDGE + RING_WIDTH + RING_GAP)   # outline past the grid
 RAIL_WIDTH = 1.0       # Metal4 supply rails over the dummy grid rows
 
 
@@ -93,6 +97,12 @@ class Plan:
     places: list
     ports: list
     pins: list           # Pin in array coordinates, one or more a port
+
+    @property
+    def ring(self):
+        """Outer Activ edge of the guard ring. The periphery column and the generator go inside it, on the
+        right of the grid, and widen the outline by their own width."""
+        return (RING_EDGE, RING_EDGE, rules.snap(self.width - RING_EDGE), rules.snap(self.height - RING_EDGE))
 
     def row_y(self, grid_row):
         return MARGIN + grid_row * self.row_height

@@ -5,8 +5,13 @@ import math
 import gdstk
 
 from .. import rules
+from ..cells.frame import LINE
+from ..cells.ring import ring
 from ..layout import pin, rect, square
-from .plan import CORE, STRAP, pin_boxes
+from .plan import CORE, RING_WIDTH, STRAP, pin_boxes
+
+TIE_VIAS = (-0.205, 0.205)     # two Via2 over two Via1, centred on the ring's side
+TIE_PAD = 0.36                 # Metal2 pad half length, M2 area and end caps
 
 
 def tile(floorplan, cells):
@@ -32,6 +37,7 @@ def tile(floorplan, cells):
     strap_edges(top, floorplan, references)
     tie_dummy_bitlines(top, floorplan, cells)
     supply_rails(top, floorplan, cells)
+    guard_ring(top, floorplan, cells)
 
     # pins: metal out to the edge first
     for one in floorplan.pins:
@@ -104,3 +110,21 @@ def supply_rails(top, floorplan, cells):
             x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, one.name))
             for y in (middle - offset, middle + offset):
                 square(top, rules.VIA3, x, rules.snap(y), rules.V3_A)
+
+
+def guard_ring(top, floorplan, cells):
+    """The VSS ring around the grid, tied below and above the grid to each strap column's VSS Metal3 line."""
+    x0, y0, x1, y1 = floorplan.ring
+    ring(top, floorplan.ring, RING_WIDTH, "VSS")
+    below, above = floorplan.row_y(0), floorplan.row_y(len(floorplan.bit_kinds))
+    for grid_col, kind in enumerate(floorplan.word_kinds):
+        if kind != "strap":
+            continue
+        x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, "VSS"))
+        for middle, edge in ((rules.snap(y0 + RING_WIDTH / 2), below), (rules.snap(y1 - RING_WIDTH / 2), above)):
+            reach = middle - TIE_PAD if edge > middle else middle + TIE_PAD
+            rect(top, rules.METAL3, x - LINE / 2, edge, x + LINE / 2, reach)
+            rect(top, rules.METAL2, x - LINE / 2, middle - TIE_PAD, x + LINE / 2, middle + TIE_PAD)
+            for offset in TIE_VIAS:
+                square(top, rules.VIA2, x, middle + offset, rules.V2_A)
+                square(top, rules.VIA1, x, middle + offset, rules.V1_A)
