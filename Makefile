@@ -31,6 +31,7 @@ views: $(VENV)/.ready
 test: views
 	$(PY) -m pytest -q
 	$(PY) -m botrell.checks.tap $(OUT)/gds/brl_strap.gds brl_strap cells/brl_strap.spice
+	for size in $(ARRAYS); do $(PY) -m botrell.checks.guard_ring $(OUT)/gds/brl_array$$size.gds brl_array$$size || exit 1; done
 	for size in $(ARRAYS); do $(PY) -m botrell.checks.kit_lvs $(OUT)/gds/brl_array$$size.gds $(OUT)/spice/brl_array$$size.spice --out $(OUT)/kit_lvs || exit 1; done
 
 signoff: views
