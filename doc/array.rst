@@ -5,7 +5,8 @@ An array is a core of R x C ``brl_bitcell`` framed by edge cells and tap straps.
 along its row, so each grid row of the array holds one bit column and each grid column one word line. A dummy
 bit column lies below the core and one above it, and a dummy word line stands at each side, so no core cell
 lies on the array's edge. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth word
-line, unless the core ends there, because the outer strap then follows one dummy word line later.
+line, unless the core ends there, because the outer strap then follows one dummy word line later. A VSS guard
+ring encloses the whole grid.
 
 Grid row 0 (the lower dummy bit column) is upright and every odd grid row is flipped about its horizontal centre
 line, so neighbouring rows share their word-line contacts. Between two straps the cells alternate: the cell
@@ -17,8 +18,8 @@ share their bitline, VSS and VDDC contacts.
 
 ``brl_array8`` drawn from ``build/gds/brl_array8.gds`` by ``make pictures`` (``python -m botrell.render``,
 labels left out). The word lines run up the picture on Metal3, the bitlines across it on Metal2, and the
-Metal4 supply rails are the bands over the lower and upper dummy bit columns. The dashed outlines are the leaf
-cells' boundaries.
+Metal4 supply rails are the bands over the lower and upper dummy bit columns, and the guard ring is the band
+around the grid. The dashed outlines are the leaf cells' boundaries.
 
 The compiler reads one floorplan, ``botrell.compiler.plan``, which holds the grid, the net of every leaf
 cell's port and the array's pins. The tiler, the netlister and the LEF writer take what they need from it,
@@ -69,13 +70,19 @@ VDDC rail (Metal4, 1.0 um)     over the upper dummy bit column, with two Via3 on
                                Metal3 line
 strap edge Activ               each row cell's edge Activ that reaches into a strap beside it, drawn
                                again (see Kit LVS); the flattened layout does not change
-pin stubs (Metal2, Metal3)     carry each bitline and word line 0.5 um out to the outline's edge
+guard ring (Activ, pSD,        closed substrate tie around the grid, 1.0 um wide (see Guard ring)
+Cont, Metal1)
+ring ties (Metal3, Via2,       each strap column's VSS Metal3 line carried past the grid's lower and upper
+Metal2, Via1)                  edges onto the ring, with two Via2 over two Via1 on each side
+pin stubs (Metal2, Metal3)     carry each bitline and word line 1.545 um out to the outline's edge, over
+                               the ring
 pin shapes and labels          one a port, on the pin datatype of its metal
 PR boundary                    the outline
 =============================  ==========================================================================
 
-The outline is the grid plus a margin of 0.5 um on every side, which holds the edge cells' shared contacts and
-poly pads, the word-line strips' ends and the pin stubs.
+The outline is the grid plus a margin of 1.545 um on every side, which holds the edge cells' shared contacts
+and poly pads that reach up to 0.15 um past the grid, the word-line strips' ends, the guard ring and the pin
+stubs.
 
 Ports
 -----
@@ -87,16 +94,77 @@ in the same place.
 ==============  =========  =======  =================================================================
 Port            Direction  Layer    Shape
 ==============  =========  =======  =================================================================
-WL[R-1:0]       input      Metal3   0.38 x 0.5 um at the lower edge, on word line i's strip
-BL[C-1:0]       inout      Metal2   0.5 x 0.20 um at the left edge, on bit column j's BL line
-BLB[C-1:0]      inout      Metal2   0.5 x 0.20 um at the left edge, on bit column j's BLB line
+WL[R-1:0]       input      Metal3   0.38 x 1.545 um at the lower edge, on word line i's strip
+BL[C-1:0]       inout      Metal2   1.545 x 0.20 um at the left edge, on bit column j's BL line
+BLB[C-1:0]      inout      Metal2   1.545 x 0.20 um at the left edge, on bit column j's BLB line
 VDDC            supply     Metal4   1.0 um rail over the upper dummy bit column, full width
 VSS             ground     Metal4   1.0 um rail over the lower dummy bit column, full width
 ==============  =========  =======  =================================================================
 
 The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines,
 VDDC and VSS. The LEF lists each metal outside the pins as an obstruction, so the pins are reached from the
-outline's edge only.
+outline's edge only. The guard ring's Metal1 carries a VSS label but is no pin; it is covered by the Metal1
+obstruction.
+
+Guard ring
+----------
+
+The guard ring is a closed P+ substrate tie around the grid, drawn by ``botrell.cells.ring.ring`` into the
+array's top cell. It is drawn there and not as a cell of its own, because a cell that holds only a tie would be
+a level of hierarchy without a schematic, and each block's ring has its own size. The generator's own ring
+will be drawn by the same function.
+
+=========================  ==========  ==================================================================
+Figure                     Value       Set by
+=========================  ==========  ==================================================================
+width (Activ, Metal1)      1.0 um      the plan's least ring width
+pSD past Activ             0.03 um     pSD.c1, on both edges
+contacts across the side   3           0.16 um contacts at 0.34 um pitch, 0.07 um inside Activ (Cnt.c)
+outline to ring Activ      0.185 um    half of pSD.b (0.155 um) outside the ring's pSD
+ring Activ to grid         0.36 um     M1.e (0.22 um) from edge-cell Metal1 0.135 um past the grid;
+                                       this also clears NW.f, pSD.b and Gat.d
+ties to VSS                2 a strap   below and above the grid, on each strap column's VSS Metal3 line
+=========================  ==========  ==================================================================
+
+The ring adds 1.045 um to the margin on every side: 127.2 um2 (20 %) to brl_array8 and 220.3 um2 (12 %) to
+brl_array16. The VSS Metal3 line of every strap column is carried down and up past the grid to the ring, so
+brl_array8 has four ties and brl_array16 six. The ring carries no array current, so its resistance is not
+budgeted. The periphery column and the generator go inside the ring, between the right strap column and the
+ring's right side. ``Plan.ring`` follows the outline, so when a later block widens the outline the ring moves
+with it.
+
+``python -m botrell.checks.guard_ring GDS CELL [--net VSS] [--width 1.0]`` checks a block's ring. It passes
+when all of the following hold, and otherwise prints each failed condition with where it lies, in the cell's
+micrometres, and exits with 1.
+
+- The merged Activ under pSD holds one polygon with a hole. Where none has a hole, the check names the gap of
+  the largest pSD Activ that spans all other Activ, or says that no pSD Activ encloses them.
+- Every other Activ shape lies in that ring's holes.
+- No part of the ring lies in n-well.
+- The ring is at least 1.0 um wide at its narrowest, measured from its hole to the outside, so a tab on either
+  edge is not taken for a narrow part. The narrowest width and its place are printed.
+- Contacts lie on the ring, and every one is inside Metal1.
+- Through Cont, Metal1 to Metal4 and the vias between them, the ring's net reaches a VSS label of the cell
+  itself (labels of subcells name the subcells' ports) and no label of another net.
+
+A missing or unreadable file, a missing cell, or a cell without Activ ends with a line on standard error and
+exit status 2. ``make test`` runs the check on both built arrays. The check does not ask for contacts along
+every part of the ring, and it follows no metal above Metal4.
+
+``tests/test_guard_ring.py`` holds the cases, each drawn into a temporary folder: a good ring; a gap in the
+diffusion and a gap in the implant, each reported where it is; a ring 0.95 um wide; a 1.0 um ring against a 1.05
+um limit; sides of 0.95 and 1.1 um in both orders (the 0.95 um side is reported) and of 1.0 and 1.2 um in both
+orders (pass, 1 um reported); a 0.3 um notch (0.8 um reported) and a tab (pass); a ring on VDDC; a ring shorted
+to VDDC; a ring whose only VSS label lies in a subcell; a ring without contacts; contacts without Metal1; a
+device outside the ring; an N+ spur on the ring; a ring in n-well; nested rings in both orders (pass, outer ring
+reported); two rings side by side in both orders; pSD Activ that encloses nothing; no pSD Activ at all; a
+missing file; a missing cell; a garbled file; a layout without Activ; and a compiled 2x3 array with and without
+the tiler's ring.
+
+The ``missing_guard_ring`` fault of ``signoff/botrell.toml`` removes the tiler's call that draws the ring
+(``tests/faults/missing_guard_ring.patch``), rebuilds with ``make views``, and runs the check on
+``build/gds/brl_array16.gds``. ``signoff`` reports it caught: the check exits with 1 and prints
+``no closed pSD Activ ring``.
 
 Straps and latch-up
 -------------------
@@ -151,10 +219,10 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit 52f4bb0, 2026-12-23, after ``make views``. The run on
-commit 4269285 gave the same figures. After every sign-off run CI compares this table with the compiled views
-and the run's extraction (``make check-datasheets``); any difference in a size or count fails, and so does a
-wiring capacitance more than 1 % away.
+Run: ``signoff run signoff/botrell.toml`` on commit 0955af2, 2026-12-23, after ``make views``. After every
+sign-off run CI compares this table with the compiled views and the run's extraction (``make
+check-datasheets``); any difference in a size or count fails, and so does a wiring capacitance more than 1 %
+away.
 
 ======================  ================  ================
 Figure                  brl_array8        brl_array16
@@ -164,15 +232,17 @@ bitcells                64                256
 edge cells              36                68
 strap cells             20                54
 devices                 600               1944
-outline (um)            14.14 x 44.60     23.86 x 79.48
-area (um2)              630.6             1896.4
-bitcell share           46 %              62 %
-wiring capacitance      369.4 fF          1213.5 fF
-wiring resistors        5761              18931
+outline (um)            16.23 x 46.69     25.95 x 81.57
+area (um2)              757.8             2116.7
+bitcell share           39 %              55 %
+wiring capacitance      375.0 fF          1224.1 fF
+wiring resistors        6652              22015
 ======================  ================  ================
 
-The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. Against the
-arrays of the tall cell (872.5 and 2715.9 um2), brl_array8 is 28 % and brl_array16 30 % smaller.
+The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. Before the guard
+ring (commit 52f4bb0, 630.6 and 1896.4 um2) the arrays were 28 % and 30 % smaller than those of the tall cell
+(872.5 and 2715.9 um2). Against commit 52f4bb0 the ring and its ties add 5.6 and 10.6 fF of wiring and 891
+and 3084 resistors on VSS.
 
 Sign-off
 --------
@@ -187,13 +257,15 @@ lvs         pass, 600 devices and 26 ports, flattened       pass, 1944 devices a
 pex         pass, parasitics = "rc"                         pass, parasitics = "rc"
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
-kit lvs     match, 589 devices, all in the top cell, 3.7 s  match, 1925 devices, all in the top cell, 5.9 s
+kit lvs     match, 589 devices, all in the top cell, 4.2 s  match, 1925 devices, all in the top cell, 6.3 s
+guard ring  pass, 1 um, 1056 contacts, on VSS                pass, 1 um, 1842 contacts, on VSS
 ==========  ==============================================  ==============================================
 
-The kit lvs row is not part of ``signoff``: ``make test`` runs ``python -m botrell.checks.kit_lvs`` on both
-built arrays (times from ``.ci/run`` on a fresh clone of commit e010901, on an 8-core machine).
-``brl_dummy`` passes drc between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in
-the same run, next to the bitcell and the strap.
+The kit lvs and guard ring rows are not part of ``signoff``: ``make test`` runs ``python -m
+botrell.checks.kit_lvs`` and ``python -m botrell.checks.guard_ring`` on both built arrays (kit lvs times from
+one run of the check on the arrays built from commit 0955af2, on an 8-core machine). The same ``signoff`` run
+caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc between two straps, lvs (6
+devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the bitcell and the strap.
 
 The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
 row and the generator are placed; until then their rows stand in ``signoff/pending``.
@@ -244,56 +316,57 @@ Size sweep
 ----------
 
 Run: ``python -m botrell.studies.sizes --out DIR --jobs 3 --sizes SIZES``, with DIR a folder outside the
-repository that was not kept, on commit e010901, 2026-12-23, with SIZES the study's default sizes followed by
-every other square from 3x3 to 31x31, three sizes side by side, one KLayout thread a tool run. The study
-compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra rule sets,
-LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports, through the compare of
-``botrell.checks.kit_lvs``) on it. These are the kit's KLayout decks, not the Magic and netgen flow of
-``signoff``. Times are wall seconds on an 8-core machine that ran nothing else. Compile times include the start
-of the Python interpreter.
+repository that was not kept, on commit ea66fb0 (the guard ring), 2026-12-23, with SIZES the study's default
+sizes followed by every other square from 3x3 to 31x31, three sizes side by side, one KLayout thread a tool run.
+The study compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra
+rule sets, LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports, through the
+compare of ``botrell.checks.kit_lvs``) on it. These are the kit's KLayout decks, not the Magic and netgen flow
+of ``signoff``. Times are wall seconds on an 8-core machine that also ran the unit tests and one ``signoff`` run
+during part of the study. Compile times include the start of the Python interpreter. After the study, ``python
+-m botrell.checks.guard_ring`` passed on every size's GDS.
 
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
-2x2    24             96       144.6     0.3        clean       12.1   match       3.7
-3x5    49             210      280.2     0.3        clean       11.5   match       3.3
-4x12   112            504      616.7     0.4        clean       14.2   match       3.6
-12x4   102            504      534.0     0.3        clean       13.7   match       3.6
-8x8    120            600      630.6     0.3        clean       14.2   match       3.9
-9x9    154            726      808.3     0.3        clean       14.8   match       4.3
-16x16  378            1944     1896.4    0.3        clean       18.2   match       6.6
-17x31  759            3762     3800.2    0.3        clean       23.3   match       12.5
-32x32  1326           6936     6462.1    0.3        clean       36.9   match       31.6
-3x3    35             150      202.7     0.3        clean       12.2   match       3.6
-4x4    48             216      270.0     0.3        clean       11.8   match       3.4
-5x5    63             294      346.4     0.3        clean       11.7   match       3.3
-6x6    80             384      432.0     0.3        clean       13.4   match       3.6
-7x7    99             486      526.7     0.3        clean       13.2   match       3.8
-10x10  180            864      936.3     0.3        clean       14.9   match       4.2
-11x11  208            1014     1073.4    0.3        clean       16.2   match       4.5
-12x12  238            1176     1219.7    0.4        clean       17.1   match       4.9
-13x13  270            1350     1375.1    0.3        clean       18.9   match       5.2
-14x14  304            1536     1539.7    0.4        clean       20.2   match       5.4
-15x15  340            1734     1713.5    0.3        clean       21.6   match       6.1
-17x17  437            2166     2199.1    0.3        clean       20.6   match       7.0
-18x18  480            2400     2406.1    0.3        clean       21.0   match       7.9
-19x19  525            2646     2622.2    0.3        clean       20.8   match       8.2
-20x20  572            2904     2847.5    0.3        clean       22.1   match       8.7
-21x21  621            3174     3082.0    0.3        clean       23.4   match       10.0
-22x22  672            3456     3325.5    0.3        clean       21.9   match       10.5
-23x23  725            3750     3578.3    0.3        clean       23.3   match       12.0
-24x24  780            4056     3840.2    0.3        clean       25.2   match       13.2
-25x25  864            4374     4268.0    0.3        clean       27.1   match       14.7
-26x26  924            4704     4554.0    0.3        clean       28.1   match       16.6
-27x27  986            5046     4849.1    0.3        clean       28.7   match       18.6
-28x28  1050           5400     5153.4    0.3        clean       30.2   match       20.8
-29x29  1116           5766     5466.8    0.3        clean       31.5   match       23.2
-30x30  1184           6144     5789.4    0.3        clean       34.1   match       25.6
-31x31  1254           6534     6121.2    0.3        clean       35.6   match       28.5
+2x2    24             96       203.9     0.4        clean       13.6   match       3.6
+3x5    49             210      369.0     0.3        clean       13.9   match       4.8
+4x12   112            504      771.5     0.3        clean       17.1   match       4.6
+12x4   102            504      636.2     0.3        clean       15.9   match       4.4
+8x8    120            600      757.8     0.4        clean       15.5   match       4.1
+9x9    154            726      949.5     0.3        clean       17.0   match       4.3
+16x16  378            1944     2116.7    0.3        clean       20.1   match       6.9
+17x31  759            3762     4162.2    0.3        clean       26.7   match       13.5
+32x32  1326           6936     6868.9    0.3        clean       39.7   match       36.4
+3x3    35             150      273.3     0.4        clean       14.3   match       3.6
+4x4    48             216      351.9     0.3        clean       13.8   match       3.7
+5x5    63             294      439.6     0.3        clean       15.6   match       4.2
+6x6    80             384      536.5     0.4        clean       15.6   match       4.4
+7x7    99             486      642.6     0.4        clean       14.8   match       3.8
+10x10  180            864      1088.8    0.4        clean       16.9   match       4.7
+11x11  208            1014     1237.2    0.4        clean       17.7   match       5.1
+12x12  238            1176     1394.8    0.3        clean       18.9   match       5.1
+13x13  270            1350     1561.6    0.4        clean       17.7   match       5.3
+14x14  304            1536     1737.5    0.4        clean       18.9   match       5.8
+15x15  340            1734     1922.5    0.3        clean       19.6   match       6.3
+17x17  437            2166     2433.5    0.3        clean       21.3   match       7.8
+18x18  480            2400     2651.8    0.4        clean       23.0   match       8.4
+19x19  525            2646     2879.3    0.4        clean       24.7   match       10.3
+20x20  572            2904     3115.8    0.3        clean       27.1   match       10.9
+21x21  621            3174     3361.6    0.4        clean       28.4   match       12.7
+22x22  672            3456     3616.5    0.3        clean       25.1   match       11.4
+23x23  725            3750     3880.6    0.3        clean       27.1   match       13.4
+24x24  780            4056     4153.8    0.4        clean       31.6   match       13.9
+25x25  864            4374     4595.6    0.5        clean       33.2   match       15.6
+26x26  924            4704     4892.9    0.3        clean       35.3   match       17.2
+27x27  986            5046     5199.3    0.5        clean       39.8   match       23.4
+28x28  1050           5400     5514.9    0.4        clean       41.5   match       28.8
+29x29  1116           5766     5839.7    0.5        clean       44.7   match       30.1
+30x30  1184           6144     6173.6    0.3        clean       36.9   match       28.8
+31x31  1254           6534     6516.6    0.4        clean       39.3   match       31.8
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 366 s of wall time and 18 min of CPU. A run on commit 52f4bb0, before the last mends of
-the checks, gave the same verdicts at every size. Every size is clean in the kit's DRC and
+The whole study took 424 s of wall time. The runs on commits e010901 and 52f4bb0, before the ring, gave the
+same verdicts at every size, and 366 s on e010901. Every size is clean in the kit's DRC and
 matches in the kit's LVS with every device in the top cell. On commit 4269285, before the strap edges, the LVS
 missed at 2x2, 4x12, 8x8, 9x9 and 17x31, exactly the sizes whose right-end dummy word line is turned. The kit's
 deck was not run in flat mode, because in flat mode the leaf cells' labels join the names of the top-level

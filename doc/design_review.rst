@@ -95,8 +95,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - brl_tvgen and both arrays are extracted with parasitics = "rc" and their feeds are drawn short and equal.
        The bitcell and the strap carry no such current and keep the default "c".
      - The [[cell]] entries of brl_array8 and brl_array16 have parasitics = "rc"; ``signoff run`` on commit
-       4269285 extracted 5761 and 18931 wiring resistors (``doc/array.rst``). The generator's entry comes with
-       the generator.
+       0955af2, with the guard ring, extracted 6652 and 22015 wiring resistors (``doc/array.rst``). The
+       generator's entry comes with the generator.
      - closed for the arrays
    * - R8
      - The enable switch at 0.3 % of the ladder moves taps by 2.0 to 4.0 mV, not 1 mV, and rppd mismatch gave
@@ -287,7 +287,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
    * - T9
      - The array sizes of the change did not follow from the grid.
      - low
-     - They include the 0.5 um margin on each side, which ``doc/array.rst`` states.
+     - They include the margin on each side, 0.5 um at the time and 1.545 um since the guard ring, which
+       ``doc/array.rst`` states.
      - ``doc/array.rst``.
      - closed in the text
    * - T10

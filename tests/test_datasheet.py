@@ -212,27 +212,27 @@ def test_array_datasheet_equals_the_compiled_arrays(tmp_path, views):
     assert array_faults(ROOT / "doc" / "array.rst", views, doc_run(tmp_path)) == []
 
 
-def test_grown_array_of_the_pass_gate_draw_fails(tmp_path, views):
+def test_grown_array_fails(tmp_path, views):
     grown = tmp_path / "views"
     shutil.copytree(views, grown)
     lef = grown / "lef" / "brl_array16.lef"
-    # 1982.2 um2 with the height of brl_array16
-    lef.write_text(re.sub(r"SIZE \S+ BY (\S+) ;", lambda found: f"SIZE {1982.2 / float(found[1]):.3f} BY {found[1]} ;",
+    # 4.5 % more area at the height of brl_array16
+    lef.write_text(re.sub(r"SIZE \S+ BY (\S+) ;", lambda found: f"SIZE {2212.4 / float(found[1]):.3f} BY {found[1]} ;",
                           lef.read_text(), count=1))
     faults = array_faults(ROOT / "doc" / "array.rst", grown, doc_run(tmp_path))
-    assert any("area (um2) of brl_array16 is 1896.4, the compiled array gives 1982.2" in one for one in faults)
+    assert any("area (um2) of brl_array16 is 2116.7, the compiled array gives 2212.4" in one for one in faults)
     assert any("outline (um) of brl_array16" in one for one in faults)
 
 
 @pytest.mark.parametrize("label, column, shown, caught", [
     ("devices", 1, "601", True), ("devices", 2, "1943", True), ("strap cells", 1, "21", True),
-    ("outline (um)", 1, "14.14 x 44.61", True), ("outline (um)", 2, "23.86 x 79.47", True),
-    ("grid (rows x columns)", 1, "12 x 10", True), ("area (um2)", 1, "630.7", True), ("bitcell share", 2, "61 %", True),
-    ("wiring capacitance", 1, "373.2 fF", True), ("wiring capacitance", 1, "365.7 fF", True),
-    ("wiring capacitance", 1, "372.9 fF", False), ("wiring resistors", 2, "18930", True),
+    ("outline (um)", 1, "16.23 x 46.70", True), ("outline (um)", 2, "25.95 x 81.56", True),
+    ("grid (rows x columns)", 1, "12 x 10", True), ("area (um2)", 1, "757.9", True), ("bitcell share", 2, "54 %", True),
+    ("wiring capacitance", 1, "378.8 fF", True), ("wiring capacitance", 1, "371.2 fF", True),
+    ("wiring capacitance", 1, "378.7 fF", False), ("wiring resistors", 2, "22014", True),
 ])
 def test_size_just_off_is_caught(tmp_path, views, label, column, shown, caught):
-    run = fake_run(tmp_path / "run", {"brl_array8": 369.4, "brl_array16": 1213.5}, {"brl_array8": 5761, "brl_array16": 18931})
+    run = fake_run(tmp_path / "run", {"brl_array8": 375.0, "brl_array16": 1224.1}, {"brl_array8": 6652, "brl_array16": 22015})
     doc = tmp_path / "array.rst"
     text = (ROOT / "doc" / "array.rst").read_text()
     table = sizes_table(ROOT / "doc" / "array.rst")

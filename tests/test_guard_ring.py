@@ -7,7 +7,7 @@ from botrell.checks.guard_ring import check, main
 from botrell.checks.tap import CheckError
 from botrell.compiler import tiler
 from botrell.compiler.compile import compile_array
-from botrell.layout import write_gds
+from botrell.layout import DrawError, write_gds
 
 OUTER = (0.0, 0.0, 6.0, 6.0)
 SAYS = "no closed pSD Activ ring"
@@ -264,3 +264,20 @@ def test_local_notch_is_found_and_a_tab_is_not(tmp_path):
         box(cell, rules.PSD, 1.97, -0.53, 2.33, 0.0)
     faults, summary = check(build(tmp_path, good, tab), "blk")
     assert faults == [] and "narrowest 1 um" in summary
+
+
+def test_ring_contacts_follow_the_pitch(tmp_path):
+    # 6 um ring, 1 um sides: 3 x 17 on each upright side, 3 x 11 between them above and below
+    _, summary = check(build(tmp_path, good), "blk")
+    assert f"{2 * 3 * 17 + 2 * 3 * 11} contacts" in summary
+
+
+@pytest.mark.parametrize("box, width, net, words", [
+    (OUTER, 0.25, "VSS", "holds no contact"),
+    ((0.0, 0.0, 2.1, 6.0), 1.0, "VSS", "no room inside"),
+    (OUTER, 1.0, "V SS", "no net name"),
+    (OUTER, 1.0025, "VSS", "off the"),
+])
+def test_ring_refuses(box, width, net, words):
+    with pytest.raises(DrawError, match=words):
+        ring(gdstk.Cell("blk"), box, width, net)
