@@ -100,8 +100,8 @@ class Plan:
 
     @property
     def ring(self):
-        """Outer Activ edge of the guard ring. The periphery column and the generator go inside it, on the
-        right of the grid, and widen the outline by their own width."""
+        """Outer Activ edge of the guard ring, which follows the outline. A block placed right of the grid
+        widens the outline, and the ring with it."""
         return (RING_EDGE, RING_EDGE, rules.snap(self.width - RING_EDGE), rules.snap(self.height - RING_EDGE))
 
     def row_y(self, grid_row):

@@ -10,7 +10,6 @@ from ..cells.ring import ring
 from ..layout import pin, rect, square
 from .plan import CORE, RING_WIDTH, STRAP, pin_boxes
 
-TIE_VIAS = (-0.205, 0.205)     # two Via2 over two Via1, centred on the ring's side
 TIE_PAD = 0.36                 # Metal2 pad half length, M2 area and end caps
 
 
@@ -114,8 +113,9 @@ def supply_rails(top, floorplan, cells):
 
 def guard_ring(top, floorplan, cells):
     """The VSS ring around the grid, tied below and above the grid to each strap column's VSS Metal3 line."""
-    x0, y0, x1, y1 = floorplan.ring
+    _, y0, _, y1 = floorplan.ring
     ring(top, floorplan.ring, RING_WIDTH, "VSS")
+    offset = (rules.V2_A + rules.V2_B) / 2
     below, above = floorplan.row_y(0), floorplan.row_y(len(floorplan.bit_kinds))
     for grid_col, kind in enumerate(floorplan.word_kinds):
         if kind != "strap":
@@ -125,6 +125,7 @@ def guard_ring(top, floorplan, cells):
             reach = middle - TIE_PAD if edge > middle else middle + TIE_PAD
             rect(top, rules.METAL3, x - LINE / 2, edge, x + LINE / 2, reach)
             rect(top, rules.METAL2, x - LINE / 2, middle - TIE_PAD, x + LINE / 2, middle + TIE_PAD)
-            for offset in TIE_VIAS:
-                square(top, rules.VIA2, x, middle + offset, rules.V2_A)
-                square(top, rules.VIA1, x, middle + offset, rules.V1_A)
+            # two Via2 over two Via1
+            for y in (middle - offset, middle + offset):
+                square(top, rules.VIA2, x, rules.snap(y), rules.V2_A)
+                square(top, rules.VIA1, x, rules.snap(y), rules.V1_A)
