@@ -5,6 +5,7 @@ python -m botrell.checks.kit_lvs GDS SPICE --out DIR [--top CELL]
 
 import argparse
 import collections
+import contextlib
 import os
 import re
 import shlex
@@ -177,8 +178,9 @@ def extracted_devices(path, top):
 
 # run
 
-def run_tool(command, folder, step, limit=LIMIT):
-    """Run a kit runner in folder with its log in STEP.log; returns the exit code, a time-out fails."""
+def run_tool(command, folder, step, limit=LIMIT, watch=None):
+    """Run a kit runner in folder with its log in STEP.log; returns the exit code, a time-out fails. watch, when
+    given, is a context manager factory that is handed the running process."""
     folder = Path(folder)
     (folder / f"{step}.cmd").write_text(shlex.join(command) + "\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
@@ -186,12 +188,13 @@ def run_tool(command, folder, step, limit=LIMIT):
         # own process group, so a time-out also ends the klayout that the runner starts
         process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
                                    env=environment, start_new_session=True)
-        try:
-            return process.wait(timeout=limit)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise KitError(f"{step} did not finish in {limit} s") from None
+        with watch(process) if watch else contextlib.nullcontext():
+            try:
+                return process.wait(timeout=limit)
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+                raise KitError(f"{step} did not finish in {limit} s") from None
 
 
 def last_words(path):

@@ -1,12 +1,12 @@
 import argparse
 import collections
+import contextlib
 import dataclasses
 import os
 import re
 import shlex
 import shutil
 import signal
-import subprocess
 import sys
 import threading
 import time
@@ -14,7 +14,7 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from ..checks.kit_lvs import MOS, KitError, circuits, compare, kit_script, last_words
+from ..checks.kit_lvs import MOS, KitError, circuits, compare, kit_script, last_words, run_tool
 from ..compiler.compile import CELLS
 from ..compiler.plan import LEAST, MOST, array_name
 from ..lef import NUMBER, macro_size
@@ -184,30 +184,30 @@ class Outcome:
         return bool(self.errors) or self.drc != [] or self.lvs is not True
 
 
+@contextlib.contextmanager
+def watched(process):
+    """Keep the process on the list that an interrupt ends."""
+    with running_lock:
+        running.add(process.pid)
+    try:
+        yield
+    finally:
+        with running_lock:
+            running.discard(process.pid)
+
+
 def tool(outcome, step, command, limit):
     """Run one tool in the size's folder with its own log; returns the exit code, a time-out fails."""
-    folder = outcome.folder
-    (folder / f"{step}.cmd").write_text(shlex.join(command) + "\n")
     if stopping.is_set():
+        (outcome.folder / f"{step}.cmd").write_text(shlex.join(command) + "\n")
         raise StudyError(f"{step} not started, the study was interrupted")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     start = time.monotonic()
-    with open(folder / f"{step}.log", "w") as log:
-        # own process group, so a time-out also ends the klayout the kit runner starts
-        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment, start_new_session=True)
-        with running_lock:
-            running.add(process.pid)
-        try:
-            return process.wait(timeout=limit)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise StudyError(f"{step} did not finish in {limit} s") from None
-        finally:
-            outcome.seconds[step] = time.monotonic() - start
-            with running_lock:
-                running.discard(process.pid)
+    try:
+        return run_tool(command, outcome.folder, step, limit, watch=watched)
+    except KitError as error:
+        raise StudyError(str(error)) from None
+    finally:
+        outcome.seconds[step] = time.monotonic() - start
 
 
 def compile_step(outcome, rows, cols, cells):
