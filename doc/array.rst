@@ -127,11 +127,11 @@ ties to VSS                2 a strap   below and above the grid, on each strap c
 =========================  ==========  ==================================================================
 
 The ring adds 1.045 um to the margin on every side: 127.2 um2 (20 %) to brl_array8 and 220.3 um2 (12 %) to
-brl_array16 (outlines of commit 0955af2 in Sizes, against those of commit 52f4bb0). The VSS Metal3 line of every strap column is carried down and up past the grid to the ring, so
-brl_array8 has four ties and brl_array16 six. The ring carries no array current, so its resistance is not
-budgeted. The periphery column and the generator go inside the ring, between the right strap column and the
-ring's right side. ``Plan.ring`` follows the outline, so when a later block widens the outline the ring moves
-with it.
+brl_array16 (outlines of commit 0955af2 in Sizes, against those of commit 52f4bb0). The VSS Metal3 line of every
+strap column is carried down and up past the grid to the ring, so brl_array8 has four ties and brl_array16 six.
+The ring carries no array current, so its resistance is not budgeted. The periphery column and the generator go
+inside the ring, between the right strap column and the ring's right side. ``Plan.ring`` follows the outline, so
+when a later block widens the outline the ring moves with it.
 
 ``python -m botrell.checks.guard_ring GDS CELL [--net VSS] [--width 1.0]`` checks a block's ring. It passes
 when all of the following hold, and otherwise prints each failed condition with where it lies, in the cell's
@@ -263,9 +263,10 @@ guard ring  pass, 1 um, 1056 contacts, on VSS                pass, 1 um, 1842 co
 
 The kit lvs and guard ring rows are not part of ``signoff``: ``make test`` runs ``python -m
 botrell.checks.kit_lvs`` and ``python -m botrell.checks.guard_ring`` on both built arrays (kit lvs times and
-guard ring figures from one run of each check on the arrays built from commit 0955af2, on an 8-core machine). The same ``signoff`` run
-caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc between two straps, lvs (6
-devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the bitcell and the strap.
+guard ring figures from one run of each check on the arrays built from commit 0955af2, on an 8-core machine).
+The same ``signoff`` run caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc
+between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the
+bitcell and the strap.
 
 The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
 row and the generator are placed; until then their rows stand in ``signoff/pending``.
