@@ -1,4 +1,5 @@
 import ast
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +10,16 @@ import pytest
 from botrell import rules, spice
 from botrell.cells.bitcell import bitcell
 from botrell.cells.dummy import dummy
+from botrell.cells.equaliser import equaliser
 from botrell.cells.frame import frame
+from botrell.cells.precharge import precharge
 from botrell.cells.strap import strap
 from botrell.layout import DrawError, write_gds
 from netprobe import probe_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
+PERIPHERY = {"brl_precharge": precharge, "brl_equaliser": equaliser}
 
 
 def read_back(drawn, tmp_path):
@@ -377,3 +381,88 @@ def test_dummy_holds_one_state_without_nodeset(tmp_path, process, temp):
     values = spice.printed(log, ["v(x1.q)", "-i(vdd)"])
     assert abs(values["v(x1.q)"]) < 0.01
     assert 0 < values["-i(vdd)"] < 20e-9
+
+
+# periphery
+
+def schematic_channels(name):
+    """(w, l) of every device in cells/NAME.spice."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    return sorted((float(w), float(l)) for w, l in re.findall(r"^x\S+ .* w=([\d.]+)u l=([\d.]+)u", text, re.M))
+
+
+def periphery_channels(drawn, tmp_path):
+    """(width, length) of every channel, whose gate runs along x."""
+    region = regions(drawn, tmp_path)
+    boxes = [piece.bbox() for piece in (region(rules.ACTIV) & region(rules.GATPOLY)).each()]
+    return sorted((round(box.width() / 1000, 3), round(box.height() / 1000, 3)) for box in boxes)
+
+
+@pytest.mark.parametrize("name", PERIPHERY)
+def test_periphery_widths_follow_the_schematic(tmp_path, name):
+    draw = PERIPHERY[name]
+    found = schematic_channels(name)
+    assert len(found) == (2 if name == "brl_precharge" else 1)
+    assert periphery_channels(draw(), tmp_path) == found
+    assert periphery_channels(draw(width=0.8), tmp_path) == [(0.8, 0.13)] * len(found)
+
+
+@pytest.mark.parametrize("width, words", [
+    (0.295, "under the least"), (3.005, "at most 3 um"), ("1.5", "must be a number"), (True, "must be a number"),
+])
+@pytest.mark.parametrize("name", PERIPHERY)
+def test_periphery_refuses_a_bad_width(name, width, words):
+    with pytest.raises(DrawError, match=words):
+        PERIPHERY[name](width=width)
+
+
+def test_precharge_least_width():
+    assert precharge(width=0.5).sizes == {"width": 0.5}
+    with pytest.raises(DrawError, match="under the least 0.5 um"):
+        precharge(width=0.495)
+
+
+@pytest.mark.parametrize("name", PERIPHERY)
+def test_periphery_follows_the_row_frame(name):
+    rows = bitcell(**EVEN).frame
+    drawn = PERIPHERY[name](rows=rows)
+    assert drawn.height == rows.height
+    lines = sorted(one.box[1] + 0.1 for one in drawn.pins if one.name in ("BL", "BLB"))
+    assert [round(y, 3) for y in lines] == [rows.bitline, round(rows.height - rows.bitline, 3)]
+
+
+@pytest.mark.parametrize("name", PERIPHERY)
+def test_periphery_pins_on_their_metals(tmp_path, name):
+    drawn = PERIPHERY[name]()
+    assert drawn.site == ""
+    found = {one.name: one for one in drawn.pins}
+    assert len(drawn.pins) == 4 and sorted(found) == ["BL", "BLB", "PCH_B", "VDD"]
+    for port, y in (("BL", 0.42), ("BLB", 3.94)):
+        one = found[port]
+        assert (one.layer, one.box[0], one.box[2], centre(one.box)[1]) == (rules.METAL2, 0, drawn.width, y), port
+    for port in ("VDD", "PCH_B"):
+        assert (found[port].layer, found[port].box[1], found[port].box[3]) == (rules.METAL3, 0, drawn.height), port
+    assert (found["VDD"].use, found["PCH_B"].direction) == ("POWER", "INPUT")
+
+    # drawn, and on four nets
+    region = regions(drawn, tmp_path)
+    for one in drawn.pins:
+        box = db.Box(*(round(value * 1000) for value in one.box))
+        assert (db.Region(box) - region(one.layer)).is_empty(), one.name
+    probe = nets(drawn, tmp_path)
+    assert len({probe(one.layer, *centre(one.box)) for one in drawn.pins}) == 4
+
+
+@pytest.mark.parametrize("name", PERIPHERY)
+def test_periphery_well_covers_the_p_diffusion(tmp_path, name):
+    drawn = PERIPHERY[name]()
+    region = regions(drawn, tmp_path)
+    well = region(rules.NWELL)
+    assert (well ^ db.Region(db.Box(0, 0, round(drawn.width * 1000), round(drawn.height * 1000)))).is_empty()
+    diffusion = region(rules.ACTIV) & region(rules.PSD)
+    assert not diffusion.is_empty()
+    assert (diffusion.sized(round(rules.NW_C * 1000)) - well).is_empty()
+
+    # n+ tie inside
+    tie = region(rules.ACTIV) - region(rules.PSD)
+    assert not tie.is_empty() and (tie - well).is_empty()

@@ -20,8 +20,8 @@ def pin_layers(text, name):
 def test_views_write_every_file(tmp_path):
     written = write_views(tmp_path)
     names = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    assert names == ["gds/brl_bitcell.gds", "gds/brl_dummy.gds", "gds/brl_strap.gds", "lef/brl_bitcell.lef", "lef/brl_dummy.lef",
-                     "lef/brl_site.lef", "lef/brl_strap.lef"]
+    cells = ["brl_bitcell", "brl_dummy", "brl_equaliser", "brl_precharge", "brl_strap"]
+    assert names == sorted([f"gds/{name}.gds" for name in cells] + [f"lef/{name}.lef" for name in cells] + ["lef/brl_site.lef"])
     assert not list(tmp_path.rglob("*.tmp"))
 
 
@@ -64,11 +64,23 @@ def test_lef_pins_on_their_metals(tmp_path):
         assert pin_layers(lef["brl_strap"], name) == ["Metal2", "Metal3"], name
 
 
+def test_periphery_lef_is_a_block(tmp_path):
+    write_views(tmp_path)
+    for name in ("brl_precharge", "brl_equaliser"):
+        text = (tmp_path / "lef" / f"{name}.lef").read_text()
+        assert "CLASS BLOCK ;" in text and "SITE" not in text and "SHAPE ABUTMENT" not in text, name
+        for port, layer in (("BL", "Metal2"), ("BLB", "Metal2"), ("VDD", "Metal3"), ("PCH_B", "Metal3")):
+            assert pin_layers(text, port) == [layer], (name, port)
+    core = (tmp_path / "lef" / "brl_bitcell.lef").read_text()
+    assert "CLASS CORE ;" in core and "SHAPE ABUTMENT ;" in core
+
+
 def test_views_draw_the_leaves_in_one_frame():
-    core, edge, tap = drawn_cells()
-    assert [one.cell.name for one in (core, edge, tap)] == ["brl_bitcell", "brl_dummy", "brl_strap"]
+    core, edge, tap, charge, equal = drawn_cells()
+    names = [one.cell.name for one in (core, edge, tap, charge, equal)]
+    assert names == ["brl_bitcell", "brl_dummy", "brl_strap", "brl_precharge", "brl_equaliser"]
     assert edge.sizes == core.sizes == bitcell().sizes
-    assert edge.height == tap.height == core.height
+    assert edge.height == tap.height == charge.height == equal.height == core.height
     assert tap.frame == core.frame
     wide = bitcell(pu_q=1.0)
     assert (dummy(**wide.sizes).height, strap(wide.frame).height) == (wide.height, wide.height)

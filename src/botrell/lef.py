@@ -77,9 +77,10 @@ def obstruction_lines(blocked):
     return lines + ["  END"]
 
 
-def macro(drawn, kind="CORE"):
+def macro(drawn):
+    """A row cell is CLASS CORE on its site with abutting rails; a cell without a site is a block."""
     cell = drawn.cell.name
-    lines = head(cell, kind, drawn.width, drawn.height)
+    lines = head(cell, "CORE" if drawn.site else "BLOCK", drawn.width, drawn.height)
     if drawn.site:
         lines.append(f"  SITE {drawn.site} ;")
     grouped = {}
@@ -87,7 +88,7 @@ def macro(drawn, kind="CORE"):
         grouped.setdefault(one.name, []).append(one)
     for name, shapes in grouped.items():
         first = shapes[0]
-        lines += pin_lines(name, first.direction, first.use, shapes, first.use in ("POWER", "GROUND"))
+        lines += pin_lines(name, first.direction, first.use, shapes, bool(drawn.site) and first.use in ("POWER", "GROUND"))
     return lines + obstruction_lines(obstructions(drawn)) + [f"END {cell}"]
 
 

@@ -77,6 +77,7 @@ V3_B = 0.22    # Via3 space
 
 # NWell and pSD
 NW_A = 0.62
+NW_B1 = 1.80   # space to an n-well of another net
 NW_C = 0.31    # enclosure of P+ Activ
 NW_D = 0.31    # space to N+ Activ
 NW_E = 0.24    # enclosure of an NWell tie

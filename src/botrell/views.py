@@ -5,7 +5,9 @@ from pathlib import Path
 from . import lef
 from .cells.bitcell import bitcell
 from .cells.dummy import dummy
+from .cells.equaliser import equaliser
 from .cells.frame import SITE, SITE_WIDTH
+from .cells.precharge import precharge
 from .cells.strap import strap
 from .layout import DrawError, write_gds, write_text
 
@@ -13,8 +15,9 @@ GENERATOR = "python -m botrell views"
 
 
 def drawn_cells():
+    """The row cells first, then the periphery blocks."""
     core = bitcell()
-    return [core, dummy(**core.sizes), strap(core.frame)]
+    return [core, dummy(**core.sizes), strap(core.frame), precharge(rows=core.frame), equaliser(rows=core.frame)]
 
 
 def write_cell(drawn, out):

@@ -8,9 +8,11 @@ from ..layout import DrawError
 from ..views import write_cell
 from .bitcell import bitcell
 from .dummy import dummy
+from .equaliser import equaliser
+from .precharge import precharge
 from .strap import strap
 
-GENERATORS = {"bitcell": bitcell, "dummy": dummy, "strap": strap}
+GENERATORS = {"bitcell": bitcell, "dummy": dummy, "strap": strap, "precharge": precharge, "equaliser": equaliser}
 
 
 def size(text):
