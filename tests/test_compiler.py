@@ -10,17 +10,19 @@ import pytest
 from botrell import rules
 from botrell.cells.bitcell import bitcell
 from botrell.cells.dummy import dummy
+from botrell.cells.equaliser import equaliser
+from botrell.cells.precharge import precharge
 from botrell.cells.strap import strap
 from botrell.compiler import tiler
 from botrell.compiler.compile import build, compile_array, leaf_cells
 from botrell.compiler.netlist import netlist
-from botrell.compiler.plan import (CORE, DUMMY, MARGIN, RING_WIDTH, STRAP, bit_kinds, bit_nets, flipped, leaf, plan, turned,
-                                   word_kinds)
+from botrell.compiler.plan import (CORE, DUMMY, EQUALISER, MARGIN, PERIPHERY, PRECHARGE, RING_WIDTH, STRAP, WELL_GAP, bit_kinds,
+                                   bit_nets, flipped, leaf, plan, turned, word_kinds)
 from botrell.layout import DrawError
 from netprobe import probe_nets
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-DEVICES = {CORE: 6, DUMMY: 6, STRAP: 0}
+DEVICES = {CORE: 6, DUMMY: 6, STRAP: 0, PRECHARGE: 2, EQUALISER: 1}
 EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
 
 
@@ -32,7 +34,7 @@ def leaves():
 def expected(rows, cols):
     """Instance counts worked out by hand from the floorplan rules."""
     straps = 2 + (rows - 1) // 8
-    return {CORE: rows * (cols + 2), DUMMY: 2 * (cols + 2), STRAP: straps * (cols + 2)}
+    return {CORE: rows * (cols + 2), DUMMY: 2 * (cols + 2), STRAP: straps * (cols + 2), PRECHARGE: cols, EQUALISER: cols}
 
 
 def array_body(text, name):
@@ -71,7 +73,7 @@ def test_counts_follow_the_plan(tmp_path, rows, cols):
     header, body = array_body(paths[1].read_text(), floorplan.name)
     used = {cell: sum(1 for line in body if line.split()[-1] == cell) for cell in counts}
     assert used == counts
-    assert sum(DEVICES[cell] * number for cell, number in used.items()) == 6 * (rows + 2) * (cols + 2)
+    assert sum(DEVICES[cell] * number for cell, number in used.items()) == 6 * (rows + 2) * (cols + 2) + 3 * cols
     assert header.split()[2:] == [port.name for port in floorplan.ports]
 
     # layout counts
@@ -81,7 +83,7 @@ def test_counts_follow_the_plan(tmp_path, rows, cols):
         placed[instance.cell.name] = placed.get(instance.cell.name, 0) + 1
     assert placed == counts
     channels = (region(rules.ACTIV) & region(rules.GATPOLY)).count()
-    assert channels == 6 * (rows + 2) * (cols + 2)
+    assert channels == 6 * (rows + 2) * (cols + 2) + 3 * cols
 
 
 def test_unequal_sides_are_not_swapped(leaves):
@@ -98,9 +100,10 @@ def test_unequal_sides_are_not_swapped(leaves):
 
 def test_even_sized_arrays():
     core = bitcell(**EVEN)
-    cells = {CORE: core, DUMMY: dummy(**EVEN), STRAP: strap(core.frame)}
-    # grid plus 1.545 um a side: ring edge 0.185, ring 1.0, gap 0.36
-    for size, outline in ((8, (15.93, 40.69)), (16, (25.41, 70.77))):
+    cells = {CORE: core, DUMMY: dummy(**EVEN), STRAP: strap(core.frame), PRECHARGE: precharge(rows=core.frame),
+             EQUALISER: equaliser(rows=core.frame)}
+    # grid plus 1.545 um a side (ring edge 0.185, ring 1.0, gap 0.36), then 1.8 + 2.55 + 2.05 um of periphery
+    for size, outline in ((8, (22.33, 40.69)), (16, (31.81, 70.77))):
         floorplan = plan(size, size, cells)
         assert (floorplan.width, floorplan.height) == outline
 
@@ -122,7 +125,8 @@ def test_straps_after_every_eighth_word_line(tmp_path, leaves):
     _, top, _ = flat(paths[0], floorplan.name)
     found = sorted({round(instance.dcplx_trans.disp.x, 3) for instance in top.each_inst() if instance.cell.name == STRAP})
     assert found == [round(x, 3) for x in lefts]
-    assert floorplan.width == pytest.approx(2 * margin + 3 * strap_width + 14 * core_width)
+    periphery = WELL_GAP + leaves[PRECHARGE].width + leaves[EQUALISER].width
+    assert floorplan.width == pytest.approx(2 * margin + 3 * strap_width + 14 * core_width + periphery)
 
 
 @pytest.mark.parametrize("rows, cols, words", [
@@ -186,10 +190,19 @@ def test_every_net_of_a_grid_cell(leaves):
     assert (by_place[2, 0].cell, by_place[2, 0].nets) == (STRAP, {**supplies, "BL": "BL[1]", "BLB": "BLB[1]"})
     assert (by_place[2, 4].cell, by_place[2, 4].nets) == (CORE, {**supplies, "BL": "BL[1]", "BLB": "BLB[1]", "WL": "WL[2]"})
 
+    # periphery column
+    shared = {"PCH_B": "PCH_B", "VDD": "VDD"}
+    assert (by_place[1, 7].cell, by_place[1, 7].nets) == (PRECHARGE, {**shared, "BL": "BL[0]", "BLB": "BLB[0]"})
+    assert (by_place[2, 8].cell, by_place[2, 8].nets) == (EQUALISER, {**shared, "BL": "BL[1]", "BLB": "BLB[1]"})
+
     for place in floorplan.places:
-        bit, word = floorplan.bit_kinds[place.grid_row], floorplan.word_kinds[place.grid_col]
-        assert place.cell == leaf(word)
+        bit = floorplan.bit_kinds[place.grid_row]
         assert (place.nets["BL"], place.nets["BLB"]) == bit_nets(bit)
+        if place.grid_col >= len(floorplan.word_kinds):
+            assert place.cell == PERIPHERY[place.grid_col - len(floorplan.word_kinds)]
+            continue
+        word = floorplan.word_kinds[place.grid_col]
+        assert place.cell == leaf(word)
         assert place.nets.get("WL") == (f"WL[{word}]" if place.cell == CORE else None)
     assert (bit_nets("dummy"), bit_nets(7)) == (("VDDC", "VSS"), ("BL[7]", "BLB[7]"))
     assert (leaf("strap"), leaf("dummy"), leaf(0), leaf(31)) == (STRAP, DUMMY, CORE, CORE)
@@ -211,7 +224,31 @@ def test_cells_beside_each_strap_start_unturned(leaves):
     # flipped grid rows
     assert [flipped(grid_row) for grid_row in range(4)] == [False, True, False, True]
     for place in floorplan.places:
-        assert (place.flipped, place.turned) == (flipped(place.grid_row), turned(kinds, place.grid_col)), place.name
+        turn = turned(kinds, place.grid_col) if place.grid_col < len(kinds) else False
+        assert (place.flipped, place.turned) == (flipped(place.grid_row), turn), place.name
+
+
+@pytest.mark.parametrize("rows, cols", [(4, 12), (12, 4)])
+def test_periphery_on_every_core_bit_column(leaves, rows, cols):
+    floorplan = plan(rows, cols, leaves)
+    periphery = [place for place in floorplan.places if place.cell in PERIPHERY]
+    assert len(periphery) == 2 * cols
+    assert all(floorplan.bit_kinds[place.grid_row] != "dummy" for place in periphery)
+    for bit in range(cols):
+        grid_row = floorplan.bit_kinds.index(bit)
+        found = sorted((place.name, place.cell, place.nets["BL"], place.nets["BLB"])
+                       for place in periphery if place.grid_row == grid_row)
+        assert found == [(f"xr{grid_row}p0", PRECHARGE, f"BL[{bit}]", f"BLB[{bit}]"),
+                         (f"xr{grid_row}p1", EQUALISER, f"BL[{bit}]", f"BLB[{bit}]")]
+
+    # past the well gap, precharge first
+    grid_right = MARGIN + sum(floorplan.column_width)
+    assert WELL_GAP == 1.8
+    for place in periphery:
+        left = grid_right + WELL_GAP + (0 if place.cell == PRECHARGE else leaves[PRECHARGE].width)
+        assert round(place.x - left, 3) == 0, place.name
+        assert place.y == pytest.approx(floorplan.row_y(place.grid_row))
+        assert (place.flipped, place.turned) == (flipped(place.grid_row), False)
 
 
 def test_tiler_places_each_cell_as_planned(tmp_path, leaves):
@@ -240,7 +277,7 @@ def test_netlist_lines_and_header(leaves):
     assert text.splitlines()[0] == "* generated by python -m botrell compile --rows 32 --cols 32"
     assert max(len(line) for line in text.splitlines()) <= 100
     header, body = array_body(text, "brl_array32")
-    assert len(header.split()) == 2 + 32 + 2 * 32 + 2
+    assert len(header.split()) == 2 + 32 + 2 * 32 + 4
     assert len(body) == len(floorplan.places)
 
 
@@ -270,6 +307,10 @@ def test_dummy_ties_in_the_top_cell(tmp_path):
     # dummy bitline ties, then the ring's ties outside the grid
     grid_box = db.DBox(0, floorplan.row_y(0), floorplan.width, floorplan.row_y(len(floorplan.bit_kinds)))
     via2 = [box for box in own(rules.VIA2) if grid_box.contains(box.center())]
+    join = [box for box in via2 if box.center().x > floorplan.grid_right]
+    assert len(join) == 2
+    assert {round(box.center().y, 3) for box in join} == {round(floorplan.row_y(0) + floorplan.row_height / 2, 3)}
+    via2 = [box for box in via2 if box not in join]
     assert len(via2) == 2 * 2 * len(straps)
     for box in via2:
         assert any(one.contains(box.center()) for one in strap_boxes), box
@@ -286,10 +327,13 @@ def test_dummy_ties_in_the_top_cell(tmp_path):
 
     # rails onto strap lines
     via3 = own(rules.VIA3)
-    rails = [db.DBox(*one.box) for one in floorplan.pins if one.layer == rules.METAL4]
-    assert len(via3) == 2 * 2 * len(straps)
+    rails = [db.DBox(*one.box) for one in floorplan.pins if one.name in ("VSS", "VDDC")]
+    on_rails = [box for box in via3 if any(box.inside(rail) for rail in rails)]
+    assert len(on_rails) == 2 * 2 * len(straps)
     for rail in rails:
         assert sum(1 for box in via3 if box.inside(rail)) == 2 * len(straps)
+    supply = next(db.DBox(*one.box) for one in floorplan.pins if one.name == "VDD")
+    assert all(box.inside(supply) for box in via3 if box not in on_rails)
 
 
 def test_every_leaf_pin_on_its_planned_net(tmp_path, leaves):
@@ -343,12 +387,46 @@ def test_pins_lie_on_their_metal_and_edges(tmp_path, leaves):
                 assert (one.layer, one.box[0], one.box[2]) == (rules.METAL2, 0, MARGIN)
                 assert (round(one.box[1] - bottom, 3), round(one.box[3] - bottom, 3)) == (round(y0, 3), round(y1, 3))
 
-    # supply rails
-    for name, grid_row in (("VSS", 0), ("VDDC", len(floorplan.bit_kinds) - 1)):
+    # supply rails, VSS only over the grid
+    grid_right = MARGIN + sum(floorplan.column_width)
+    for name, grid_row, end in (("VSS", 0, grid_right), ("VDDC", len(floorplan.bit_kinds) - 1, floorplan.width)):
         one = next(pin for pin in floorplan.pins if pin.name == name)
         middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
         assert one.layer == rules.METAL4
-        assert one.box == pytest.approx((0, middle - 0.5, floorplan.width, middle + 0.5))
+        assert one.box == pytest.approx((0, middle - 0.5, end, middle + 0.5))
+
+
+def test_periphery_well_clears_the_strap_well(tmp_path):
+    floorplan, paths = compile_array(9, 3, tmp_path)
+    _, _, region = flat(paths[0], floorplan.name)
+    boxes = [piece.bbox() for piece in region(rules.NWELL).each()]
+    grid_right = round((MARGIN + sum(floorplan.column_width)) * 1000)
+    inner = [box for box in boxes if box.right <= grid_right]
+    outer = [box for box in boxes if box.right > grid_right]
+    assert inner and outer
+    assert min(box.left for box in outer) - max(box.right for box in inner) >= 1800
+
+
+def test_vdd_and_pch_b_reach_the_lower_edge(tmp_path, leaves):
+    floorplan, paths = compile_array(9, 3, tmp_path)
+    layout, top, region = flat(paths[0], floorplan.name)
+    pins = {one.name: one for one in floorplan.pins}
+    for name, layer in (("VDD", rules.METAL4), ("PCH_B", rules.METAL3)):
+        assert (pins[name].layer, pins[name].box[1]) == (layer, 0), name
+        assert (db.Region(dbu_box(pins[name].box)) - region(layer)).is_empty(), name
+    assert pins["VDD"].box[3] == pytest.approx(floorplan.row_y(floorplan.core_rows[-1] + 1))
+
+    # every periphery cell's lines on the nets at the edge
+    probe = probe_nets(layout, top)
+    edge = {name: probe(pins[name].layer, (pins[name].box[0] + pins[name].box[2]) / 2, 0.05) for name in ("VDD", "PCH_B")}
+    assert None not in edge.values() and edge["VDD"] != edge["PCH_B"]
+    for place in floorplan.places:
+        if place.cell not in PERIPHERY:
+            continue
+        for one in leaves[place.cell].pins:
+            if one.name in edge:
+                point = in_place(place, leaves, (one.box[0] + one.box[2]) / 2, (one.box[1] + one.box[3]) / 2)
+                assert probe(one.layer, *point) == edge[one.name], (place.name, one.name)
 
 
 def test_lef_lists_every_port_and_blocks_the_rest(tmp_path):
@@ -358,7 +436,8 @@ def test_lef_lists_every_port_and_blocks_the_rest(tmp_path):
     assert re.findall(r"^  PIN (\S+)$", text, re.M) == [port.name for port in floorplan.ports]
     assert f"SIZE {floorplan.width:g} BY {floorplan.height:g} ;" in text
     assert "CLASS BLOCK ;" in text and "SITE" not in text
-    for name, layer in (("WL[0]", "Metal3"), ("BL[0]", "Metal2"), ("VSS", "Metal4"), ("VDDC", "Metal4")):
+    for name, layer in (("WL[0]", "Metal3"), ("BL[0]", "Metal2"), ("PCH_B", "Metal3"), ("VSS", "Metal4"), ("VDDC", "Metal4"),
+                        ("VDD", "Metal4")):
         block = text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0]
         assert re.findall(r"LAYER (\S+) ;", block) == [layer], name
 

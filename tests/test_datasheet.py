@@ -30,6 +30,14 @@ SPREAD = {"hold_snm_mv": "470.0  10.00  440.0  460  480", "read_snm_mv": "250.0 
 TITLES = {"hold_snm_mv": "hold SNM (mV)", "read_snm_mv": "read SNM (mV)", "write_trip_mv": "write trip (mV)",
           "wwtv_mv": "WWTV (mV)", "svnm_mv": "SVNM (mV)", "sinm_ua": "SINM (uA)", "leakage_pa": "leakage (pA)"}
 
+# sizes of the two arrays worked out by hand, with a precharge and an equaliser (three devices) on each bit column
+# past the 1.8 um well gap, and wiring figures that only feed doc_run
+SIZES = {"grid (rows x columns)": ("10 x 12", "18 x 21"), "bitcells": ("64", "256"), "edge cells": ("36", "68"),
+         "strap cells": ("20", "54"), "periphery cells": ("16", "32"), "devices": ("624", "1992"),
+         "outline (um)": ("22.63 x 46.69", "32.35 x 81.57"), "area (um2)": ("1056.6", "2638.8"),
+         "bitcell share": ("28 %", "44 %"), "wiring capacitance": ("375.0 fF", "1224.1 fF"),
+         "wiring resistors": ("6652", "22015")}
+
 
 def write_runs(folder, run=RUN, samples=SAMPLES):
     for index, corner in enumerate(CORNERS):
@@ -173,6 +181,14 @@ def test_short_row_fails(cell_case):
 
 # array
 
+def array_doc(path, sizes=SIZES):
+    rule = "======================  ================  ================"
+    rows = [f"{label:<22}  {small:<16}  {large}" for label, (small, large) in sizes.items()]
+    path.write_text("\n".join(["Array", "=====", "", "Sizes", "-----", "", rule,
+                               f"{'Figure':<22}  {'brl_array8':<16}  brl_array16", rule, *rows, rule, ""]))
+    return path
+
+
 def sizes_table(doc):
     found = datasheet.tables(datasheet.section(Path(doc).read_text(), "Sizes", doc), doc)
     return {row[0]: row[1:] for row in found[0]}
@@ -217,17 +233,18 @@ def test_grown_array_fails(tmp_path, views):
     shutil.copytree(views, grown)
     lef = grown / "lef" / "brl_array16.lef"
     # 4.5 % more area at the height of brl_array16
-    lef.write_text(re.sub(r"SIZE \S+ BY (\S+) ;", lambda found: f"SIZE {2212.4 / float(found[1]):.3f} BY {found[1]} ;",
+    lef.write_text(re.sub(r"SIZE \S+ BY (\S+) ;", lambda found: f"SIZE {2757.5 / float(found[1]):.3f} BY {found[1]} ;",
                           lef.read_text(), count=1))
     faults = array_faults(ROOT / "doc" / "array.rst", grown, doc_run(tmp_path))
-    assert any("area (um2) of brl_array16 is 2116.7, the compiled array gives 2212.4" in one for one in faults)
+    assert any("area (um2) of brl_array16 is 2638.8, the compiled array gives 2757.5" in one for one in faults)
     assert any("outline (um) of brl_array16" in one for one in faults)
 
 
 @pytest.mark.parametrize("label, column, shown, caught", [
-    ("devices", 1, "601", True), ("devices", 2, "1943", True), ("strap cells", 1, "21", True),
-    ("outline (um)", 1, "16.23 x 46.70", True), ("outline (um)", 2, "25.95 x 81.56", True),
-    ("grid (rows x columns)", 1, "12 x 10", True), ("area (um2)", 1, "757.9", True), ("bitcell share", 2, "54 %", True),
+    ("devices", 1, "625", True), ("devices", 2, "1991", True), ("strap cells", 1, "21", True),
+    ("periphery cells", 1, "15", True), ("periphery cells", 2, "33", True),
+    ("outline (um)", 1, "22.63 x 46.70", True), ("outline (um)", 2, "32.35 x 81.56", True),
+    ("grid (rows x columns)", 1, "12 x 10", True), ("area (um2)", 1, "1056.7", True), ("bitcell share", 2, "43 %", True),
     ("wiring capacitance", 1, "378.8 fF", True), ("wiring capacitance", 1, "371.2 fF", True),
     ("wiring capacitance", 1, "378.7 fF", False), ("wiring resistors", 2, "22014", True),
 ])
@@ -242,6 +259,30 @@ def test_size_just_off_is_caught(tmp_path, views, label, column, shown, caught):
     doc.write_text(text.replace(line, line[:start] + shown.ljust(len(old)) + line[start + len(old):]))
     faults = array_faults(doc, views, run)
     assert bool([one for one in faults if label in one]) is caught, faults
+
+
+def test_sizes_worked_out_by_hand_pass(tmp_path, views):
+    doc = array_doc(tmp_path / "array.rst")
+    assert array_faults(doc, views, doc_run(tmp_path, doc)) == []
+
+
+@pytest.mark.parametrize("label, shown", [
+    ("periphery cells", ("16", "31")), ("devices", ("600", "1992")), ("edge cells", ("52", "68")),
+    ("grid (rows x columns)", ("10 x 14", "18 x 21")),
+])
+def test_periphery_counted_apart_from_the_grid(tmp_path, views, label, shown):
+    doc = array_doc(tmp_path / "array.rst", {**SIZES, label: shown})
+    faults = array_faults(doc, views, doc_run(tmp_path, doc))
+    assert len(faults) == 1 and faults[0].startswith(f"sizes table: {label} of "), faults
+
+
+def test_unknown_instance_is_refused(tmp_path, views):
+    copy = tmp_path / "views"
+    shutil.copytree(views, copy)
+    spice = copy / "spice" / "brl_array8.spice"
+    spice.write_text(spice.read_text().replace("xr1p0 ", "xr1q0 "))
+    with pytest.raises(SheetError, match="xr1q0 is not a placed leaf cell"):
+        datasheet.compiled(copy, "brl_array8")
 
 
 def test_resistors_are_r_lines_only(tmp_path):
@@ -261,22 +302,24 @@ def test_report_without_the_figure_fails(tmp_path, report):
 
 def test_array_run_without_report_fails(tmp_path, views):
     with pytest.raises(SheetError, match="report.json"):
-        array_faults(ROOT / "doc" / "array.rst", views, tmp_path / "nothing")
+        array_faults(array_doc(tmp_path / "array.rst"), views, tmp_path / "nothing")
 
 
 def test_array_without_views_fails(tmp_path):
+    doc = array_doc(tmp_path / "array.rst")
     with pytest.raises(SheetError, match="no compiled view"):
-        array_faults(ROOT / "doc" / "array.rst", tmp_path, doc_run(tmp_path))
+        array_faults(doc, tmp_path, doc_run(tmp_path, doc))
 
 
 def test_command_exit_codes(tmp_path, cell_case, views, capsys):
     doc, runs = cell_case
     run = runs.parent / "signoff"
     shutil.copytree(runs, run / "spec" / "cell")
-    doc_run(tmp_path)
+    sheet = array_doc(tmp_path / "array.rst")
+    doc_run(tmp_path, sheet)
     shutil.copytree(tmp_path / "run" / "netlists", run / "netlists")
     shutil.copy(tmp_path / "run" / "report.json", run / "report.json")
-    argv = ["--run", str(run), "--views", str(views), "--bitcell", str(doc), "--array", str(ROOT / "doc" / "array.rst")]
+    argv = ["--run", str(run), "--views", str(views), "--bitcell", str(doc), "--array", str(sheet)]
     assert main(argv) == 0
     log = run / "spec" / "cell" / "tt" / "command.log"
     log.write_text(log.read_text().replace("write_trip_mv = 377", "write_trip_mv = 308"))

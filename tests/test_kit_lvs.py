@@ -78,7 +78,7 @@ X$3 VSS leaf
 """
 
 
-@pytest.mark.parametrize("leaf, counts", [("", (2, 0)), ("M$1 VSS VSS VSS VSS sg13_lv_pmos L=0.13U W=0.15U", (2, 1))])
+@pytest.mark.parametrize("leaf, counts", [("", (2, {})), ("M$1 VSS VSS VSS VSS sg13_lv_pmos L=0.13U W=0.15U", (2, {"leaf": 1}))])
 def test_extracted_devices_by_circuit(tmp_path, leaf, counts):
     path = tmp_path / "top_extracted.cir"
     path.write_text(EXTRACTED.format(leaf=leaf))
@@ -108,12 +108,14 @@ if mode == "crash":
     sys.exit(3)
 if mode == "slow":
     time.sleep(30)
-verdict = {{"match": "{match}", "below": "{match}", "mismatch": "{mismatch}", "silent": "done"}}[mode]
+verdict = {{"match": "{match}", "below": "{match}", "block": "{match}", "mismatch": "{mismatch}", "silent": "done"}}[mode]
 (folder / f"{{top}}.log").write_text(verdict + "\\n")
 (folder / f"{{top}}.lvsdb").write_text("Z(\\n X(top TOP 0\\n  Z(\\n   N(2 17 0)\\n  )\\n )\\n)\\n")
-leaf = "M$9 VSS VSS VSS VSS sg13_lv_pmos" if mode == "below" else ""
+leaf = "M$9 VSS VSS VSS VSS sg13_lv_pmos" if mode in ("below", "block") else ""
+name = "brl_precharge" if mode == "block" else "leaf"
 (folder / f"{{top}}_extracted.cir").write_text(
-    f".SUBCKT {{top}} VSS\\nM$1 a b c VSS sg13_lv_nmos\\nX$2 VSS leaf\\n.ENDS {{top}}\\n.SUBCKT leaf VSS\\n{{leaf}}\\n.ENDS leaf\\n")
+    f".SUBCKT {{top}} VSS\\nM$1 a b c VSS sg13_lv_nmos\\nX$2 VSS {{name}}\\n.ENDS {{top}}\\n"
+    f".SUBCKT {{name}} VSS\\n{{leaf}}\\n.ENDS {{name}}\\n")
 """
 
 
@@ -136,12 +138,14 @@ def fake_kit(tmp_path, monkeypatch):
     return run
 
 
-@pytest.mark.parametrize("mode, result", [("match", True), ("mismatch", False), ("below", False)])
+@pytest.mark.parametrize("mode, result", [("match", True), ("mismatch", False), ("below", False), ("block", True)])
 def test_verdicts_of_a_run(fake_kit, mode, result):
     match, detail, converted = fake_kit(mode)
     assert (match, converted) == (result, 2)
     if mode == "below":
-        assert "1 devices extracted below top" in detail
+        assert "1 devices extracted below top in leaf" in detail
+    if mode == "block":
+        assert detail == "2 devices after the deck combines parallel ones, 1 extracted in top and 1 in its blocks"
     if mode == "match":
         assert detail == "1 devices after the deck combines parallel ones, all extracted in top"
 
@@ -196,7 +200,7 @@ def test_turned_right_dummy_matches(tmp_path, rows, cols):
     floorplan, paths = compile_array(rows, cols, tmp_path / "views")
     match, detail, _ = kit_lvs.compare(paths[0], paths[1], floorplan.name, tmp_path / "run")
     assert match, detail
-    assert detail.endswith(f"all extracted in {floorplan.name}")
+    assert f"extracted in {floorplan.name} and 3 in its blocks" in detail
 
 
 def test_without_strap_edges_the_deck_misses(tmp_path, monkeypatch):

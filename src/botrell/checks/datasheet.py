@@ -23,8 +23,8 @@ TOLERANCE = {"hold_snm_mv": ("mV", 0.5), "read_snm_mv": ("mV", 0.5), "write_trip
              "wwtv_mv": ("mV", 0.5), "svnm_mv": ("mV", 0.5), "sinm_ua": ("%", 1.0), "leakage_pa": ("%", 1.0)}
 WIRING_PERCENT = 1.0
 
-SIZE_ROWS = ("grid (rows x columns)", "bitcells", "edge cells", "strap cells", "devices", "outline (um)", "area (um2)",
-             "bitcell share", "wiring capacitance", "wiring resistors")
+SIZE_ROWS = ("grid (rows x columns)", "bitcells", "edge cells", "strap cells", "periphery cells", "devices", "outline (um)",
+             "area (um2)", "bitcell share", "wiring capacitance", "wiring resistors")
 
 
 class SheetError(ValueError):
@@ -198,15 +198,18 @@ def compiled(views, name):
     if name not in body:
         raise SheetError(f"{spice_path} has no subcircuit {name}")
 
-    counts = {"bitcells": 0, "edge cells": 0, "strap cells": 0}
+    counts = {"bitcells": 0, "edge cells": 0, "strap cells": 0, "periphery cells": 0}
     grid, devices = set(), 0
     for statement in body[name]:
-        place = re.fullmatch(r"xr(\d+)c(\d+)", statement[0])
+        place = re.fullmatch(r"xr(\d+)([cp])(\d+)", statement[0])
         leaf_name = statement[-1]
         if not place or leaf_name not in body:
             raise SheetError(f"{spice_path}: {statement[0]} is not a placed leaf cell")
-        grid.add((int(place[1]), int(place[2])))
         devices += sum(1 for line in body[leaf_name] if MOS.fullmatch(call(line)[1]))
+        if place[2] == "p":
+            counts["periphery cells"] += 1
+            continue
+        grid.add((int(place[1]), int(place[3])))
         nets = dict(zip(ports[leaf_name], statement[1:-1]))
         if leaf_name == "brl_strap":
             counts["strap cells"] += 1
@@ -286,7 +289,7 @@ def size_fault(label, shown, figures, capacitance, resistors, doc, name):
         pair = figures["grid" if label.startswith("grid") else "outline"]
         offs = [same_printed(part, one) for part, one in zip(parts.groups(), pair)]
         return None if not any(offs) else f"the compiled array gives {pair[0]:g} x {pair[1]:g}"
-    if label in ("bitcells", "edge cells", "strap cells", "devices"):
+    if label in ("bitcells", "edge cells", "strap cells", "periphery cells", "devices"):
         documented = value(shown, doc, where)
         run = figures[label]
         return None if documented == run else f"the compiled array gives {run}"

@@ -19,6 +19,8 @@ MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 # flat mode names the top nets after the leaf cells' labels as well (BL,BL[0]), so its strict port check
 # fails, and at 32x32 its compare had not ended after 15 minutes
 SWITCHES = ["--run_mode=deep"]
+# blocks whose diffusion lies wholly inside them keep their devices in their own circuits at every size
+BLOCKS = ("brl_precharge", "brl_equaliser")
 LIMIT = 1800
 MESSAGES = 3
 
@@ -152,9 +154,9 @@ def lvs_summary(path):
 
 
 def extracted_devices(path, top):
-    """Devices of the extracted netlist: (in the top circuit, in any other circuit)."""
+    """Devices of the extracted netlist: (count in the top circuit, {other circuit: count})."""
     text = read_output(path, "extracted netlist")
-    inside, below, current = 0, 0, None
+    inside, below, current = 0, collections.Counter(), None
     for group in logical_lines(text):
         statement = words(group)
         if not statement or statement[0].startswith("*"):
@@ -170,10 +172,10 @@ def extracted_devices(path, top):
             if current == top:
                 inside += 1
             else:
-                below += 1
-    if inside + below == 0:
+                below[current] += 1
+    if inside + sum(below.values()) == 0:
         raise KitError(f"{path} holds no device")
-    return inside, below
+    return inside, dict(below)
 
 
 # run
@@ -205,11 +207,11 @@ def last_words(path):
     return lines[-1] if lines else "an empty log"
 
 
-def compare(gds, spice, top, folder, run=run_tool):
+def compare(gds, spice, top, folder, run=run_tool, blocks=BLOCKS):
     """The kit's deep LVS of one layout against its compiled netlist, in folder.
 
     Returns (match, what the database flags or the device census, converted calls). run(command, folder, step)
-    runs the kit runner and returns its exit code.
+    runs the kit runner and returns its exit code. Devices may be extracted below the top only in blocks.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -230,8 +232,14 @@ def compare(gds, spice, top, folder, run=run_tool):
     if not lvs_verdict(results / f"{top}.log"):
         return False, lvs_summary(results / f"{top}.lvsdb"), converted
     inside, below = extracted_devices(results / f"{top}_extracted.cir", top)
+    stray = {circuit: count for circuit, count in below.items() if circuit not in blocks}
+    if stray:
+        where = ", ".join(sorted(stray))
+        return (False, f"{sum(stray.values())} devices extracted below {top} in {where}, so the compare of the row "
+                       "cells is not device-flat", converted)
     if below:
-        return False, f"{below} devices extracted below {top}, so the compare is not device-flat", converted
+        return True, (f"{inside + sum(below.values())} devices after the deck combines parallel ones, {inside} "
+                      f"extracted in {top} and {sum(below.values())} in its blocks"), converted
     return True, f"{inside} devices after the deck combines parallel ones, all extracted in {top}", converted
 
 

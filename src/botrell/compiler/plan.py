@@ -12,7 +12,10 @@ from ..cells import ring
 from ..layout import DrawError, Pin
 
 CORE, DUMMY, STRAP = "brl_bitcell", "brl_dummy", "brl_strap"
-LEAF_CELLS = (CORE, DUMMY, STRAP)
+PRECHARGE, EQUALISER = "brl_precharge", "brl_equaliser"
+ROW_CELLS = (CORE, DUMMY, STRAP)
+PERIPHERY = (PRECHARGE, EQUALISER)       # left to right at the right end of the bitlines
+LEAF_CELLS = ROW_CELLS + PERIPHERY
 LEAST, MOST = 2, 32
 STRAP_PITCH = 8        # word lines between strap columns
 RING_WIDTH = ring.WIDTH
@@ -20,6 +23,7 @@ RING_GAP = 0.36        # grid to ring: M1.e from the edge cells' Metal1, 0.135 u
 RING_EDGE = 0.185      # ring to outline: half of pSD.b past the ring's pSD
 MARGIN = rules.snap(RING_EDGE + RING_WIDTH + RING_GAP)   # outline past the grid
 RAIL_WIDTH = 1.0       # Metal4 supply rails over the dummy grid rows
+WELL_GAP = rules.NW_B1  # the end strap's n-well (VDDC) to the periphery's (VDD)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,7 +39,9 @@ def ports(rows, cols):
     found = [Port(f"WL[{row}]", "INPUT", "SIGNAL", "word line") for row in range(rows)]
     found += [Port(f"BL[{col}]", "INOUT", "SIGNAL", "bitline") for col in range(cols)]
     found += [Port(f"BLB[{col}]", "INOUT", "SIGNAL", "complement bitline") for col in range(cols)]
-    found += [Port("VDDC", "INOUT", "POWER", "cell supply"), Port("VSS", "INOUT", "GROUND", "ground and substrate")]
+    found += [Port("PCH_B", "INPUT", "SIGNAL", "precharge and equalise, active low")]
+    found += [Port("VDDC", "INOUT", "POWER", "cell supply"), Port("VDD", "INOUT", "POWER", "supply of the periphery"),
+              Port("VSS", "INOUT", "GROUND", "ground and substrate")]
     return found
 
 
@@ -68,8 +74,9 @@ def bit_kinds(cols):
 
 @dataclasses.dataclass(frozen=True)
 class Place:
-    """One leaf cell of the grid. A flipped cell is mirrored about its own horizontal centre line, a turned one
-    about its vertical centre line."""
+    """One leaf cell of the grid or of the periphery column. A flipped cell is mirrored about its own horizontal
+    centre line, a turned one about its vertical centre line. A periphery cell's grid_col counts on past the
+    grid's last column."""
 
     name: str
     cell: str
@@ -94,6 +101,8 @@ class Plan:
     word_kinds: list     # grid columns
     column_x: list       # left edge of each grid column
     column_width: list
+    periphery_x: dict    # left edge of each periphery cell
+    periphery_width: dict
     places: list
     ports: list
     pins: list           # Pin in array coordinates, one or more a port
@@ -121,6 +130,19 @@ class Plan:
 
     def count(self, cell):
         return sum(1 for place in self.places if place.cell == cell)
+
+    @property
+    def grid_right(self):
+        return rules.snap(self.column_x[-1] + self.column_width[-1])
+
+    @property
+    def periphery_right(self):
+        last = PERIPHERY[-1]
+        return rules.snap(self.periphery_x[last] + self.periphery_width[last])
+
+    @property
+    def core_rows(self):
+        return [grid_row for grid_row, kind in enumerate(self.bit_kinds) if isinstance(kind, int)]
 
 
 def flipped(grid_row):
@@ -181,6 +203,9 @@ def plan(rows, cols, cells):
             raise DrawError(f"{name} is {cells[name].height:g} um high and {CORE} {height:g} um; row cells share one height")
     if abs(cells[DUMMY].width - cells[CORE].width) > 1e-9:
         raise DrawError(f"{DUMMY} must have the outline of {CORE}")
+    for name in PERIPHERY:
+        if abs(cells[name].height - height) > 1e-9:
+            raise DrawError(f"{name} is {cells[name].height:g} um high and a bit column {height:g} um")
 
     kinds_r, kinds_c = bit_kinds(cols), word_kinds(rows)
     column_x, column_width, x = [], [], MARGIN
@@ -188,6 +213,11 @@ def plan(rows, cols, cells):
         column_x.append(rules.snap(x))
         column_width.append(cells[leaf(kind)].width)
         x += cells[leaf(kind)].width
+    periphery_x = {}
+    x += WELL_GAP
+    for name in PERIPHERY:
+        periphery_x[name] = rules.snap(x)
+        x += cells[name].width
     width = rules.snap(x + MARGIN)
     total = rules.snap(2 * MARGIN + len(kinds_r) * height)
 
@@ -202,8 +232,15 @@ def plan(rows, cols, cells):
             places.append(Place(f"xr{grid_row}c{grid_col}", cell, grid_row, grid_col, column_x[grid_col],
                                 rules.snap(MARGIN + grid_row * height), flipped(grid_row), turned(kinds_c, grid_col), nets))
 
+        # periphery on the core bit columns only: a dummy bit column's BL is on VDDC and its BLB on VSS
+        if isinstance(bit_kind, int):
+            for k, name in enumerate(PERIPHERY):
+                nets = {"BL": bl, "BLB": blb, "PCH_B": "PCH_B", "VDD": "VDD"}
+                places.append(Place(f"xr{grid_row}p{k}", name, grid_row, len(kinds_c) + k, periphery_x[name],
+                                    rules.snap(MARGIN + grid_row * height), flipped(grid_row), False, nets))
+
     result = Plan(array_name(rows, cols), rows, cols, width, total, height, kinds_r, kinds_c, column_x, column_width,
-                  places, ports(rows, cols), [])
+                  periphery_x, {name: cells[name].width for name in PERIPHERY}, places, ports(rows, cols), [])
     result.pins = array_pins(result, cells)
     return result
 
@@ -224,8 +261,17 @@ def array_pins(floorplan, cells):
             _, y0, _, y1 = floorplan.row_box(pin_boxes(cells[CORE], port, rules.METAL2)[0], grid_row)
             pins.append(Pin(net, rules.METAL2, (0.0, y0, MARGIN, y1)))
 
-    for net, grid_row, use in (("VSS", 0, "GROUND"), ("VDDC", len(floorplan.bit_kinds) - 1, "POWER")):
+    # VSS stops at the grid, so that VDD can come up the periphery column on the same metal
+    for net, grid_row, use, end in (("VSS", 0, "GROUND", floorplan.grid_right),
+                                    ("VDDC", len(floorplan.bit_kinds) - 1, "POWER", floorplan.width)):
         middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
-        box = (0.0, rules.snap(middle - RAIL_WIDTH / 2), floorplan.width, rules.snap(middle + RAIL_WIDTH / 2))
+        box = (0.0, rules.snap(middle - RAIL_WIDTH / 2), end, rules.snap(middle + RAIL_WIDTH / 2))
         pins.append(Pin(net, rules.METAL4, box, use=use))
+
+    top = floorplan.row_y(floorplan.core_rows[-1] + 1)
+    pins.append(Pin("VDD", rules.METAL4, (floorplan.periphery_x[PERIPHERY[0]], 0.0, floorplan.periphery_right, top),
+                    use="POWER"))
+    x0, _, x1, _ = pin_boxes(cells[PERIPHERY[0]], "PCH_B", rules.METAL3)[0]
+    x = floorplan.periphery_x[PERIPHERY[0]]
+    pins.append(Pin("PCH_B", rules.METAL3, (rules.snap(x + x0), 0.0, rules.snap(x + x1), MARGIN), direction="INPUT"))
     return pins

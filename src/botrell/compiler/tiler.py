@@ -8,9 +8,11 @@ from .. import rules
 from ..cells.frame import LINE
 from ..cells.ring import ring
 from ..layout import pin, rect, square
-from .plan import CORE, RING_WIDTH, STRAP, pin_boxes
+from ..cells.periphery import centres
+from .plan import CORE, PERIPHERY, RING_WIDTH, STRAP, pin_boxes
 
 TIE_PAD = 0.36                 # Metal2 pad half length, M2 area and end caps
+VDD_VIAS = (-1.2, 0.0, 1.2)    # rows of Via3 onto a periphery cell's VDD line, from the bit column's middle
 
 
 def tile(floorplan, cells):
@@ -36,6 +38,7 @@ def tile(floorplan, cells):
     strap_edges(top, floorplan, references)
     tie_dummy_bitlines(top, floorplan, cells)
     supply_rails(top, floorplan, cells)
+    periphery(top, floorplan, cells)
     guard_ring(top, floorplan, cells)
 
     # pins: metal out to the edge first
@@ -68,7 +71,7 @@ def strap_edges(top, floorplan, references):
     """
     kinds = floorplan.word_kinds
     for (grid_row, grid_col), reference in references.items():
-        if kinds[grid_col] == "strap":
+        if grid_col >= len(kinds) or kinds[grid_col] == "strap":
             continue
         bottom = floorplan.row_y(grid_row)
         for side in (grid_col - 1, grid_col + 1):
@@ -97,7 +100,7 @@ def tie_dummy_bitlines(top, floorplan, cells):
 def supply_rails(top, floorplan, cells):
     """Metal4 rails over the dummy bit columns, VSS below and VDDC above, with Via3 onto every strap's own line."""
     for one in floorplan.pins:
-        if one.layer != rules.METAL4:
+        if one.layer != rules.METAL4 or one.name not in ("VSS", "VDDC"):
             continue
         x0, y0, x1, y1 = one.box
         rect(top, rules.METAL4, x0, y0, x1, y1)
@@ -109,6 +112,42 @@ def supply_rails(top, floorplan, cells):
             x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, one.name))
             for y in (middle - offset, middle + offset):
                 square(top, rules.VIA3, x, rules.snap(y), rules.V3_A)
+
+
+def periphery(top, floorplan, cells):
+    """Bitlines across the well gap, the VDD strap with Via3 onto every periphery cell, and the PCH_B lines joined
+    and brought down to their pin."""
+    first = PERIPHERY[0]
+    for grid_row in floorplan.core_rows:
+        for port in ("BL", "BLB"):
+            _, y0, _, y1 = floorplan.row_box(pin_boxes(cells[CORE], port, rules.METAL2)[0], grid_row)
+            rect(top, rules.METAL2, floorplan.grid_right, y0, floorplan.periphery_x[first], y1)
+
+    # vdd strap on Metal4
+    strap = next(one for one in floorplan.pins if one.name == "VDD")
+    rect(top, rules.METAL4, *strap.box)
+    for name in PERIPHERY:
+        x0, _, x1, _ = pin_boxes(cells[name], "VDD", rules.METAL3)[0]
+        left = floorplan.periphery_x[name]
+        xs = centres(left + x0 + rules.MN_C1, left + x1 - rules.MN_C1, rules.V3_A, rules.V3_B)
+        for grid_row in floorplan.core_rows:
+            middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
+            for x in xs:
+                for offset in VDD_VIAS:
+                    square(top, rules.VIA3, x, rules.snap(middle + offset), rules.V3_A)
+
+    # pch_b lines down through the lower dummy bit column, joined on Metal2
+    below, join = floorplan.row_y(floorplan.core_rows[0]), rules.snap(floorplan.row_y(0) + floorplan.row_height / 2)
+    centre = []
+    for name in PERIPHERY:
+        x0, _, x1, _ = pin_boxes(cells[name], "PCH_B", rules.METAL3)[0]
+        left = floorplan.periphery_x[name]
+        centre.append(rules.snap(left + (x0 + x1) / 2))
+        end = 0.0 if name == first else join - rules.V2_A / 2 - rules.MN_C1
+        rect(top, rules.METAL3, left + x0, end, left + x1, below)
+        square(top, rules.VIA2, centre[-1], join, rules.V2_A)
+    rect(top, rules.METAL2, min(centre) - rules.V2_A / 2 - rules.MN_C1, join - LINE / 2,
+         max(centre) + rules.V2_A / 2 + rules.MN_C1, join + LINE / 2)
 
 
 def guard_ring(top, floorplan, cells):
