@@ -7,6 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 RUN ?= cell bench of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
+COLUMN_RUN ?= column bench at tt of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 
 .PHONY: setup views test signoff check-datasheets pictures clean
 
@@ -49,10 +50,13 @@ $(VENV)/.plot: $(VENV)/.ready
 	$(PY) -m botrell.requirements pyproject.toml plot | $(PIP_RUN) $(PY) -m pip install --quiet -r /dev/stdin
 	touch $@
 
-# the cell plots read the cell bench's runs of the last make signoff
+# the cell plots and the read waveform come from the bench runs of the last make signoff
 pictures: views $(VENV)/.plot
 	$(PY) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 300
 	$(PY) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 350
 	$(PY) -m botrell.render $(OUT)/gds/brl_dummy.gds brl_dummy doc/dummy.png --width 300
+	$(PY) -m botrell.render $(OUT)/gds/brl_precharge.gds brl_precharge doc/precharge.png --width 300
+	$(PY) -m botrell.render $(OUT)/gds/brl_equaliser.gds brl_equaliser doc/equaliser.png --width 260
 	$(PY) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text
 	$(PY) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"
+	$(PY) -m botrell.characterize.waves $(OUT)/signoff/botrell/spec/column/tt doc/column_read.png --label "$(COLUMN_RUN)"
