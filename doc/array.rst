@@ -5,8 +5,9 @@ An array is a core of R x C ``brl_bitcell`` framed by edge cells and tap straps.
 along its row, so each grid row of the array holds one bit column and each grid column one word line. A dummy
 bit column lies below the core and one above it, and a dummy word line stands at each side, so no core cell
 lies on the array's edge. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth word
-line, unless the core ends there, because the outer strap then follows one dummy word line later. A VSS guard
-ring encloses the whole grid.
+line, unless the core ends there, because the outer strap then follows one dummy word line later. The
+periphery column (a precharge and an equaliser on each core bit column, ``doc/periphery.rst``) stands at the
+right end of the bitlines, and a VSS guard ring encloses the grid and the periphery.
 
 Grid row 0 (the lower dummy bit column) is upright and every odd grid row is flipped about its horizontal centre
 line, so neighbouring rows share their word-line contacts. Between two straps the cells alternate: the cell
@@ -18,8 +19,9 @@ share their bitline, VSS and VDDC contacts.
 
 ``brl_array8`` drawn from ``build/gds/brl_array8.gds`` by ``make pictures`` (``python -m botrell.render``,
 labels left out). The word lines run up the picture on Metal3, the bitlines across it on Metal2, and the
-Metal4 supply rails are the bands over the lower and upper dummy bit columns, and the guard ring is the band
-around the grid. The dashed outlines are the leaf cells' boundaries.
+Metal4 supply rails are the bands over the lower and upper dummy bit columns, the VDD strap is the Metal4 band
+over the periphery column at the right, and the guard ring is the band around them all. The dashed outlines are
+the leaf cells' boundaries.
 
 The compiler reads one floorplan, ``botrell.compiler.plan``, which holds the grid, the net of every leaf
 cell's port and the array's pins. The tiler, the netlister and the LEF writer take what they need from it,
@@ -30,7 +32,7 @@ plan's nets with what the drawing really joins.
 Part           Output                                           Module
 =============  ===============================================  ==================================
 plan           grid, nets of every leaf cell, ports and pins    ``botrell.compiler.plan``
-tiler          GDS with one reference a leaf cell               ``botrell.compiler.tiler``
+tiler          GDS with one reference a leaf or periphery cell  ``botrell.compiler.tiler``
 netlister      hierarchical SPICE, leaf schematics inside       ``botrell.compiler.netlist``
 LEF writer     LEF 5.8 macro, CLASS BLOCK                       ``botrell.lef.block_lef``
 =============  ===============================================  ==================================
@@ -64,10 +66,12 @@ Shape                          Purpose
 =============================  ==========================================================================
 dummy bitline ties (Via2)      in each dummy bit column, BL to every strap's VDDC Metal3 line and BLB to
                                its VSS Metal3 line
-VSS rail (Metal4, 1.0 um)      over the lower dummy bit column, with two Via3 on each strap column's VSS
-                               Metal3 line
-VDDC rail (Metal4, 1.0 um)     over the upper dummy bit column, with two Via3 on each strap column's VDDC
-                               Metal3 line
+VSS rail (Metal4, 1.0 um)      over the lower dummy bit column up to the grid's right edge, with two Via3
+                               on each strap column's VSS Metal3 line
+VDDC rail (Metal4, 1.0 um)     over the upper dummy bit column, full width, with two Via3 on each strap
+                               column's VDDC Metal3 line
+periphery shapes               bitline bridges across the well gap, the VDD strap (Metal4) and the PCH_B
+                               join and pin stub (``doc/periphery.rst``)
 strap edge Activ               each row cell's edge Activ that reaches into a strap beside it, drawn
                                again (see Kit LVS); the flattened layout does not change
 guard ring (Activ, pSD,        closed substrate tie around the grid, 1.0 um wide (see Guard ring)
@@ -80,16 +84,15 @@ pin shapes and labels          one a port, on the pin datatype of its metal
 PR boundary                    the outline
 =============================  ==========================================================================
 
-The outline is the grid plus a margin of 1.545 um on every side, which holds the edge cells' shared contacts
-and poly pads that reach up to 0.15 um past the grid, the word-line strips' ends, the guard ring and the pin
-stubs.
+The outline is the grid and the periphery column (1.8 um of well gap and 4.6 um of cells) plus a margin of
+1.545 um on every side, which holds the edge cells' shared contacts and poly pads that reach up to 0.15 um past
+the grid, the word-line strips' ends, the guard ring and the pin stubs.
 
 Ports
 -----
 
 The port names are defined once, in ``botrell.compiler.plan.ports``, and the netlister, the tiler and the LEF
-writer take them from there. Later blocks add the periphery and generator ports of the plan's array port table
-in the same place.
+writer take them from there. The generator will add its ports of the plan's array port table in the same place.
 
 ==============  =========  =======  =================================================================
 Port            Direction  Layer    Shape
@@ -97,12 +100,15 @@ Port            Direction  Layer    Shape
 WL[R-1:0]       input      Metal3   0.38 x 1.545 um at the lower edge, on word line i's strip
 BL[C-1:0]       inout      Metal2   1.545 x 0.20 um at the left edge, on bit column j's BL line
 BLB[C-1:0]      inout      Metal2   1.545 x 0.20 um at the left edge, on bit column j's BLB line
+PCH_B           input      Metal3   0.20 x 1.545 um at the lower edge, on the precharge's PCH_B line
 VDDC            supply     Metal4   1.0 um rail over the upper dummy bit column, full width
-VSS             ground     Metal4   1.0 um rail over the lower dummy bit column, full width
+VDD             supply     Metal4   4.6 um strap over the periphery column, from the lower edge to the last
+                                    core bit column
+VSS             ground     Metal4   1.0 um rail over the lower dummy bit column, up to the grid's right edge
 ==============  =========  =======  =================================================================
 
 The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines,
-VDDC and VSS. The LEF lists each metal outside the pins as an obstruction, so the pins are reached from the
+PCH_B, VDDC, VDD and VSS. The LEF lists each metal outside the pins as an obstruction, so the pins are reached from the
 outline's edge only. The guard ring's Metal1 carries a VSS label but is no pin; it is covered by the Metal1
 obstruction.
 
@@ -129,9 +135,9 @@ ties to VSS                2 a strap   below and above the grid, on each strap c
 The ring adds 1.045 um to the margin on every side: 127.2 um2 (20 %) to brl_array8 and 220.3 um2 (12 %) to
 brl_array16 (outlines of commit 0955af2 in Sizes, against those of commit 52f4bb0). The VSS Metal3 line of every
 strap column is carried down and up past the grid to the ring, so brl_array8 has four ties and brl_array16 six.
-The ring carries no array current, so its resistance is not budgeted. The periphery column and the generator go
-inside the ring, between the right strap column and the ring's right side. ``Plan.ring`` follows the outline, so
-when a later block widens the outline the ring moves with it.
+The ring carries no array current, so its resistance is not budgeted. The periphery column stands inside the
+ring, between the right strap column and the ring's right side, and the generator will stand there too.
+``Plan.ring`` follows the outline, so the periphery's 6.4 um moved the ring's right side with it.
 
 ``python -m botrell.checks.guard_ring GDS CELL [--net VSS] [--width 1.0]`` checks a block's ring. It passes
 when all of the following hold, and otherwise prints each failed condition with where it lies, in the cell's
@@ -219,7 +225,7 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit 0955af2, 2026-12-23, after ``make views``. After every
+Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``. After every
 sign-off run CI compares this table with the compiled views and the run's extraction (``make
 check-datasheets``); any difference in a size or count fails, and so does a wiring capacitance more than 1 %
 away.
@@ -231,18 +237,20 @@ grid (rows x columns)   10 x 12           18 x 21
 bitcells                64                256
 edge cells              36                68
 strap cells             20                54
-devices                 600               1944
-outline (um)            16.23 x 46.69     25.95 x 81.57
-area (um2)              757.8             2116.7
-bitcell share           39 %              55 %
-wiring capacitance      375.0 fF          1224.1 fF
-wiring resistors        6652              22015
+periphery cells         16                32
+devices                 624               1992
+outline (um)            22.63 x 46.69     32.35 x 81.57
+area (um2)              1056.6            2638.8
+bitcell share           28 %              44 %
+wiring capacitance      432.2 fF          1335.9 fF
+wiring resistors        6558              21007
 ======================  ================  ================
 
-The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. Before the guard
+The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. The periphery
+column adds 6.4 um to the width: 298.8 um2 (39 %) to brl_array8 and 522.1 um2 (25 %) to brl_array16 against
+commit 0955af2 (757.8 and 2116.7 um2), of which the 1.8 um well gap is 84.0 and 146.8 um2. Before the guard
 ring (commit 52f4bb0, 630.6 and 1896.4 um2) the arrays were 28 % and 30 % smaller than those of the tall cell
-(872.5 and 2715.9 um2). Against commit 52f4bb0 the ring and its ties add 5.6 and 10.6 fF of wiring and 891
-and 3084 resistors on VSS.
+(872.5 and 2715.9 um2).
 
 Sign-off
 --------
@@ -253,23 +261,25 @@ Run: as above.
 Check       brl_array8                                      brl_array16
 ==========  ==============================================  ==============================================
 drc         pass, no violation (main and extra decks)       pass, no violation
-lvs         pass, 600 devices and 26 ports, flattened       pass, 1944 devices and 50 ports, flattened
+lvs         pass, 624 devices and 28 ports, flattened       pass, 1992 devices and 52 ports, flattened
 pex         pass, parasitics = "rc"                         pass, parasitics = "rc"
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
-kit lvs     match, 589 devices, all in the top cell, 4.2 s  match, 1925 devices, all in the top cell, 6.3 s
-guard ring  pass, 1 um, 1056 contacts, on VSS                pass, 1 um, 1842 contacts, on VSS
+kit lvs     match, 589 devices in the top cell and 3 in     match, 1925 devices in the top cell and 3 in
+            the blocks, 4.0 s                               the blocks, 6.1 s
+guard ring  pass, 1 um, 1170 contacts, on VSS               pass, 1 um, 1956 contacts, on VSS
 ==========  ==============================================  ==============================================
 
 The kit lvs and guard ring rows are not part of ``signoff``: ``make test`` runs ``python -m
 botrell.checks.kit_lvs`` and ``python -m botrell.checks.guard_ring`` on both built arrays (kit lvs times and
-guard ring figures from one run of each check on the arrays built from commit 0955af2, on an 8-core machine).
+guard ring figures from one run of each check on the arrays built from commit fc21bc2, on an 8-core machine).
 The same ``signoff`` run caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc
 between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the
 bitcell and the strap.
 
-The arrays have no bench yet. The tvgen, column and pattern benches measure ``brl_array16`` once the periphery
-row and the generator are placed; until then their rows stand in ``signoff/pending``.
+The column and precharge benches run on the extracted ``brl_array16`` (``doc/periphery.rst``). The tvgen and
+pattern benches will follow with the generator and the pattern test; until then their rows stand in
+``signoff/pending``.
 
 Kit LVS
 -------
@@ -278,7 +288,7 @@ The specification asks for the arrays to be clean in the kit's KLayout DRC and L
 DRC deck, and its LVS is Magic and netgen on the flattened layout, so ``make test`` also runs the kit's own
 LVS deck (``run_lvs.py``, deep mode) on both arrays through ``python -m botrell.checks.kit_lvs GDS SPICE --out
 DIR``. The check fails when the deck reports a mismatch, when a device is extracted anywhere but in the array's
-top cell, when ``$PYTHON_EXE`` or the runner is missing, when the runner exits non-zero or runs past 30 minutes,
+top cell or in a periphery block (``brl_precharge``, ``brl_equaliser``), when ``$PYTHON_EXE`` or the runner is missing, when the runner exits non-zero or runs past 30 minutes,
 and when its log gives no verdict or both. It hands the deck a copy of the netlist with the kit device calls
 written as M elements (below).
 
@@ -299,76 +309,81 @@ The shapes repeat Activ that the row cell already draws, so the flattened layout
 (``tests/test_compiler.py::test_strap_edges_leave_the_flat_layout_unchanged`` XORs it against a tiling
 without them), and the wiring figures of ``signoff``'s extraction did not change.
 
-The compare is therefore device-flat: the deck extracts one circuit of all the array's devices and matches it
-against the netlist's, rather than one leaf of six devices placed many times. That costs run time that grows
+The compare is therefore device-flat for the row cells: the deck extracts one circuit of all their devices and
+matches it against the netlist's, rather than one leaf of six devices placed many times. The periphery blocks'
+diffusion lies wholly inside them, so the deck keeps their three devices in their own circuits at every size,
+and the compare matches those circuits once each. That costs run time that grows
 faster than the device count (3.9 s at 8x8, 6.6 s at 16x16, 31.6 s at 32x32 in the sweep below), and a fault
 inside a leaf is reported at each of its places in the array rather than once in the leaf. The other way, a
 bitcell whose diffusion stays inside its outline, would need its own contact regions at both side edges and
 the diffusion space between neighbours, about 0.5 um more on a cell 1.05 um long (a hand estimate from
 Act.b and the 0.30 um contact region). The deck combines parallel devices of the edge cells before the
-compare, so it reports fewer devices (589 and 1925) than the netlist holds (600 and 1944).
+compare, so it reports 589 and 1925 row-cell devices where the netlist holds 576 and 1896 of them, and three
+more in the periphery blocks, which the netlist places 24 and 48 times.
 
 ``tests/test_kit_lvs.py`` runs the deck on 2x2 and 9x9, whose right-end dummy is turned, and holds the match
-with every device in the top cell. The same test with the strap edges left out misses, and the check's own
-cases (a mismatch, a device below the top cell, a crash, a time-out, a log without a verdict, a missing runner
+with every row-cell device in the top cell and the three periphery devices in their blocks. The same test with
+the strap edges left out misses, and the check's own
+cases (a mismatch, a device below the top cell in a row cell, a device in a periphery block, which passes, a
+crash, a time-out, a log without a verdict, a missing runner
 or ``$PYTHON_EXE``) run on a stand-in runner.
 
 Size sweep
 ----------
 
 Run: ``python -m botrell.studies.sizes --out DIR --jobs 3 --sizes SIZES``, with DIR a folder outside the
-repository that was not kept, on commit ea66fb0 (the guard ring), 2026-12-23, with SIZES the study's default
+repository that was not kept, on commit a51c9d1 (the periphery column), 2026-12-23, with SIZES the study's default
 sizes followed by every other square from 3x3 to 31x31, three sizes side by side, one KLayout thread a tool run.
 The study compiles each size in a folder of its own, then runs the kit's DRC (``run_drc.py``, main and extra
 rule sets, LU.a and LU.b among them) and the kit's LVS (``run_lvs.py``, deep mode, strict ports, through the
 compare of ``botrell.checks.kit_lvs``) on it. These are the kit's KLayout decks, not the Magic and netgen flow
-of ``signoff``. Times are wall seconds on an 8-core machine that also ran the unit tests and one ``signoff`` run
-during part of the study. Compile times include the start of the Python interpreter. After the study, ``python
+of ``signoff``. Times are wall seconds on an 8-core machine that also ran two ngspice runs during the study. Compile times include the start of the Python interpreter. After the study, ``python
 -m botrell.checks.guard_ring`` passed on every size's GDS.
 
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS         LVS s
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
-2x2    24             96       203.9     0.4        clean       13.6   match       3.6
-3x5    49             210      369.0     0.3        clean       13.9   match       4.8
-4x12   112            504      771.5     0.3        clean       17.1   match       4.6
-12x4   102            504      636.2     0.3        clean       15.9   match       4.4
-8x8    120            600      757.8     0.4        clean       15.5   match       4.1
-9x9    154            726      949.5     0.3        clean       17.0   match       4.3
-16x16  378            1944     2116.7    0.3        clean       20.1   match       6.9
-17x31  759            3762     4162.2    0.3        clean       26.7   match       13.5
-32x32  1326           6936     6868.9    0.3        clean       39.7   match       36.4
-3x3    35             150      273.3     0.4        clean       14.3   match       3.6
-4x4    48             216      351.9     0.3        clean       13.8   match       3.7
-5x5    63             294      439.6     0.3        clean       15.6   match       4.2
-6x6    80             384      536.5     0.4        clean       15.6   match       4.4
-7x7    99             486      642.6     0.4        clean       14.8   match       3.8
-10x10  180            864      1088.8    0.4        clean       16.9   match       4.7
-11x11  208            1014     1237.2    0.4        clean       17.7   match       5.1
-12x12  238            1176     1394.8    0.3        clean       18.9   match       5.1
-13x13  270            1350     1561.6    0.4        clean       17.7   match       5.3
-14x14  304            1536     1737.5    0.4        clean       18.9   match       5.8
-15x15  340            1734     1922.5    0.3        clean       19.6   match       6.3
-17x17  437            2166     2433.5    0.3        clean       21.3   match       7.8
-18x18  480            2400     2651.8    0.4        clean       23.0   match       8.4
-19x19  525            2646     2879.3    0.4        clean       24.7   match       10.3
-20x20  572            2904     3115.8    0.3        clean       27.1   match       10.9
-21x21  621            3174     3361.6    0.4        clean       28.4   match       12.7
-22x22  672            3456     3616.5    0.3        clean       25.1   match       11.4
-23x23  725            3750     3880.6    0.3        clean       27.1   match       13.4
-24x24  780            4056     4153.8    0.4        clean       31.6   match       13.9
-25x25  864            4374     4595.6    0.5        clean       33.2   match       15.6
-26x26  924            4704     4892.9    0.3        clean       35.3   match       17.2
-27x27  986            5046     5199.3    0.5        clean       39.8   match       23.4
-28x28  1050           5400     5514.9    0.4        clean       41.5   match       28.8
-29x29  1116           5766     5839.7    0.5        clean       44.7   match       30.1
-30x30  1184           6144     6173.6    0.3        clean       36.9   match       28.8
-31x31  1254           6534     6516.6    0.4        clean       39.3   match       31.8
+2x2    28             102      335.3     0.3        clean       12.7   match       3.8
+3x5    59             225      584.1     0.3        clean       14.3   match       3.7
+4x12   136            540      1181.9    0.3        clean       18.3   match       4.4
+12x4   110            516      823.4     0.3        clean       17.2   match       4.5
+8x8    136            624      1056.6    0.3        clean       14.9   match       4.1
+9x9    172            753      1276.2    0.3        clean       15.9   match       4.1
+16x16  410            1992     2638.8    0.3        clean       26.2   match       9.1
+17x31  821            3855     5102.8    0.3        clean       29.2   match       13.1
+32x32  1390           7032     7837.4    0.5        clean       53.3   match       37.5
+3x3    41             159      432.6     0.3        clean       13.1   match       3.6
+4x4    56             228      539.1     0.3        clean       14.4   match       3.8
+5x5    73             309      654.7     0.4        clean       16.3   match       4.5
+6x6    92             402      779.5     0.3        clean       15.6   match       4.1
+7x7    113            507      913.5     0.3        clean       13.6   match       4.0
+10x10  200            894      1443.4    0.3        clean       17.8   match       4.2
+11x11  230            1047     1619.8    0.3        clean       19.2   match       4.4
+12x12  262            1212     1805.3    0.5        clean       20.7   match       4.8
+13x13  296            1389     1999.9    0.4        clean       23.9   match       6.4
+14x14  332            1578     2203.7    0.3        clean       25.5   match       6.5
+15x15  370            1779     2416.7    0.4        clean       26.3   match       6.6
+17x17  471            2217     2983.5    0.3        clean       29.5   match       8.3
+18x18  516            2454     3229.7    0.5        clean       30.1   match       9.3
+19x19  563            2703     3485.0    0.3        clean       26.1   match       9.5
+20x20  612            2964     3749.5    0.3        clean       28.7   match       9.9
+21x21  663            3237     4023.2    0.3        clean       30.4   match       12.2
+22x22  716            3522     4306.0    0.3        clean       27.8   match       11.9
+23x23  771            3819     4597.9    0.3        clean       28.9   match       13.7
+24x24  828            4128     4899.1    0.4        clean       31.8   match       14.9
+25x25  914            4449     5368.8    0.3        clean       34.7   match       16.4
+26x26  976            4782     5694.0    0.3        clean       35.4   match       18.4
+27x27  1040           5127     6028.3    0.3        clean       38.0   match       21.1
+28x28  1106           5484     6371.8    0.3        clean       39.4   match       25.3
+29x29  1174           5853     6724.5    0.5        clean       38.9   match       27.5
+30x30  1244           6234     7086.3    0.4        clean       51.1   match       29.8
+31x31  1316           6627     7457.3    0.5        clean       54.5   match       33.7
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 424 s of wall time. The runs on commits e010901 and 52f4bb0, before the ring, gave the
-same verdicts at every size, and 366 s on e010901. Every size is clean in the kit's DRC and
-matches in the kit's LVS with every device in the top cell. On commit 4269285, before the strap edges, the LVS
+The whole study took 454 s of wall time. The runs on commits ea66fb0 (the ring, 424 s), e010901 and 52f4bb0,
+before the periphery, gave the same verdicts at every size. Every size is clean in the kit's DRC and matches in
+the kit's LVS with every row-cell device in the top cell. The cells in grid include the periphery cells, two a
+core bit column. On commit 4269285, before the strap edges, the LVS
 missed at 2x2, 4x12, 8x8, 9x9 and 17x31, exactly the sizes whose right-end dummy word line is turned. The kit's
 deck was not run in flat mode, because in flat mode the leaf cells' labels join the names of the top-level
 nets (for example ``BL,BL[0]``) and the strict port check fails on names alone.

@@ -35,7 +35,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - high
      - The NMOS test switches precharge the bitlines to VT under TPCH with the PMOS precharge off; TPCH falls
        before the word line rises, so the bitlines float from VT during the read.
-     - The precharge cell and the tvgen bench on brl_array16, not built yet. C1 adds to this row.
+     - The PMOS precharge and equaliser are built and sit off under PCH_B high (``doc/periphery.rst``); the
+       NMOS test switches and the tvgen bench on brl_array16 are not built yet. C1 adds to this row.
      - open
    * - R2
      - An operating point of the array found every cell at q = qb; at ff_hot each such cell drew about 10 uA
@@ -240,10 +241,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Precharge and equaliser cells on the dummy bit columns, whose BL is tied to VDDC and BLB to VSS, would
        join VDD to VSS while PCH_B is low and pull VT by up to 278 mV.
      - high
-     - The periphery goes on the core bit columns only, with a filler on the dummy rows; the dummy bitlines
-       keep their ties in the straps and are no array pins.
-     - The periphery column, not built yet (``doc/array.rst``, Edge cells).
-     - open
+     - The periphery goes on the core bit columns only; the dummy bit columns get no periphery cell and no
+       filler, keep their ties in the straps and are no array pins (``doc/periphery.rst``, Place in the arrays).
+     - ``tests/test_compiler.py::test_periphery_on_every_core_bit_column`` (no periphery cell on a dummy bit
+       column, one of each on every core bit column); ``signoff`` lvs of both arrays.
+     - closed
    * - T4
      - A bitline of the turned array is about 9 fF (12 fF with the periphery), not the 30 fF of C1, so the 2 um
        test switch would leave 93 to 144 mV and leakage would drift the floating bitline by 1.15 to 1.5 mV/ns at
@@ -251,7 +253,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - high
      - The bitline-mode budget, the switch and the sample time are redone against the extracted bitline; a
        fixed load of about 20 fF a bitline in the periphery column is one way (split time stays near 50 ps).
-     - The periphery and the tvgen bench, not built yet; pending row ``plan:review:bitline_turn_off``.
+     - The bench ``bitline`` (``signoff/bitline.toml``) measured BL[15] of the extracted brl_array16 with its
+       periphery at 18.2 fF at tt, more than the 12 fF assumed; the same hand estimate scaled to 18.2 fF gives
+       a turn-off step of about 60 to 70 mV, still far over its budget. The test switches and the tvgen bench,
+       not built yet; pending row
+       ``plan:review:bitline_turn_off``.
      - open
    * - T5
      - The fault predictions of the plan no longer held for the first sizes (narrowed pull-down caught at one
@@ -297,8 +303,10 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - low
      - The periphery column goes at the right end of the bitlines and VT runs on Metal3 along the column. The
        generator was first put at the upper end beside the Metal4 VDDC rail; D1 moves it to the lower end.
-     - The periphery and the generator's placement, not built yet.
-     - open
+     - The periphery column stands at the right end, 1.8 um from the end strap (``doc/periphery.rst``):
+       ``signoff`` drc of both arrays and ``tests/test_compiler.py::test_periphery_well_clears_the_strap_well``.
+       VT on Metal3 and the generator's placement, not built yet.
+     - closed for the periphery, open for VT
    * - T11
      - Lines of the plan contradict the change (a thin cell "is not used", the sizing table, a 30 fF bitline,
        the periphery row).
@@ -337,9 +345,10 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - The windows are fixed first, from flip points taken with a testbench switch that opens without residue,
        at the bare bitline and with 40 fF more. The switch is then designed for the fixed taps, and the
        precharge is sized for up to 40 fF more on each bitline.
-     - The generator pre-study (issue 23), the test switches (issue 24) and the precharge (issue 22), not built
-       yet; pending rows ``plan:review:supply_window_held`` and ``botrell:spec:split_time``.
-     - open
+     - The precharge is sized for 40 fF more on each bitline: the ``precharge`` bench and its goal of 1 ns at
+       every corner (``doc/periphery.rst``). The generator pre-study (issue 23) and the test switches (issue
+       24), not built yet; pending row ``plan:review:supply_window_held``.
+     - closed for the precharge, open for the windows and the switch
    * - D4
      - ``signoff`` probes only nets labelled in the top cell under a layout fault, so a tvgen deck that sets and
        reads q and qb of 324 cells cannot run in the opened-ladder-tap copy, and that fault could never be

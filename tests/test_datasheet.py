@@ -245,11 +245,11 @@ def test_grown_array_fails(tmp_path, views):
     ("periphery cells", 1, "15", True), ("periphery cells", 2, "33", True),
     ("outline (um)", 1, "22.63 x 46.70", True), ("outline (um)", 2, "32.35 x 81.56", True),
     ("grid (rows x columns)", 1, "12 x 10", True), ("area (um2)", 1, "1056.7", True), ("bitcell share", 2, "43 %", True),
-    ("wiring capacitance", 1, "378.8 fF", True), ("wiring capacitance", 1, "371.2 fF", True),
-    ("wiring capacitance", 1, "378.7 fF", False), ("wiring resistors", 2, "22014", True),
+    ("wiring capacitance", 1, "436.6 fF", True), ("wiring capacitance", 1, "427.8 fF", True),
+    ("wiring capacitance", 1, "436.5 fF", False), ("wiring resistors", 2, "21006", True),
 ])
 def test_size_just_off_is_caught(tmp_path, views, label, column, shown, caught):
-    run = fake_run(tmp_path / "run", {"brl_array8": 375.0, "brl_array16": 1224.1}, {"brl_array8": 6652, "brl_array16": 22015})
+    run = fake_run(tmp_path / "run", {"brl_array8": 432.2, "brl_array16": 1335.9}, {"brl_array8": 6558, "brl_array16": 21007})
     doc = tmp_path / "array.rst"
     text = (ROOT / "doc" / "array.rst").read_text()
     table = sizes_table(ROOT / "doc" / "array.rst")

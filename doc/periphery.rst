@@ -1,0 +1,245 @@
+Periphery column
+================
+
+The periphery column stands at the right end of the bitlines, inside the guard ring. Each core bit column
+ends in one ``brl_precharge`` and one ``brl_equaliser``, drawn on the bit column's pitch (4.36 um) so that
+they continue its BL and BLB lines. While PCH_B is low both bitlines of every column are pulled to VDD and
+joined. PCH_B goes high before a word line rises, and the bitlines then float for the read or are driven by
+the write drivers outside the array. The test switches from VT (``brl_vtswitch``) will join the column with
+the generator's bitline mode.
+
+Ports
+-----
+
+Both cells have the same ports, with the same shapes at the same places.
+
+======  =========  =======  ==============================================================================
+Port    Direction  Layer    Shape and function
+======  =========  =======  ==============================================================================
+BL      inout      Metal2   line across the cell at 0.42 um, on the bitcell's BL line; bitline
+BLB     inout      Metal2   line across the cell at 3.94 um, on the bitcell's BLB line; complement bitline
+PCH_B   input      Metal3   0.20 um line up the whole cell; precharge and equalise, active low
+VDD     supply     Metal3   wide line up the whole cell; supply of the devices and the n-well
+======  =========  =======  ==============================================================================
+
+The subcircuits take the ports in the order BL, BLB, PCH_B, VDD (``cells/brl_precharge.spice`` and
+``cells/brl_equaliser.spice``). Both are blocks: their LEF is CLASS BLOCK without a site, the n-well covers
+the whole cell and is tied to VDD inside it, and neither holds an n-channel device or a substrate tie.
+
+Devices
+-------
+
+==============  ==========  ============  ======  ======  ====================  ======
+Cell            Device      Model         W (um)  L (um)  Drain, gate, source   Body
+==============  ==========  ============  ======  ======  ====================  ======
+brl_precharge   xpch_bl     sg13_lv_pmos  1.5     0.13    BL, PCH_B, VDD        VDD
+brl_precharge   xpch_blb    sg13_lv_pmos  1.5     0.13    BLB, PCH_B, VDD       VDD
+brl_equaliser   xeq         sg13_lv_pmos  1.0     0.13    BL, PCH_B, BLB        VDD
+==============  ==========  ============  ======  ======  ====================  ======
+
+The widths are the generators' defaults, ``precharge(width=1.5)`` and ``equaliser(width=1.0)``, and were
+chosen by the precharge bench below. The precharge takes 0.5 to 3.0 um and the equaliser 0.3 to 3.0 um; the
+least precharge width is the one whose n-well tie, drawn across the device's width, still meets the Activ
+area rule. Both generators take the row frame of the bitcell beside the column, so a planted fault that
+changes the bitcell's height changes the periphery's with it.
+
+Layout
+------
+
+.. image:: precharge.png
+   :width: 28%
+
+.. image:: equaliser.png
+   :width: 24%
+
+``brl_precharge`` (2.55 x 4.36 um) and ``brl_equaliser`` (2.05 x 4.36 um), drawn from ``build/gds`` by ``make
+pictures``.
+
+Each device's gate runs across the cell, so its width lies along the bitline and its source and drain
+contacts form rows. The precharge holds the BL device in the lower part of the cell and the BLB device, turned
+by 180 degrees, in the upper part: the drain row of each lies next to its bitline and reaches it with Via1,
+and the source row sits between the gate and the n-well tie in the middle of the cell. The source rows and
+the tie go up to the VDD line through Via1, a Metal2 strip and Via2. The equaliser's device lies in the middle
+of the cell, with a Metal1 riser from each contact row to its own bitline on the left and a single-contact
+n-well tie below it. In both cells the gates end in a poly contact at the right, which goes up to the PCH_B
+line through Via1 and Via2.
+
+The n-well and the Metal3 lines reach every edge, so cells that abut, side by side or in the flipped row above,
+share one n-well and one VDD and one PCH_B line. pSD keeps 0.16 um (half of pSD.b) from the side edges, and
+the Activ keeps 0.46 um, so that pSD still encloses each gate by 0.30 um (pSD.i). Both cells are clean in the
+kit's DRC deck on their own, and at widths of 0.5, 0.64, 0.9, 1.5 and 3.0 um (precharge) and 0.3, 0.5, 1.0 and
+3.0 um (equaliser) in three row frames (the nominal one, that of an even 0.30 um cell and that of a cell with a
+1.0 um pull-up). That was run once with ``run_drc.py`` on a layout that holds all 27 variants, which was not
+kept, and is not part of CI.
+
+Place in the arrays
+-------------------
+
+The compiler places the precharge and then the equaliser at the right end of every core bit column, flipped
+with their grid row. The column starts 1.8 um to the right of the end strap column, because the strap's
+n-well is on VDDC and the periphery's on VDD, and two n-wells of different nets need 1.8 um of p-well between
+them (NW.b1). The tiler carries BL and BLB across that gap on Metal2. The gap is left free for
+``brl_vtswitch``, whose test switches are n-channel devices that can stand in p-well there.
+
+The two dummy bit columns get no periphery cell. Their bitlines are tied to VDDC (BL) and VSS (BLB) in every
+strap, so a precharge there would join VDD to VSS while PCH_B is low, and in cell-supply mode would pull VT
+through the VDDC tie (review row T3). They keep their ties as before, and they are no array pins.
+
+====================  ==========================================================================================
+Shape                 Purpose
+====================  ==========================================================================================
+bitline bridges       BL and BLB of each core bit column on Metal2 across the 1.8 um well gap
+VDD strap (Metal4)    4.6 um wide over the whole periphery column, from the array's lower edge to the top of the
+                      last core bit column, with 21 Via3 in each core bit column onto the cells' VDD lines; it is
+                      the VDD pin
+PCH_B join            both cells' PCH_B lines carried down through the lower dummy bit column and joined by a
+                      Metal2 bar with a Via2 at each end; the precharge's line goes on to the lower edge, where it
+                      is the PCH_B pin
+VSS rail              now ends at the grid's right edge, 1.8 um short of the VDD strap
+====================  ==========================================================================================
+
+The periphery widens each array by 6.4 um (1.8 um gap, 2.55 um precharge, 2.05 um equaliser): 298.8 um2 on
+``brl_array8`` and 522.1 um2 on ``brl_array16`` (``doc/array.rst``, Sizes).
+
+Precharge
+---------
+
+The precharge must bring a bitline from 0 V to within 10 mV of VDD within 1 ns on the extracted 16x16 array,
+with 40 fF more on each bitline, which the test-switch cell may add. The precharge bench
+(``benches/precharge.sp``, bench ``precharge`` on ``brl_array16``) measures exactly that, at every corner:
+
+- every word line is held low, and a 40 fF capacitor stands on each bitline pin, at the end of the bitline
+  far from the precharge;
+- testbench drivers (switches of 100 ohm) hold every BL at 0 V and every BLB at VDD, and open as PCH_B falls;
+- the figure is the time from PCH_B's 50 % point to the moment the last of the 16 BL lines reaches VDD - 10
+  mV;
+- the same follows with every BLB at 0 V, and ``precharge_ns`` is the larger of the two.
+
+So all 16 columns draw their precharge current from the VDD strap at once, as after a write of a whole word.
+The ``[[goal]]`` of ``signoff/botrell.toml`` holds ``precharge.precharge_ns`` at 1 ns or less at every corner.
+A bitline that never comes within 10 mV leaves its measure failed, and the run is void.
+
+Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``. Times are ngspice's elapsed seconds of
+each corner's run, on an 8-core machine on which ``signoff`` ran several corners side by side.
+
+=========  ================  ================  ================  ======
+Corner     all BL (ns)       all BLB (ns)      precharge_ns      Run s
+=========  ================  ================  ================  ======
+tt         0.396             0.401             0.401             116
+ss_cold    0.435             0.441             0.441             120
+ss_hot     0.503             0.509             0.509             111
+ff_cold    0.297             0.300             0.300             112
+ff_hot     0.332             0.337             0.337             107
+=========  ================  ================  ================  ======
+
+The worst is 0.509 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.441 ns. With a 10
+ps step limit the ss_cold figure is 0.442 ns. Before the layout, a schematic sweep of the same devices on 50
+fF lumped loads with ideal supplies and gate drive (run in a scratch folder, not kept) gave 0.386 ns at ss_cold
+for a 1.5 um precharge and a 1.0 um equaliser, 0.55 ns for a 1.0 um precharge; the extracted array is 14 %
+slower, through the bitlines' and the VDD strap's resistance and the PCH_B line. A wider precharge would also
+leak more into a floating bitline in the generator's bitline mode (11.6 nA for each um of width at ff_hot with
+VT at 262.5 mV, from the same sweep), which is why 1.5 um was taken and not more.
+
+Column bench
+------------
+
+``benches/column.sp`` (bench ``column`` on ``brl_array16``) measures the split time of the specification on
+the extracted array. Word line 15 is the one farthest from the bitline pins and bit column 15 the one farthest
+from the word-line pins, so the cell at their crossing is the last reached by both. The bench writes a 1 into
+the cells of word lines 0 to 14 at once and a 0 into the cell under test, through the bitline pins; it
+precharges, releases PCH_B, and raises word line 15. The split time runs from the word line's 50 % point at
+its pin to 100 mV between BL[15] and BLB[15] at their pins, in the sense of the value read. The same is then
+done with all values inverted, and ``split_time_ns`` is the larger of the two. The cell under test thus reads
+against the leakage of 15 cells that hold the opposite value.
+
+The word-line, precharge and write drivers are parts of the testbench (sources with 50 ps edges and switches
+of 100 ohm); the array holds no ideal element. The transient starts from an operating point with VDD up and
+VDDC at 0 V, and VDDC ramps up in the first 0.1 ns, because an operating point with the cells powered finds
+its 324 unset cells at q = qb (review row R2); the first writes set every cell. The decks select ngspice's KLU
+solver (``.options klu``): with the default sparse solver the first steps of the extracted array had not
+finished after 12 minutes, and KLU runs a corner of the column bench in about 4. A read that never reaches 100 mV of split, or a word line that never rises, leaves a measure failed
+and the run void, never a zero. ``tests/cases/column_wordline_low.patch`` holds word line 15 low, and
+``tests/test_benches.py`` runs the patched deck through ``signoff sim`` on the schematic and requires it to fail
+with no split time printed, next to the unpatched deck, which must print one.
+
+The transient runs with a 50 ps step limit. At tt a 10 ps limit gave 34.2 ps against 33.1 ps and took 9.3
+minutes against 4.2; that pair was run on the deck before its start changed from a supply ramp without an
+operating point to the present one, and at 50 ps both starts gave 33.1 ps at tt and 39.3 ps at ss_cold.
+
+Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``.
+
+=========  ====================  ====================  ===============  ======
+Corner     read of a 0 (ns)      read of a 1 (ns)      split_time_ns    Run s
+=========  ====================  ====================  ===============  ======
+tt         0.0331                0.0324                0.0331           258
+ss_cold    0.0393                0.0383                0.0393           256
+ss_hot     0.0406                0.0397                0.0406           256
+ff_cold    0.0285                0.0280                0.0285           256
+ff_hot     0.0292                0.0289                0.0292           255
+=========  ====================  ====================  ===============  ======
+
+The worst split time is 40.6 ps at ss_hot, against the specification's 2 ns. A 0 reads slightly slower than a
+1 at every corner, by 0.3 to 1.0 ps.
+
+.. image:: column_read.png
+   :width: 70%
+
+The read of a 0 at tt, drawn by ``make pictures`` (``python -m botrell.characterize.waves``), which runs the
+deck of the sign-off run again with the four nodes written out. The corners of the BL curve are the simulator's points at
+the 50 ps step limit. As PCH_B rises, both bitlines step up to about 80 mV above VDD (read off the plot): the
+charge of the precharge and equaliser channels and their gate overlap go into the floating bitlines. The step
+is the same on BL and BLB, so it does not disturb the split, and it only forward-biases the precharge drains
+against their VDD well by that much. In the generator's bitline mode PCH_B stays high, so the step does not
+arise there.
+
+Hand check at tt
+----------------
+
+The bench ``bitline`` (``benches/bitline.sp``, run alone by ``signoff sim signoff/bitline.toml bitline --corner
+tt`` on commit 6991aa5, not part of the sign-off) measures the two figures that the hand check needs on the
+same extracted array. It draws 20 uA out of the precharged BL[15] with every word line low and times its fall
+from VDD - 20 mV to VDD - 120 mV, and it holds BL[15] at VDD through a 1 ohm switch with word line 15 high and
+the cell under test at q = 0.
+
+===============================================  ============
+Figure                                           tt
+===============================================  ============
+capacitance of BL[15]                            18.2 fF
+of it wiring in the extraction                   13.1 fF
+read current of the cell, bitlines at VDD        82.3 uA
+C x 100 mV / I, word line as a step              22.1 ps
+the same with the word line's 50 ps edge         32 to 37 ps
+simulated split time (column bench)              33.1 ps
+===============================================  ============
+
+The wiring is the sum of the capacitors on the pieces of BL[15] in ``signoff``'s extracted netlist, 6.8 fF of
+it to nets other than VSS. The rest are the drain junctions of the 20 devices on the line (16 pass gates, the
+two edge dummies', the precharge and the equaliser). The plan expected about 12 fF with the periphery. The read
+current agrees with the review's 82.6 uA for the extracted cell.
+
+C x 100 mV / I holds for a word line that steps to VDD. The bench's word line rises over 50 ps at its pin, and
+its delay to bit column 15 is below 1 ps (about 20 ohm of Metal3 into about 20 fF), so at the 50 % point the
+cell current still has 25 ps of rise ahead. Taking the threshold near 0.45 V and a current that grows
+between linearly and as the square of the overdrive, the current averages 0.60 to 0.41 of its full value
+over that half edge. Of the 1.82 fC that 100 mV of split needs, 1.23 to 0.85 fC then flow during the edge
+and the rest at full current in 7.1 to 11.8 ps more, which gives 32 to 37 ps from the 50 % point against 33.1
+ps simulated. A factor of 2 in C or I, or a time taken from the wrong edge (the word line's fall or PCH_B),
+would fall far outside that range.
+
+Sign-off
+--------
+
+Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``.
+
+=====  ===============================================  ===============================================
+Check  brl_precharge                                    brl_equaliser
+=====  ===============================================  ===============================================
+drc    pass, no violation                               pass, no violation
+lvs    pass, 2 devices and 4 ports                      pass, 1 device and 4 ports
+pex    pass, 3.17 fF of wiring                          pass, 2.66 fF of wiring
+lef    pass (size 2.55 x 4.36 um, 4 pins, cover)        pass (size 2.05 x 4.36 um, 4 pins, cover)
+=====  ===============================================  ===============================================
+
+Both cells are listed in ``signoff/botrell.toml`` as blocks (``row = false``), with their LEF under
+``[[rebuilt]]``. The split-time row and the project's precharge row stand off the pending list; the three
+faults of the sign-off were caught in the same run.
