@@ -1,6 +1,7 @@
 """Drawing helpers shared by the cell generators: rectangles on the grid, contacts, pins and GDS output."""
 
 import dataclasses
+import math
 import os
 import tempfile
 from pathlib import Path
@@ -45,6 +46,18 @@ def grid(value):
     if abs(snapped - value) > 1e-6:
         raise DrawError(f"{value:.6g} um is off the {rules.GRID} um grid")
     return snapped
+
+
+def centres(start, stop, size, space):
+    """Centres of the most squares of size whose edges fit in [start, stop] at the least pitch, centred there;
+    none when not one fits."""
+    pitch = size + space
+    count = math.floor(round((stop - start + space) / pitch, 6))
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    first = grid(math.floor(round((start + (stop - start - span) / 2) / rules.GRID, 6)) * rules.GRID) + size / 2
+    return [rules.snap(first + n * pitch) for n in range(count)]
 
 
 def rect(cell, layer, x0, y0, x1, y1):

@@ -5,7 +5,7 @@ import gdstk
 from .. import rules
 from ..layout import Drawn, rect, square
 from .frame import CONTACT_REGION, HALF_CONT
-from .periphery import (ACTIV_LEFT, IMPLANT_INSET, GATE_REACH, GATE_STEP, EDGE, VIA_ROW, contact_row, device_width, frame_lines, gate,
+from .periphery import (GATE_STEP, IMPLANT_INSET, VIA_ROW, columns, contact_row, device_width, frame_lines, gate,
                         row_frame, tie_point, via_stack)
 
 NAME = "brl_equaliser"
@@ -19,10 +19,7 @@ def equaliser(width=1.0, rows=None):
     height, bitline = row_frame(rows)
     cell = gdstk.Cell(NAME)
 
-    x0 = ACTIV_LEFT
-    x1 = rules.snap(x0 + width)
-    x_gate = rules.snap(x1 + GATE_REACH)
-    size = rules.snap(x_gate + EDGE)
+    x0, x1, x_gate, size = columns(width)
     middle = rules.snap(height / 2)
     lower, upper = rules.snap(middle - GATE_STEP), rules.snap(middle + GATE_STEP)
 

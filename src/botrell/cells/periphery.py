@@ -4,7 +4,7 @@ an n-well over the whole cell tied to VDD, and VDD and PCH_B lines up the column
 import math
 
 from .. import rules
-from ..layout import DrawError, check_size, grid, pin, rect, square
+from ..layout import DrawError, centres, check_size, pin, rect, square
 from .bitcell import bitcell
 from .frame import CONTACT_REGION, HALF_CONT, HALF_GATE, LINE, step
 from .ring import contact_centres
@@ -36,15 +36,20 @@ def via_span(left, right, height=VIA_ROW):
     return rules.snap(middle - half), rules.snap(middle + half)
 
 
-def centres(start, stop, size, space):
-    """Centres of the most squares of size whose edges fit in [start, stop] at the least pitch, centred there."""
-    pitch = size + space
-    count = math.floor(round((stop - start + space) / pitch, 6))
-    if count < 1:
+def cuts(start, stop, size, space):
+    """The centres of layout.centres, of which there must be one at least."""
+    found = centres(start, stop, size, space)
+    if not found:
         raise DrawError(f"no {size:g} um cut fits between {start:g} and {stop:g} um")
-    span = count * size + (count - 1) * space
-    first = grid(math.floor(round((start + (stop - start - span) / 2) / rules.GRID, 6)) * rules.GRID) + size / 2
-    return [rules.snap(first + n * pitch) for n in range(count)]
+    return found
+
+
+def columns(width):
+    """x of a device's Activ edges, of its gate contact and of the cell's right edge."""
+    x0 = ACTIV_LEFT
+    x1 = rules.snap(x0 + width)
+    x_gate = rules.snap(x1 + GATE_REACH)
+    return x0, x1, x_gate, rules.snap(x_gate + EDGE)
 
 
 def device_width(name, value, least=CONTACT_REGION):
@@ -69,7 +74,7 @@ def contact_row(cell, x0, x1, y, vias=True):
     box = rect(cell, rules.METAL1, left, y - half, right, y + half)
     found = []
     if vias:
-        found = centres(left + rules.V1_C1, right - rules.V1_C1, rules.V1_A, rules.V1_B)
+        found = cuts(left + rules.V1_C1, right - rules.V1_C1, rules.V1_A, rules.V1_B)
         for x in found:
             square(cell, rules.VIA1, x, y, rules.V1_A)
     return box, found

@@ -5,8 +5,8 @@ import gdstk
 from .. import rules
 from ..layout import Drawn, rect, square
 from .frame import CONTACT_REGION
-from .periphery import (ACTIV_LEFT, IMPLANT_INSET, GATE_REACH, GATE_STEP, EDGE, VIA_ROW, centres, contact_row, device_width, frame_lines,
-                        gate, row_frame, supply_stack, via_span, via_stack, well_tie)
+from .periphery import (GATE_STEP, IMPLANT_INSET, VIA_ROW, columns, contact_row, cuts, device_width, frame_lines, gate,
+                        row_frame, supply_stack, via_span, via_stack, well_tie)
 
 NAME = "brl_precharge"
 LEAST = 0.5         # the n-well tie across the device's width meets the Activ area (Act.d)
@@ -19,10 +19,7 @@ def precharge(width=1.5, rows=None):
     height, bitline = row_frame(rows)
     cell = gdstk.Cell(NAME)
 
-    x0 = ACTIV_LEFT
-    x1 = rules.snap(x0 + width)
-    x_gate = rules.snap(x1 + GATE_REACH)
-    size = rules.snap(x_gate + EDGE)
+    x0, x1, x_gate, size = columns(width)
 
     # drain, gate and source rows, bottom up
     drain = rules.snap(rules.NW_C + CONTACT_REGION / 2)
@@ -43,7 +40,7 @@ def precharge(width=1.5, rows=None):
         low, high = sorted((y_of(bitline - rules.V1_A / 2 - rules.V1_C), y_of(drain + CONTACT_REGION / 2 - rules.CNT_C)))
         left, right = via_span(box[0], box[2], high - low)
         rect(cell, rules.METAL1, left, low, right, high)
-        for x in centres(left + rules.V1_C1, right - rules.V1_C1, rules.V1_A, rules.V1_B):
+        for x in cuts(left + rules.V1_C1, right - rules.V1_C1, rules.V1_A, rules.V1_B):
             square(cell, rules.VIA1, x, y_of(bitline), rules.V1_A)
 
         # source to VDD

@@ -4,27 +4,20 @@ The ring is no cell of its own. A cell that holds only a substrate tie would be 
 without a schematic, and each block's ring has its own size anyway.
 """
 
-import math
 import re
 
 import gdstk
 
 from .. import rules
-from ..layout import DrawError, grid, rect, square
+from ..layout import DrawError, centres, grid, rect, square
 from .frame import CONTACT_REGION
 
 WIDTH = 1.0
-PITCH = rules.CNT_A + rules.CNT_B
 
 
 def contact_centres(start, stop):
     """Centres of the most contacts whose edges fit in [start, stop] at the least pitch, centred there."""
-    count = math.floor(round((stop - start + rules.CNT_B) / PITCH, 6))
-    if count < 1:
-        return []
-    span = count * rules.CNT_A + (count - 1) * rules.CNT_B
-    first = grid(math.floor(round((start + (stop - start - span) / 2) / rules.GRID, 6)) * rules.GRID) + rules.CNT_A / 2
-    return [rules.snap(first + n * PITCH) for n in range(count)]
+    return centres(start, stop, rules.CNT_A, rules.CNT_B)
 
 
 def sides(box, width):

@@ -8,7 +8,7 @@ from .. import rules
 from ..cells.frame import LINE
 from ..cells.ring import ring
 from ..layout import pin, rect, square
-from ..cells.periphery import centres
+from ..cells.periphery import cuts
 from .plan import CORE, PERIPHERY, RING_WIDTH, STRAP, pin_boxes
 
 TIE_PAD = 0.36                 # Metal2 pad half length, M2 area and end caps
@@ -129,7 +129,7 @@ def periphery(top, floorplan, cells):
     for name in PERIPHERY:
         x0, _, x1, _ = pin_boxes(cells[name], "VDD", rules.METAL3)[0]
         left = floorplan.periphery_x[name]
-        xs = centres(left + x0 + rules.MN_C1, left + x1 - rules.MN_C1, rules.V3_A, rules.V3_B)
+        xs = cuts(left + x0 + rules.MN_C1, left + x1 - rules.MN_C1, rules.V3_A, rules.V3_B)
         for grid_row in floorplan.core_rows:
             middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
             for x in xs:
