@@ -157,7 +157,9 @@ of 100 ohm); the array holds no ideal element. The transient starts from an oper
 VDDC at 0 V, and VDDC ramps up in the first 0.1 ns, because an operating point with the cells powered finds
 its 324 unset cells at q = qb (review row R2); the first writes set every cell. The decks select ngspice's KLU
 solver (``.options klu``): with the default sparse solver the first steps of the extracted array had not
-finished after 12 minutes, and KLU runs a corner of the column bench in about 4. A read that never reaches 100 mV of split, or a word line that never rises, leaves a measure failed
+finished after 12 minutes, and KLU runs a corner of the column bench in about 4. On the schematic array, where both
+solvers finish, the column bench gives 17.0 ps at tt with either (``signoff sim ... --schematic``, the deck with
+and without the KLU line, run once and not kept). A read that never reaches 100 mV of split, or a word line that never rises, leaves a measure failed
 and the run void, never a zero. ``tests/cases/column_wordline_low.patch`` holds word line 15 low, and
 ``tests/test_benches.py`` runs the patched deck through ``signoff sim`` on the schematic and requires it to fail
 with no split time printed, next to the unpatched deck, which must print one.
