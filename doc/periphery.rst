@@ -214,8 +214,8 @@ the same with the word line's 50 ps edge         32 to 37 ps
 simulated split time (column bench)              33.1 ps
 ===============================================  ============
 
-The wiring is the sum of the capacitors on the pieces of BL[15] in ``signoff``'s extracted netlist, 6.8 fF of
-it to nets other than VSS. The rest are the drain junctions of the 20 devices on the line (16 pass gates, the
+The wiring is the sum of the capacitors on the pieces of BL[15] in the extracted netlist of the sign-off run
+on commit fc21bc2 (``build/signoff/botrell/netlists/brl_array16.spice``), 6.8 fF of it to nets other than VSS. The rest are the drain junctions of the 20 devices on the line (16 pass gates, the
 two edge dummies', the precharge and the equaliser). The plan expected about 12 fF with the periphery. The read
 current agrees with the review's 82.6 uA for the extracted cell.
 
