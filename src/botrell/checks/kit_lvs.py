@@ -15,12 +15,14 @@ import sys
 import time
 from pathlib import Path
 
+from ..compiler.plan import PERIPHERY
+
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 # flat mode names the top nets after the leaf cells' labels as well (BL,BL[0]), so its strict port check
 # fails, and at 32x32 its compare had not ended after 15 minutes
 SWITCHES = ["--run_mode=deep"]
 # blocks whose diffusion lies wholly inside them keep their devices in their own circuits at every size
-BLOCKS = ("brl_precharge", "brl_equaliser")
+BLOCKS = PERIPHERY
 LIMIT = 1800
 MESSAGES = 3
 
