@@ -11,6 +11,10 @@ COLUMN_RUN ?= column bench at tt of signoff run signoff/botrell.toml, $(shell gi
 
 .PHONY: setup views test signoff check-datasheets pictures clean
 
+# bash for the time keyword: each timed step prints its wall and processor time (doc/ci.rst)
+SHELL := /bin/bash
+timed = TIMEFORMAT="time: $(1): %R s wall, %U s user, %S s system"; time
+
 # pip asks rustc for its version, and the machine's rustup would then write its settings under HOME
 PIP_RUN := RUSTUP_HOME=$(CURDIR)/$(VENV)/rustup
 
@@ -30,10 +34,10 @@ views: $(VENV)/.ready
 	for size in $(ARRAYS); do $(PY) -m botrell compile --rows $$size --cols $$size --out $(OUT) || exit 1; done
 
 test: views
-	$(PY) -m pytest -q
-	$(PY) -m botrell.checks.tap $(OUT)/gds/brl_strap.gds brl_strap cells/brl_strap.spice
-	for size in $(ARRAYS); do $(PY) -m botrell.checks.guard_ring $(OUT)/gds/brl_array$$size.gds brl_array$$size || exit 1; done
-	for size in $(ARRAYS); do $(PY) -m botrell.checks.kit_lvs $(OUT)/gds/brl_array$$size.gds $(OUT)/spice/brl_array$$size.spice --out $(OUT)/kit_lvs || exit 1; done
+	$(call timed,unit tests) $(PY) -m pytest -q
+	$(call timed,tap check) $(PY) -m botrell.checks.tap $(OUT)/gds/brl_strap.gds brl_strap cells/brl_strap.spice
+	for size in $(ARRAYS); do $(call timed,guard ring brl_array$$size) $(PY) -m botrell.checks.guard_ring $(OUT)/gds/brl_array$$size.gds brl_array$$size || exit 1; done
+	for size in $(ARRAYS); do $(call timed,kit lvs brl_array$$size) $(PY) -m botrell.checks.kit_lvs $(OUT)/gds/brl_array$$size.gds $(OUT)/spice/brl_array$$size.spice --out $(OUT)/kit_lvs || exit 1; done
 
 signoff: views
 	signoff run signoff/botrell.toml

@@ -68,6 +68,9 @@ vpch pch_b 0 pwl(0 0 0.1n {vdd} 1.8n {vdd} '1.8n+edge' 0 2.4n 0 '2.4n+edge' {vdd
 bzero zero_split 0 v=v(blb15)-v(bl15)
 bone one_split 0 v=v(bl15)-v(blb15)
 
+* the accessed column's higher bitline above VDD
+bpeak bl_peak 0 v=max(v(bl15),v(blb15))-v(vdd)
+
 .tran 5p 6.8n 0 50p
 
 * a read that never reaches 100 mV of split leaves its measure failed, and the figure with it
@@ -78,5 +81,10 @@ bone one_split 0 v=v(bl15)-v(blb15)
 .meas tran zero_ns param='(split_zero-wl_zero)*1e9'
 .meas tran one_ns param='(split_one-wl_one)*1e9'
 .meas tran split_time_ns param='max(zero_ns,one_ns)'
+
+* bitline step as PCH_B rises, before each read's word line rises
+.meas tran step_zero max v(bl_peak) from=2.4n to=2.6n
+.meas tran step_one max v(bl_peak) from=5.7n to=5.9n
+.meas tran bl_step_mv param='max(step_zero,step_one)*1e3'
 
 .end

@@ -94,18 +94,24 @@ Ports
 The port names are defined once, in ``botrell.compiler.plan.ports``, and the netlister, the tiler and the LEF
 writer take them from there. The generator will add its ports of the plan's array port table in the same place.
 
-==============  =========  =======  =================================================================
-Port            Direction  Layer    Shape
-==============  =========  =======  =================================================================
-WL[R-1:0]       input      Metal3   0.38 x 1.545 um at the lower edge, on word line i's strip
-BL[C-1:0]       inout      Metal2   1.545 x 0.20 um at the left edge, on bit column j's BL line
-BLB[C-1:0]      inout      Metal2   1.545 x 0.20 um at the left edge, on bit column j's BLB line
-PCH_B           input      Metal3   0.20 x 1.545 um at the lower edge, on the precharge's PCH_B line
-VDDC            supply     Metal4   1.0 um rail over the upper dummy bit column, full width
-VDD             supply     Metal4   4.6 um strap over the periphery column, from the lower edge to the last
-                                    core bit column
-VSS             ground     Metal4   1.0 um rail over the lower dummy bit column, up to the grid's right edge
-==============  =========  =======  =================================================================
+==============  =========  ======  =======  ==============================================================
+Port            Direction  Use     Layer    Shape
+==============  =========  ======  =======  ==============================================================
+WL[R-1:0]       input      signal  Metal3   0.38 x 1.545 um at the lower edge, on word line i's strip
+BL[C-1:0]       inout      signal  Metal2   1.545 x 0.20 um at the left edge, on bit column j's BL line
+BLB[C-1:0]      inout      signal  Metal2   1.545 x 0.20 um at the left edge, on bit column j's BLB line
+PCH_B           input      signal  Metal3   0.20 x 1.545 um at the lower edge, on the precharge's PCH_B
+                                            line
+VDDC            inout      power   Metal4   1.0 um rail over the upper dummy bit column, full width
+VDD             inout      power   Metal4   4.6 um strap over the periphery column, from the lower edge
+                                            to the last core bit column
+VSS             inout      ground  Metal4   1.0 um rail over the lower dummy bit column, up to the grid's
+                                            right edge
+==============  =========  ======  =======  ==============================================================
+
+Direction, use and layer are those of the LEF pins. After every sign-off run, ``make check-datasheets`` holds
+every pin of both arrays' LEF to this table (direction, use and layer) and every row of the table to a pin or a
+whole bus of pins from index 0, so a pin that the table does not name fails as well.
 
 The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines,
 PCH_B, VDDC, VDD and VSS. The LEF lists each metal outside the pins as an obstruction, so the pins are reached from the
@@ -243,7 +249,7 @@ outline (um)            22.63 x 46.69     32.35 x 81.57
 area (um2)              1056.6            2638.8
 bitcell share           28 %              44 %
 wiring capacitance      432.2 fF          1335.9 fF
-wiring resistors        6558              21007
+wiring resistors        0                 0
 ======================  ================  ================
 
 The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. The periphery

@@ -181,10 +181,19 @@ def test_short_row_fails(cell_case):
 
 # array
 
+# the arrays' ports as the plan gives them
+PORTS = ["=========  =========  ======  ======", "Port       Direction  Use     Layer",
+         "=========  =========  ======  ======", "WL[R-1:0]  input      signal  Metal3",
+         "BL[C-1:0]  inout      signal  Metal2", "BLB[C-1:0] inout      signal  Metal2",
+         "PCH_B      input      signal  Metal3", "VDDC       inout      power   Metal4",
+         "VDD        inout      power   Metal4", "VSS        inout      ground  Metal4",
+         "=========  =========  ======  ======"]
+
+
 def array_doc(path, sizes=SIZES):
     rule = "======================  ================  ================"
     rows = [f"{label:<22}  {small:<16}  {large}" for label, (small, large) in sizes.items()]
-    path.write_text("\n".join(["Array", "=====", "", "Sizes", "-----", "", rule,
+    path.write_text("\n".join(["Array", "=====", "", "Ports", "-----", "", *PORTS, "", "Sizes", "-----", "", rule,
                                f"{'Figure':<22}  {'brl_array8':<16}  brl_array16", rule, *rows, rule, ""]))
     return path
 
@@ -330,3 +339,130 @@ def test_command_exit_codes(tmp_path, cell_case, views, capsys):
     assert out.out.splitlines()[0] == "datasheet check: PASS"
     assert "write trip (mV) at tt is 377, the run gives 308" in out.out
     assert "cannot run" in out.err
+
+
+# ports
+
+def pin_block(lef, pin):
+    return re.search(rf"  PIN {re.escape(pin)}\n.*?  END {re.escape(pin)}\n", lef, re.S)[0]
+
+
+def views_with(tmp_path, views, edit, name="brl_array8"):
+    copy = tmp_path / "views"
+    shutil.copytree(views, copy)
+    lef = copy / "lef" / f"{name}.lef"
+    lef.write_text(edit(lef.read_text()))
+    return copy
+
+
+def doc_with(tmp_path, edit):
+    doc = tmp_path / "array.rst"
+    doc.write_text(edit((ROOT / "doc" / "array.rst").read_text()))
+    return doc
+
+
+def port_line(text, port):
+    return next(line for line in text.splitlines() if re.match(rf"{re.escape(port)} +(input|inout) ", line))
+
+
+def test_ports_table_equals_both_arrays(views):
+    assert datasheet.port_faults(ROOT / "doc" / "array.rst", views, datasheet.ARRAYS) == []
+
+
+@pytest.mark.parametrize("pin, old, new, words", [
+    ("PCH_B", "DIRECTION INPUT", "DIRECTION INOUT", "pin PCH_B of brl_array8 is INOUT SIGNAL on Metal3, the table gives INPUT"),
+    ("WL[3]", "DIRECTION INPUT", "DIRECTION OUTPUT", "pin WL[3] of brl_array8 is OUTPUT"),
+    ("VDD", "USE POWER", "USE SIGNAL", "pin VDD of brl_array8 is INOUT SIGNAL"),
+    ("VSS", "USE GROUND", "USE POWER", "pin VSS of brl_array8 is INOUT POWER"),
+    ("BLB[7]", "LAYER Metal2", "LAYER Metal3", "pin BLB[7] of brl_array8 is INOUT SIGNAL on Metal3"),
+])
+def test_pin_unlike_its_row_fails(tmp_path, views, pin, old, new, words):
+    def edit(lef):
+        block = pin_block(lef, pin)
+        return lef.replace(block, block.replace(old, new))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, edit), datasheet.ARRAYS)
+    assert len(faults) == 1 and words in faults[0], faults
+
+
+def test_row_unlike_its_pin_fails(tmp_path, views):
+    def edit(text):
+        line = port_line(text, "PCH_B")
+        return text.replace(line, line.replace("input   ", "inout   ", 1))
+    faults = datasheet.port_faults(doc_with(tmp_path, edit), views, datasheet.ARRAYS)
+    assert [one.split(" of ")[1][:11] for one in faults] == ["brl_array8 ", "brl_array16"], faults
+    assert all("pin PCH_B" in one and "the table gives INOUT SIGNAL" in one for one in faults)
+
+
+def test_pin_missing_from_the_table_fails(tmp_path, views):
+    doc = doc_with(tmp_path, lambda text: text.replace(port_line(text, "PCH_B") + "\n", "").replace(
+        "                                            line\nVDDC", "VDDC"))
+    faults = datasheet.port_faults(doc, views, datasheet.ARRAYS)
+    assert faults == ["ports table: pin PCH_B of brl_array8 is not in the table",
+                      "ports table: pin PCH_B of brl_array16 is not in the table"]
+
+
+def test_renamed_pin_fails_both_ways(tmp_path, views):
+    def edit(lef):
+        block = pin_block(lef, "VDDC")
+        return lef.replace(block, block.replace("VDDC", "VDDX"))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, edit), ("brl_array8",))
+    assert faults == ["ports table: pin VDDX of brl_array8 is not in the table",
+                      "ports table: VDDC of the table is no pin of brl_array8"]
+
+
+@pytest.mark.parametrize("pin", ["WL[0]", "WL[3]", "WL[7]"])
+def test_bus_with_a_pin_missing_fails(tmp_path, views, pin):
+    copy = views_with(tmp_path, views, lambda lef: lef.replace(pin_block(lef, pin), ""))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",))
+    expected = [] if pin == "WL[7]" else ["ports table: WL of the table is no whole bus of pins of brl_array8"]
+    assert faults == expected
+
+
+def test_bus_pin_without_index_fails(tmp_path, views):
+    def edit(lef):
+        block = pin_block(lef, "BL[2]")
+        return lef.replace(block, block.replace("BL[2]", "BL"))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, edit), ("brl_array8",))
+    assert faults == ["ports table: pin BL of brl_array8 is not in the table",
+                      "ports table: BL of the table is no whole bus of pins of brl_array8"]
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: text.replace("Port            Direction  Use ", "Port            Dir        Use ", 1), "header"),
+    (lambda text: text.replace(port_line(text, "VDD"), port_line(text, "VDD").replace("power ", "supply")), "not one of"),
+    (lambda text: text.replace(port_line(text, "VSS"), port_line(text, "VSS").replace("inout", "     ")), "lacks"),
+    (lambda text: text.replace(port_line(text, "VSS"), port_line(text, "VSS").replace("VSS", "VDD")), "twice"),
+    (lambda text: text.replace("WL[R-1:0]", "WL[R-1]  "), "no port name"),
+    (lambda text: text.replace("\nPorts\n-----\n", "\nPins\n----\n"), "headings 'Ports'"),
+    (lambda text: text.replace("Port            Direction", "                Direction"), "without its first cell"),
+])
+def test_garbled_ports_table_fails(tmp_path, views, damage, words):
+    with pytest.raises(SheetError, match=words):
+        datasheet.port_faults(doc_with(tmp_path, damage), views, datasheet.ARRAYS)
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda lef: lef.replace("    DIRECTION INPUT ;\n", "", 1), "one DIRECTION"),
+    (lambda lef: lef.replace("  END PCH_B", "  END PCH"), "ends as"),
+    (lambda lef: lef.replace("MACRO brl_array8", "MACRO brl_array9"), "no MACRO brl_array8"),
+])
+def test_garbled_lef_fails(tmp_path, views, damage, words):
+    with pytest.raises(SheetError, match=words):
+        datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, damage), datasheet.ARRAYS)
+
+
+def test_ports_without_lef_fail(tmp_path, views):
+    copy = tmp_path / "views"
+    shutil.copytree(views, copy)
+    (copy / "lef" / "brl_array16.lef").unlink()
+    with pytest.raises(SheetError, match="no compiled view"):
+        datasheet.port_faults(ROOT / "doc" / "array.rst", copy, datasheet.ARRAYS)
+
+
+def test_continued_row_joins_the_row_above(tmp_path):
+    rows = datasheet.port_rows(ROOT / "doc" / "array.rst")
+    assert rows["VDD"] == (False, "INOUT", "POWER", "Metal4") and rows["WL"] == (True, "INPUT", "SIGNAL", "Metal3")
+    lines = ["=====  =====", "A      B", "=====  =====", "x      one", "       two", "=====  ====="]
+    assert datasheet.tables(lines, "t") == [[["A", "B"], ["x", "one two"]]]
+    with pytest.raises(SheetError, match="without its first cell"):
+        datasheet.tables(["=====  =====", "A      B", "=====  =====", "       two", "=====  ====="], "t")

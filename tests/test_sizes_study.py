@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -132,3 +135,14 @@ def test_bad_size_refused(tmp_path, sizes, capsys):
 
 def test_good_sizes_read():
     assert study.size_list("2x2,4x12,32x32") == [(2, 2), (4, 12), (32, 32)]
+
+
+def test_study_runs_from_the_root_with_the_readme_pythonpath(tmp_path):
+    # the compiler runs in the size's folder, where a relative PYTHONPATH=src names nothing
+    root = Path(__file__).resolve().parents[1]
+    result = subprocess.run([sys.executable, "-m", "botrell.studies.sizes", "--out", str(tmp_path / "study"),
+                             "--sizes", "2x2"], cwd=root, env={**os.environ, "PYTHONPATH": "src"},
+                            capture_output=True, text=True, timeout=600)
+    row = next((line.split() for line in result.stdout.splitlines() if line.split()[:1] == ["2x2"]), None)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert row[:3] == ["2x2", "28", "102"] and "clean" in row and "match" in row

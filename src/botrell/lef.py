@@ -117,3 +117,26 @@ def macro_size(text, name):
     """(width, height) of MACRO name in a LEF text, or None when it gives no SIZE."""
     found = re.search(rf"^MACRO {re.escape(name)}\b.*?^\s*SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", text, re.M | re.S)
     return (float(found[1]), float(found[2])) if found else None
+
+
+def macro_pins(text, name):
+    """{pin: (DIRECTION, USE, layers)} of MACRO name in a LEF text; raises ValueError where a pin cannot be read."""
+    found = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    if not found:
+        raise ValueError(f"no MACRO {name}")
+    pins = {}
+    for block in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END (\S+)\s*$", found[1], re.M | re.S):
+        pin, body, end = block.groups()
+        if end != pin:
+            raise ValueError(f"PIN {pin} of {name} ends as {end}")
+        if pin in pins:
+            raise ValueError(f"PIN {pin} of {name} is given twice")
+        direction = re.findall(r"^\s*DIRECTION (\w+) ;", body, re.M)
+        use = re.findall(r"^\s*USE (\w+) ;", body, re.M)
+        layers = set(re.findall(r"^\s*LAYER (\S+) ;", body, re.M))
+        if len(direction) != 1 or len(use) != 1 or not layers:
+            raise ValueError(f"PIN {pin} of {name} needs one DIRECTION, one USE and a LAYER")
+        pins[pin] = (direction[0], use[0], layers)
+    if not pins:
+        raise ValueError(f"MACRO {name} has no PIN")
+    return pins

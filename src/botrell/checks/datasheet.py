@@ -1,4 +1,4 @@
-"""The datasheets' result tables against the sign-off run and the compiled arrays.
+"""The datasheets' result tables against the sign-off run, and their size and port tables against the compiled arrays.
 
 python -m botrell.checks.datasheet [--run build/signoff/botrell] [--views build]
 """
@@ -10,18 +10,23 @@ import sys
 from pathlib import Path
 
 from ..characterize.plots import CORNERS, FIGURES, printed_figures, sample_folders, spread
-from ..lef import NUMBER, macro_size
+from ..lef import NUMBER, macro_pins, macro_size
 from .kit_lvs import MOS, KitError, call, subcircuits
 
 BITCELL_DOC = Path("doc/bitcell.rst")
 ARRAY_DOC = Path("doc/array.rst")
 CELL_RUNS = "spec/cell"
+ARRAYS = ("brl_array8", "brl_array16")
 SPREAD = ("mean", "sigma", "mean - 3 sigma", "least", "greatest")
 
 # absolute for voltages, relative for currents
 TOLERANCE = {"hold_snm_mv": ("mV", 0.5), "read_snm_mv": ("mV", 0.5), "write_trip_mv": ("mV", 0.5),
              "wwtv_mv": ("mV", 0.5), "svnm_mv": ("mV", 0.5), "sinm_ua": ("%", 1.0), "leakage_pa": ("%", 1.0)}
 WIRING_PERCENT = 1.0
+
+PORT_HEADER = ["Port", "Direction", "Use", "Layer"]
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "power", "ground")
 
 SIZE_ROWS = ("grid (rows x columns)", "bitcells", "edge cells", "strap cells", "periphery cells", "devices", "outline (um)",
              "area (um2)", "bitcell share", "wiring capacitance", "wiring resistors")
@@ -69,7 +74,14 @@ def tables(lines, path):
             elif not line.strip():
                 raise SheetError(f"{path}: a blank line inside a table at line '{rule.strip()[:20]}'")
             else:
-                rows.append(cells(line, spans, path))
+                row = cells(line, spans, path)
+                if row[0]:
+                    rows.append(row)
+                elif rules_seen == 2 and len(rows) > 1:
+                    # a blank first column continues the row above
+                    rows[-1] = [" ".join(filter(None, pair)) for pair in zip(rows[-1], row)]
+                else:
+                    raise SheetError(f"{path}: a row without its first cell: '{line.strip()}'")
             number += 1
         if rules_seen != 3 or len(rows) < 2:
             raise SheetError(f"{path}: a table without its three rules or without rows")
@@ -85,8 +97,6 @@ def cells(line, spans, path):
         if start > 0 and line[start - 1:start].strip():
             raise SheetError(f"{path}: text across a column edge in '{line.strip()}'")
         row.append(line[start:stop].strip())
-    if not row[0]:
-        raise SheetError(f"{path}: a row without its first cell: '{line.strip()}'")
     return row
 
 
@@ -309,6 +319,68 @@ def size_fault(label, shown, figures, capacitance, resistors, doc, name):
     return None if documented == resistors else f"the run extracted {resistors}"
 
 
+def port_rows(doc):
+    """{name: (bus, DIRECTION, USE, layer)} of the Ports table; bus is True for NAME[N-1:0]."""
+    text = Path(doc).read_text()
+    found = tables(section(text, "Ports", doc), doc)
+    if not found:
+        raise SheetError(f"{doc}: the Ports section holds no table")
+    table = found[0]
+    if table[0][:len(PORT_HEADER)] != PORT_HEADER:
+        raise SheetError(f"{doc}: the ports table's header is {table[0]}, not {PORT_HEADER} first")
+    rows = {}
+    for row in table[1:]:
+        if len(row) < len(PORT_HEADER) or not all(row[:len(PORT_HEADER)]):
+            raise SheetError(f"{doc}: the ports table's row '{row[0]}' lacks a direction, use or layer")
+        port, direction, use, layer = row[:len(PORT_HEADER)]
+        bus = re.fullmatch(r"(\w+)\[[A-Z]-1:0\]", port)
+        if not bus and not re.fullmatch(r"\w+", port):
+            raise SheetError(f"{doc}: '{port}' in the ports table is no port name")
+        if direction not in DIRECTIONS or use not in USES:
+            raise SheetError(f"{doc}: port {port} is '{direction}' and '{use}', not one of {DIRECTIONS} and one of {USES}")
+        name = bus[1] if bus else port
+        if name in rows:
+            raise SheetError(f"{doc}: the ports table names {name} twice")
+        rows[name] = (bool(bus), direction.upper(), use.upper(), layer)
+    return rows
+
+
+def port_faults(doc, views, names):
+    """Every LEF pin of each array against the Ports table, and every port of the table against the LEF."""
+    rows = port_rows(doc)
+    faults = []
+    for name in names:
+        path = Path(views) / "lef" / f"{name}.lef"
+        try:
+            pins = macro_pins(path.read_text(), name)
+        except FileNotFoundError:
+            raise SheetError(f"no compiled view {path}") from None
+        except ValueError as error:
+            raise SheetError(f"{path}: {error}") from None
+        indices = {port: [] for port, row in rows.items() if row[0]}
+        for pin, (direction, use, layers) in pins.items():
+            bus = re.fullmatch(r"(\w+)\[(\d+)\]", pin)
+            port = bus[1] if bus else pin
+            row = rows.get(port)
+            if row is None or row[0] != bool(bus):
+                faults.append(f"ports table: pin {pin} of {name} is not in the table")
+                continue
+            if bus:
+                indices[port].append(int(bus[2]))
+            shown = (row[1], row[2], {row[3]})
+            if (direction, use, layers) != shown:
+                faults.append(f"ports table: pin {pin} of {name} is {direction} {use} on {', '.join(sorted(layers))}, "
+                              f"the table gives {row[1]} {row[2]} on {row[3]}")
+        for port, (bus, *_) in rows.items():
+            if bus:
+                found = sorted(indices[port])
+                if not found or found != list(range(len(found))):
+                    faults.append(f"ports table: {port} of the table is no whole bus of pins of {name}")
+            elif port not in pins:
+                faults.append(f"ports table: {port} of the table is no pin of {name}")
+    return faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m botrell.checks.datasheet",
                                      description="the datasheets' result tables against the sign-off run and the compiled arrays")
@@ -321,6 +393,7 @@ def main(argv=None):
     try:
         faults += [f"{args.bitcell}: {one}" for one in bitcell_faults(args.bitcell, args.run / CELL_RUNS)]
         faults += [f"{args.array}: {one}" for one in array_faults(args.array, args.views, args.run)]
+        faults += [f"{args.array}: {one}" for one in port_faults(args.array, args.views, ARRAYS)]
     except (SheetError, KitError, OSError) as error:
         print(f"datasheet check: cannot run: {error}", file=sys.stderr)
         return 2

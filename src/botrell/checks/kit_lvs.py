@@ -15,6 +15,7 @@ import sys
 import time
 from pathlib import Path
 
+from .. import child_environment
 from ..compiler.plan import PERIPHERY
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
@@ -187,11 +188,10 @@ def run_tool(command, folder, step, limit=LIMIT, watch=None):
     given, is a context manager factory that is handed the running process."""
     folder = Path(folder)
     (folder / f"{step}.cmd").write_text(shlex.join(command) + "\n")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     with open(folder / f"{step}.log", "w") as log:
         # own process group, so a time-out also ends the klayout that the runner starts
         process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-                                   env=environment, start_new_session=True)
+                                   env=child_environment(), start_new_session=True)
         with watch(process) if watch else contextlib.nullcontext():
             try:
                 return process.wait(timeout=limit)

@@ -2,7 +2,6 @@ import argparse
 import csv
 import dataclasses
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
+from .. import child_environment, spice
 from ..cells.bitcell import bitcell
 from ..layout import DrawError
 from .sizes import positive
@@ -180,9 +179,7 @@ def bench(folder, header_path, netlist, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     command = [*BENCH, "--header", str(header_path), "--netlist", str(netlist), "--dir", str(folder),
                "--vdd", f"{vdd:g}", "--cell", CELL]
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1",
-                   "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT / "src"), os.environ.get("PYTHONPATH")]))}
-    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=environment)
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=child_environment())
     (folder / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         last = [line for line in result.stderr.splitlines() if line.strip()]
