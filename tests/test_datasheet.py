@@ -401,30 +401,48 @@ def test_pin_missing_from_the_table_fails(tmp_path, views):
                       "ports table: pin PCH_B of brl_array16 is not in the table"]
 
 
-def test_renamed_pin_fails_both_ways(tmp_path, views):
+def renamed(pin, name):
     def edit(lef):
-        block = pin_block(lef, "VDDC")
-        return lef.replace(block, block.replace("VDDC", "VDDX"))
-    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, edit), ("brl_array8",))
-    assert faults == ["ports table: pin VDDX of brl_array8 is not in the table",
+        block = pin_block(lef, pin)
+        return lef.replace(block, block.replace(pin, name))
+    return edit
+
+
+def test_renamed_pin_fails_both_ways(tmp_path, views):
+    copy = views_with(tmp_path, views, renamed("VDDC", "VDDX"))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",))
+    assert faults == ["ports table: port VDDC of brl_array8's netlist has no LEF pin",
+                      "ports table: pin VDDX of brl_array8 is no port of its netlist",
+                      "ports table: pin VDDX of brl_array8 is not in the table",
                       "ports table: VDDC of the table is no pin of brl_array8"]
 
 
-@pytest.mark.parametrize("pin", ["WL[0]", "WL[3]", "WL[7]"])
-def test_bus_with_a_pin_missing_fails(tmp_path, views, pin):
+@pytest.mark.parametrize("pin, gap", [("WL[0]", True), ("WL[3]", True), ("WL[7]", False)])
+def test_bus_with_a_pin_missing_fails(tmp_path, views, pin, gap):
     copy = views_with(tmp_path, views, lambda lef: lef.replace(pin_block(lef, pin), ""))
     faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",))
-    expected = [] if pin == "WL[7]" else ["ports table: WL of the table is no whole bus of pins of brl_array8"]
+    expected = [f"ports table: port {pin} of brl_array8's netlist has no LEF pin"]
+    if gap:
+        expected.append("ports table: WL of the table is no whole bus of pins of brl_array8")
     assert faults == expected
 
 
 def test_bus_pin_without_index_fails(tmp_path, views):
-    def edit(lef):
-        block = pin_block(lef, "BL[2]")
-        return lef.replace(block, block.replace("BL[2]", "BL"))
-    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, edit), ("brl_array8",))
-    assert faults == ["ports table: pin BL of brl_array8 is not in the table",
+    copy = views_with(tmp_path, views, renamed("BL[2]", "BL"))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",))
+    assert faults == ["ports table: port BL[2] of brl_array8's netlist has no LEF pin",
+                      "ports table: pin BL of brl_array8 is no port of its netlist",
+                      "ports table: pin BL of brl_array8 is not in the table",
                       "ports table: BL of the table is no whole bus of pins of brl_array8"]
+
+
+def test_pin_that_the_netlist_lacks_fails(tmp_path, views):
+    copy = tmp_path / "views"
+    shutil.copytree(views, copy)
+    spice = copy / "spice" / "brl_array16.spice"
+    spice.write_text(spice.read_text().replace(" PCH_B VDDC VDD VSS\n", " VDDC VDD VSS\n", 1))
+    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, datasheet.ARRAYS)
+    assert faults == ["ports table: pin PCH_B of brl_array16 is no port of its netlist"]
 
 
 @pytest.mark.parametrize("damage, words", [
@@ -451,11 +469,12 @@ def test_garbled_lef_fails(tmp_path, views, damage, words):
         datasheet.port_faults(ROOT / "doc" / "array.rst", views_with(tmp_path, views, damage), datasheet.ARRAYS)
 
 
-def test_ports_without_lef_fail(tmp_path, views):
+@pytest.mark.parametrize("kind", ["lef", "spice"])
+def test_ports_without_a_view_fail(tmp_path, views, kind):
     copy = tmp_path / "views"
     shutil.copytree(views, copy)
-    (copy / "lef" / "brl_array16.lef").unlink()
-    with pytest.raises(SheetError, match="no compiled view"):
+    (copy / kind / f"brl_array16.{kind}").unlink()
+    with pytest.raises(SheetError, match=f"no compiled view .*brl_array16.{kind}"):
         datasheet.port_faults(ROOT / "doc" / "array.rst", copy, datasheet.ARRAYS)
 
 

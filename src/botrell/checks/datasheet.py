@@ -346,17 +346,25 @@ def port_rows(doc):
 
 
 def port_faults(doc, views, names):
-    """Every LEF pin of each array against the Ports table, and every port of the table against the LEF."""
+    """Every LEF pin of each array against the Ports table and the compiled netlist's ports, and every port of the
+    table against the LEF."""
     rows = port_rows(doc)
     faults = []
     for name in names:
         path = Path(views) / "lef" / f"{name}.lef"
+        spice_path = Path(views) / "spice" / f"{name}.spice"
         try:
             pins = macro_pins(path.read_text(), name)
-        except FileNotFoundError:
-            raise SheetError(f"no compiled view {path}") from None
+            found = subcircuits(spice_path.read_text())
+        except FileNotFoundError as error:
+            raise SheetError(f"no compiled view {error.filename}") from None
         except ValueError as error:
             raise SheetError(f"{path}: {error}") from None
+        if name not in found:
+            raise SheetError(f"{spice_path} has no subcircuit {name}")
+        ports = found[name][0]
+        faults += [f"ports table: port {port} of {name}'s netlist has no LEF pin" for port in ports if port not in pins]
+        faults += [f"ports table: pin {pin} of {name} is no port of its netlist" for pin in pins if pin not in ports]
         indices = {port: [] for port, row in rows.items() if row[0]}
         for pin, (direction, use, layers) in pins.items():
             bus = re.fullmatch(r"(\w+)\[(\d+)\]", pin)
