@@ -355,14 +355,14 @@ def port_faults(doc, views, names):
         spice_path = Path(views) / "spice" / f"{name}.spice"
         try:
             pins = macro_pins(path.read_text(), name)
-            found = subcircuits(spice_path.read_text())
+            circuits = subcircuits(spice_path.read_text())
         except FileNotFoundError as error:
             raise SheetError(f"no compiled view {error.filename}") from None
         except ValueError as error:
             raise SheetError(f"{path}: {error}") from None
-        if name not in found:
+        if name not in circuits:
             raise SheetError(f"{spice_path} has no subcircuit {name}")
-        ports = found[name][0]
+        ports = circuits[name][0]
         faults += [f"ports table: port {port} of {name}'s netlist has no LEF pin" for port in ports if port not in pins]
         faults += [f"ports table: pin {pin} of {name} is no port of its netlist" for pin in pins if pin not in ports]
         indices = {port: [] for port, row in rows.items() if row[0]}
@@ -381,8 +381,8 @@ def port_faults(doc, views, names):
                               f"the table gives {row[1]} {row[2]} on {row[3]}")
         for port, (bus, *_) in rows.items():
             if bus:
-                found = sorted(indices[port])
-                if not found or found != list(range(len(found))):
+                present = sorted(indices[port])
+                if not present or present != list(range(len(present))):
                     faults.append(f"ports table: {port} of the table is no whole bus of pins of {name}")
             elif port not in pins:
                 faults.append(f"ports table: {port} of the table is no pin of {name}")
