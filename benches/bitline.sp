@@ -3,7 +3,8 @@
 
 .param edge=50p
 
-* sparse 1.3 had not finished the first steps of the extracted array after 12 minutes; klu runs it in about 4
+* on the "rc" extraction sparse 1.3 had not finished the first steps after 12 minutes, where klu took about 4;
+* on "c" the column bench gave the same split time with both at tt, in 19 s with klu and 24 s with sparse
 .options klu
 .param sink=20u
 

@@ -110,8 +110,9 @@ VSS             inout      ground  Metal4   1.0 um rail over the lower dummy bit
 ==============  =========  ======  =======  ==============================================================
 
 Direction, use and layer are those of the LEF pins. After every sign-off run, ``make check-datasheets`` holds
-every pin of both arrays' LEF to this table (direction, use and layer) and every row of the table to a pin or a
-whole bus of pins from index 0, so a pin that the table does not name fails as well.
+every pin of both arrays' LEF to its row of this table (direction, use and layer) and to the ports of the
+compiled netlist, and every row of the table to a pin or a whole bus of pins from index 0. A pin that the table
+or the netlist does not name fails, and so does a port of the netlist without a pin.
 
 The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines,
 PCH_B, VDDC, VDD and VSS. The LEF lists each metal outside the pins as an obstruction, so the pins are reached from the
@@ -231,7 +232,7 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``. After every
+Run: ``signoff run signoff/botrell.toml`` of ``.ci/run`` on a clean clone of commit 6f80cc3, 2026-12-23. After every
 sign-off run CI compares this table with the compiled views and the run's extraction (``make
 check-datasheets``); any difference in a size or count fails, and so does a wiring capacitance more than 1 %
 away.
@@ -268,17 +269,17 @@ Check       brl_array8                                      brl_array16
 ==========  ==============================================  ==============================================
 drc         pass, no violation (main and extra decks)       pass, no violation
 lvs         pass, 624 devices and 28 ports, flattened       pass, 1992 devices and 52 ports, flattened
-pex         pass, parasitics = "rc"                         pass, parasitics = "rc"
+pex         pass, parasitics = "c"                          pass, parasitics = "c"
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
 kit lvs     match, 589 devices in the top cell and 3 in     match, 1925 devices in the top cell and 3 in
-            the blocks, 4.0 s                               the blocks, 6.1 s
+            the blocks, 4.0 s                               the blocks, 7.0 s
 guard ring  pass, 1 um, 1170 contacts, on VSS               pass, 1 um, 1956 contacts, on VSS
 ==========  ==============================================  ==============================================
 
 The kit lvs and guard ring rows are not part of ``signoff``: ``make test`` runs ``python -m
 botrell.checks.kit_lvs`` and ``python -m botrell.checks.guard_ring`` on both built arrays (kit lvs times and
-guard ring figures from one run of each check on the arrays built from commit fc21bc2, on an 8-core machine).
+guard ring figures from ``make test`` of the same ``.ci/run``, on an 8-core machine).
 The same ``signoff`` run caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc
 between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the
 bitcell and the strap.
@@ -286,6 +287,54 @@ bitcell and the strap.
 The column and precharge benches run on the extracted ``brl_array16`` (``doc/periphery.rst``). The tvgen and
 pattern benches will follow with the generator and the pattern test; until then their rows stand in
 ``signoff/pending``.
+
+Extraction
+----------
+
+``signoff`` extracts both arrays with parasitics = "c" (``signoff/botrell.toml``): the capacitance of every wire,
+to the substrate and to the other nets, and no wire resistance. With "rc" the extracted ``brl_array16`` holds
+21007 resistors and 19172 capacitors between nets on split wire pieces, where "c" holds 5293 capacitors between
+nets and no resistor. The fourth review found ngspice spending 88 % of a column transient on "rc" in KLU
+factorisation, and a corner of the column bench ran for 263 to 282 s on "rc" and 19 to 22 s on "c"
+(``doc/ci.rst``). The pattern and tvgen benches, about 90 and 100 ns a corner, would not fit the CI budget on
+"rc".
+
+The column and precharge benches were run on both extractions at every corner. The "c" figures are those of the
+sign-off run of ``.ci/run`` on a clean clone of commit 6f80cc3; the "rc" figures come from ``signoff sim
+signoff/rc.toml column precharge -j 5`` on the same commit, 2026-12-23.
+
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner     split "c"   split "rc"  difference  pch "c"     pch "rc"    difference
+           (ps)        (ps)                    (ns)        (ns)
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+tt         32.03       33.13       -3.3 %      0.3898      0.4009      -2.8 %
+ss_cold    38.30       39.26       -2.4 %      0.4313      0.4405      -2.1 %
+ss_hot     40.27       40.64       -0.9 %      0.4971      0.5086      -2.3 %
+ff_cold    27.89       28.45       -2.0 %      0.2878      0.3000      -4.1 %
+ff_hot     28.80       29.23       -1.5 %      0.3298      0.3368      -2.1 %
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The difference is "c" against "rc", in % of the "rc" figure. At every corner both figures agree within 5 % and the
+"rc" figure meets its limit (2 ns and 1 ns), so both arrays stay on "c". Leaving the wire resistance out makes the
+arrays slightly fast, by at most 4.1 %, against margins of a factor of 50 on the split time and 2 on the
+precharge. The bitline step of the column bench is 75.4 to 79.3 mV on "rc" and 74.6 to 78.0 mV on "c"
+(``doc/periphery.rst``).
+
+What "c" leaves out is the resistance of the array's own wires. It matters where a wire carries DC current, which
+in the arrays will be only the generator's ladder, about 1 mA while TEST is high. The ladder's feeds are drawn
+inside ``brl_tvgen`` to pins of their own (VDDT and VSST), so no array wire carries that current, and
+``brl_tvgen`` will be signed off alone on "rc" (review rows E1 and E5).
+
+``signoff/rc.toml`` runs any bench of the sign-off with both arrays on "rc", for the comparisons that later parts
+make (the tvgen bench code by code, row E3):
+
+::
+
+   signoff sim signoff/rc.toml BENCH --corner NAME
+
+It is not part of CI. The cells, benches and faults of both configurations come from ``signoff/common.toml``,
+because ``signoff`` lets no included file override a setting of another, so ``rc.toml`` cannot include
+``botrell.toml`` and change its arrays' extraction.
 
 Kit LVS
 -------

@@ -14,7 +14,9 @@ had no part in it, with the requirements, the plan and a description of the chan
 reviewer's own schematic runs and hand estimates, which were not kept in the repository. D1 to D5 come from the
 third review of the plan, after it was amended for the turned array and its periphery; one reviewer who had no
 part in the amendment read the requirements, the amended plan and the next work items, ran no simulation, and
-worked each case by hand from the plan's own figures.
+worked each case by hand from the plan's own figures. E1 to E5 come from the fourth review, after the plan was
+amended to extract the arrays without wire resistance; one reviewer who had no part in the amendment read the
+requirements and the amended plan, ran nothing, and worked each case by hand from the plan's figures.
 A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
 ``signoff/pending``.
 
@@ -85,7 +87,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - 16 read cycles of 2.5 ns on an 18 x 18 schematic array took 206 s at tt; a 64-cycle pattern at five
        corners overruns the 20 minutes given to benches.
      - medium
-     - At most 36 cycles of at most 5 ns with a 100 ps step limit, timed once on the extracted array at tt
+     - At most 36 cycles of at most 2.5 ns (E2) with a 100 ps step limit, timed once on the extracted array at tt
        before other corners are added.
      - The pattern bench, not built yet.
      - open
@@ -93,12 +95,13 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Capacitance-only extraction counts the generator's feed metal as 0 ohm, while each ohm moves an end tap
        by about 0.7 mV.
      - medium
-     - brl_tvgen and both arrays are extracted with parasitics = "rc" and their feeds are drawn short and equal.
-       The bitcell and the strap carry no such current and keep the default "c".
-     - The [[cell]] entries of brl_array8 and brl_array16 have parasitics = "rc"; ``signoff run`` on commit
-       0955af2, with the guard ring, extracted 6652 and 22015 wiring resistors (``doc/array.rst``). The
-       generator's entry comes with the generator.
-     - closed for the arrays
+     - First both arrays and brl_tvgen were put on parasitics = "rc". The fourth review (E1 to E4) moved the
+       arrays back to "c" for the bench budget: the ladder's feeds are drawn inside brl_tvgen to pins of their
+       own, brl_tvgen is signed off alone on "rc", and the arrays' benches are compared with "rc" runs of
+       ``signoff/rc.toml``.
+     - The comparison of "c" and "rc" in ``doc/array.rst`` (Extraction). The generator's own entry and bench,
+       not built yet (E1).
+     - closed for the arrays, open for brl_tvgen
    * - R8
      - The enable switch at 0.3 % of the ladder moves taps by 2.0 to 4.0 mV, not 1 mV, and rppd mismatch gave
        2.9 mV at 3 sigma against 2 mV budgeted.
@@ -373,3 +376,55 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        environment alone, resolves inside the copy with ``PYTHONPATH=src``, and the copy's GDS holds a third
        0.15 um channel that this tree's does not. ``signoff run`` faults check (narrowed_pulldown caught).
      - closed
+   * - E1
+     - The code error judged in CI had no metal resistance: 2 ohm of the block's own feed gives 1.5 mV against
+       the 0.5 mV feed term, and 3 to 5 ohm of array VSS lifts tap 7 by 2.3 to 3.9 mV. With the arrays on "c"
+       and no bench on brl_tvgen, CI sees neither.
+     - high
+     - brl_tvgen is signed off alone on "rc" with a bench of its own that draws the plan's worst load (7.4 uA)
+       from VT, under a project row of 7 mV (the 10 mV row less the 3 mV mismatch term), and its ladder feeds
+       are drawn inside the block to pins of their own.
+     - The generator block (issue 33), not built yet; pending row ``plan:cell:brl_tvgen``.
+     - open
+   * - E2
+     - The bench slot was budgeted on a 36 ns pattern bench while the plan allowed 180 ns: at 1.5 to 2.9 s for
+       each simulated ns on "c", 180 ns is 22 to 44 CPU minutes over five corners, with the tvgen bench and its
+       fault run on top, against 20 minutes on two cores.
+     - medium
+     - Pattern cycles of at most 2.5 ns (90 ns in all), and the budget table redone from measured step times,
+       kit LVS included.
+     - ``doc/ci.rst``: every step of one clean-clone ``.ci/run`` measured, with a 90 ns stand-in of the column
+       deck's sequence timed at tt and ss_hot as the basis of the pattern and tvgen rows.
+     - closed
+   * - E3
+     - A 5 % comparison is the wrong test for the code error: "c" at 9.6 mV and "rc" at 10.05 mV differ by 4.7
+       %, so the figure would stay on "c" while the layout misses 10 mV, and the feed effect depends on mode and
+       tap, so one corner cannot stand for all.
+     - high
+     - The code error is compared code by code, in both modes, at five corners, in mV, and the excess over "c"
+       must fit the 0.5 mV feed term; a project row holds the array's figure to 6.5 mV. Split and precharge
+       times stay on "c" only if the "rc" figure also meets its limit.
+     - Split and precharge: the comparison in ``doc/array.rst`` (Extraction), where every "rc" figure also meets
+       its limit. The code error: the generator in the arrays (issue 34) with ``signoff/rc.toml``, not built
+       yet; pending row ``botrell:spec:code_error``.
+     - open
+   * - E4
+     - Parasitics are set per cell, so sending one figure back to "rc" puts every array bench on "rc": the
+       tvgen and pattern benches at 49 s for each simulated ns need about 20 CPU hours, and each run passes
+       ``signoff``'s 30-minute allowance.
+     - medium
+     - A figure that fails the comparison is a budget change with a review of its own, not a fallback.
+     - The comparison in ``doc/array.rst`` (Extraction): split and precharge times agree within 5 % at every
+       corner and meet their limits on "rc", so both arrays stay on "c"; the "rc" column bench took 263 to 282 s a
+       corner against 19 to 22 s (``doc/ci.rst``).
+     - closed
+   * - E5
+     - The ladder shared the array's VDD and VSS pins: a chip that joins VSS at the upper rail returns the
+       ladder's 1 mA through array straps, 2.3 to 3.9 mV at tap 7, which no bench sees because every bench
+       drives a supply net from one node.
+     - medium
+     - Pins VDDT and VSST of the ladder's own, joined to VDD and VSS outside the array; VSST has no substrate
+       tie, and the enable switch's body is on VSS.
+     - The generator block and its place in the arrays (issues 33 and 34), not built yet; pending rows
+       ``plan:cell:brl_tvgen`` and ``botrell:spec:code_error``.
+     - open

@@ -115,30 +115,33 @@ with 40 fF more on each bitline, which the test-switch cell may add. The prechar
   mV;
 - the same follows with every BLB at 0 V, and ``precharge_ns`` is the larger of the two.
 
-So all 16 columns draw their precharge current from the VDD strap at once, as after a write of a whole word.
-The ``[[goal]]`` of ``signoff/botrell.toml`` holds ``precharge.precharge_ns`` at 1 ns or less at every corner.
-A bitline that never comes within 10 mV leaves its measure failed, and the run is void.
+So all 16 columns draw their precharge current from the VDD strap at once, as after a write of a whole word. The
+project's row ``precharge_time`` (``signoff/common.toml``) holds ``precharge.precharge_ns`` at 1 ns or less at
+every corner. A bitline that never comes within 10 mV leaves its measure failed, and the run is void.
 
-Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``. Times are ngspice's elapsed seconds of
-each corner's run, on an 8-core machine on which ``signoff`` ran several corners side by side.
+Run: ``signoff run signoff/botrell.toml`` of ``.ci/run`` on a clean clone of commit 6f80cc3, 2026-12-23, arrays
+extracted with parasitics = "c" (``doc/array.rst``, Extraction). Times are ngspice's elapsed seconds of each
+corner's run, on an 8-core machine on which ``signoff`` ran several corners side by side.
 
 =========  ================  ================  ================  ======
 Corner     all BL (ns)       all BLB (ns)      precharge_ns      Run s
 =========  ================  ================  ================  ======
-tt         0.396             0.401             0.401             116
-ss_cold    0.435             0.441             0.441             120
-ss_hot     0.503             0.509             0.509             111
-ff_cold    0.297             0.300             0.300             112
-ff_hot     0.332             0.337             0.337             107
+tt         0.385             0.390             0.390             10.1
+ss_cold    0.424             0.431             0.431             11.1
+ss_hot     0.491             0.497             0.497             11.3
+ff_cold    0.285             0.288             0.288             8.6
+ff_hot     0.326             0.330             0.330             9.7
 =========  ================  ================  ================  ======
 
-The worst is 0.509 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.441 ns. With a 10
-ps step limit the ss_cold figure is 0.442 ns. Before the layout, a schematic sweep of the same devices on 50
-fF lumped loads with ideal supplies and gate drive (run in a scratch folder, not kept) gave 0.386 ns at ss_cold
-for a 1.5 um precharge and a 1.0 um equaliser, 0.55 ns for a 1.0 um precharge; the extracted array is 14 %
-slower, through the bitlines' and the VDD strap's resistance and the PCH_B line. A wider precharge would also
-leak more into a floating bitline in the generator's bitline mode (11.6 nA for each um of width at ff_hot with
-VT at 262.5 mV, from the same sweep), which is why 1.5 um was taken and not more.
+The worst is 0.497 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.431 ns. With wire
+resistance (``signoff/rc.toml``) the worst is 0.509 ns, 2.3 % slower (``doc/array.rst``, Extraction). With a 10 ps
+step limit the ss_cold figure was 0.442 ns against 0.441 ns on the "rc" extraction of commit fc21bc2. Before the
+layout, a schematic sweep of the same devices on 50 fF lumped loads with ideal supplies and gate drive (run in a
+scratch folder, not kept) gave 0.386 ns at ss_cold for a 1.5 um precharge and a 1.0 um equaliser, 0.55 ns for a
+1.0 um precharge. The extracted array is 12 % slower on "c" and 14 % on "rc": each bitline carries its own 18 fF
+beside the 40 fF, against the 50 fF of the sweep, and the wire resistance adds 2 %. A wider precharge would also
+leak more into a floating bitline in the generator's bitline mode (11.6 nA for each um of width at ff_hot with VT
+at 262.5 mV, from the same sweep), which is why 1.5 um was taken and not more.
 
 Column bench
 ------------
@@ -152,47 +155,109 @@ its pin to 100 mV between BL[15] and BLB[15] at their pins, in the sense of the 
 done with all values inverted, and ``split_time_ns`` is the larger of the two. The cell under test thus reads
 against the leakage of 15 cells that hold the opposite value.
 
-The word-line, precharge and write drivers are parts of the testbench (sources with 50 ps edges and switches
-of 100 ohm); the array holds no ideal element. The transient starts from an operating point with VDD up and
-VDDC at 0 V, and VDDC ramps up in the first 0.1 ns, because an operating point with the cells powered finds
-its 324 unset cells at q = qb (review row R2); the first writes set every cell. The decks select ngspice's KLU
-solver (``.options klu``): with the default sparse solver the first steps of the extracted array had not
-finished after 12 minutes, and KLU runs a corner of the column bench in about 4. On the schematic array, where both
-solvers finish, the column bench gives 17.0 ps at tt with either (``signoff sim ... --schematic``, the deck with
-and without the KLU line, run once and not kept). A read that never reaches 100 mV of split, or a word line that never rises, leaves a measure failed
-and the run void, never a zero. ``tests/cases/column_wordline_low.patch`` holds word line 15 low, and
-``tests/test_benches.py`` runs the patched deck through ``signoff sim`` on the schematic and requires it to fail
-with no split time printed, next to the unpatched deck, which must print one.
+The word-line, precharge and write drivers are parts of the testbench (sources with 50 ps edges and switches of
+100 ohm); the array holds no ideal element. The transient starts from an operating point with VDD up and VDDC at 0
+V, and VDDC ramps up in the first 0.1 ns, because an operating point with the cells powered finds its 324 unset
+cells at q = qb (review row R2); the first writes set every cell. The decks select ngspice's KLU solver
+(``.options klu``): with the default sparse solver the first steps of the extracted array had not finished after
+12 minutes, and KLU ran a corner of the column bench in about 4, both on the "rc" extraction of commit fc21bc2. On
+the "c" extraction of the sign-off both solvers give 32.0 ps at tt, KLU in 19 s and sparse in 24 s (the deck with
+and without the KLU line, on commit 6f80cc3, run once and not kept). On the schematic array the column bench gives
+17.0 ps at tt with either (``signoff sim ... --schematic``, run the same way). A read that never reaches 100 mV of
+split, or a word line that never rises, leaves a measure failed and the run void, never a zero.
+``tests/cases/column_wordline_low.patch`` holds word line 15 low, and ``tests/test_benches.py`` runs the patched
+deck through ``signoff sim`` on the schematic and requires it to fail with no split time printed, next to the
+unpatched deck, which must print one.
 
-The transient runs with a 50 ps step limit. At tt a 10 ps limit gave 34.2 ps against 33.1 ps and took 9.3
-minutes against 4.2; that pair was run on the deck before its start changed from a supply ramp without an
-operating point to the present one, and at 50 ps both starts gave 33.1 ps at tt and 39.3 ps at ss_cold.
+The transient runs with a 50 ps step limit. On the "rc" extraction at tt a 10 ps limit gave 34.2 ps against 33.1
+ps and took 9.3 minutes against 4.2; that pair was run on the deck before its start changed from a supply ramp
+without an operating point to the present one, and at 50 ps both starts gave 33.1 ps at tt and 39.3 ps at ss_cold.
 
-Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``.
+Run: as for the precharge table above.
 
 =========  ====================  ====================  ===============  ======
 Corner     read of a 0 (ns)      read of a 1 (ns)      split_time_ns    Run s
 =========  ====================  ====================  ===============  ======
-tt         0.0331                0.0324                0.0331           258
-ss_cold    0.0393                0.0383                0.0393           256
-ss_hot     0.0406                0.0397                0.0406           256
-ff_cold    0.0285                0.0280                0.0285           256
-ff_hot     0.0292                0.0289                0.0292           255
+tt         0.0320                0.0318                0.0320           19.0
+ss_cold    0.0383                0.0373                0.0383           19.1
+ss_hot     0.0403                0.0387                0.0403           21.0
+ff_cold    0.0279                0.0276                0.0279           20.2
+ff_hot     0.0288                0.0282                0.0288           21.5
 =========  ====================  ====================  ===============  ======
 
-The worst split time is 40.6 ps at ss_hot, against the specification's 2 ns. A 0 reads slightly slower than a
-1 at every corner, by 0.3 to 1.0 ps.
+The worst split time is 40.3 ps at ss_hot, against the specification's 2 ns; with wire resistance it is 40.6 ps.
+A 0 reads slightly slower than a 1 at every corner, by 0.2 to 1.6 ps. On the "rc" extraction of commit fc21bc2
+a corner of this bench took 255 to 258 s.
 
 .. image:: column_read.png
    :width: 70%
 
 The read of a 0 at tt, drawn by ``make pictures`` (``python -m botrell.characterize.waves``), which runs the
 deck of the sign-off run again with the four nodes written out. The corners of the BL curve are the simulator's points at
-the 50 ps step limit. As PCH_B rises, both bitlines step up to about 80 mV above VDD (read off the plot): the
-charge of the precharge and equaliser channels and their gate overlap go into the floating bitlines. The step
-is the same on BL and BLB, so it does not disturb the split, and it only forward-biases the precharge drains
-against their VDD well by that much. In the generator's bitline mode PCH_B stays high, so the step does not
-arise there.
+the 50 ps step limit. As PCH_B rises, both bitlines step up above VDD (next section).
+
+Bitline step after the precharge
+--------------------------------
+
+When PCH_B rises, both bitlines of every column step up above VDD and float there until the word line rises. The
+rising gate of each precharge and equaliser device couples onto the bitline through its gate-drain overlap, and
+the channel charge of the devices leaves through their ends as they turn off. The column bench prints the step as
+``bl_step_mv``: the highest of BL[15] and BLB[15] above VDD between PCH_B starting to rise (2.4 and 5.7 ns) and
+the word line starting to rise (2.6 and 5.9 ns), the larger of its two reads. No row limits it.
+
+Run: "c" as for the precharge table; "rc" by ``signoff sim signoff/rc.toml column`` on commit 6f80cc3
+(``doc/array.rst``, Extraction). The read SNM columns are described below.
+
+=========  ==============  ==============  ====================  ====================
+Corner     bl_step_mv "c"  bl_step_mv      read SNM, bitlines    read SNM, bitlines
+                           "rc"            at VDD (mV)           79.3 mV above (mV)
+=========  ==============  ==============  ====================  ====================
+tt         77.9            79.0            256.0                 254.0
+ss_cold    77.4            78.5            289.8                 288.1
+ss_hot     76.2            77.2            245.5                 243.6
+ff_cold    78.0            79.3            259.2                 257.1
+ff_hot     74.6            75.4            198.3                 195.8
+=========  ==============  ==============  ====================  ====================
+
+The step peaks at the top of PCH_B's edge. At tt BL[15] steps by 77.9 mV and BLB[15] by 74.5 mV in both reads (the
+deck with the two lines measured apart, run once on commit 6f80cc3 and not kept), so a read that pulls BL down
+starts 3.4 mV behind, in line with a 0 reading slightly slower than a 1 in the table above. Over the corners the
+step moves by less than 4 mV.
+
+A hand estimate at tt adds, for one bitline, the overlap charge of the precharge device (1.5 um) and of the
+equaliser (1.0 um) over the full 1.2 V swing of PCH_B and half the channel charge of each device, and divides by
+the bitline's capacitance. The capacitances are those of the kit's model at the operating point of one
+sg13_lv_pmos of each width, L 0.13 um and drawn as extracted (``pre_layout=0``), off (gate at VDD) and on (gate at
+0 V), read with ngspice's ``show`` after an ``op``. The model puts most of the gate's charge in the overlaps.
+
+=========================================  ===============================================  ========
+Term                                       Figures                                          Charge
+=========================================  ===============================================  ========
+precharge overlap, 1.2 V swing             0.523 fF off, 0.569 fF on, mean 0.546 fF         0.655 fC
+equaliser overlap, 1.2 V swing             0.348 fF off, 0.378 fF on, mean 0.363 fF         0.436 fC
+half the precharge channel                 0.398 fF of gate capacitance x 0.763 V / 2       0.152 fC
+half the equaliser channel                 0.264 fF x 0.760 V / 2                           0.100 fC
+total                                                                                       1.343 fC
+=========================================  ===============================================  ========
+
+Over BL[15]'s 18.16 fF (the ``bitline`` bench below, run on the "c" extraction of commit 6f80cc3 at tt) this gives
+74.0 mV against 77.9 mV simulated, so a factor of 2 in the bench or in the estimate would stand out. The estimate
+takes the whole swing as coupled, which holds for an edge that is fast against the devices' turn-off. With only
+the swing after turn-off (about 0.44 V, the threshold) in the overlap terms it would give 36 mV, half of what the
+bench prints, so the 50 ps edge acts as a fast one here.
+
+The read SNM of the cell bench holds both bitlines at VDD. To see what the step does to the accessed cell, the
+cell bench's read decks were run on the extracted bitcell of the same sign-off run with both bitline sources
+raised by 79.3 mV, the largest step (a script in a scratch folder, not kept). With the sources at VDD the same
+script gives the sign-off's figures exactly (left column). The step costs 1.7 to 2.5 mV of read SNM, and the worst
+is 195.8 mV at ff_hot against the specification's 120 mV. This is a bound: in the read, the bitline on the '0'
+side falls from the step as the cell discharges it, and on the '1' side the raised bitline only pushes the high
+node up. At a cell supply of 825 mV (the generator's cell-supply mode, bitlines from the precharge) the same probe
+gives 34.5 against 36.3 mV at tt, 42.4 against 44.4 mV at ff_cold and 22.7 against 24.1 mV at ff_hot; at ss_cold
+and ss_hot its forced sweep, which runs up to 1.2 V, above the lowered cell supply, gave no butterfly. The step
+thus adds some stress in cell-supply mode, which the generator's pre-study takes into its runs
+(``doc/tvgen.rst``). The step also forward-biases the precharge drains against their VDD well by 79 mV, far below
+a diode's turn-on. In bitline mode PCH_B stays high, so the step does not arise there.
 
 Hand check at tt
 ----------------
@@ -231,7 +296,7 @@ would fall far outside that range.
 Sign-off
 --------
 
-Run: ``signoff run signoff/botrell.toml`` on commit fc21bc2, 2026-12-23, after ``make views``.
+Run: ``signoff run signoff/botrell.toml`` of ``.ci/run`` on a clean clone of commit 6f80cc3, 2026-12-23.
 
 =====  ===============================================  ===============================================
 Check  brl_precharge                                    brl_equaliser
@@ -242,6 +307,6 @@ pex    pass, 3.17 fF of wiring                          pass, 2.66 fF of wiring
 lef    pass (size 2.55 x 4.36 um, 4 pins, cover)        pass (size 2.05 x 4.36 um, 4 pins, cover)
 =====  ===============================================  ===============================================
 
-Both cells are listed in ``signoff/botrell.toml`` as blocks (``row = false``), with their LEF under
+Both cells are listed in ``signoff/common.toml`` as blocks (``row = false``), with their LEF under
 ``[[rebuilt]]``. The split-time row and the project's precharge row stand off the pending list; the three
 faults of the sign-off were caught in the same run.

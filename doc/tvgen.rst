@@ -77,6 +77,10 @@ ss_cold and ss_hot. Its held state ended at 770 mV at ss_cold.
   held at VDD, states set by ``.nodeset``) on the extracted cell at all five corners. Its result is the one move
   of the window that the plan allows.
 - The cell-supply window is placed so that nominal cells pass the held test 10 mV below its lowest target.
+- In the array both bitlines start a read 75 to 79 mV above VDD, the step that the precharge leaves as PCH_B
+  rises (``doc/periphery.rst``, Bitline step after the precharge). At a cell supply of 825 mV it lowers the
+  read SNM by 1.4 to 2.0 mV at tt, ff_cold and ff_hot, so the pre-study runs its held test with the bitlines
+  at VDD plus the step as well as at VDD.
 - A cell is held when its low node is below half of VDDC and its high node above it, in the stored polarity.
   With the word line and both bitlines high the pass gates keep ``|q - qb|`` above half of VDDC at tt and ff_cold
   down to 400 mV, and at ss_cold they hold q near 0.68 V and qb near 0.41 V below collapse, so neither the

@@ -1,0 +1,137 @@
+CI and its time budget
+======================
+
+CI runs ``.ci/run`` on a clean clone. It installs the Debian packages that it uses when it runs as root, makes
+the Python environment inside the clone (``make setup``), draws every cell and compiles both arrays (``make
+views``), runs the README's test command (``make test``: the unit tests, the tap check on the built strap, the
+guard-ring check and the kit's LVS on both arrays), prints ``signoff/pending``, runs ``signoff run
+signoff/botrell.toml`` whole, and compares the datasheets with that run (``make check-datasheets``). It fails
+when the tests, the sign-off or the datasheet check fail. The whole run must end within 60 minutes on the
+machine that runs it, which may have two cores.
+
+Every step prints a line ``time: STEP: W s wall, U s user, S s system`` (bash's ``time``, children included),
+``.ci/run`` for its own steps and the Makefile for each step of ``make test``. Processor time below is user
+plus system time.
+
+Measured run
+------------
+
+Run: ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 6f80cc3 with ``../shared`` beside
+it, 2026-12-23, on an 8-core machine that ran nothing else. The whole run took 184 s and passed (522 tests,
+SIGNOFF OPEN with every open item on the pending list, datasheet check PASS). The sign-off groups' wall times
+are those of ``report.json`` of the same run. Their processor times come from ``signoff run
+signoff/botrell.toml --only GROUP`` of each group alone in the same clone afterwards, because ``time`` sees
+only the whole sign-off. The two-core column is an estimate, not a measurement: the larger of the wall time
+and half the processor time of each step, and for the whole run the sum of its steps' estimates.
+
+==============================  =======  =========  ==========  ======================================
+Step                            Wall s   Processor  Two cores   Note
+                                         s          s (est.)
+==============================  =======  =========  ==========  ======================================
+Debian packages                 3.8      3.6        3.8         apt-get; all were installed already
+Python environment              10.0     9.8        10.0        venv and pip, ``make setup``
+make views                      1.1      3.4        1.7         7 cells and 2 arrays
+unit tests                      110.1    117.5      110.1       522 tests, ``pytest -q``
+tap check                       0.2      0.8        0.4
+guard ring, brl_array8          0.4      1.1        0.6
+guard ring, brl_array16         0.4      1.2        0.6
+kit lvs, brl_array8             4.2      4.9        4.2         ``run_lvs.py``, deep mode
+kit lvs, brl_array16            7.3      8.0        7.3
+signoff: lock                   0.1      1.3        0.7
+signoff: rebuilt                0.8      1.3        0.8
+signoff: lef                    1.1      1.9        1.1
+signoff: lvs                    3.8      6.4        3.8         Magic and netgen, 7 cells
+signoff: pex                    3.8      6.6        3.8
+signoff: drc                    11.6     21.9       11.6        kit deck, main and extra rules
+signoff: spec                   36.1     237.7      118.9       benches below
+signoff: faults                 8.1      4.6        8.1         3 faults; see below
+signoff run, whole              44.7     284.9      142.5
+datasheet check                 0.3      1.1        0.5
+whole ``.ci/run``               184      439.9      about 290
+==============================  =======  =========  ==========  ======================================
+
+``signoff run --only faults`` alone took 119.5 s and 242.3 processor seconds, because it also runs the
+unpatched sign-off that each fault must turn from passing to failing; less the 237.7 s of the spec group alone,
+the three faults cost about 4.6 processor seconds (two cell-bench rows and one guard-ring check, each after
+``make views`` in a copy). The groups' processor times add up to 282 s against 284.9 s for the whole run.
+
+Against the plan's budget:
+
+=====================================================  ==========  ==========  ==========  ==============
+Slot                                                   Budget min  Wall min    Processor   Two cores min
+                                                                               min         (est.)
+=====================================================  ==========  ==========  ==========  ==============
+install, build views, unit tests, kit LVS              5           2.3         2.6         2.3
+DRC, LVS and extraction of all cells and both arrays   15          0.4         0.7         0.4
+benches at five corners and 40 mismatch samples        20          0.6         4.0         2.0
+faults, each rebuilding its views                      15          0.1         0.1         0.1
+margin                                                 5
+whole run                                              60          3.1         7.3         4.8
+=====================================================  ==========  ==========  ==========  ==============
+
+The lock, rebuilt, lef and datasheet steps are counted with the DRC, LVS and extraction slot.
+
+Benches
+-------
+
+Each bench at each corner alone, on one core: ``signoff sim signoff/botrell.toml BENCH --corner NAME --samples 0
+-j 1`` in the same clone, under ``time``, so the times include ``signoff``'s extraction of the cells (about 2 s).
+The 40 samples are the cell bench at tt with its samples, less the same bench without them.
+
+=========  ====================  ====================  ====================  ====================
+Corner     cell, wall / proc. s  column, wall / proc.  precharge, wall /     column in the
+                                 s                     proc. s               sign-off run, s
+=========  ====================  ====================  ====================  ====================
+tt         2.3 / 3.0             19.5 / 20.2           12.3 / 12.9           19.0
+ss_cold    2.2 / 2.9             21.1 / 21.8           13.3 / 14.0           19.1
+ss_hot     2.2 / 2.9             21.3 / 22.0           12.4 / 13.1           21.0
+ff_cold    2.3 / 3.0             20.3 / 21.0           11.7 / 12.4           20.2
+ff_hot     2.3 / 3.0             21.5 / 22.2           11.8 / 12.5           21.5
+=========  ====================  ====================  ====================  ====================
+
+The 40 mismatch samples took 80.2 s of wall and 79.2 s of processor time together (82.5 and 82.1 s with tt,
+less tt alone), about 2 s a sample. The last column is ngspice's elapsed time of the column bench in the
+sign-off run of ``.ci/run``, where ``signoff`` ran the corners side by side.
+
+Before the arrays moved to parasitics = "c" (``doc/array.rst``, Extraction), ``signoff run signoff/botrell.toml``
+on commit 6877d36, run on the same 8-core machine with nothing else running after ``make views``, took 311 s of
+wall and 2174 s of processor time. Its column bench took 280 to 284 s a corner and its precharge bench 112 to 135
+s (ngspice's elapsed time, corners side by side), against 19 to 22 s and 9 to 11 s now.
+
+Long benches
+------------
+
+The pattern bench (at most 36 cycles of 2.5 ns, 90 ns) and the tvgen bench (about 100 ns) are not built yet. Their
+rows below rest on a stand-in: the column deck with its drive sources repeated every 6.8 ns up to 90 ns, so its
+two writes and two reads run 13 times over, on the "c" extraction. It was made by a short script from
+``benches/column.sp`` and run by ``signoff sim`` from a configuration of its own, in a run folder outside the
+repository, not kept and not a bench of the sign-off.
+
+===========  ==============================  ===============  ===============  ============
+Corner       Run                             ngspice wall s   analysis s       s per ns
+===========  ==============================  ===============  ===============  ============
+tt           commit 6f80cc3, side by side    207.2            201.7            2.30
+ss_hot       commit 6f80cc3, side by side    214.8            210.1            2.39
+tt           working tree before 6f80cc3,    175.9            171.3            1.95
+             beside a five-core "rc" run
+ss_hot       the same                        190.6            185.9            2.12
+===========  ==============================  ===============  ===============  ============
+
+The two pairs differ by 13 to 18 % on the same deck and machine, so the budget takes the slower pair, 2.4 s a
+simulated nanosecond, as its basis. ngspice runs each deck on one thread, so processor time is close to wall
+time.
+
+==================================================  ===============  =====================  ================
+Future step                                         Processor min    Slot                   Two cores min
+                                                                                            (est.)
+==================================================  ===============  =====================  ================
+pattern bench, 90 ns at five corners                18               benches                9.0
+tvgen bench, 100 ns at five corners                 20               benches                10.0
+opened-tap fault, the tvgen row again               20               faults                 10.0
+==================================================  ===============  =====================  ================
+
+With them the bench slot would need about 42 processor minutes, or about 21 minutes on two cores against its
+20, and the fault slot about 10 minutes against 15. The whole run would take about 34 minutes on two cores,
+within the 60 minutes of the budget. At the faster pair's 2.0 s a nanosecond the bench slot would be about 18
+minutes. The pattern and tvgen issues time their benches on the extracted array at tt first and add measured
+rows here.
