@@ -408,13 +408,19 @@ def renamed(pin, name):
     return edit
 
 
-def test_renamed_pin_fails_both_ways(tmp_path, views):
-    copy = views_with(tmp_path, views, renamed("VDDC", "VDDX"))
-    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",))
-    assert faults == ["ports table: port VDDC of brl_array8's netlist has no LEF pin",
+@pytest.mark.parametrize("pin, name, faults", [
+    ("VDDC", "VDDX", ["ports table: port VDDC of brl_array8's netlist has no LEF pin",
                       "ports table: pin VDDX of brl_array8 is no port of its netlist",
                       "ports table: pin VDDX of brl_array8 is not in the table",
-                      "ports table: VDDC of the table is no pin of brl_array8"]
+                      "ports table: VDDC of the table is no pin of brl_array8"]),
+    ("BL[2]", "BL", ["ports table: port BL[2] of brl_array8's netlist has no LEF pin",
+                     "ports table: pin BL of brl_array8 is no port of its netlist",
+                     "ports table: pin BL of brl_array8 is not in the table",
+                     "ports table: BL of the table is no whole bus of pins of brl_array8"]),
+])
+def test_renamed_pin_fails_both_ways(tmp_path, views, pin, name, faults):
+    copy = views_with(tmp_path, views, renamed(pin, name))
+    assert datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",)) == faults
 
 
 @pytest.mark.parametrize("pin, gap", [("WL[0]", True), ("WL[3]", True), ("WL[7]", False)])
@@ -425,15 +431,6 @@ def test_bus_with_a_pin_missing_fails(tmp_path, views, pin, gap):
     if gap:
         expected.append("ports table: WL of the table is no whole bus of pins of brl_array8")
     assert faults == expected
-
-
-def test_bus_pin_without_index_fails(tmp_path, views):
-    copy = views_with(tmp_path, views, renamed("BL[2]", "BL"))
-    faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, ("brl_array8",))
-    assert faults == ["ports table: port BL[2] of brl_array8's netlist has no LEF pin",
-                      "ports table: pin BL of brl_array8 is no port of its netlist",
-                      "ports table: pin BL of brl_array8 is not in the table",
-                      "ports table: BL of the table is no whole bus of pins of brl_array8"]
 
 
 def test_pin_that_the_netlist_lacks_fails(tmp_path, views):
