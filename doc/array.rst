@@ -321,8 +321,8 @@ precharge. The bitline step of the column bench is 75.4 to 79.3 mV on "rc" and 7
 (``doc/periphery.rst``).
 
 What "c" leaves out is the resistance of the array's own wires. It matters where a wire carries DC current, which
-in the arrays will be only the generator's ladder, about 1 mA while TEST is high. The ladder's feeds are drawn
-inside ``brl_tvgen`` to pins of their own (VDDT and VSST), so no array wire carries that current, and
+in the arrays will be only the generator's ladder, about 1 mA while TEST is high. The ladder's feeds will be drawn
+inside ``brl_tvgen`` to pins of their own (VDDT and VSST), so that no array wire carries that current, and
 ``brl_tvgen`` will be signed off alone on "rc" (review rows E1 and E5).
 
 ``signoff/rc.toml`` runs any bench of the sign-off with both arrays on "rc", for the comparisons that later parts

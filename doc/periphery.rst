@@ -163,11 +163,11 @@ cells at q = qb (review row R2); the first writes set every cell. The decks sele
 12 minutes, and KLU ran a corner of the column bench in about 4, both on the "rc" extraction of commit fc21bc2. On
 the "c" extraction of the sign-off both solvers give 32.0 ps at tt, KLU in 19 s and sparse in 24 s (the deck with
 and without the KLU line, on commit 6f80cc3, run once and not kept). On the schematic array the column bench gives
-17.0 ps at tt with either (``signoff sim ... --schematic``, run the same way). A read that never reaches 100 mV of
-split, or a word line that never rises, leaves a measure failed and the run void, never a zero.
-``tests/cases/column_wordline_low.patch`` holds word line 15 low, and ``tests/test_benches.py`` runs the patched
-deck through ``signoff sim`` on the schematic and requires it to fail with no split time printed, next to the
-unpatched deck, which must print one.
+17.0 ps at tt with either (``signoff sim ... --schematic``, the deck with and without the KLU line, run once
+earlier and not kept). A read that never reaches 100 mV of split, or a word line that never rises, leaves a
+measure failed and the run void, never a zero. ``tests/cases/column_wordline_low.patch`` holds word line 15 low,
+and ``tests/test_benches.py`` runs the patched deck through ``signoff sim`` on the schematic and requires it to
+fail with no split time printed, next to the unpatched deck, which must print one.
 
 The transient runs with a 50 ps step limit. On the "rc" extraction at tt a 10 ps limit gave 34.2 ps against 33.1
 ps and took 9.3 minutes against 4.2; that pair was run on the deck before its start changed from a supply ramp
