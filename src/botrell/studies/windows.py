@@ -459,10 +459,12 @@ def held_margin(top, held, vdd_mv):
 
 
 def bitline_margin(top, nominal, vdd_mv, step):
-    """Lowest target less the nominal cell's flip point and one grid step; positive when it passes both."""
+    """Margin in mV of the nominal cell passing one grid step under the lowest target at every corner.
+
+    A cell whose highest failing point is F passes at F + step, so the rule is F + step <= lowest - step."""
     lowest = window(top, vdd_mv)[-1]
     worst = max((flip for flip in nominal if flip is not None), default=None)
-    return None if worst is None else lowest - step - worst
+    return None if worst is None else lowest - step - (worst + step)
 
 
 def choose(candidates):
@@ -671,6 +673,14 @@ def bitline_flips(points, layout, vdd):
     return flips, settled, drift
 
 
+def missing(names, held, flips, bitline, loads):
+    """Each mode and corner that gave no figures."""
+    gaps = [f"held limit at {name}" for name in names if name not in held]
+    gaps += [f"{mode} at {name}" for mode, by in flips.items() for name in names if name not in by]
+    gaps += [f"bitline {load:g} fF at {name}" for load in loads for name in names if name not in bitline.get(load, {})]
+    return gaps
+
+
 def weak_flips(flips):
     """{offset: flip mV of the state that fails higher} of one corner."""
     return {offset: weaker({state: flips[offset, state].point for state in STATES})[0] for offset in OFFSETS}
@@ -845,10 +855,9 @@ def main(argv=None):
             if ("pulse", name, pulse) in results:
                 pulses[f"{name} {pulse:g} ns"] = cell_flips(results["pulse", name, pulse], "supply", corners[name]["vdd"])
 
-    complete = (len(held) == len(names) and all(len(by) == len(names) for by in flips.values())
-                and all(len(bitline.get(load, {})) == len(names) for load in args.loads))
-    if not complete:
-        errors.append("a mode or corner has no figures, so no window is chosen")
+    gaps = missing(names, held, flips, bitline, args.loads)
+    complete = not gaps
+    errors += [f"{gap} has no figures, so no window is chosen" for gap in gaps]
 
     # windows
     tables, chosen = [], {}
