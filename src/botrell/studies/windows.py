@@ -387,13 +387,18 @@ def flip_code(flip, targets):
     return None
 
 
+def highest(values):
+    """(value, key) of the highest value, None being under every number; the first in order among equals."""
+    found = None
+    for key, value in values.items():
+        if found is None or (value is not None and (found[0] is None or value > found[0] + 1e-9)):
+            found = value, key
+    return found
+
+
 def weaker(flips):
     """(flip mV, state) of the state that fails at the higher point; the first in order among equals."""
-    found = None
-    for state, flip in flips.items():
-        if found is None or (flip is not None and (found[0] is None or flip > found[0] + 1e-9)):
-            found = flip, state
-    return found
+    return highest(flips)
 
 
 def span(targets, nominal, weak):
@@ -442,11 +447,7 @@ def read_held(path, vdd, points):
 
 def worst_held(limits):
     """(limit, key) held to the highest VDDC; None (held to the floor) is under every figure; first among equals."""
-    found = None
-    for key, limit in limits.items():
-        if found is None or (limit is not None and (found[0] is None or limit > found[0] + 1e-9)):
-            found = limit, key
-    return found
+    return highest(limits)
 
 
 # choice of windows
