@@ -210,9 +210,9 @@ def test_a_corner_without_figures_is_named():
     names = ["tt", "ss_cold"]
     flips = {"supply": {"tt": {}, "ss_cold": {}}, "held": {"tt": {}}}
     bitline = {0.0: {"tt": {}, "ss_cold": {}}, 40.0: {"ss_cold": {}}}
-    assert study.missing(names, {"tt": 747.5}, flips, bitline, (0.0, 40.0)) == [
+    assert study.gaps_in(names, {"tt": 747.5}, flips, bitline, (0.0, 40.0)) == [
         "held limit at ss_cold", "held at ss_cold", "bitline 40 fF at tt"]
-    assert study.missing(names, {"tt": 1, "ss_cold": 1}, {"supply": {"tt": {}, "ss_cold": {}}},
+    assert study.gaps_in(names, {"tt": 1, "ss_cold": 1}, {"supply": {"tt": {}, "ss_cold": {}}},
                          {0.0: {"tt": {}, "ss_cold": {}}}, (0.0,)) == []
 
 
@@ -346,3 +346,92 @@ def test_bitline_deck_switches_every_bitline_and_pulses_one_word_line(tmp_path):
     assert "vwl0 wl0 0 0" in deck and "vwl1 wl1 0 pwl(" not in deck
     assert "alter @n.xarray.x4.nsg13_lv_nmos[delvto] = 0.06" in deck and "x9.nsg13" not in deck
     assert ".ic v(xarray.xr1c3_q)=1.2 v(xarray.xr1c3_qb)=0 v(xarray.xr2c3_q)=0 v(xarray.xr2c3_qb)=1.2" in deck
+
+
+# the held deck against the sizing study's figure for the same schematic
+def test_held_deck_gives_the_sizing_study_limit(tmp_path):
+    corners, _ = study.load_limits()
+    header = study.write_headers(tmp_path, {"ss_cold": corners["ss_cold"]})["ss_cold"]
+    deck, points = study.held_deck("probe", header, SCHEMATIC, 1.2, study.STEP)
+    spice.run(tmp_path / "held", "deck", deck)
+    limits = study.read_held(tmp_path / "held" / "held.txt", 1.2, points)
+    assert limits[("vdd", "q=1")] == limits[("vdd", "q=0")] == 775.0
+    assert limits[("step", "q=1")] >= 775.0
+
+
+# the whole study with its runs stood in for
+def fake_points(points, flips, extras=False):
+    """{(mv, case): Point} of cells that hold their state above their flip point and are read reversed at and under it."""
+    found = {}
+    for index, ((_, state), flip) in enumerate(zip(study.cases(), flips)):
+        for mv in points:
+            reversed_ = flip is not None and mv <= flip
+            q = 1.2 if (state == "q=1") != reversed_ else 0.0
+            extra = 0.0 if extras else None
+            found[mv, index] = study.Point(q, 1.2 - q, q, 1.2 - q, extra, extra)
+    return found
+
+
+@pytest.fixture
+def fake_study(monkeypatch, tmp_path):
+    corners, _ = study.load_limits()
+    monkeypatch.setattr(study, "SUPPLY_GRID", (900.0, 700.0, 12.5))
+    monkeypatch.setattr(study, "HELD_GRID", (500.0, 200.0, 12.5))
+    monkeypatch.setattr(study, "BITLINE_GRID", (300.0, 0.0, 12.5))
+    monkeypatch.setattr(study, "PULSE_GRID", (900.0, 700.0, 12.5))
+    monkeypatch.setattr(spice, "kit", lambda: tmp_path)
+    monkeypatch.setattr(study, "extract", lambda: {study.CELL: SCHEMATIC, study.ARRAY: SCHEMATIC})
+    results = {}
+    supply = {"tt": [None, None, None, 787.5, None, 812.5, None, 845.0]}
+    for name in corners:
+        results["limit", name] = {(condition, state): 777.5 if name == "ss_cold" else 747.5
+                                  for condition in ("vdd", "step") for state in study.STATES}
+        results["supply", name] = fake_points(study.grid(*study.SUPPLY_GRID), supply.get(name, [None] * 8))
+        results["held", name] = fake_points(study.grid(*study.HELD_GRID), [337.5] * 8)
+        for load in (0.0, 40.0):
+            results["bitline", name, load, 0] = fake_points(study.grid(*study.BITLINE_GRID), [None] * 8, extras=True)
+    for name in study.PULSE_CORNERS:
+        for pulse in study.PULSES:
+            results["pulse", name, pulse] = fake_points(study.grid(*study.PULSE_GRID), supply.get(name, [None] * 8))
+    results["check",] = 808.9
+
+    def job(*key):
+        return study.Job(key, tmp_path / "_".join(map(str, key)), "", None)
+
+    layout = {column: ("xr", "x1", offset, state) for column, (offset, state) in enumerate(study.cases())}
+    monkeypatch.setattr(study, "bitline_jobs", lambda out, headers, corners_, netlist, loads: (
+        [job("bitline", name, load, 0) for name in corners for load in loads], layout))
+    monkeypatch.setattr(study, "cell_jobs", lambda *args: [job(*key) for key in results if key[0] in (
+        "supply", "held", "pulse")])
+    monkeypatch.setattr(study, "held_jobs", lambda *args: [job("limit", name) for name in corners])
+    monkeypatch.setattr(study, "check_job", lambda *args: job("check"))
+    monkeypatch.setattr(study, "run_jobs", lambda jobs, workers: (dict(results), []))
+    return results
+
+
+def test_study_picks_taps_28_to_21_from_its_runs(fake_study, tmp_path, capsys):
+    assert study.main(["--out", str(tmp_path / "study")]) == 0
+    printed = capsys.readouterr().out
+    assert "chosen, cell supply: taps 28 to 21, 1050 1012.5 975 937.5 900 862.5 825 787.5 mV" in printed
+    assert "chosen, bitline 0 fF: none" in printed and "chosen, bitlines held: none" in printed
+    assert "slow ramp 808.9 mV" in printed
+    assert (tmp_path / "study" / "flips.csv").read_text().count("\n") == 1 + 8 * (5 + 5 + 10 + 18)
+
+
+@pytest.mark.parametrize("drop, reason", [(("supply", "ff_hot"), "supply at ff_hot has no figures"),
+                                          (("limit", "tt"), "held limit at tt has no figures"),
+                                          (("bitline", "ss_hot", 40.0, 0), "bitline 40 fF at ss_hot has no figures"),
+                                          (("check",), "the slow ramp gave no flip point")])
+def test_study_with_a_run_missing_fails(fake_study, tmp_path, capsys, drop, reason):
+    del fake_study[drop]
+    assert study.main(["--out", str(tmp_path / "study")]) == 1
+    printed = capsys.readouterr()
+    assert reason in printed.err
+    if drop[0] != "check":
+        assert "chosen, cell supply: none" in printed.out
+
+
+def test_study_fails_when_the_check_disagrees(fake_study, tmp_path, capsys):
+    fake_study["check",] = 822.6
+    assert study.main(["--out", str(tmp_path / "study")]) == 1
+    assert "the slow ramp and the grid flip more than 10 mV apart" in capsys.readouterr().err

@@ -674,7 +674,7 @@ def bitline_flips(points, layout, vdd):
     return flips, settled, drift
 
 
-def missing(names, held, flips, bitline, loads):
+def gaps_in(names, held, flips, bitline, loads):
     """Each mode and corner that gave no figures."""
     gaps = [f"held limit at {name}" for name in names if name not in held]
     gaps += [f"{mode} at {name}" for mode, by in flips.items() for name in names if name not in by]
@@ -796,9 +796,9 @@ def main(argv=None):
 
     try:
         corners, _ = load_limits()
-        missing = [name for name in (CHECK["corner"], *PULSE_CORNERS) if name not in corners]
-        if missing:
-            raise StudyError(f"the limits file has no corner {missing[0]}")
+        unknown = [name for name in (CHECK["corner"], *PULSE_CORNERS) if name not in corners]
+        if unknown:
+            raise StudyError(f"the limits file has no corner {unknown[0]}")
         supplies = {corner["vdd"] for corner in corners.values()}
         if len(supplies) != 1:
             raise StudyError("the corners do not share one VDD, so the ladder's taps differ between them")
@@ -856,7 +856,7 @@ def main(argv=None):
             if ("pulse", name, pulse) in results:
                 pulses[f"{name} {pulse:g} ns"] = cell_flips(results["pulse", name, pulse], "supply", corners[name]["vdd"])
 
-    gaps = missing(names, held, flips, bitline, args.loads)
+    gaps = gaps_in(names, held, flips, bitline, args.loads)
     complete = not gaps
     errors += [f"{gap} has no figures, so no window is chosen" for gap in gaps]
 
@@ -881,8 +881,10 @@ def main(argv=None):
     ramp = results.get(("check",))
     grid_flip = flips["supply"].get(CHECK["corner"], {}).get((CHECK["offset"], CHECK["state"]))
     grid_flip = None if grid_flip is None else grid_flip.point
-    if ("check",) in results and not agrees(grid_flip, ramp):
-        errors.append(f"check: the slow ramp and the grid flip {AGREE:g} mV or more apart")
+    if ("check",) not in results:
+        errors.append("check: the slow ramp gave no flip point")
+    elif not agrees(grid_flip, ramp):
+        errors.append(f"check: the slow ramp and the grid flip more than {AGREE:g} mV apart, or one of them is missing")
 
     # print
     print(f"held limit: lowest VDDC in mV that holds the nominal cell, word line high, bitlines at VDD or "
