@@ -128,6 +128,10 @@ def test_held_ten_millivolts_under_the_lowest_target(worst, allowed):
         assert (margin >= -1e-9) is allowed
 
 
+def test_no_held_limit_allows_no_window():
+    assert study.held_margin(28, [], VDD) < 0
+
+
 @pytest.mark.parametrize("nominal, margin", [([None, None], None), ([150.0, 237.5], 0.0), ([237.5, 150.0], 0.0),
                                              ([237.6, None], -0.1)])
 def test_bitline_rule_takes_the_highest_nominal_flip(nominal, margin):

@@ -455,7 +455,8 @@ def worst_held(limits):
 def held_margin(top, held, vdd_mv):
     """Lowest target less HELD_BELOW less the worst held limit over corners; the floor stands for None."""
     lowest = window(top, vdd_mv)[-1]
-    worst = max(HELD_FLOOR if limit is None else limit for limit in held)
+    # no held limit at all allows no window
+    worst = max((HELD_FLOOR if limit is None else limit for limit in held), default=float("inf"))
     return lowest - HELD_BELOW - worst
 
 
