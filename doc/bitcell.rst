@@ -233,7 +233,8 @@ pairs meet every condition, all with PD 0.60 um, and the study picks PD 0.60, PG
 held down to 745.0, 775.0, 765.0, 717.5 and 717.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its load
 peaks at 4.27 mV at the 825 mV target. Both are close to their bounds (2.5 and 0.23 mV) and close to the issue-3
 cell's (770.0 mV at ss_cold, 4.39 mV at 825 mV), on which the plan's budget was drawn up. The generator's
-pre-study repeats the held test on the extracted cell before the taps are fixed. The extracted cell gives the
+pre-study repeated the held test on the extracted cell: held down to 777.5 mV at ss_cold, exactly 10 mV under
+the lowest target of taps 28 to 21 (``doc/tvgen.rst``, Pre-study). The extracted cell gives the
 schematic's corner figures within 0.1 mV (see `Results`_). PD 0.55 um, between two grid points, was held down to
 785 mV at ss_cold in a schematic run of the same test outside the study (folder not kept), so it misses the
 held condition.

@@ -17,6 +17,8 @@ part in the amendment read the requirements, the amended plan and the next work 
 worked each case by hand from the plan's own figures. E1 to E5 come from the fourth review, after the plan was
 amended to extract the arrays without wire resistance; one reviewer who had no part in the amendment read the
 requirements and the amended plan, ran nothing, and worked each case by hand from the plan's figures.
+P1 and P2 come from the generator's pre-study (``doc/tvgen.rst``, Pre-study), run on the extracted cell and
+array.
 A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
 ``signoff/pending``.
 
@@ -144,9 +146,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Before the taps are fixed, the pre-study runs the tvgen load condition on the extracted cell at all five
        corners and places the cell-supply window so that nominal cells pass the held test 10 mV below its
        lowest target. The held test also checks that q stays above qb for a stored '1'.
-     - Same run, runs ``cell_*``. The generator's pre-study, not built yet; pending row
-       ``plan:review:supply_window_held``.
-     - open
+     - Same run, runs ``cell_*``. The generator's pre-study (``doc/tvgen.rst``, Pre-study): the extracted
+       cell holds down to 777.5 mV at ss_cold, 765 at ss_hot, 747.5 at tt, 720 at ff_cold and 722.5 at ff_hot
+       (worst of both states, bitlines at VDD and 80 mV above it), so the window moved to taps 28 to 21, lowest
+       target 787.5 mV.
+     - closed
    * - V1
      - The 10 mV budget is spent in full, and the turn-off step has no line in it: -31 to -52 mV with the plain
        2 um switch; a half-size dummy on the complement of TPCH left -0.7 mV (ss_cold, code 0) to -15 mV
@@ -203,23 +207,28 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - high
      - The pre-study chooses and records one of: accept the loss and restate the span, screen at ss_cold as
        well, or a finer ladder under a review of its own.
-     - The generator's pre-study, not built yet.
-     - open
+     - The pre-study (``doc/tvgen.rst``, Pre-study) found the extracted cell's flip points at tt at 787.5, 812.5
+       and 845 mV with a 20 ns test read, a span of 2 codes in taps 28 to 21 (0 at ss_cold, 3 at ff_hot). The
+       loss is accepted and the span stated; ss_cold gives no span in this mode and a finer ladder was not
+       taken.
+     - closed
    * - V8
      - The window can move once, and the held margin is small (about 12 mV at ss_cold); a later change of the
        bitcell's sizes could break code_error with no move left.
      - medium
      - One pre-study run gives both the flip points and the held limit; sizes are fixed before the taps, and a
        later sizing change reruns the held test.
-     - The generator's pre-study, not built yet.
-     - open
+     - The pre-study: on the extracted cell the margin is 0.0 mV at ss_cold (held at 777.5 mV, lost at 775 mV).
+       The taps are fixed; a sizing change reruns ``python -m botrell.studies.windows``.
+     - closed
    * - V9
      - Below collapse at ss_cold the operating point settles at q = 0.68 V and qb = 0.41 V, held above VDDC by
        the pass gates; at 540 mV and below ``|q - qb|`` = 0.27 V passes both the magnitude and the polarity test.
      - low
      - A cell is held when its low node is below half of VDDC and its high node above it, in the stored
        polarity.
-     - The tvgen bench, not built yet.
+     - The pre-study's held test uses this rule (``held_limit`` of the sizing study). The tvgen bench, not
+       built yet.
      - open
    * - T1
      - The first sizes of the thin cell (PD 0.40, PG 0.35, beta 1.14) lose a nominal cell in cell-supply mode
@@ -230,8 +239,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        schematic, against 770, 732.5 and 692.5 mV for the issue-3 cell. The sizing study now requires every
        pair it picks to be held at 777.5 mV, 10 mV under the lowest target of taps 28 to 21, at every corner.
      - ``python -m botrell.studies.cell_sizing`` (``doc/bitcell.rst``, Sizing). The generator's pre-study
-       repeats it on the extracted cell, not built yet.
-     - closed for the sizes
+       repeats it on the extracted cell: held down to 777.5 mV at ss_cold (``doc/tvgen.rst``, Pre-study).
+     - closed
    * - T2
      - With the same first sizes each cell on the asserted word line draws 0.66 to 1.2 uA from VDDC at ff_hot,
        so the array load through 600 ohm is 7.2 to 12.4 mV against 4.5 mV budgeted.
@@ -349,9 +358,9 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        at the bare bitline and with 40 fF more. The switch is then designed for the fixed taps, and the
        precharge is sized for up to 40 fF more on each bitline.
      - The precharge is sized for 40 fF more on each bitline: the ``precharge`` bench and its goal of 1 ns at
-       every corner (``doc/periphery.rst``). The generator pre-study (issue 23) and the test switches (issue
-       24), not built yet; pending row ``plan:review:supply_window_held``.
-     - closed for the precharge, open for the windows and the switch
+       every corner (``doc/periphery.rst``). The pre-study fixed the cell-supply window and found no bitline
+       window that sorts cells (row P1). The test switches (issue 24) wait for P1.
+     - closed for the precharge and the windows, open for the switch
    * - D4
      - ``signoff`` probes only nets labelled in the top cell under a layout fault, so a tvgen deck that sets and
        reads q and qb of 324 cells cannot run in the opened-ladder-tap copy, and that fault could never be
@@ -428,3 +437,27 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - The generator block and its place in the arrays (issues 33 and 34), not built yet; pending rows
        ``plan:cell:brl_tvgen`` and ``botrell:spec:code_error``.
      - open
+   * - P1
+     - Bitline mode sorts no weak cell. With the bitlines precharged to VT and floating through the test read,
+       no cell with 0 to 100 mV of pull-down offset fails at any VT from 750 mV to 0 V, at any corner, with the
+       extracted bitline (about 18 fF) or with 40 fF or 150 fF more. With 400 fF more every cell fails; the
+       offsets spread out only at ff_hot, and the nominal cell fails from 250 mV at ss_hot, so a window that
+       nominal cells pass sorts one code at most. Holding VT through the read makes every cell fail between
+       300 and 400 mV with at most 37.5 mV between the nominal and the 100 mV cell, one tap of the ladder.
+     - high
+     - None in this issue: the bitline window keeps the plan's taps and its move is left unused. Keeping the
+       mode, changing it (a much larger load, a held VT with a finer step, another weakness to screen for) or
+       dropping it is a change to the architecture, which gets a review of its own before the test switches are
+       designed.
+     - ``python -m botrell.studies.windows`` (``doc/tvgen.rst``, Pre-study, Bitline mode); pending row
+       ``plan:review:bitline_mode``.
+     - open
+   * - P2
+     - A flip point depends on the length of the test read. At tt the 30 mV cell fails at 630 mV with a 2 ns
+       read and at 785 mV with 10 ns or more; at ss_cold no cell with up to 60 mV of offset fails a read of
+       20 ns at any VDDC down to 600 mV, and with 50 ns the 60 mV cell fails only from 630 mV.
+     - medium
+     - The test read of cell-supply mode is 20 ns, by which the flip points at tt and ff_hot have stopped
+       moving; ss_cold is not a screening corner in this mode. The screening study takes the same read.
+     - ``doc/tvgen.rst``, Pre-study, Length of the test read.
+     - closed

@@ -255,8 +255,9 @@ side falls from the step as the cell discharges it, and on the '1' side the rais
 node up. At a cell supply of 825 mV (the generator's cell-supply mode, bitlines from the precharge) the same probe
 gives 34.5 against 36.3 mV at tt, 42.4 against 44.4 mV at ff_cold and 22.7 against 24.1 mV at ff_hot; at ss_cold
 and ss_hot its forced sweep, which runs up to 1.2 V, above the lowered cell supply, gave no butterfly. The step
-thus adds some stress in cell-supply mode, which the generator's pre-study takes into its runs
-(``doc/tvgen.rst``). The step also forward-biases the precharge drains against their VDD well by 79 mV, far below
+thus adds some stress in cell-supply mode. The generator's pre-study ran its held test with the bitlines 80 mV
+above VDD as well, which raised the held limit by 2.5 to 5 mV at tt and the ff corners and not at all at the ss
+corners (``doc/tvgen.rst``, Pre-study). The step also forward-biases the precharge drains against their VDD well by 79 mV, far below
 a diode's turn-on. In bitline mode PCH_B stays high, so the step does not arise there.
 
 Hand check at tt

@@ -93,4 +93,5 @@ the kit's compiled models from `$PDK_ROOT`, and the kit's LVS deck runs under `$
   benches and their results at every corner.
 - `doc/ci.rst`: what CI runs and the measured time of every step against the budget.
 - `doc/design_review.rst`: the review findings and what covers each.
-- `doc/tvgen.rst`: rules that the test-voltage generator must meet when it is built.
+- `doc/tvgen.rst`: the test-voltage generator's code table and the pre-study that fixed it, and the rules
+  that the generator must meet when it is built.
