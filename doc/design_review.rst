@@ -447,7 +447,7 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - high
      - None in this issue: the bitline window keeps the plan's taps and its move is left unused. Keeping the
        mode, changing it (a much larger load, a held VT with a finer step, another weakness to screen for) or
-       dropping it is a change to the architecture, which gets a review of its own before the test switches are
+       dropping it is a change to the architecture, to be reviewed on its own before the test switches are
        designed.
      - ``python -m botrell.studies.windows`` (``doc/tvgen.rst``, Pre-study, Bitline mode); pending row
        ``plan:review:bitline_mode``.
