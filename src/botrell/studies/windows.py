@@ -5,12 +5,12 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 from .. import child_environment, spice
+from . import cell_sizing
 from .cell_sizing import StudyError, held_limit, load_limits
 from .sizes import positive
 
@@ -498,21 +498,13 @@ def run_job(job):
 
 
 def run_jobs(jobs, workers):
+    """({key: parsed result}, sorted errors) of the jobs, run side by side."""
     results, errors = {}, []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job) for job in jobs]
-        try:
-            for done, future in enumerate(as_completed(futures), 1):
-                key, value, error = future.result()
-                if error:
-                    errors.append(error)
-                else:
-                    results[key] = value
-                print(f"\r{done}/{len(futures)} runs", end="", file=sys.stderr, flush=True)
-        except KeyboardInterrupt:
-            pool.shutdown(cancel_futures=True)
-            raise
-    print(file=sys.stderr)
+    for key, value, error in cell_sizing.run_all({job.key: (run_job, job) for job in jobs}, workers).values():
+        if error:
+            errors.append(error)
+        else:
+            results[key] = value
     return results, sorted(errors)
 
 
@@ -522,7 +514,7 @@ def write_headers(out, corners):
     paths = {}
     for name, corner in corners.items():
         paths[name] = folder / f"{name}.spice"
-        paths[name].write_text(f"* {name}\n" + spice.corner_header(corner["process"], corner["temp"]))
+        paths[name].write_text(cell_sizing.header(corner))
     return paths
 
 
