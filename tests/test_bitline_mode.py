@@ -1,0 +1,221 @@
+from pathlib import Path
+
+import pytest
+
+from botrell import spice
+from botrell.studies import bitline_mode as study
+from botrell.studies.cell_sizing import StudyError
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET = 262.5    # mV, code 7 of the bitline window
+
+# a stand-in array: two bitlines of 18 fF, a pull-up on PCH_B and one cell node, with or without switches
+TINY = """* stand-in array
+.subckt brl_array16 WL[0] BL[0] BLB[0] PCH_B {extra}VDDC VDD VSS
+cbl BL[0] VSS 18f
+cblb BLB[0] VSS 18f
+xpre BL[0] PCH_B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpreb BLB[0] PCH_B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpg BL[0] WL[0] xr1c2_q VSS sg13_lv_nmos w=0.3u l=0.13u
+cq xr1c2_q VSS 1f
+cqb xr1c2_qb VSS 1f
+{switches}.ends
+"""
+OWN = ("VT TPCH TPCH_B ", "xsw BL[0] TPCH VT VSS sg13_lv_nmos w=0.25u l=0.13u\n")
+
+
+def tiny(tmp_path, own=False):
+    path = tmp_path / "array.spice"
+    extra, switches = OWN if own else ("", "")
+    path.write_text(TINY.format(extra=extra, switches=switches))
+    return path
+
+
+def sample(settled, residue, wordline):
+    return study.Sample(settled / 1e3 + TARGET / 1e3, residue / 1e3 + TARGET / 1e3, wordline / 1e3 + TARGET / 1e3)
+
+
+def run_of(samples):
+    return study.Run(dict(samples), {"bl0": 26.0e-9, "blb0": 26.1e-9}, 25.8e-9, 25.78e-9, 25.81e-9)
+
+
+# worst over the bitlines
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_residue_in_either_order(order):
+    samples = [("bl0", sample(0.1, -2.0, -1.8)), ("blb0", sample(0.0, 3.0, 3.2))]
+    found = study.figures(run_of(samples[::-1] if order else samples), TARGET)
+    assert found.residue == pytest.approx(3.0) and found.turn_off == pytest.approx(3.2)
+    assert found.settle == pytest.approx(0.1) and found.error == pytest.approx(3.2)
+    assert found.drift == pytest.approx(0.2) and found.rest == pytest.approx(0.3)
+    assert found.skew == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("values, expected", [([-2.0, 1.5], -2.0), ([1.5, -2.0], -2.0), ([2.0, -2.0], 2.0)])
+def test_worst_keeps_the_sign(values, expected):
+    assert study.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(StudyError, match="no values"):
+        study.worst([])
+
+
+# budget
+@pytest.mark.parametrize("turn_off, missed", [(3.49, False), (3.51, True), (-3.51, True), (-3.49, False)])
+def test_turn_off_just_past_its_term(turn_off, missed):
+    found = study.Figures(0.0, turn_off, 0.0, turn_off, turn_off, 0.2, 30.0)
+    assert bool(study.misses(found)) is missed
+
+
+@pytest.mark.parametrize("settle, missed", [(0.99, False), (1.01, True), (-1.01, True)])
+def test_settling_just_past_its_term(settle, missed):
+    found = study.Figures(settle, 0.0, 0.0, 0.0, settle, 0.2, 30.0)
+    assert bool(study.misses(found)) is missed
+
+
+def test_a_step_not_finished_by_the_word_line_misses():
+    assert study.misses(study.Figures(0.0, 0.0, 0.0, 0.0, 0.0, 1.01, 30.0)) == [("delay", 1.01)]
+
+
+# choice
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_takes_the_least_area_then_the_smaller_step(reverse):
+    candidates = [("big", (True, 12.0, 0.5)), ("small", (True, 7.85, -2.0)), ("failing", (False, 5.0, 9.0))]
+    assert study.choose(dict(candidates[::-1] if reverse else candidates)) == "small"
+    same = [("first", (True, 7.85, -2.0)), ("second", (True, 7.85, 1.0))]
+    assert study.choose(dict(same[::-1] if reverse else same)) == "second"
+
+
+def test_no_choice_when_none_meets():
+    assert study.choose({"plain": (False, 7.85, -9.0)}) is None and study.choose({}) is None
+
+
+# results
+def log_of(names, skip=None, extra=""):
+    lines = [f"bitline {name} 0.2626 0.2601 0.2602" for name in names if name != skip]
+    lines += ["rest bl0 2.59e-08", "rest blb0 2.6e-08", "times 2.58e-08 2.578e-08 2.581e-08"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_results_parse():
+    run = study.parse(log_of(["bl0", "blb0"]), ["bl0", "blb0"])
+    assert run.samples["blb0"] == study.Sample(0.2626, 0.2601, 0.2602) and run.fall == 2.58e-08
+
+
+@pytest.mark.parametrize("log, reason", [
+    (log_of(["bl0", "blb0"], skip="blb0"), "no sample of blb0"),
+    (log_of(["bl0", "blb0"]).replace("0.2601", "$&mr_bl0"), "not a number"),
+    (log_of(["bl0", "blb0"], extra="bitline bl0 0.1 0.1 0.1\n"), "repeated"),
+    (log_of(["bl0", "blb0"]).replace("rest blb0 2.6e-08\n", ""), "turn-off measures"),
+    (log_of(["bl0", "blb0"]).replace("times", "timing"), "TPCH times"),
+    (log_of(["bl0", "blb0"]), "no sink"),
+])
+def test_damaged_results_fail(log, reason):
+    with pytest.raises(StudyError, match=reason):
+        study.parse(log, ["bl0", "blb0"], check=reason == "no sink")
+
+
+def test_split_time_must_be_printed_once():
+    assert study.parse_split("split_time_ns       =  3.31e-02\n") == pytest.approx(0.0331)
+    for log in ("", "split_time_ns = 1\nsplit_time_ns = 2\n", "split_time_ns = failed\n"):
+        with pytest.raises(StudyError, match="no single split_time_ns"):
+            study.parse_split(log)
+
+
+def test_operating_point_needs_every_figure():
+    shown = "        cgg   1.1e-16\n      cgsol   9.6e-17\n      cgdol   9.6e-17\n        vth   0.31\n"
+    assert study.parse_op(shown)["vth"] == 0.31
+    with pytest.raises(StudyError, match="no cgdol"):
+        study.parse_op(shown.replace("cgdol", "cgdxx"))
+    with pytest.raises(StudyError, match="shown twice"):
+        study.parse_op(shown + "        vth   0.32\n")
+
+
+def test_drawn_area_from_the_lef(tmp_path):
+    lef = tmp_path / "a.lef"
+    lef.write_text("MACRO brl_vtswitch\n  SIZE 1.8 BY 4.36 ;\nEND brl_vtswitch\n")
+    assert study.drawn_area(lef) == pytest.approx(7.848)
+    lef.write_text("MACRO brl_vtswitch\nEND brl_vtswitch\n")
+    with pytest.raises(StudyError, match="no SIZE"):
+        study.drawn_area(lef)
+    with pytest.raises(StudyError, match="cannot read"):
+        study.drawn_area(tmp_path / "missing.lef")
+
+
+# hand estimate
+def test_hand_residue_by_its_terms():
+    op = {"cgg": 0.2e-15, "cgsol": 0.1e-15, "cgdol": 0.1e-15, "vth": 0.3}
+    # overlap 0.12 fC and half of 0.2 fF x 0.6375 V, over 18 fF
+    assert study.hand_residue(op, 1.2, 262.5, 18e-15) == pytest.approx(-(0.12 + 0.06375) / 18 * 1e3)
+
+
+def test_sink_gives_the_capacitance():
+    assert study.sink_capacitance((0.2626, 0.2626 - 0.11)) == pytest.approx(2e-15 / 0.11)
+    with pytest.raises(StudyError, match="did not fall"):
+        study.sink_capacitance((0.26, 0.27))
+
+
+@pytest.mark.parametrize("simulated, hand, agree", [(-8.0, -8.0, True), (-11.1, -8.0, True), (-11.3, -8.0, False),
+                                                    (-5.7, -8.0, True), (-5.5, -8.0, False), (-16.0, -8.0, False),
+                                                    (-4.0, -8.0, False), (8.0, -8.0, False), (0.0, 0.0, False)])
+def test_check_catches_a_factor_of_two_and_the_sign(simulated, hand, agree):
+    assert study.agrees(simulated, hand) is agree
+
+
+# decks
+def test_deck_switches_every_bitline_of_a_candidate(tmp_path):
+    path = tiny(tmp_path)
+    deck = study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["tuned"], 1.2, TARGET)
+    assert "xsbl0 bl0 vt tpch tpch_b vdd 0 vtsw_tuned" in deck and "xsblb0 blb0 vt tpch tpch_b vdd 0 vtsw_tuned" in deck
+    assert "xd bl tpch_b bl vss sg13_lv_nmos w=0.15u l=0.13u" in deck
+    assert "rgen vt_source vt 600" in deck and "vgen vt_source 0 0.2625" in deck
+    assert ".ic v(xarray.xr1c2_q)=1.2 v(xarray.xr1c2_qb)=0" in deck
+    assert "meas tran mq_blb0 when v(slope_blb0)=5e+06 fall=last from=25.7n" in deck
+
+
+def test_a_candidate_on_an_array_with_switches_fails(tmp_path):
+    path = tiny(tmp_path, own=True)
+    with pytest.raises(StudyError, match="switches of its own"):
+        study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["plain"], 1.2, TARGET)
+    deck = study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["placed"], 1.2, TARGET)
+    assert "vtsw_" not in deck and " vt tpch tpch_b " in deck
+    path = tiny(tmp_path)
+    with pytest.raises(StudyError, match="no TPCH"):
+        study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["placed"], 1.2, TARGET)
+
+
+def test_placed_design_needs_its_outline():
+    with pytest.raises(StudyError, match="no drawn outline"):
+        study.area(study.DESIGNS["placed"])
+    assert study.area(study.DESIGNS["tuned"]) == pytest.approx(1.8 * 4.36)
+    assert study.area(study.DESIGNS["pair"]) > study.area(study.DESIGNS["tuned"])
+
+
+@pytest.mark.parametrize("text", ["plain,plain", "plain,nokit", ""])
+def test_bad_design_lists_fail(text):
+    with pytest.raises(Exception, match="designs are"):
+        study.design_list(text)
+
+
+# simulated on the stand-in array: the plain switch's step against the hand estimate, and the dummy's effect
+def test_plain_step_on_a_known_bitline_agrees_with_the_hand_estimate(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "HIGH", 3.0)
+    corners, _ = study.load_limits()
+    header = study.write_headers(tmp_path, {"tt": corners["tt"]})["tt"]
+    path = tiny(tmp_path)
+    text = path.read_text()
+    monkeypatch.setitem(study.CHECK, "bitline", "bl0")
+    names = ["bl0", "blb0"]
+    deck = study.deck("probe", header, path, text, study.DESIGNS["plain"], 1.2, TARGET, check=True)
+    run = study.parse(spice.run(tmp_path / "check", "deck", deck), names, check=True)
+    capacitance = study.sink_capacitance(run.sink)
+    op = study.parse_op(spice.run(tmp_path / "op", "deck", study.op_deck(header, 1.2, TARGET, study.DESIGNS["plain"])))
+    simulated = (run.samples["bl0"].residue - run.samples["bl0"].settled) * 1e3
+    hand = study.hand_residue(op, 1.2, TARGET, capacitance)
+    # 18 fF and the junctions on the line
+    assert 18e-15 < capacitance < 19.5e-15
+    assert simulated < -3.0 and study.agrees(simulated, hand), (simulated, hand)
+
+    deck = study.deck("probe", header, path, text, study.DESIGNS["tuned"], 1.2, TARGET)
+    tuned = study.figures(study.parse(spice.run(tmp_path / "tuned", "deck", deck), names), TARGET)
+    assert abs(tuned.residue) < abs(simulated) / 3
