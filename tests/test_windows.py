@@ -350,6 +350,18 @@ def test_bitline_deck_switches_every_bitline_and_pulses_one_word_line(tmp_path):
     assert "vwl0 wl0 0 0" in deck and "vwl1 wl1 0 pwl(" not in deck
     assert "alter @n.xarray.x4.nsg13_lv_nmos[delvto] = 0.06" in deck and "x9.nsg13" not in deck
     assert ".ic v(xarray.xr1c3_q)=1.2 v(xarray.xr1c3_qb)=0 v(xarray.xr2c3_q)=0 v(xarray.xr2c3_qb)=1.2" in deck
+    assert "vtpch tpch" not in deck
+
+
+def test_bitline_deck_holds_the_arrays_own_switches_off(tmp_path):
+    text = ARRAY_TEXT.replace("VDDC VSS", "TPCH TPCH_B VT VDDC VSS")
+    ports, _ = study.devices(text, "tiny")
+    layout = {0: ("xr1c3", "x9", 0.0, "q=1")}
+    deck = study.bitline_deck("probe", tmp_path / "h.spice", tmp_path / "a.spice", ports, layout,
+                              [("xr1c3", True)], 1.2, [300.0], 0.0)
+    assert "vtpch tpch 0 0" in deck and "vtpch_b tpch_b 0 1.2" in deck
+    assert "xarray wl0 wl1 bl0 bl1 blb0 blb1 tpch tpch_b vt vddc 0 brl_array16" in deck
+    assert "sbl0 bl0 vt tsw_on 0 tsw" in deck
 
 
 # the held deck against the sizing study's figure for the same schematic

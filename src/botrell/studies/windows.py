@@ -262,8 +262,13 @@ def bitline_deck(title, header, netlist, ports, layout, background, vdd, points,
              f"vvdd vdd 0 {vdd:g}", f"vvddc vddc 0 {vdd:g}", f"vvt vt 0 {points[0] / 1e3:g}",
              f"xarray {' '.join(nets)} {ARRAY}",
              f"vpch pch_b 0 pwl({' '.join(pch)})",
-             f"vtpch tpch 0 {pulsed(times, vdd, [('tpch_on', 'tpch_off')])}",
+             f"vtsw tsw_on 0 {pulsed(times, vdd, [('tpch_on', 'tpch_off')])}",
              f".model tsw sw vt={vdd / 2:g} vh=0.1 ron=100 roff=1e12"]
+    # the array's own test switches stay off; the testbench switch opens without residue
+    if "tpch" in nets:
+        lines.append("vtpch tpch 0 0")
+    if "tpch_b" in nets:
+        lines.append(f"vtpch_b tpch_b 0 {vdd:g}")
     wordlines = sorted(name for name in nets if re.fullmatch(r"wl\d+", name))
     for name in wordlines:
         if name == f"wl{WORDLINE}":
@@ -272,7 +277,7 @@ def bitline_deck(title, header, netlist, ports, layout, background, vdd, points,
             lines.append(f"v{name} {name} 0 0")
     bitlines = sorted((name for name in nets if re.fullmatch(r"blb?\d+", name)), key=lambda name: (len(name), name))
     for name in bitlines:
-        lines.append(f"s{name} {name} vt tpch 0 tsw")
+        lines.append(f"s{name} {name} vt tsw_on 0 tsw")
         if load:
             lines.append(f"c{name} {name} 0 {load:g}f")
     settings = [f"v(xarray.{prefix}_q)={vdd if high else 0:g} v(xarray.{prefix}_qb)={0 if high else vdd:g}"
