@@ -31,8 +31,8 @@ def tiny(tmp_path, own=False):
     return path
 
 
-def sample(settled, residue, wordline):
-    return study.Sample(settled / 1e3 + TARGET / 1e3, residue / 1e3 + TARGET / 1e3, wordline / 1e3 + TARGET / 1e3)
+def sample(settled, residue, wordline, target=TARGET):
+    return study.Sample(*((value + target) / 1e3 for value in (settled, residue, wordline)))
 
 
 def run_of(samples):
@@ -219,3 +219,97 @@ def test_plain_step_on_a_known_bitline_agrees_with_the_hand_estimate(tmp_path, m
     deck = study.deck("probe", header, path, text, study.DESIGNS["tuned"], 1.2, TARGET)
     tuned = study.figures(study.parse(spice.run(tmp_path / "tuned", "deck", deck), names), TARGET)
     assert abs(tuned.residue) < abs(simulated) / 3
+
+
+def test_skewed_complement_comes_from_a_source_of_its_own(tmp_path):
+    path = tiny(tmp_path)
+    deck = study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["tuned"], 1.2, TARGET,
+                      skew=100.0)
+    assert "vtpch_b tpch_b_in 0 pwl(0 1.2 0.7n 1.2 0.75n 0 25.8n 0 25.85n 1.2)" in deck
+    assert "xcomplementn" not in deck and "xtpch_bn tpch_b tpch_b_mid 0 0" in deck
+    plain = study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["tuned"], 1.2, TARGET)
+    assert "xcomplementn tpch_b tpch 0 0" in plain and "tpch_b_in" not in plain
+
+
+@pytest.mark.parametrize("text", ["0,0", "late"])
+def test_bad_skew_lists_fail(text):
+    with pytest.raises(Exception, match="skew"):
+        study.skew_list(text)
+
+
+# the whole study with its runs stood in for
+def fake_run(turn_off, target):
+    samples = {name: sample(0.05, turn_off - 0.1, turn_off, target) for name in ("bl0", "blb0")}
+    return run_of(samples)
+
+
+@pytest.fixture
+def fake_study(monkeypatch, tmp_path):
+    corners, _ = study.load_limits()
+    steps = {"plain": -9.8, "half": -3.8, "tuned": 2.3}
+    results = {}
+    for name, step in steps.items():
+        for corner in corners:
+            for code, target in enumerate(study.window(14, 1200.0)):
+                results["code", name, corner, code] = fake_run(step, target)
+            results["split", name, corner] = 0.0331
+    results["check",] = study.Run({"bl15": sample(0.0, -9.7, -9.7)}, {}, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
+    results["op",] = {"cgg": 1.08e-16, "cgsol": 9.83e-17, "cgdol": 9.83e-17, "vth": 0.473}
+
+    def job(*key):
+        return study.Job(key, tmp_path / "_".join(map(str, key)), "", None)
+
+    monkeypatch.setattr(spice, "kit", lambda: tmp_path)
+    monkeypatch.setattr(study, "jobs_for", lambda out, headers, corners_, netlist, column, designs, targets: (
+        [job(*key) for key in results if key[0] in ("code", "split")], []))
+    monkeypatch.setattr(study, "check_jobs", lambda *args: [job("check"), job("op")])
+    monkeypatch.setattr(study, "run_jobs", lambda jobs, workers: (dict(results), []))
+    return results
+
+
+def run_study(tmp_path, capsys):
+    code = study.main(["--out", str(tmp_path / "study"), "--designs", "plain,half,tuned",
+                       "--netlist", str(tiny(tmp_path))])
+    return code, capsys.readouterr()
+
+
+def test_study_picks_the_tuned_dummy(fake_study, tmp_path, capsys):
+    code, printed = run_study(tmp_path, capsys)
+    assert code == 0, printed.err
+    assert "chosen: tuned" in printed.out, printed.out
+    assert "residue -9.70 mV simulated" in printed.out
+    assert (tmp_path / "study" / "bitline_mode.csv").read_text().count("\n") == 1 + 3 * 5 * 8
+
+
+@pytest.mark.parametrize("drop, reason", [(("code", "tuned", "ff_hot", 7), "tuned: some codes or corners"),
+                                          (("split", "tuned", "ss_cold"), "tuned: a split time is missing"),
+                                          (("op",), "check: the check run or the operating point")])
+def test_study_with_a_run_missing_fails(fake_study, tmp_path, capsys, drop, reason):
+    del fake_study[drop]
+    code, printed = run_study(tmp_path, capsys)
+    assert code == 1 and reason in printed.err
+    if drop[0] != "op":
+        assert "chosen: none" in printed.out
+
+
+def test_study_fails_when_the_check_disagrees(fake_study, tmp_path, capsys):
+    fake_study["check",] = study.Run({"bl15": sample(0.0, -19.4, -19.4)}, {}, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
+    code, printed = run_study(tmp_path, capsys)
+    assert code == 1 and "outside 0.7 to 1.4" in printed.err
+
+
+def test_solid_background_sets_q_low_everywhere(tmp_path):
+    path = tiny(tmp_path)
+    deck = study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["tuned"], 1.2, TARGET,
+                      solid=True)
+    assert ".ic v(xarray.xr1c2_q)=0 v(xarray.xr1c2_qb)=1.2" in deck
+
+
+def test_variant_runs_at_their_codes_and_corners(tmp_path):
+    corners, _ = study.load_limits()
+    headers = {name: tmp_path / f"{name}.spice" for name in corners}
+    jobs = study.variant_jobs(tmp_path, headers, corners, tiny(tmp_path), [study.DESIGNS["tuned"]],
+                              study.window(14, 1200.0), (0.0, 100.0), True)
+    keys = [job.key for job in jobs]
+    assert len(keys) == 3 * 2 * 3 and ("skew", "tuned", "ff_hot", 7, 100.0) in keys
+    assert ("solid", "tuned", "ss_cold", 0) in keys and not any(key[2] == "ss_hot" for key in keys)

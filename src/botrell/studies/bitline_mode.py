@@ -42,6 +42,10 @@ TURN_OFF = 3.5    # residue and drift together
 CHECK = {"corner": "tt", "design": "plain", "code": 7, "bitline": "bl15"}
 AGREE = (0.7, 1.4)    # simulated over hand estimate
 
+# complement's timing: codes and corners run at each stated skew
+SKEW_CODES = (0, 7)
+SKEW_CORNERS = ("tt", "ss_cold", "ff_hot")
+
 # drivers of TPCH and of its complement, as made on the chip: (nmos, pmos) widths in um, L 0.13 um
 DRIVERS = {"first": (0.5, 1.0), "tpch": (1.0, 2.0), "complement": (0.5, 1.0)}
 
@@ -131,26 +135,35 @@ def inverter(name, output, gate, widths):
             f"x{name}p {output} {gate} vdd vdd sg13_lv_pmos w={p:g}u l=0.13u"]
 
 
-def drivers(vdd, off):
-    """TPCH from a source through two inverters, its complement through a third one."""
-    words = ["0", "0", f"{TPCH_ON:g}n", "0", f"{TPCH_ON + EDGE:g}n", f"{vdd:g}", f"{off:g}n", f"{vdd:g}",
-             f"{off + EDGE:g}n", "0"]
-    return [f"vtpch tpch_in 0 pwl({' '.join(words)})",
-            *inverter("first", "tpch_mid", "tpch_in", DRIVERS["first"]),
-            *inverter("tpch", "tpch", "tpch_mid", DRIVERS["tpch"]),
-            *inverter("complement", "tpch_b", "tpch", DRIVERS["complement"])]
+def drivers(vdd, off, skew=None):
+    """TPCH from a source through two inverters, its complement through a third one; with a skew in ps, the
+    complement from a source of its own through two inverters, rising that long after TPCH's source falls."""
+    def edges(start, high, low, at):
+        return ["0", f"{start:g}", f"{TPCH_ON:g}n", f"{start:g}", f"{TPCH_ON + EDGE:g}n", f"{high:g}", f"{at:g}n",
+                f"{high:g}", f"{at + EDGE:g}n", f"{low:g}"]
+
+    lines = [f"vtpch tpch_in 0 pwl({' '.join(edges(0, vdd, 0, off))})",
+             *inverter("first", "tpch_mid", "tpch_in", DRIVERS["first"]),
+             *inverter("tpch", "tpch", "tpch_mid", DRIVERS["tpch"])]
+    if skew is None:
+        return lines + inverter("complement", "tpch_b", "tpch", DRIVERS["complement"])
+    return lines + [f"vtpch_b tpch_b_in 0 pwl({' '.join(edges(vdd, 0, vdd, off + skew / 1e3))})",
+                    *inverter("first_b", "tpch_b_mid", "tpch_b_in", DRIVERS["first"]),
+                    *inverter("tpch_b", "tpch_b", "tpch_b_mid", DRIVERS["tpch"])]
 
 
-def background(text, vdd):
-    """.ic lines of a checkerboard in every cell."""
-    settings = [f"v(xarray.{prefix}_q)={vdd if (row + column) % 2 else 0:g} "
-                f"v(xarray.{prefix}_qb)={0 if (row + column) % 2 else vdd:g}" for prefix, row, column in array_cells(text)]
+def background(text, vdd, solid=False):
+    """.ic lines of a checkerboard in every cell, or of q = 0 in every cell."""
+    settings = []
+    for prefix, row, column in array_cells(text):
+        high = not solid and (row + column) % 2
+        settings.append(f"v(xarray.{prefix}_q)={vdd if high else 0:g} v(xarray.{prefix}_qb)={0 if high else vdd:g}")
     if not settings:
         raise StudyError(f"{ARRAY} has no cells with q nodes")
     return [".ic " + " ".join(settings[start:start + 8]) for start in range(0, len(settings), 8)]
 
 
-def deck(title, header, netlist, text, design, vdd, target, check=False):
+def deck(title, header, netlist, text, design, vdd, target, check=False, skew=None, solid=False):
     """One code: precharge off, TPCH high for HIGH ns, TPCH falls, bitlines read at the residue point and at the
     word line's rise. The check run then draws a known charge from one bitline."""
     ports = array_ports(text)
@@ -163,7 +176,7 @@ def deck(title, header, netlist, text, design, vdd, target, check=False):
              f"vgen vt_source 0 {target / 1e3:g}", f"rgen vt_source vt {SOURCE:g}",
              f"xarray {' '.join(net(port) for port in ports)} {ARRAY}",
              f"vpch pch_b 0 pwl(0 0 {PCH_OFF:g}n 0 {PCH_OFF + EDGE:g}n {vdd:g})",
-             *drivers(vdd, off)]
+             *drivers(vdd, off, skew)]
     lines += [f"v{name} {name} 0 0" for name in map(net, ports) if re.fullmatch(r"wl\d+", name)]
     if not design.placed:
         lines.append(subckt(design))
@@ -174,7 +187,7 @@ def deck(title, header, netlist, text, design, vdd, target, check=False):
         start, length, current = SINK
         lines.append(f"isink {CHECK['bitline']} 0 pwl(0 0 {off + start:g}n 0 {off + start + 0.01:g}n {current:g} "
                      f"{off + start + length:g}n {current:g} {off + start + length + 0.01:g}n 0)")
-    lines += background(text, vdd)
+    lines += background(text, vdd, solid)
 
     control = [f"tran 5p {stop:g}n 0 20p",
                f"meas tran mfall when v(tpch)={0.1 * vdd:g} fall=1 from={off:g}n",
@@ -430,6 +443,43 @@ def jobs_for(out, headers, corners, netlist, column, designs, targets):
     return jobs, names
 
 
+def variant_jobs(out, headers, corners, netlist, designs, targets, skews, solid):
+    """The complement at each skew, and a solid background, at SKEW_CODES and SKEW_CORNERS."""
+    text = Path(netlist).read_text()
+    names = bitlines(array_ports(text))
+    jobs = []
+    for design in designs if solid else ():
+        for corner in (name for name in SKEW_CORNERS if name in headers):
+            for code in SKEW_CODES:
+                folder = out / "runs" / f"{design.name}_{corner}_code{code}_solid"
+                title = f"bitline mode, {design.name}, {corner}, code {code}, q = 0 in every cell"
+                jobs.append(Job(("solid", design.name, corner, code), folder,
+                                deck(title, headers[corner], netlist, text, design, corners[corner]["vdd"],
+                                     targets[code], solid=True),
+                                lambda log, run, names=names: parse(log, names)))
+    for design in designs:
+        for corner in (name for name in SKEW_CORNERS if name in headers):
+            for code in SKEW_CODES:
+                for skew in skews:
+                    folder = out / "runs" / f"{design.name}_{corner}_code{code}_skew{skew:g}"
+                    title = f"bitline mode, {design.name}, {corner}, code {code}, complement {skew:g} ps late"
+                    jobs.append(Job(("skew", design.name, corner, code, skew), folder,
+                                    deck(title, headers[corner], netlist, text, design, corners[corner]["vdd"],
+                                         targets[code], skew=skew),
+                                    lambda log, run, names=names: parse(log, names)))
+    return jobs
+
+
+def skew_list(text):
+    try:
+        skews = tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of skews in ps") from None
+    if len(set(skews)) != len(skews):
+        raise argparse.ArgumentTypeError(f"{text!r} repeats a skew")
+    return skews
+
+
 def check_jobs(out, headers, corners, netlist, targets):
     corner, design = CHECK["corner"], DESIGNS[CHECK["design"]]
     vdd, target = corners[corner]["vdd"], targets[CHECK["code"]]
@@ -460,6 +510,11 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="an extracted array to use instead of extracting it")
     parser.add_argument("--column", type=Path, default=COLUMN, help="column deck for the split time")
     parser.add_argument("--corners", help="comma-separated corners of the limits file (default all)")
+    parser.add_argument("--skews", type=skew_list, default=(),
+                        help="ps of the complement's source after TPCH's, each run at codes "
+                             f"{' and '.join(map(str, SKEW_CODES))} at {', '.join(SKEW_CORNERS)}")
+    parser.add_argument("--solid", action="store_true",
+                        help="also run q = 0 in every cell at the same codes and corners as the skews")
     parser.add_argument("--lef", type=Path, default=ROOT / "lef" / f"{SWITCH}.lef", help="drawn switch cell")
     args = parser.parse_args(argv)
     out = args.out.resolve()
@@ -484,6 +539,7 @@ def main(argv=None):
         areas = {design.name: area(design, drawn_area(args.lef) if design.placed else None) for design in designs}
         headers = write_headers(out, corners)
         jobs, _ = jobs_for(out, headers, corners, netlist, args.column, designs, targets)
+        jobs += variant_jobs(out, headers, corners, netlist, designs, targets, args.skews, args.solid)
         checked = CHECK["design"] in args.designs and CHECK["corner"] in corners
         if checked:
             jobs += check_jobs(out, headers, corners, netlist, targets)
@@ -533,6 +589,20 @@ def main(argv=None):
                         "yes" if ok else "no"])
     chosen = choose(candidates) if all(complete.values()) else None
 
+    skewed, solid = [], []
+    for key in sorted((job.key for job in jobs if job.key[0] in ("skew", "solid")), key=str):
+        run = results.get(key)
+        if run is None:
+            continue
+        name, corner, code = key[1:4]
+        one = figures(run, targets[code])
+        row = [name, corner, code, f"{one.skew:.1f}", f"{one.residue:+.3f}", f"{one.drift:+.3f}", f"{one.turn_off:+.3f}",
+               f"{one.rest:.3f}", "no" if misses(one) else "yes"]
+        if key[0] == "skew":
+            skewed.append(row[:3] + [f"{key[4]:g}"] + row[3:])
+        else:
+            solid.append(row)
+
     # check
     check = None
     if checked:
@@ -566,6 +636,14 @@ def main(argv=None):
           f"budget settle {SETTLE:g} mV, residue and drift {TURN_OFF:g} mV")
     print(table(["design", "about", "area um2", "settle", "residue", "drift", "turn-off", "rest ns", "split ps",
                  "meets"], summary))
+    if skewed:
+        print("complement's source late by the stated skew: measured skew (TPCH_B rising past TPCH falling, at 50 %), "
+              "worst over the bitlines, mV")
+        print(table(["design", "corner", "code", "source ps", "skew ps", "residue", "drift", "turn-off", "rest",
+                     "meets"], skewed))
+    if solid:
+        print("q = 0 in every cell: worst over the bitlines, mV")
+        print(table(["design", "corner", "code", "skew ps", "residue", "drift", "turn-off", "rest", "meets"], solid))
     if check:
         simulated, hand, capacitance = check
         print(f"check: {CHECK['design']} at {CHECK['corner']}, code {CHECK['code']}, {CHECK['bitline']}: residue "
