@@ -14,6 +14,7 @@ from botrell.cells.equaliser import equaliser
 from botrell.cells.frame import frame
 from botrell.cells.precharge import precharge
 from botrell.cells.strap import strap
+from botrell.cells.vtswitch import vtswitch
 from botrell.layout import DrawError, write_gds
 from netprobe import probe_nets
 
@@ -279,7 +280,7 @@ def test_command_draws_a_good_request(tmp_path):
     assert widths(expected, tmp_path)["pd_q"] == 0.7
 
 
-@pytest.mark.parametrize("name", ["dummy", "strap"])
+@pytest.mark.parametrize("name", ["dummy", "strap", "vtswitch"])
 def test_command_draws_each_cell(tmp_path, name):
     result = run_cells(name, "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
@@ -466,3 +467,63 @@ def test_periphery_well_covers_the_p_diffusion(tmp_path, name):
     # n+ tie inside
     tie = region(rules.ACTIV) - region(rules.PSD)
     assert not tie.is_empty() and (tie - well).is_empty()
+
+
+# test switches
+
+def test_vtswitch_fills_the_well_gap():
+    drawn = vtswitch()
+    assert (drawn.width, drawn.height, drawn.site) == (rules.NW_B1, bitcell().height, "")
+    assert drawn.area == pytest.approx(7.848)
+    assert vtswitch(rows=bitcell(**EVEN).frame).height == bitcell(**EVEN).height
+
+
+def test_vtswitch_pins_on_their_metals(tmp_path):
+    drawn = vtswitch()
+    found = {one.name: one for one in drawn.pins}
+    assert [one.name for one in drawn.pins] == ["BL", "BLB", "VT", "TPCH", "TPCH_B", "VSS"]
+    for port, y in (("BL", 0.42), ("BLB", 3.94)):
+        one = found[port]
+        assert (one.layer, one.box[0], one.box[2], centre(one.box)[1]) == (rules.METAL2, 0, drawn.width, y), port
+    lines = sorted((found[port].box for port in ("VT", "TPCH", "TPCH_B", "VSS")))
+    for box in lines:
+        assert (round(box[2] - box[0], 3), box[1], box[3]) == (0.2, 0, drawn.height)
+    assert all(round(right[0] - left[2], 3) >= rules.MN_B for left, right in zip(lines, lines[1:]))
+    assert [(found[port].direction, found[port].use) for port in ("VT", "TPCH", "TPCH_B", "VSS")] == [
+        ("INOUT", "SIGNAL"), ("INPUT", "SIGNAL"), ("INPUT", "SIGNAL"), ("INOUT", "GROUND")]
+
+    # drawn, and on six nets
+    region = regions(drawn, tmp_path)
+    for one in drawn.pins:
+        box = db.Box(*(round(value * 1000) for value in one.box))
+        assert (db.Region(box) - region(one.layer)).is_empty(), one.name
+    probe = nets(drawn, tmp_path)
+    assert len({probe(one.layer, *centre(one.box)) for one in drawn.pins}) == 6
+
+
+def test_vtswitch_keeps_clear_of_the_neighbours_wells(tmp_path):
+    drawn = vtswitch()
+    region = regions(drawn, tmp_path)
+    assert region(rules.NWELL).is_empty()
+    tie = region(rules.ACTIV) & region(rules.PSD)
+    devices = region(rules.ACTIV) - region(rules.PSD)
+    assert not tie.is_empty() and not devices.is_empty()
+    for found, space in ((devices, rules.NW_D), (tie, rules.NW_F)):
+        box = found.bbox()
+        assert box.left / 1000 >= space and drawn.width - box.right / 1000 >= space
+
+
+def test_vtswitch_widths_follow_the_schematic(tmp_path):
+    found = schematic_channels("brl_vtswitch")
+    assert found == [(0.15, 0.13), (0.15, 0.13), (0.25, 0.13), (0.25, 0.13)]
+    assert periphery_channels(vtswitch(), tmp_path) == found
+    assert vtswitch().sizes == {"main": 0.25, "dummy": 0.15}
+    assert periphery_channels(vtswitch(main=0.3, dummy=0.2), tmp_path) == [(0.2, 0.13)] * 2 + [(0.3, 0.13)] * 2
+
+
+@pytest.mark.parametrize("sizes, words", [
+    ({"main": 0.145}, "under the least 0.15"), ({"dummy": 0.305}, "at most 0.3 um"), ({"main": "0.25"}, "must be a number"),
+])
+def test_vtswitch_refuses_a_bad_width(sizes, words):
+    with pytest.raises(DrawError, match=words):
+        vtswitch(**sizes)

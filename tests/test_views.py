@@ -20,7 +20,7 @@ def pin_layers(text, name):
 def test_views_write_every_file(tmp_path):
     written = write_views(tmp_path)
     names = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    cells = ["brl_bitcell", "brl_dummy", "brl_equaliser", "brl_precharge", "brl_strap"]
+    cells = ["brl_bitcell", "brl_dummy", "brl_equaliser", "brl_precharge", "brl_strap", "brl_vtswitch"]
     assert names == sorted([f"gds/{name}.gds" for name in cells] + [f"lef/{name}.lef" for name in cells] + ["lef/brl_site.lef"])
     assert not list(tmp_path.rglob("*.tmp"))
 
@@ -76,11 +76,11 @@ def test_periphery_lef_is_a_block(tmp_path):
 
 
 def test_views_draw_the_leaves_in_one_frame():
-    core, edge, tap, charge, equal = drawn_cells()
-    names = [one.cell.name for one in (core, edge, tap, charge, equal)]
-    assert names == ["brl_bitcell", "brl_dummy", "brl_strap", "brl_precharge", "brl_equaliser"]
+    core, edge, tap, switch, charge, equal = drawn_cells()
+    names = [one.cell.name for one in (core, edge, tap, switch, charge, equal)]
+    assert names == ["brl_bitcell", "brl_dummy", "brl_strap", "brl_vtswitch", "brl_precharge", "brl_equaliser"]
     assert edge.sizes == core.sizes == bitcell().sizes
-    assert edge.height == tap.height == charge.height == equal.height == core.height
+    assert edge.height == tap.height == switch.height == charge.height == equal.height == core.height
     assert tap.frame == core.frame
     wide = bitcell(pu_q=1.0)
     assert (dummy(**wide.sizes).height, strap(wide.frame).height) == (wide.height, wide.height)

@@ -9,6 +9,7 @@ from .cells.equaliser import equaliser
 from .cells.frame import SITE, SITE_WIDTH
 from .cells.precharge import precharge
 from .cells.strap import strap
+from .cells.vtswitch import vtswitch
 from .layout import DrawError, write_gds, write_text
 
 GENERATOR = "python -m botrell views"
@@ -17,7 +18,8 @@ GENERATOR = "python -m botrell views"
 def drawn_cells():
     """The row cells first, then the periphery blocks."""
     core = bitcell()
-    return [core, dummy(**core.sizes), strap(core.frame), precharge(rows=core.frame), equaliser(rows=core.frame)]
+    return [core, dummy(**core.sizes), strap(core.frame), vtswitch(rows=core.frame), precharge(rows=core.frame),
+            equaliser(rows=core.frame)]
 
 
 def write_cell(drawn, out):

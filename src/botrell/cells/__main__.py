@@ -11,8 +11,10 @@ from .dummy import dummy
 from .equaliser import equaliser
 from .precharge import precharge
 from .strap import strap
+from .vtswitch import vtswitch
 
-GENERATORS = {"bitcell": bitcell, "dummy": dummy, "strap": strap, "precharge": precharge, "equaliser": equaliser}
+GENERATORS = {"bitcell": bitcell, "dummy": dummy, "strap": strap, "vtswitch": vtswitch, "precharge": precharge,
+              "equaliser": equaliser}
 
 
 def size(text):

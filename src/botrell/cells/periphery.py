@@ -100,8 +100,9 @@ def via_stack(cell, x, y, upright=True):
 
 
 def gate(cell, x0, x_contact, y):
-    """A gate across Activ from x0, out to its contact at x_contact."""
-    rect(cell, rules.GATPOLY, x0 - rules.GAT_C, y - HALF_GATE, x_contact, y + HALF_GATE)
+    """A gate across Activ from its far edge x0, out to its contact at x_contact on either side."""
+    end = x0 - rules.GAT_C if x_contact > x0 else x0 + rules.GAT_C
+    rect(cell, rules.GATPOLY, end, y - HALF_GATE, x_contact, y + HALF_GATE)
     square(cell, rules.GATPOLY, x_contact, y, 2 * PAD_HALF)
     square(cell, rules.CONT, x_contact, y, rules.CNT_A)
 
