@@ -13,16 +13,17 @@ from botrell.cells.dummy import dummy
 from botrell.cells.equaliser import equaliser
 from botrell.cells.precharge import precharge
 from botrell.cells.strap import strap
+from botrell.cells.vtswitch import vtswitch
 from botrell.compiler import tiler
 from botrell.compiler.compile import build, compile_array, leaf_cells
 from botrell.compiler.netlist import netlist
-from botrell.compiler.plan import (CORE, DUMMY, EQUALISER, MARGIN, PERIPHERY, PRECHARGE, RING_WIDTH, STRAP, WELL_GAP, bit_kinds,
-                                   bit_nets, flipped, leaf, plan, turned, word_kinds)
+from botrell.compiler.plan import (CORE, DUMMY, EQUALISER, MARGIN, PERIPHERY, PRECHARGE, RAIL_SPACE, RING_WIDTH, STRAP,
+                                   VTSWITCH, WELL_GAP, bit_kinds, bit_nets, flipped, leaf, plan, turned, word_kinds)
 from botrell.layout import DrawError
 from netprobe import probe_nets
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-DEVICES = {CORE: 6, DUMMY: 6, STRAP: 0, PRECHARGE: 2, EQUALISER: 1}
+DEVICES = {CORE: 6, DUMMY: 6, STRAP: 0, VTSWITCH: 4, PRECHARGE: 2, EQUALISER: 1}
 EVEN = {"pd_q": 0.30, "pd_qb": 0.30, "pg_q": 0.30, "pg_qb": 0.30, "pu_q": 0.30, "pu_qb": 0.30}
 
 
@@ -34,7 +35,8 @@ def leaves():
 def expected(rows, cols):
     """Instance counts worked out by hand from the floorplan rules."""
     straps = 2 + (rows - 1) // 8
-    return {CORE: rows * (cols + 2), DUMMY: 2 * (cols + 2), STRAP: straps * (cols + 2), PRECHARGE: cols, EQUALISER: cols}
+    return {CORE: rows * (cols + 2), DUMMY: 2 * (cols + 2), STRAP: straps * (cols + 2), VTSWITCH: cols, PRECHARGE: cols,
+            EQUALISER: cols}
 
 
 def array_body(text, name):
@@ -73,7 +75,7 @@ def test_counts_follow_the_plan(tmp_path, rows, cols):
     header, body = array_body(paths[1].read_text(), floorplan.name)
     used = {cell: sum(1 for line in body if line.split()[-1] == cell) for cell in counts}
     assert used == counts
-    assert sum(DEVICES[cell] * number for cell, number in used.items()) == 6 * (rows + 2) * (cols + 2) + 3 * cols
+    assert sum(DEVICES[cell] * number for cell, number in used.items()) == 6 * (rows + 2) * (cols + 2) + 7 * cols
     assert header.split()[2:] == [port.name for port in floorplan.ports]
 
     # layout counts
@@ -83,7 +85,7 @@ def test_counts_follow_the_plan(tmp_path, rows, cols):
         placed[instance.cell.name] = placed.get(instance.cell.name, 0) + 1
     assert placed == counts
     channels = (region(rules.ACTIV) & region(rules.GATPOLY)).count()
-    assert channels == 6 * (rows + 2) * (cols + 2) + 3 * cols
+    assert channels == 6 * (rows + 2) * (cols + 2) + 7 * cols
 
 
 def test_unequal_sides_are_not_swapped(leaves):
@@ -100,8 +102,8 @@ def test_unequal_sides_are_not_swapped(leaves):
 
 def test_even_sized_arrays():
     core = bitcell(**EVEN)
-    cells = {CORE: core, DUMMY: dummy(**EVEN), STRAP: strap(core.frame), PRECHARGE: precharge(rows=core.frame),
-             EQUALISER: equaliser(rows=core.frame)}
+    cells = {CORE: core, DUMMY: dummy(**EVEN), STRAP: strap(core.frame), VTSWITCH: vtswitch(rows=core.frame),
+             PRECHARGE: precharge(rows=core.frame), EQUALISER: equaliser(rows=core.frame)}
     # grid plus 1.545 um a side (ring edge 0.185, ring 1.0, gap 0.36), then 1.8 + 2.55 + 2.05 um of periphery
     for size, outline in ((8, (22.33, 40.69)), (16, (31.81, 70.77))):
         floorplan = plan(size, size, cells)
@@ -125,7 +127,7 @@ def test_straps_after_every_eighth_word_line(tmp_path, leaves):
     _, top, _ = flat(paths[0], floorplan.name)
     found = sorted({round(instance.dcplx_trans.disp.x, 3) for instance in top.each_inst() if instance.cell.name == STRAP})
     assert found == [round(x, 3) for x in lefts]
-    periphery = WELL_GAP + leaves[PRECHARGE].width + leaves[EQUALISER].width
+    periphery = leaves[VTSWITCH].width + leaves[PRECHARGE].width + leaves[EQUALISER].width
     assert floorplan.width == pytest.approx(2 * margin + 3 * strap_width + 14 * core_width + periphery)
 
 
@@ -145,6 +147,10 @@ def test_refused_leaf_cells(leaves):
         plan(2, 2, {**leaves, STRAP: strap(bitcell(pu_q=1.0).frame)})
     with pytest.raises(DrawError, match="outline of brl_bitcell"):
         plan(2, 2, {**leaves, DUMMY: dummy(**{**leaves[CORE].sizes, "pd_q": 0.15})})
+    narrow = vtswitch()
+    narrow.width = 1.7
+    with pytest.raises(DrawError, match="must fill the 1.8 um well gap"):
+        plan(2, 2, {**leaves, VTSWITCH: narrow})
 
 
 def test_missing_leaf_schematic(tmp_path):
@@ -192,8 +198,10 @@ def test_every_net_of_a_grid_cell(leaves):
 
     # periphery column
     shared = {"PCH_B": "PCH_B", "VDD": "VDD"}
-    assert (by_place[1, 7].cell, by_place[1, 7].nets) == (PRECHARGE, {**shared, "BL": "BL[0]", "BLB": "BLB[0]"})
-    assert (by_place[2, 8].cell, by_place[2, 8].nets) == (EQUALISER, {**shared, "BL": "BL[1]", "BLB": "BLB[1]"})
+    switch = {"VT": "VT", "TPCH": "TPCH", "TPCH_B": "TPCH_B", "VSS": "VSS"}
+    assert (by_place[1, 7].cell, by_place[1, 7].nets) == (VTSWITCH, {**switch, "BL": "BL[0]", "BLB": "BLB[0]"})
+    assert (by_place[1, 8].cell, by_place[1, 8].nets) == (PRECHARGE, {**shared, "BL": "BL[0]", "BLB": "BLB[0]"})
+    assert (by_place[2, 9].cell, by_place[2, 9].nets) == (EQUALISER, {**shared, "BL": "BL[1]", "BLB": "BLB[1]"})
 
     for place in floorplan.places:
         bit = floorplan.bit_kinds[place.grid_row]
@@ -232,20 +240,22 @@ def test_cells_beside_each_strap_start_unturned(leaves):
 def test_periphery_on_every_core_bit_column(leaves, rows, cols):
     floorplan = plan(rows, cols, leaves)
     periphery = [place for place in floorplan.places if place.cell in PERIPHERY]
-    assert len(periphery) == 2 * cols
+    assert len(periphery) == 3 * cols
     assert all(floorplan.bit_kinds[place.grid_row] != "dummy" for place in periphery)
     for bit in range(cols):
         grid_row = floorplan.bit_kinds.index(bit)
         found = sorted((place.name, place.cell, place.nets["BL"], place.nets["BLB"])
                        for place in periphery if place.grid_row == grid_row)
-        assert found == [(f"xr{grid_row}p0", PRECHARGE, f"BL[{bit}]", f"BLB[{bit}]"),
-                         (f"xr{grid_row}p1", EQUALISER, f"BL[{bit}]", f"BLB[{bit}]")]
+        assert found == [(f"xr{grid_row}p0", VTSWITCH, f"BL[{bit}]", f"BLB[{bit}]"),
+                         (f"xr{grid_row}p1", PRECHARGE, f"BL[{bit}]", f"BLB[{bit}]"),
+                         (f"xr{grid_row}p2", EQUALISER, f"BL[{bit}]", f"BLB[{bit}]")]
 
-    # past the well gap, precharge first
+    # the switches in the well gap, then the precharge
     grid_right = MARGIN + sum(floorplan.column_width)
-    assert WELL_GAP == 1.8
+    assert WELL_GAP == leaves[VTSWITCH].width == 1.8
+    offset = {VTSWITCH: 0, PRECHARGE: WELL_GAP, EQUALISER: WELL_GAP + leaves[PRECHARGE].width}
     for place in periphery:
-        left = grid_right + WELL_GAP + (0 if place.cell == PRECHARGE else leaves[PRECHARGE].width)
+        left = grid_right + offset[place.cell]
         assert round(place.x - left, 3) == 0, place.name
         assert place.y == pytest.approx(floorplan.row_y(place.grid_row))
         assert (place.flipped, place.turned) == (flipped(place.grid_row), False)
@@ -277,7 +287,7 @@ def test_netlist_lines_and_header(leaves):
     assert text.splitlines()[0] == "* generated by python -m botrell compile --rows 32 --cols 32"
     assert max(len(line) for line in text.splitlines()) <= 100
     header, body = array_body(text, "brl_array32")
-    assert len(header.split()) == 2 + 32 + 2 * 32 + 4
+    assert len(header.split()) == 2 + 32 + 2 * 32 + 7
     assert len(body) == len(floorplan.places)
 
 
@@ -329,9 +339,9 @@ def test_dummy_ties_in_the_top_cell(tmp_path):
     via3 = own(rules.VIA3)
     rails = [db.DBox(*one.box) for one in floorplan.pins if one.name in ("VSS", "VDDC")]
     on_rails = [box for box in via3 if any(box.inside(rail) for rail in rails)]
-    assert len(on_rails) == 2 * 2 * len(straps)
-    for rail in rails:
-        assert sum(1 for box in via3 if box.inside(rail)) == 2 * len(straps)
+    assert len(on_rails) == 2 * 2 * len(straps) + 2
+    for rail, switches in zip(rails, (2, 0)):
+        assert sum(1 for box in via3 if box.inside(rail)) == 2 * len(straps) + switches
     supply = next(db.DBox(*one.box) for one in floorplan.pins if one.name == "VDD")
     assert all(box.inside(supply) for box in via3 if box not in on_rails)
 
@@ -387,9 +397,9 @@ def test_pins_lie_on_their_metal_and_edges(tmp_path, leaves):
                 assert (one.layer, one.box[0], one.box[2]) == (rules.METAL2, 0, MARGIN)
                 assert (round(one.box[1] - bottom, 3), round(one.box[3] - bottom, 3)) == (round(y0, 3), round(y1, 3))
 
-    # supply rails, VSS only over the grid
-    grid_right = MARGIN + sum(floorplan.column_width)
-    for name, grid_row, end in (("VSS", 0, grid_right), ("VDDC", len(floorplan.bit_kinds) - 1, floorplan.width)):
+    # supply rails, VSS up to the switches' right edge less the space to the VDD strap
+    vss_end = floorplan.periphery_x[PRECHARGE] - RAIL_SPACE
+    for name, grid_row, end in (("VSS", 0, vss_end), ("VDDC", len(floorplan.bit_kinds) - 1, floorplan.width)):
         one = next(pin for pin in floorplan.pins if pin.name == name)
         middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
         assert one.layer == rules.METAL4
@@ -407,19 +417,24 @@ def test_periphery_well_clears_the_strap_well(tmp_path):
     assert min(box.left for box in outer) - max(box.right for box in inner) >= 1800
 
 
-def test_vdd_and_pch_b_reach_the_lower_edge(tmp_path, leaves):
+def test_periphery_lines_reach_the_lower_edge(tmp_path, leaves):
     floorplan, paths = compile_array(9, 3, tmp_path)
     layout, top, region = flat(paths[0], floorplan.name)
     pins = {one.name: one for one in floorplan.pins}
-    for name, layer in (("VDD", rules.METAL4), ("PCH_B", rules.METAL3)):
+    for name, layer in (("VDD", rules.METAL4), ("PCH_B", rules.METAL3), ("TPCH", rules.METAL3), ("TPCH_B", rules.METAL3),
+                        ("VT", rules.METAL3)):
         assert (pins[name].layer, pins[name].box[1]) == (layer, 0), name
         assert (db.Region(dbu_box(pins[name].box)) - region(layer)).is_empty(), name
     assert pins["VDD"].box[3] == pytest.approx(floorplan.row_y(floorplan.core_rows[-1] + 1))
 
     # every periphery cell's lines on the nets at the edge
     probe = probe_nets(layout, top)
-    edge = {name: probe(pins[name].layer, (pins[name].box[0] + pins[name].box[2]) / 2, 0.05) for name in ("VDD", "PCH_B")}
-    assert None not in edge.values() and edge["VDD"] != edge["PCH_B"]
+    edge = {name: probe(pins[name].layer, (pins[name].box[0] + pins[name].box[2]) / 2, 0.05)
+            for name in ("VDD", "PCH_B", "TPCH", "TPCH_B", "VT")}
+    edge["VSS"] = probe(rules.METAL4, 0.05, (pins["VSS"].box[1] + pins["VSS"].box[3]) / 2)
+    assert None not in edge.values() and len(set(edge.values())) == len(edge)
+    switch_lines = [one.box for one in pins.values() if one.name in ("TPCH", "TPCH_B", "VT")]
+    assert all(floorplan.periphery_x[VTSWITCH] < box[0] < box[2] < floorplan.periphery_x[PRECHARGE] for box in switch_lines)
     for place in floorplan.places:
         if place.cell not in PERIPHERY:
             continue
@@ -436,8 +451,8 @@ def test_lef_lists_every_port_and_blocks_the_rest(tmp_path):
     assert re.findall(r"^  PIN (\S+)$", text, re.M) == [port.name for port in floorplan.ports]
     assert f"SIZE {floorplan.width:g} BY {floorplan.height:g} ;" in text
     assert "CLASS BLOCK ;" in text and "SITE" not in text
-    for name, layer in (("WL[0]", "Metal3"), ("BL[0]", "Metal2"), ("PCH_B", "Metal3"), ("VSS", "Metal4"), ("VDDC", "Metal4"),
-                        ("VDD", "Metal4")):
+    for name, layer in (("WL[0]", "Metal3"), ("BL[0]", "Metal2"), ("PCH_B", "Metal3"), ("TPCH", "Metal3"), ("TPCH_B", "Metal3"),
+                        ("VT", "Metal3"), ("VSS", "Metal4"), ("VDDC", "Metal4"), ("VDD", "Metal4")):
         block = text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0]
         assert re.findall(r"LAYER (\S+) ;", block) == [layer], name
 

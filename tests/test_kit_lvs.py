@@ -200,7 +200,7 @@ def test_turned_right_dummy_matches(tmp_path, rows, cols):
     floorplan, paths = compile_array(rows, cols, tmp_path / "views")
     match, detail, _ = kit_lvs.compare(paths[0], paths[1], floorplan.name, tmp_path / "run")
     assert match, detail
-    assert f"extracted in {floorplan.name} and 3 in its blocks" in detail
+    assert f"extracted in {floorplan.name} and 7 in its blocks" in detail
 
 
 def test_without_strap_edges_the_deck_misses(tmp_path, monkeypatch):

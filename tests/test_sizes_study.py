@@ -145,4 +145,4 @@ def test_study_runs_from_the_root_with_the_readme_pythonpath(tmp_path):
                             capture_output=True, text=True, timeout=600)
     row = next((line.split() for line in result.stdout.splitlines() if line.split()[:1] == ["2x2"]), None)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert row[:3] == ["2x2", "28", "102"] and "clean" in row and "match" in row
+    assert row[:3] == ["2x2", "30", "110"] and "clean" in row and "match" in row

@@ -12,9 +12,12 @@ from ..cells import ring
 from ..layout import DrawError, Pin
 
 CORE, DUMMY, STRAP = "brl_bitcell", "brl_dummy", "brl_strap"
-PRECHARGE, EQUALISER = "brl_precharge", "brl_equaliser"
+VTSWITCH, PRECHARGE, EQUALISER = "brl_vtswitch", "brl_precharge", "brl_equaliser"
 ROW_CELLS = (CORE, DUMMY, STRAP)
-PERIPHERY = (PRECHARGE, EQUALISER)       # left to right at the right end of the bitlines
+PERIPHERY = (VTSWITCH, PRECHARGE, EQUALISER)       # left to right at the right end of the bitlines
+SUPPLIED = (PRECHARGE, EQUALISER)                  # under the VDD strap
+PERIPHERY_NETS = {VTSWITCH: ("VT", "TPCH", "TPCH_B", "VSS"), PRECHARGE: ("PCH_B", "VDD"), EQUALISER: ("PCH_B", "VDD")}
+SWITCH_PINS = ("TPCH", "TPCH_B", "VT")
 LEAF_CELLS = ROW_CELLS + PERIPHERY
 LEAST, MOST = 2, 32
 STRAP_PITCH = 8        # word lines between strap columns
@@ -23,7 +26,8 @@ RING_GAP = 0.36        # grid to ring: M1.e from the edge cells' Metal1, 0.135 u
 RING_EDGE = 0.185      # ring to outline: half of pSD.b past the ring's pSD
 MARGIN = rules.snap(RING_EDGE + RING_WIDTH + RING_GAP)   # outline past the grid
 RAIL_WIDTH = 1.0       # Metal4 supply rails over the dummy grid rows
-WELL_GAP = rules.NW_B1  # the end strap's n-well (VDDC) to the periphery's (VDD)
+WELL_GAP = rules.NW_B1  # the end strap's n-well (VDDC) to the periphery's (VDD), filled by the switches
+RAIL_SPACE = 0.24      # VSS rail end to the VDD strap, Mn.e
 
 
 @dataclasses.dataclass(frozen=True)
@@ -39,7 +43,10 @@ def ports(rows, cols):
     found = [Port(f"WL[{row}]", "INPUT", "SIGNAL", "word line") for row in range(rows)]
     found += [Port(f"BL[{col}]", "INOUT", "SIGNAL", "bitline") for col in range(cols)]
     found += [Port(f"BLB[{col}]", "INOUT", "SIGNAL", "complement bitline") for col in range(cols)]
-    found += [Port("PCH_B", "INPUT", "SIGNAL", "precharge and equalise, active low")]
+    found += [Port("PCH_B", "INPUT", "SIGNAL", "precharge and equalise, active low"),
+              Port("TPCH", "INPUT", "SIGNAL", "test precharge to VT, active high"),
+              Port("TPCH_B", "INPUT", "SIGNAL", "complement of TPCH, made outside the array"),
+              Port("VT", "INOUT", "SIGNAL", "test voltage, from the generator once it is placed")]
     found += [Port("VDDC", "INOUT", "POWER", "cell supply"), Port("VDD", "INOUT", "POWER", "supply of the periphery"),
               Port("VSS", "INOUT", "GROUND", "ground and substrate")]
     return found
@@ -206,6 +213,9 @@ def plan(rows, cols, cells):
     for name in PERIPHERY:
         if abs(cells[name].height - height) > 1e-9:
             raise DrawError(f"{name} is {cells[name].height:g} um high and a bit column {height:g} um")
+    if cells[VTSWITCH].width < WELL_GAP - 1e-9:
+        raise DrawError(f"{VTSWITCH} is {cells[VTSWITCH].width:g} um wide and must fill the {WELL_GAP:g} um well gap "
+                        "(NW.b1)")
 
     kinds_r, kinds_c = bit_kinds(cols), word_kinds(rows)
     column_x, column_width, x = [], [], MARGIN
@@ -214,7 +224,6 @@ def plan(rows, cols, cells):
         column_width.append(cells[leaf(kind)].width)
         x += cells[leaf(kind)].width
     periphery_x = {}
-    x += WELL_GAP
     for name in PERIPHERY:
         periphery_x[name] = rules.snap(x)
         x += cells[name].width
@@ -235,7 +244,7 @@ def plan(rows, cols, cells):
         # periphery on the core bit columns only: a dummy bit column's BL is on VDDC and its BLB on VSS
         if isinstance(bit_kind, int):
             for k, name in enumerate(PERIPHERY):
-                nets = {"BL": bl, "BLB": blb, "PCH_B": "PCH_B", "VDD": "VDD"}
+                nets = {"BL": bl, "BLB": blb, **{net: net for net in PERIPHERY_NETS[name]}}
                 places.append(Place(f"xr{grid_row}p{k}", name, grid_row, len(kinds_c) + k, periphery_x[name],
                                     rules.snap(MARGIN + grid_row * height), flipped(grid_row), False, nets))
 
@@ -261,17 +270,22 @@ def array_pins(floorplan, cells):
             _, y0, _, y1 = floorplan.row_box(pin_boxes(cells[CORE], port, rules.METAL2)[0], grid_row)
             pins.append(Pin(net, rules.METAL2, (0.0, y0, MARGIN, y1)))
 
-    # VSS stops at the grid, so that VDD can come up the periphery column on the same metal
-    for net, grid_row, use, end in (("VSS", 0, "GROUND", floorplan.grid_right),
+    # VSS stops short of the VDD strap, which comes up the periphery column on the same metal
+    rail_end = rules.snap(floorplan.periphery_x[PRECHARGE] - RAIL_SPACE)
+    for net, grid_row, use, end in (("VSS", 0, "GROUND", rail_end),
                                     ("VDDC", len(floorplan.bit_kinds) - 1, "POWER", floorplan.width)):
         middle = floorplan.row_y(grid_row) + floorplan.row_height / 2
         box = (0.0, rules.snap(middle - RAIL_WIDTH / 2), end, rules.snap(middle + RAIL_WIDTH / 2))
         pins.append(Pin(net, rules.METAL4, box, use=use))
 
     top = floorplan.row_y(floorplan.core_rows[-1] + 1)
-    pins.append(Pin("VDD", rules.METAL4, (floorplan.periphery_x[PERIPHERY[0]], 0.0, floorplan.periphery_right, top),
+    pins.append(Pin("VDD", rules.METAL4, (floorplan.periphery_x[PRECHARGE], 0.0, floorplan.periphery_right, top),
                     use="POWER"))
-    x0, _, x1, _ = pin_boxes(cells[PERIPHERY[0]], "PCH_B", rules.METAL3)[0]
-    x = floorplan.periphery_x[PERIPHERY[0]]
-    pins.append(Pin("PCH_B", rules.METAL3, (rules.snap(x + x0), 0.0, rules.snap(x + x1), MARGIN), direction="INPUT"))
+
+    # control lines at the lower edge, on the lines of the precharge and the switches
+    for name, port in ((PRECHARGE, "PCH_B"), *((VTSWITCH, one) for one in SWITCH_PINS)):
+        found = pin_boxes(cells[name], port, rules.METAL3)[0]
+        x0, x1 = (rules.snap(floorplan.periphery_x[name] + value) for value in (found[0], found[2]))
+        direction = next(one.direction for one in floorplan.ports if one.name == port)
+        pins.append(Pin(port, rules.METAL3, (x0, 0.0, x1, MARGIN), direction=direction))
     return pins

@@ -9,7 +9,7 @@ from ..cells.frame import LINE
 from ..cells.ring import ring
 from ..layout import pin, rect, square
 from ..cells.periphery import cuts
-from .plan import CORE, PERIPHERY, RING_WIDTH, STRAP, pin_boxes
+from .plan import CORE, PRECHARGE, RING_WIDTH, STRAP, SUPPLIED, SWITCH_PINS, VTSWITCH, pin_boxes
 
 TIE_PAD = 0.36                 # Metal2 pad half length, M2 area and end caps
 VDD_VIAS = (-1.2, 0.0, 1.2)    # rows of Via3 onto a periphery cell's VDD line, from the bit column's middle
@@ -115,18 +115,11 @@ def supply_rails(top, floorplan, cells):
 
 
 def periphery(top, floorplan, cells):
-    """Bitlines across the well gap, the VDD strap with Via3 onto every periphery cell, and the PCH_B lines joined
-    and brought down to their pin."""
-    first = PERIPHERY[0]
-    for grid_row in floorplan.core_rows:
-        for port in ("BL", "BLB"):
-            _, y0, _, y1 = floorplan.row_box(pin_boxes(cells[CORE], port, rules.METAL2)[0], grid_row)
-            rect(top, rules.METAL2, floorplan.grid_right, y0, floorplan.periphery_x[first], y1)
-
-    # vdd strap on Metal4
+    """The VDD strap with Via3 onto the precharge and equaliser, the PCH_B lines joined and brought down to their
+    pin, and the switches' lines brought down to theirs, VSS onto the VSS rail."""
     strap = next(one for one in floorplan.pins if one.name == "VDD")
     rect(top, rules.METAL4, *strap.box)
-    for name in PERIPHERY:
+    for name in SUPPLIED:
         x0, _, x1, _ = pin_boxes(cells[name], "VDD", rules.METAL3)[0]
         left = floorplan.periphery_x[name]
         xs = cuts(left + x0 + rules.MN_C1, left + x1 - rules.MN_C1, rules.V3_A, rules.V3_B)
@@ -139,15 +132,26 @@ def periphery(top, floorplan, cells):
     # pch_b lines down through the lower dummy bit column, joined on Metal2
     below, join = floorplan.row_y(floorplan.core_rows[0]), rules.snap(floorplan.row_y(0) + floorplan.row_height / 2)
     centre = []
-    for name in PERIPHERY:
+    for name in SUPPLIED:
         x0, _, x1, _ = pin_boxes(cells[name], "PCH_B", rules.METAL3)[0]
         left = floorplan.periphery_x[name]
         centre.append(rules.snap(left + (x0 + x1) / 2))
-        end = 0.0 if name == first else join - rules.V2_A / 2 - rules.MN_C1
+        end = 0.0 if name == PRECHARGE else join - rules.V2_A / 2 - rules.MN_C1
         rect(top, rules.METAL3, left + x0, end, left + x1, below)
         square(top, rules.VIA2, centre[-1], join, rules.V2_A)
     rect(top, rules.METAL2, min(centre) - rules.V2_A / 2 - rules.MN_C1, join - LINE / 2,
          max(centre) + rules.V2_A / 2 + rules.MN_C1, join + LINE / 2)
+
+    # switch lines down to the lower edge, and VSS onto the rail with two Via3
+    left = floorplan.periphery_x[VTSWITCH]
+    for port in SWITCH_PINS:
+        x0, _, x1, _ = pin_boxes(cells[VTSWITCH], port, rules.METAL3)[0]
+        rect(top, rules.METAL3, left + x0, 0.0, left + x1, below)
+    x0, _, x1, _ = pin_boxes(cells[VTSWITCH], "VSS", rules.METAL3)[0]
+    x, offset = rules.snap(left + (x0 + x1) / 2), (rules.V3_A + rules.V3_B) / 2
+    rect(top, rules.METAL3, left + x0, join - offset - rules.V3_A / 2 - rules.MN_C1, left + x1, below)
+    for y in (join - offset, join + offset):
+        square(top, rules.VIA3, x, rules.snap(y), rules.V3_A)
 
 
 def guard_ring(top, floorplan, cells):
