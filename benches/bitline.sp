@@ -15,7 +15,14 @@ vvddc vddc 0 pwl(0 0 0.1n {vdd})
 * array
 xarray wbg wbg wbg wbg wbg wbg wbg wbg wbg wbg wbg wbg wbg wbg wbg wcut bl0 bl1 bl2 bl3 bl4 bl5 bl6
 + bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10
-+ blb11 blb12 blb13 blb14 blb15 pch_b vddc vdd 0 brl_array16
++ blb11 blb12 blb13 blb14 blb15 pch_b tpch tpch_b vt vddc vdd 0 brl_array16
+
+* test switches off, TPCH low and TPCH_B high
+* VT is at 0 V through the generator's 600 ohm, the largest drain-source voltage across the off switches
+vtpch tpch 0 0
+vtpchb tpch_b 0 {vdd}
+rvt vt vt_gen 600
+vvt vt_gen 0 0
 
 * write drivers: background q = 1 on word lines 0 to 14, q = 0 in the cell under test
 .model wdrv sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
