@@ -59,6 +59,7 @@ pictures: views $(VENV)/.plot
 	$(PY) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 300
 	$(PY) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 350
 	$(PY) -m botrell.render $(OUT)/gds/brl_dummy.gds brl_dummy doc/dummy.png --width 300
+	$(PY) -m botrell.render $(OUT)/gds/brl_vtswitch.gds brl_vtswitch doc/vtswitch.png --width 220
 	$(PY) -m botrell.render $(OUT)/gds/brl_precharge.gds brl_precharge doc/precharge.png --width 300
 	$(PY) -m botrell.render $(OUT)/gds/brl_equaliser.gds brl_equaliser doc/equaliser.png --width 260
 	$(PY) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text

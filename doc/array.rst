@@ -6,8 +6,8 @@ along its row, so each grid row of the array holds one bit column and each grid 
 bit column lies below the core and one above it, and a dummy word line stands at each side, so no core cell
 lies on the array's edge. Strap columns of ``brl_strap`` stand at both outer edges and after every eighth word
 line, unless the core ends there, because the outer strap then follows one dummy word line later. The
-periphery column (a precharge and an equaliser on each core bit column, ``doc/periphery.rst``) stands at the
-right end of the bitlines, and a VSS guard ring encloses the grid and the periphery.
+periphery column (test switches, a precharge and an equaliser on each core bit column, ``doc/periphery.rst``)
+stands at the right end of the bitlines, and a VSS guard ring encloses the grid and the periphery.
 
 Grid row 0 (the lower dummy bit column) is upright and every odd grid row is flipped about its horizontal centre
 line, so neighbouring rows share their word-line contacts. Between two straps the cells alternate: the cell
@@ -66,12 +66,13 @@ Shape                          Purpose
 =============================  ==========================================================================
 dummy bitline ties (Via2)      in each dummy bit column, BL to every strap's VDDC Metal3 line and BLB to
                                its VSS Metal3 line
-VSS rail (Metal4, 1.0 um)      over the lower dummy bit column up to the grid's right edge, with two Via3
-                               on each strap column's VSS Metal3 line
+VSS rail (Metal4, 1.0 um)      over the lower dummy bit column and the switch column, 0.24 um short of the
+                               VDD strap, with two Via3 on each strap column's VSS Metal3 line and two on
+                               the switches' VSS line
 VDDC rail (Metal4, 1.0 um)     over the upper dummy bit column, full width, with two Via3 on each strap
                                column's VDDC Metal3 line
-periphery shapes               bitline bridges across the well gap, the VDD strap (Metal4) and the PCH_B
-                               join and pin stub (``doc/periphery.rst``)
+periphery shapes               the VDD strap (Metal4), the PCH_B join and pin stub, and the switches'
+                               TPCH, TPCH_B, VT and VSS lines carried down (``doc/periphery.rst``)
 strap edge Activ               each row cell's edge Activ that reaches into a strap beside it, drawn
                                again (see Kit LVS); the flattened layout does not change
 guard ring (Activ, pSD,        closed substrate tie around the grid, 1.0 um wide (see Guard ring)
@@ -84,15 +85,16 @@ pin shapes and labels          one a port, on the pin datatype of its metal
 PR boundary                    the outline
 =============================  ==========================================================================
 
-The outline is the grid and the periphery column (1.8 um of well gap and 4.6 um of cells) plus a margin of
-1.545 um on every side, which holds the edge cells' shared contacts and poly pads that reach up to 0.15 um past
-the grid, the word-line strips' ends, the guard ring and the pin stubs.
+The outline is the grid and the periphery column (1.8 um of switches in the well gap, and 4.6 um of precharge and
+equaliser) plus a margin of 1.545 um on every side, which holds the edge cells' shared contacts and poly pads that
+reach up to 0.15 um past the grid, the word-line strips' ends, the guard ring and the pin stubs.
 
 Ports
 -----
 
 The port names are defined once, in ``botrell.compiler.plan.ports``, and the netlister, the tiler and the LEF
 writer take them from there. The generator will add its ports of the plan's array port table in the same place.
+Until the generator is placed, TPCH, TPCH_B and VT are driven from outside the array.
 
 ==============  =========  ======  =======  ==============================================================
 Port            Direction  Use     Layer    Shape
@@ -101,12 +103,18 @@ WL[R-1:0]       input      signal  Metal3   0.38 x 1.545 um at the lower edge, o
 BL[C-1:0]       inout      signal  Metal2   1.545 x 0.20 um at the left edge, on bit column j's BL line
 BLB[C-1:0]      inout      signal  Metal2   1.545 x 0.20 um at the left edge, on bit column j's BLB line
 PCH_B           input      signal  Metal3   0.20 x 1.545 um at the lower edge, on the precharge's PCH_B
-                                            line
+                                            line; precharge and equalise, active low
+TPCH            input      signal  Metal3   0.20 x 1.545 um at the lower edge, on the switches' TPCH line;
+                                            test precharge to VT, active high
+TPCH_B          input      signal  Metal3   0.20 x 1.545 um at the lower edge, on the switches' TPCH_B
+                                            line; complement of TPCH, made outside the array
+VT              inout      signal  Metal3   0.20 x 1.545 um at the lower edge, on the switches' VT line;
+                                            test voltage, from the generator once it is placed
 VDDC            inout      power   Metal4   1.0 um rail over the upper dummy bit column, full width
 VDD             inout      power   Metal4   4.6 um strap over the periphery column, from the lower edge
                                             to the last core bit column
-VSS             inout      ground  Metal4   1.0 um rail over the lower dummy bit column, up to the grid's
-                                            right edge
+VSS             inout      ground  Metal4   1.0 um rail over the lower dummy bit column, up to 0.24 um
+                                            short of the VDD strap
 ==============  =========  ======  =======  ==============================================================
 
 Direction, use and layer are those of the LEF pins. After every sign-off run, ``make check-datasheets`` holds
@@ -114,10 +122,12 @@ every pin of both arrays' LEF to its row of this table (direction, use and layer
 compiled netlist, and every row of the table to a pin or a whole bus of pins from index 0. A pin that the table
 or the netlist does not name fails, and so does a port of the netlist without a pin.
 
-The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines,
-PCH_B, VDDC, VDD and VSS. The LEF lists each metal outside the pins as an obstruction, so the pins are reached from the
-outline's edge only. The guard ring's Metal1 carries a VSS label but is no pin; it is covered by the Metal1
-obstruction.
+The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines, PCH_B,
+TPCH, TPCH_B, VT, VDDC, VDD and VSS. The three switch pins lie side by side at the lower edge of the switch column
+at 0.42 um pitch (TPCH_B, VT, TPCH from the left), 2.43 um left of PCH_B and just below the end of the VSS rail,
+where the generator is to be placed. The LEF lists each metal outside the pins as an obstruction, so the pins are
+reached from the outline's edge only. The guard ring's Metal1 carries a VSS label but is no pin; it is covered by
+the Metal1 obstruction.
 
 Guard ring
 ----------
@@ -232,10 +242,9 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml`` of ``.ci/run`` on a clean clone of commit 6f80cc3, 2026-12-23. After every
-sign-off run CI compares this table with the compiled views and the run's extraction (``make
-check-datasheets``); any difference in a size or count fails, and so does a wiring capacitance more than 1 %
-away.
+Run: ``signoff run signoff/botrell.toml -j 4`` on commit ecb0579, 2026-12-24. After every sign-off run CI compares
+this table with the compiled views and the run's extraction (``make check-datasheets``); any difference in a size
+or count fails, and so does a wiring capacitance more than 1 % away.
 
 ======================  ================  ================
 Figure                  brl_array8        brl_array16
@@ -244,20 +253,21 @@ grid (rows x columns)   10 x 12           18 x 21
 bitcells                64                256
 edge cells              36                68
 strap cells             20                54
-periphery cells         16                32
-devices                 624               1992
+periphery cells         24                48
+devices                 656               2056
 outline (um)            22.63 x 46.69     32.35 x 81.57
 area (um2)              1056.6            2638.8
 bitcell share           28 %              44 %
-wiring capacitance      432.2 fF          1335.9 fF
+wiring capacitance      481.4 fF          1430.3 fF
 wiring resistors        0                 0
 ======================  ================  ================
 
-The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. The periphery
-column adds 6.4 um to the width: 298.8 um2 (39 %) to brl_array8 and 522.1 um2 (25 %) to brl_array16 against
-commit 0955af2 (757.8 and 2116.7 um2), of which the 1.8 um well gap is 84.0 and 146.8 um2. Before the guard
-ring (commit 52f4bb0, 630.6 and 1896.4 um2) the arrays were 28 % and 30 % smaller than those of the tall cell
-(872.5 and 2715.9 um2).
+The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. The periphery column
+adds 6.4 um to the width: 298.8 um2 (39 %) to brl_array8 and 522.1 um2 (25 %) to brl_array16 against commit 0955af2
+(757.8 and 2116.7 um2), of which the 1.8 um well gap is 84.0 and 146.8 um2. The test switches fill that gap, so
+placing them changed neither outline. They added 32 and 64 devices and 49.2 and 94.4 fF of wiring (against 432.2
+and 1335.9 fF on commit 6f80cc3). Before the guard ring (commit 52f4bb0, 630.6 and 1896.4 um2) the arrays were 28 %
+and 30 % smaller than those of the tall cell (872.5 and 2715.9 um2).
 
 Sign-off
 --------
@@ -268,18 +278,18 @@ Run: as above.
 Check       brl_array8                                      brl_array16
 ==========  ==============================================  ==============================================
 drc         pass, no violation (main and extra decks)       pass, no violation
-lvs         pass, 624 devices and 28 ports, flattened       pass, 1992 devices and 52 ports, flattened
+lvs         pass, 656 devices and 31 ports, flattened       pass, 2056 devices and 55 ports, flattened
 pex         pass, parasitics = "c"                          pass, parasitics = "c"
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
-kit lvs     match, 589 devices in the top cell and 3 in     match, 1925 devices in the top cell and 3 in
-            the blocks, 4.0 s                               the blocks, 7.0 s
+kit lvs     match, 589 devices in the top cell and 7 in     match, 1925 devices in the top cell and 7 in
+            the blocks, 5.1 s                               the blocks, 8.3 s
 guard ring  pass, 1 um, 1170 contacts, on VSS               pass, 1 um, 1956 contacts, on VSS
 ==========  ==============================================  ==============================================
 
 The kit lvs and guard ring rows are not part of ``signoff``: ``make test`` runs ``python -m
 botrell.checks.kit_lvs`` and ``python -m botrell.checks.guard_ring`` on both built arrays (kit lvs times and
-guard ring figures from ``make test`` of the same ``.ci/run``, on an 8-core machine).
+guard ring figures from ``make test`` on commit ecb0579, on an 8-core machine).
 The same ``signoff`` run caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc
 between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the
 bitcell and the strap.
@@ -339,13 +349,13 @@ because ``signoff`` lets no included file override a setting of another, so ``rc
 Kit LVS
 -------
 
-The specification asks for the arrays to be clean in the kit's KLayout DRC and LVS. ``signoff`` runs the kit's
-DRC deck, and its LVS is Magic and netgen on the flattened layout, so ``make test`` also runs the kit's own
-LVS deck (``run_lvs.py``, deep mode) on both arrays through ``python -m botrell.checks.kit_lvs GDS SPICE --out
-DIR``. The check fails when the deck reports a mismatch, when a device is extracted anywhere but in the array's
-top cell or in a periphery block (``brl_precharge``, ``brl_equaliser``), when ``$PYTHON_EXE`` or the runner is missing, when the runner exits non-zero or runs past 30 minutes,
-and when its log gives no verdict or both. It hands the deck a copy of the netlist with the kit device calls
-written as M elements (below).
+The specification asks for the arrays to be clean in the kit's KLayout DRC and LVS. ``signoff`` runs the kit's DRC
+deck, and its LVS is Magic and netgen on the flattened layout, so ``make test`` also runs the kit's own LVS deck
+(``run_lvs.py``, deep mode) on both arrays through ``python -m botrell.checks.kit_lvs GDS SPICE --out DIR``. The
+check fails when the deck reports a mismatch, when a device is extracted anywhere but in the array's top cell or in
+a periphery block (``brl_vtswitch``, ``brl_precharge``, ``brl_equaliser``), when ``$PYTHON_EXE`` or the runner is
+missing, when the runner exits non-zero or runs past 30 minutes, and when its log gives no verdict or both. It
+hands the deck a copy of the netlist with the kit device calls written as M elements (below).
 
 The leaf cells share diffusion across their side edges: every edge contact region of ``brl_bitcell`` and
 ``brl_dummy`` is centred on the cell's side edge, so no device's diffusion lies wholly inside one leaf. KLayout
@@ -366,18 +376,18 @@ without them), and the wiring figures of ``signoff``'s extraction did not change
 
 The compare is therefore device-flat for the row cells: the deck extracts one circuit of all their devices and
 matches it against the netlist's, rather than one leaf of six devices placed many times. The periphery blocks'
-diffusion lies wholly inside them, so the deck keeps their three devices in their own circuits at every size,
+diffusion lies wholly inside them, so the deck keeps their seven devices in their own circuits at every size,
 and the compare matches those circuits once each. That costs run time that grows
 faster than the device count (3.9 s at 8x8, 6.6 s at 16x16, 31.6 s at 32x32 in the sweep below), and a fault
 inside a leaf is reported at each of its places in the array rather than once in the leaf. The other way, a
 bitcell whose diffusion stays inside its outline, would need its own contact regions at both side edges and
 the diffusion space between neighbours, about 0.5 um more on a cell 1.05 um long (a hand estimate from
 Act.b and the 0.30 um contact region). The deck combines parallel devices of the edge cells before the
-compare, so it reports 589 and 1925 row-cell devices where the netlist holds 576 and 1896 of them, and three
-more in the periphery blocks, which the netlist places 24 and 48 times.
+compare, so it reports 589 and 1925 row-cell devices where the netlist holds 576 and 1896 of them, and seven
+more in the periphery blocks, of which the netlist places 56 and 112.
 
 ``tests/test_kit_lvs.py`` runs the deck on 2x2 and 9x9, whose right-end dummy is turned, and holds the match
-with every row-cell device in the top cell and the three periphery devices in their blocks. The same test with
+with every row-cell device in the top cell and the seven periphery devices in their blocks. The same test with
 the strap edges left out misses, and the check's own
 cases (a mismatch, a device below the top cell in a row cell, a device in a periphery block, which passes, a
 crash, a time-out, a log without a verdict, a missing runner
@@ -435,13 +445,15 @@ Size   Cells in grid  Devices  Area um2  Compile s  DRC         DRC s  LVS      
 31x31  1316           6627     7457.3    0.5        clean       54.5   match       33.7
 =====  =============  =======  ========  =========  ==========  =====  ==========  =====
 
-The whole study took 454 s of wall time. The runs on commits ea66fb0 (the ring, 424 s), e010901 and 52f4bb0,
-before the periphery, gave the same verdicts at every size. Every size is clean in the kit's DRC and matches in
-the kit's LVS with every row-cell device in the top cell. The cells in grid include the periphery cells, two a
-core bit column. On commit 4269285, before the strap edges, the LVS
-missed at 2x2, 4x12, 8x8, 9x9 and 17x31, exactly the sizes whose right-end dummy word line is turned. The kit's
-deck was not run in flat mode, because in flat mode the leaf cells' labels join the names of the top-level
-nets (for example ``BL,BL[0]``) and the strict port check fails on names alone.
+The whole study took 454 s of wall time. The table was run before the test switches were placed. Since then
+``tests/test_sizes_study.py`` runs the study at 2x2, which gives 30 cells in grid and 110 devices, clean and a
+match. The runs on commits ea66fb0 (the ring, 424 s), e010901 and 52f4bb0, before the periphery, gave the same
+verdicts at every size. Every size is clean in the kit's DRC and matches in the kit's LVS with every row-cell
+device in the top cell. The cells in grid include the periphery cells, two a core bit column in the table and three
+since the switches. On commit 4269285, before the strap edges, the LVS missed at 2x2, 4x12, 8x8, 9x9 and 17x31,
+exactly the sizes whose right-end dummy word line is turned. The kit's deck was not run in flat mode, because in
+flat mode the leaf cells' labels join the names of the top-level nets (for example ``BL,BL[0]``) and the strict
+port check fails on names alone.
 
 Two settings differ from the kit runners' defaults. The density rules are left out, because they are fill
 rules of a whole chip. In a probe run with density on (``build/sizes_probe``, not kept, on the tall cell's

@@ -2,16 +2,17 @@ Periphery column
 ================
 
 The periphery column stands at the right end of the bitlines, inside the guard ring. Each core bit column
-ends in one ``brl_precharge`` and one ``brl_equaliser``, drawn on the bit column's pitch (4.36 um) so that
-they continue its BL and BLB lines. While PCH_B is low both bitlines of every column are pulled to VDD and
-joined. PCH_B goes high before a word line rises, and the bitlines then float for the read or are driven by
-the write drivers outside the array. The test switches from VT (``brl_vtswitch``) will join the column with
-the generator's bitline mode.
+ends in one ``brl_vtswitch``, one ``brl_precharge`` and one ``brl_equaliser``, drawn on the bit column's pitch
+(4.36 um) so that they continue its BL and BLB lines. While PCH_B is low both bitlines of every column are
+pulled to VDD and joined. PCH_B goes high before a word line rises, and the bitlines then float for the read or
+are driven by the write drivers outside the array. In normal operation TPCH is low and the test switches are
+off. In the generator's bitline mode TPCH goes high after PCH_B, and the switches charge both bitlines of every
+column to VT (Test switches, below).
 
 Ports
 -----
 
-Both cells have the same ports, with the same shapes at the same places.
+The precharge and the equaliser have the same ports, with the same shapes at the same places.
 
 ======  =========  =======  ==============================================================================
 Port    Direction  Layer    Shape and function
@@ -75,11 +76,11 @@ kept, and is not part of CI.
 Place in the arrays
 -------------------
 
-The compiler places the precharge and then the equaliser at the right end of every core bit column, flipped
-with their grid row. The column starts 1.8 um to the right of the end strap column, because the strap's
-n-well is on VDDC and the periphery's on VDD, and two n-wells of different nets need 1.8 um of p-well between
-them (NW.b1). The tiler carries BL and BLB across that gap on Metal2. The gap is left free for
-``brl_vtswitch``, whose test switches are n-channel devices that can stand in p-well there.
+The compiler places the switches, the precharge and then the equaliser at the right end of every core bit
+column, flipped with their grid row. The strap's n-well is on VDDC and the precharge's on VDD, and two n-wells
+of different nets need 1.8 um of p-well between them (NW.b1). ``brl_vtswitch`` is exactly that wide and holds
+no n-well, so it fills the gap and abuts the end strap column on its left and the precharge on its right. The
+plan refuses a switch cell narrower than the gap.
 
 The two dummy bit columns get no periphery cell. Their bitlines are tied to VDDC (BL) and VSS (BLB) in every
 strap, so a precharge there would join VDD to VSS while PCH_B is low, and in cell-supply mode would pull VT
@@ -88,24 +89,28 @@ through the VDDC tie (review row T3). They keep their ties as before, and they a
 ====================  ==========================================================================================
 Shape                 Purpose
 ====================  ==========================================================================================
-bitline bridges       BL and BLB of each core bit column on Metal2 across the 1.8 um well gap
-VDD strap (Metal4)    4.6 um wide over the whole periphery column, from the array's lower edge to the top of the
-                      last core bit column, with 21 Via3 in each core bit column onto the cells' VDD lines; it is
-                      the VDD pin
+VDD strap (Metal4)    4.6 um wide over the precharge and equaliser, from the array's lower edge to the top of
+                      the last core bit column, with 21 Via3 in each core bit column onto the cells' VDD lines; it
+                      is the VDD pin
 PCH_B join            both cells' PCH_B lines carried down through the lower dummy bit column and joined by a
                       Metal2 bar with a Via2 at each end; the precharge's line goes on to the lower edge, where it
                       is the PCH_B pin
-VSS rail              now ends at the grid's right edge, 1.8 um short of the VDD strap
+switch lines          the switches' TPCH, TPCH_B and VT lines carried down on Metal3 through the lower dummy
+                      bit column to the lower edge, where they are the pins of the same names
+VSS rail              carried over the switch column to 0.24 um (Mn.e) short of the VDD strap, with two Via3
+                      onto the switches' VSS line, which the tiler carries down to the rail
 ====================  ==========================================================================================
 
-The periphery widens each array by 6.4 um (1.8 um gap, 2.55 um precharge, 2.05 um equaliser): 298.8 um2 on
-``brl_array8`` and 522.1 um2 on ``brl_array16`` (``doc/array.rst``, Sizes).
+The periphery widens each array by 6.4 um (1.8 um of switches, 2.55 um precharge, 2.05 um equaliser): 298.8 um2 on
+``brl_array8`` and 522.1 um2 on ``brl_array16`` (``doc/array.rst``, Sizes). The switches stand in the well gap,
+which the arrays had before, so they added no area.
 
 Precharge
 ---------
 
 The precharge must bring a bitline from 0 V to within 10 mV of VDD within 1 ns on the extracted 16x16 array,
-with 40 fF more on each bitline, which the test-switch cell may add. The precharge bench
+with 40 fF more on each bitline. The 40 fF were set aside for the test switches before they were drawn, and
+they stay as margin now that the switches are part of the extracted array. The precharge bench
 (``benches/precharge.sp``, bench ``precharge`` on ``brl_array16``) measures exactly that, at every corner:
 
 - every word line is held low, and a 40 fF capacitor stands on each bitline pin, at the end of the bitline
@@ -113,35 +118,39 @@ with 40 fF more on each bitline, which the test-switch cell may add. The prechar
 - testbench drivers (switches of 100 ohm) hold every BL at 0 V and every BLB at VDD, and open as PCH_B falls;
 - the figure is the time from PCH_B's 50 % point to the moment the last of the 16 BL lines reaches VDD - 10
   mV;
-- the same follows with every BLB at 0 V, and ``precharge_ns`` is the larger of the two.
+- the same follows with every BLB at 0 V, and ``precharge_ns`` is the larger of the two;
+- the test switches are off, with TPCH at 0 V, TPCH_B at VDD and VT at 0 V through 600 ohm, so each off switch
+  holds the full VDD across it once its bitline is up.
 
 So all 16 columns draw their precharge current from the VDD strap at once, as after a write of a whole word. The
 project's row ``precharge_time`` (``signoff/common.toml``) holds ``precharge.precharge_ns`` at 1 ns or less at
 every corner. A bitline that never comes within 10 mV leaves its measure failed, and the run is void.
 
-Run: ``signoff run signoff/botrell.toml`` of ``.ci/run`` on a clean clone of commit 6f80cc3, 2026-12-23, arrays
-extracted with parasitics = "c" (``doc/array.rst``, Extraction). Times are ngspice's elapsed seconds of each
-corner's run, on an 8-core machine on which ``signoff`` ran several corners side by side.
+Run: ``signoff run signoff/botrell.toml -j 4`` on commit ecb0579, 2026-12-24, arrays extracted with
+parasitics = "c" (``doc/array.rst``, Extraction). Times are ngspice's elapsed seconds of each corner's run, on an
+8-core machine on which ``signoff`` ran four corners side by side.
 
 =========  ================  ================  ================  ======
 Corner     all BL (ns)       all BLB (ns)      precharge_ns      Run s
 =========  ================  ================  ================  ======
-tt         0.385             0.390             0.390             10.1
-ss_cold    0.424             0.431             0.431             11.1
-ss_hot     0.491             0.497             0.497             11.3
-ff_cold    0.285             0.288             0.288             8.6
-ff_hot     0.326             0.330             0.330             9.7
+tt         0.402             0.408             0.408             8.2
+ss_cold    0.443             0.449             0.449             8.3
+ss_hot     0.518             0.524             0.524             8.4
+ff_cold    0.297             0.301             0.301             10.3
+ff_hot     0.339             0.342             0.342             8.8
 =========  ================  ================  ================  ======
 
-The worst is 0.497 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.431 ns. With wire
-resistance (``signoff/rc.toml``) the worst is 0.509 ns, 2.3 % slower (``doc/array.rst``, Extraction). With a 10 ps
-step limit the ss_cold figure was 0.442 ns against 0.441 ns on the "rc" extraction of commit fc21bc2. Before the
-layout, a schematic sweep of the same devices on 50 fF lumped loads with ideal supplies and gate drive (run in a
-scratch folder, not kept) gave 0.386 ns at ss_cold for a 1.5 um precharge and a 1.0 um equaliser, 0.55 ns for a
-1.0 um precharge. The extracted array is 12 % slower on "c" and 14 % on "rc": each bitline carries its own 18 fF
-beside the 40 fF, against the 50 fF of the sweep, and the wire resistance adds 2 %. A wider precharge would also
-leak more into a floating bitline in the generator's bitline mode (11.6 nA for each um of width at ff_hot with VT
-at 262.5 mV, from the same sweep), which is why 1.5 um was taken and not more.
+The worst is 0.524 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.449 ns. The switches
+made the precharge 3.9 to 5.5 % slower (Test switches, below). The following figures were taken before the switches
+were placed. With wire resistance (``signoff/rc.toml``, commit 6f80cc3) the worst was 0.509 ns against 0.497 ns on
+"c", 2.3 % slower (``doc/array.rst``, Extraction). With a 10 ps step limit the ss_cold figure was 0.442 ns against
+0.441 ns on the "rc" extraction of commit fc21bc2. Before the layout, a schematic sweep of the same devices on 50
+fF lumped loads with ideal supplies and gate drive (run in a scratch folder, not kept) gave 0.386 ns at ss_cold for
+a 1.5 um precharge and a 1.0 um equaliser, 0.55 ns for a 1.0 um precharge. The extracted array of commit 6f80cc3
+was 12 % slower on "c" and 14 % on "rc": each bitline carried its own 18 fF beside the 40 fF, against the 50 fF of
+the sweep, and the wire resistance adds 2 %. A wider precharge would also leak more into a floating bitline in the
+generator's bitline mode (11.6 nA for each um of width at ff_hot with VT at 262.5 mV, from the same sweep), which
+is why 1.5 um was taken and not more.
 
 Column bench
 ------------
@@ -155,19 +164,19 @@ its pin to 100 mV between BL[15] and BLB[15] at their pins, in the sense of the 
 done with all values inverted, and ``split_time_ns`` is the larger of the two. The cell under test thus reads
 against the leakage of 15 cells that hold the opposite value.
 
-The word-line, precharge and write drivers are parts of the testbench (sources with 50 ps edges and switches of
-100 ohm); the array holds no ideal element. The transient starts from an operating point with VDD up and VDDC at 0
-V, and VDDC ramps up in the first 0.1 ns, because an operating point with the cells powered finds its 324 unset
-cells at q = qb (review row R2); the first writes set every cell. The decks select ngspice's KLU solver
-(``.options klu``): with the default sparse solver the first steps of the extracted array had not finished after
-12 minutes, and KLU ran a corner of the column bench in about 4, both on the "rc" extraction of commit fc21bc2. On
-the "c" extraction of the sign-off both solvers give 32.0 ps at tt, KLU in 19 s and sparse in 24 s (the deck with
-and without the KLU line, on commit 6f80cc3, run once and not kept). On the schematic array the column bench gives
-17.0 ps at tt with either (``signoff sim ... --schematic``, the deck with and without the KLU line, run once
-earlier and not kept). A read that never reaches 100 mV of split, or a word line that never rises, leaves a
-measure failed and the run void, never a zero. ``tests/cases/column_wordline_low.patch`` holds word line 15 low,
-and ``tests/test_benches.py`` runs the patched deck through ``signoff sim`` on the schematic and requires it to
-fail with no split time printed, next to the unpatched deck, which must print one.
+The word-line, precharge and write drivers are parts of the testbench (sources with 50 ps edges and switches of 100
+ohm); the array holds no ideal element. The test switches are held off as in the precharge bench. The transient
+starts from an operating point with VDD up and VDDC at 0 V, and VDDC ramps up in the first 0.1 ns, because an
+operating point with the cells powered finds its 324 unset cells at q = qb (review row R2); the first writes set
+every cell. The decks select ngspice's KLU solver (``.options klu``): with the default sparse solver the first
+steps of the extracted array had not finished after 12 minutes, and KLU ran a corner of the column bench in about
+4, both on the "rc" extraction of commit fc21bc2. On the "c" extraction of commit 6f80cc3 both solvers gave 32.0 ps
+at tt, KLU in 19 s and sparse in 24 s (the deck with and without the KLU line, run once and not kept). On the
+schematic array the column bench gives 17.0 ps at tt with either (``signoff sim ... --schematic``, the deck with
+and without the KLU line, run once earlier and not kept). A read that never reaches 100 mV of split, or a word line
+that never rises, leaves a measure failed and the run void, never a zero. ``tests/cases/column_wordline_low.patch``
+holds word line 15 low, and ``tests/test_benches.py`` runs the patched deck through ``signoff sim`` on the
+schematic and requires it to fail with no split time printed, next to the unpatched deck, which must print one.
 
 The transient runs with a 50 ps step limit. On the "rc" extraction at tt a 10 ps limit gave 34.2 ps against 33.1
 ps and took 9.3 minutes against 4.2; that pair was run on the deck before its start changed from a supply ramp
@@ -178,16 +187,16 @@ Run: as for the precharge table above.
 =========  ====================  ====================  ===============  ======
 Corner     read of a 0 (ns)      read of a 1 (ns)      split_time_ns    Run s
 =========  ====================  ====================  ===============  ======
-tt         0.0320                0.0318                0.0320           19.0
-ss_cold    0.0383                0.0373                0.0383           19.1
-ss_hot     0.0403                0.0387                0.0403           21.0
-ff_cold    0.0279                0.0276                0.0279           20.2
-ff_hot     0.0288                0.0282                0.0288           21.5
+tt         0.0348                0.0346                0.0348           17.4
+ss_cold    0.0416                0.0415                0.0416           17.3
+ss_hot     0.0441                0.0433                0.0441           16.3
+ff_cold    0.0300                0.0296                0.0300           16.7
+ff_hot     0.0313                0.0312                0.0313           18.1
 =========  ====================  ====================  ===============  ======
 
-The worst split time is 40.3 ps at ss_hot, against the specification's 2 ns; with wire resistance it is 40.6 ps.
-A 0 reads slightly slower than a 1 at every corner, by 0.2 to 1.6 ps. On the "rc" extraction of commit fc21bc2
-a corner of this bench took 255 to 258 s.
+The worst split time is 44.1 ps at ss_hot, against the specification's 2 ns. Before the switches it was 40.3 ps,
+and 40.6 ps with wire resistance (commit 6f80cc3). A 0 reads slightly slower than a 1 at every corner, by 0.05 to
+0.8 ps. On the "rc" extraction of commit fc21bc2 a corner of this bench took 255 to 258 s.
 
 .. image:: column_read.png
    :width: 70%
@@ -222,7 +231,7 @@ ff_hot     74.6            75.4            198.3                 195.8
 The step peaks at the top of PCH_B's edge. At tt BL[15] steps by 77.9 mV and BLB[15] by 74.5 mV in both reads (the
 deck with the two lines measured apart, run once on commit 6f80cc3 and not kept), so a read that pulls BL down
 starts 3.4 mV behind, in line with a 0 reading slightly slower than a 1 in the table above. Over the corners the
-step moves by less than 4 mV.
+step moves by less than 4 mV. Since the switches were placed it is 66.1 to 70.3 mV (Test switches, below).
 
 A hand estimate at tt adds, for one bitline, the overlap charge of the precharge device (1.5 um) and of the
 equaliser (1.0 um) over the full 1.2 V swing of PCH_B and half the channel charge of each device, and divides by
@@ -280,10 +289,12 @@ the same with the word line's 50 ps edge         32 to 37 ps
 simulated split time (column bench)              33.1 ps
 ===============================================  ============
 
-The wiring is the sum of the capacitors on the pieces of BL[15] in the extracted netlist of the sign-off run
-on commit fc21bc2 (``build/signoff/botrell/netlists/brl_array16.spice``), 6.8 fF of it to nets other than VSS. The rest are the drain junctions of the 20 devices on the line (16 pass gates, the
-two edge dummies', the precharge and the equaliser). The plan expected about 12 fF with the periphery. The read
-current agrees with the review's 82.6 uA for the extracted cell.
+The wiring is the sum of the capacitors on the pieces of BL[15] in the extracted netlist of the sign-off run on
+commit fc21bc2 (``build/signoff/botrell/netlists/brl_array16.spice``), 6.8 fF of it to nets other than VSS. The
+rest are the drain junctions of the 20 devices on the line (16 pass gates, the two edge dummies', the precharge and
+the equaliser). The plan expected about 12 fF with the periphery. The read current agrees with the review's 82.6 uA
+for the extracted cell. With the switches placed, the same bench on commit ecb0579 gives 20.7 fF and 82.3 uA, so C
+x 100 mV / I is 25.1 ps, against 34.8 ps simulated at tt (Test switches, below).
 
 C x 100 mV / I holds for a word line that steps to VDD. The bench's word line rises over 50 ps at its pin, and
 its delay to bit column 15 is below 1 ps (about 20 ohm of Metal3 into about 20 fF), so at the 50 % point the
@@ -294,20 +305,109 @@ and the rest at full current in 7.1 to 11.8 ps more, which gives 32 to 37 ps fro
 ps simulated. A factor of 2 in C or I, or a time taken from the wrong edge (the word line's fall or PCH_B),
 would fall far outside that range.
 
+Test switches
+-------------
+
+``brl_vtswitch`` holds the bitline-mode test switches of one bit column. Each bitline has a main switch to VT,
+gated by TPCH, and a dummy gated by TPCH_B, whose drain and source are both on the bitline. As TPCH falls and
+TPCH_B rises, the dummy takes up part of the charge that the main switch's channel and overlap leave on the
+bitline. The sizes and the dummy were chosen by the generator's bitline-mode study (``doc/tvgen.rst``). The cell
+holds n-channel devices only, so it stands in the p-well between the end strap's n-well and the precharge's, and
+it is exactly as wide as that gap (1.8 um, NW.b1). It has no n-well, and a P+ substrate tie on VSS inside.
+
+======  =========  =======  ==============================================================================
+Port    Direction  Layer    Shape and function
+======  =========  =======  ==============================================================================
+BL      inout      Metal2   line across the cell at 0.42 um, on the bitcell's BL line; bitline
+BLB     inout      Metal2   line across the cell at 3.94 um, on the bitcell's BLB line; complement bitline
+VT      inout      Metal3   0.20 um line up the whole cell, 1.06 um from the left edge; test voltage
+TPCH    input      Metal3   0.20 um line up the whole cell at 1.48 um; test precharge to VT, active high
+TPCH_B  input      Metal3   0.20 um line up the whole cell at 0.64 um; complement of TPCH, dummies' gate
+VSS     ground     Metal3   0.20 um line up the whole cell at 0.22 um; substrate tie and bodies
+======  =========  =======  ==============================================================================
+
+The subcircuit takes the ports in the order BL, BLB, VT, TPCH, TPCH_B, VSS (``cells/brl_vtswitch.spice``). The
+cell is a block: its LEF is CLASS BLOCK without a site.
+
+==========  ============  ======  ======  ====================  ======
+Device      Model         W (um)  L (um)  Drain, gate, source   Body
+==========  ============  ======  ======  ====================  ======
+xsw_bl      sg13_lv_nmos  0.25    0.13    BL, TPCH, VT          VSS
+xdum_bl     sg13_lv_nmos  0.15    0.13    BL, TPCH_B, BL        VSS
+xsw_blb     sg13_lv_nmos  0.25    0.13    BLB, TPCH, VT         VSS
+xdum_blb    sg13_lv_nmos  0.15    0.13    BLB, TPCH_B, BLB      VSS
+==========  ============  ======  ======  ====================  ======
+
+The widths are the generator's defaults, ``vtswitch(main=0.25, dummy=0.15)``. Each may be 0.15 to 0.30 um,
+because a device is drawn on the width of one contact's Activ.
+
+.. image:: vtswitch.png
+   :width: 20%
+
+``brl_vtswitch`` (1.8 x 4.36 um, 7.85 um2), drawn from ``build/gds`` by ``make pictures``.
+
+The BL devices lie in the lower half and the BLB devices, mirrored about the cell's middle, in the upper half.
+Each half has one Activ strip under the VT line, which holds from its bitline inward a BL contact, the dummy's
+gate, a second BL contact, the main switch's gate and the VT contact. The strip is 0.30 um wide at the contacts
+and narrows to the device's width under each gate. The narrow part runs 0.07 um past the gate, so that the
+gate's poly keeps Gat.d from the wider Activ beside it and each contact keeps 0.07 um of Activ around it
+(Cnt.c). Both BL contacts join on Metal1 and reach the bitline with Via1. The dummy's gate ends in a poly
+contact under the TPCH_B line on the left and the main switch's under the TPCH line on the right. Each gate
+contact and the VT contact go up to their lines through Via1, a Metal2 pad and Via2. The substrate tie runs
+across the middle, 1.22 x 0.30 um of P+ Activ with three contacts, and reaches the VSS line through Metal1,
+Via1, a Metal2 pad and Via2.
+
+The cell keeps the kit's spaces to its neighbours' n-wells and lines by itself, whatever stands beside it:
+
+=================================  ========  ===================================================================
+Space                              Value     Rule and reason
+=================================  ========  ===================================================================
+switch Activ to the left edge      0.91 um   NW.d, 0.31 um from N+ Activ to the strap's n-well
+switch Activ to the right edge     0.59 um   NW.d, to the precharge's n-well
+tie Activ to the left edge         0.34 um   pSD.b, 0.31 um from the tie's pSD to the strap's pSD at that edge
+tie Activ to the right edge        0.24 um   NW.f, substrate tie to the precharge's n-well
+Metal2 pads to the left edge       0.54 um   Mn.b from the ends of the strap's VSS and VDDC lines; the VSS pad
+                                             reaches 0.075 um at mid-height, 0.34 um above and below them
+TPCH line to the right edge        0.22 um   Mn.e, 0.24 um to the precharge's VDD line, which is 1.85 um wide
+=================================  ========  ===================================================================
+
+In normal operation TPCH is low and TPCH_B high, and the switches add to each bitline the junctions of their
+drains and the gate of the dummy, which is on. The ``bitline`` bench (``signoff sim signoff/bitline.toml bitline
+--corner tt`` on commit ecb0579) gives 20.7 fF for BL[15] against 18.2 fF before the switches (Hand check at
+tt), and the same read current of 82.3 uA. The benches hold VT at 0 V through 600 ohm, so the off switches carry
+their largest leakage during the read. The read and the precharge slowed as follows.
+
+=========  ==========  ==========  ======  ==========  ==========  ======
+Corner     split       split       change  precharge   precharge   change
+           before (ps) after (ps)          before (ns) after (ns)
+=========  ==========  ==========  ======  ==========  ==========  ======
+tt         32.03       34.78       +8.6 %  0.3898      0.4084      +4.8 %
+ss_cold    38.30       41.61       +8.6 %  0.4313      0.4489      +4.1 %
+ss_hot     40.27       44.09       +9.5 %  0.4971      0.5242      +5.5 %
+ff_cold    27.89       30.01       +7.6 %  0.2878      0.3014      +4.8 %
+ff_hot     28.80       31.25       +8.5 %  0.3298      0.3425      +3.9 %
+=========  ==========  ==========  ======  ==========  ==========  ======
+
+Before: ``signoff sim signoff/botrell.toml column precharge -j 3`` on commit 265022a, the arrays without switches.
+After: the sign-off run of the precharge table, on commit ecb0579. Both rows stay far within their limits (2 ns
+and 1 ns). The bitline step after the precharge fell with the larger bitline, from 74.6 to 78.0 mV to 66.1 to
+70.3 mV over the corners.
+
 Sign-off
 --------
 
-Run: ``signoff run signoff/botrell.toml`` of ``.ci/run`` on a clean clone of commit 6f80cc3, 2026-12-23.
+Run: as for the precharge table.
 
-=====  ===============================================  ===============================================
-Check  brl_precharge                                    brl_equaliser
-=====  ===============================================  ===============================================
-drc    pass, no violation                               pass, no violation
-lvs    pass, 2 devices and 4 ports                      pass, 1 device and 4 ports
-pex    pass, 3.17 fF of wiring                          pass, 2.66 fF of wiring
-lef    pass (size 2.55 x 4.36 um, 4 pins, cover)        pass (size 2.05 x 4.36 um, 4 pins, cover)
-=====  ===============================================  ===============================================
+=====  ==================================  ==================================  ==================================
+Check  brl_vtswitch                        brl_precharge                       brl_equaliser
+=====  ==================================  ==================================  ==================================
+drc    pass, no violation                  pass, no violation                  pass, no violation
+lvs    pass, 4 devices and 6 ports         pass, 2 devices and 4 ports         pass, 1 device and 4 ports
+pex    pass, 5.22 fF of wiring             pass, 3.17 fF of wiring             pass, 2.66 fF of wiring
+lef    pass (size 1.8 x 4.36 um, 6 pins,   pass (size 2.55 x 4.36 um, 4 pins,  pass (size 2.05 x 4.36 um, 4 pins,
+       cover)                              cover)                              cover)
+=====  ==================================  ==================================  ==================================
 
-Both cells are listed in ``signoff/common.toml`` as blocks (``row = false``), with their LEF under
+The three cells are listed in ``signoff/common.toml`` as blocks (``row = false``), with their LEF under
 ``[[rebuilt]]``. The split-time row and the project's precharge row stand off the pending list; the three
 faults of the sign-off were caught in the same run.

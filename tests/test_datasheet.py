@@ -33,7 +33,7 @@ TITLES = {"hold_snm_mv": "hold SNM (mV)", "read_snm_mv": "read SNM (mV)", "write
 # sizes of the two arrays worked out by hand, with a precharge and an equaliser (three devices) on each bit column
 # past the 1.8 um well gap, and wiring figures that only feed doc_run
 SIZES = {"grid (rows x columns)": ("10 x 12", "18 x 21"), "bitcells": ("64", "256"), "edge cells": ("36", "68"),
-         "strap cells": ("20", "54"), "periphery cells": ("16", "32"), "devices": ("624", "1992"),
+         "strap cells": ("20", "54"), "periphery cells": ("24", "48"), "devices": ("656", "2056"),
          "outline (um)": ("22.63 x 46.69", "32.35 x 81.57"), "area (um2)": ("1056.6", "2638.8"),
          "bitcell share": ("28 %", "44 %"), "wiring capacitance": ("375.0 fF", "1224.1 fF"),
          "wiring resistors": ("6652", "22015")}
@@ -185,7 +185,8 @@ def test_short_row_fails(cell_case):
 PORTS = ["=========  =========  ======  ======", "Port       Direction  Use     Layer",
          "=========  =========  ======  ======", "WL[R-1:0]  input      signal  Metal3",
          "BL[C-1:0]  inout      signal  Metal2", "BLB[C-1:0] inout      signal  Metal2",
-         "PCH_B      input      signal  Metal3", "VDDC       inout      power   Metal4",
+         "PCH_B      input      signal  Metal3", "TPCH       input      signal  Metal3",
+         "TPCH_B     input      signal  Metal3", "VT         inout      signal  Metal3", "VDDC       inout      power   Metal4",
          "VDD        inout      power   Metal4", "VSS        inout      ground  Metal4",
          "=========  =========  ======  ======"]
 
@@ -250,15 +251,15 @@ def test_grown_array_fails(tmp_path, views):
 
 
 @pytest.mark.parametrize("label, column, shown, caught", [
-    ("devices", 1, "625", True), ("devices", 2, "1991", True), ("strap cells", 1, "21", True),
-    ("periphery cells", 1, "15", True), ("periphery cells", 2, "33", True),
+    ("devices", 1, "657", True), ("devices", 2, "2055", True), ("strap cells", 1, "21", True),
+    ("periphery cells", 1, "23", True), ("periphery cells", 2, "49", True),
     ("outline (um)", 1, "22.63 x 46.70", True), ("outline (um)", 2, "32.35 x 81.56", True),
     ("grid (rows x columns)", 1, "12 x 10", True), ("area (um2)", 1, "1056.7", True), ("bitcell share", 2, "43 %", True),
-    ("wiring capacitance", 1, "436.6 fF", True), ("wiring capacitance", 1, "427.8 fF", True),
-    ("wiring capacitance", 1, "436.5 fF", False), ("wiring resistors", 2, "21006", True),
+    ("wiring capacitance", 1, "486.3 fF", True), ("wiring capacitance", 1, "476.5 fF", True),
+    ("wiring capacitance", 1, "486.2 fF", False), ("wiring resistors", 2, "21006", True),
 ])
 def test_size_just_off_is_caught(tmp_path, views, label, column, shown, caught):
-    run = fake_run(tmp_path / "run", {"brl_array8": 432.2, "brl_array16": 1335.9}, {"brl_array8": 6558, "brl_array16": 21007})
+    run = fake_run(tmp_path / "run", {"brl_array8": 481.4, "brl_array16": 1430.3}, {"brl_array8": 6558, "brl_array16": 21007})
     doc = tmp_path / "array.rst"
     text = (ROOT / "doc" / "array.rst").read_text()
     table = sizes_table(ROOT / "doc" / "array.rst")
@@ -276,7 +277,7 @@ def test_sizes_worked_out_by_hand_pass(tmp_path, views):
 
 
 @pytest.mark.parametrize("label, shown", [
-    ("periphery cells", ("16", "31")), ("devices", ("600", "1992")), ("edge cells", ("52", "68")),
+    ("periphery cells", ("24", "47")), ("devices", ("600", "2056")), ("edge cells", ("52", "68")),
     ("grid (rows x columns)", ("10 x 14", "18 x 21")),
 ])
 def test_periphery_counted_apart_from_the_grid(tmp_path, views, label, shown):
@@ -437,7 +438,7 @@ def test_pin_that_the_netlist_lacks_fails(tmp_path, views):
     copy = tmp_path / "views"
     shutil.copytree(views, copy)
     spice = copy / "spice" / "brl_array16.spice"
-    spice.write_text(spice.read_text().replace(" PCH_B VDDC VDD VSS\n", " VDDC VDD VSS\n", 1))
+    spice.write_text(spice.read_text().replace(" PCH_B TPCH TPCH_B VT VDDC VDD VSS\n", " TPCH TPCH_B VT VDDC VDD VSS\n", 1))
     faults = datasheet.port_faults(ROOT / "doc" / "array.rst", copy, datasheet.ARRAYS)
     assert faults == ["ports table: pin PCH_B of brl_array16 is no port of its netlist"]
 

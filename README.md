@@ -6,12 +6,12 @@ compiler tiles the primitives into 8x8 and 16x16 arrays with SPICE, GDS and LEF 
 test-voltage generator will lower the cell supply or the bitlines to screen weak bits.
 
 The bitcell (a thin cell of 4.578 um2 with its bitlines along the row), the edge dummy, the tap strap and the
-precharge and equaliser blocks are drawn, and the extracted bitcell meets its hold, read, write-trip and
-mismatch rows at every corner. The 8x8 and 16x16 arrays (bitcells, edge cells, strap columns and the periphery
-column of precharge and equaliser inside a VSS guard ring) are clean in DRC, LVS, extraction and LEF, match in
-the kit's own KLayout LVS deck, and meet the split-time row on the extracted 16x16 array. The test switches,
-the generator and the benches that need them are not built yet; they are listed, each with its reason, in
-`signoff/pending`, so the sign-off ends `SIGNOFF OPEN` for now.
+test-switch, precharge and equaliser blocks are drawn, and the extracted bitcell meets its hold, read, write-trip
+and mismatch rows at every corner. The 8x8 and 16x16 arrays (bitcells, edge cells, strap columns and the
+periphery column of test switches, precharge and equaliser inside a VSS guard ring) are clean in DRC, LVS,
+extraction and LEF, match in the kit's own KLayout LVS deck, and meet the split-time and precharge rows on the
+extracted 16x16 array. The generator and the benches that need it are not built yet. They are listed, each with
+its reason, in `signoff/pending`, so the sign-off ends `SIGNOFF OPEN` for now.
 
 ## Quick start
 
