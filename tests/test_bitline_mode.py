@@ -36,7 +36,7 @@ def sample(settled, residue, wordline, target=TARGET):
 
 
 def run_of(samples):
-    return study.Run(dict(samples), {"bl0": 26.0e-9, "blb0": 26.1e-9}, 25.8e-9, 25.78e-9, 25.81e-9)
+    return study.Run(dict(samples), {"bl0": 26.0e-9, "blb0": 26.1e-9}, 25.8e-9, 25.78e-9, 25.81e-9, 25.76e-9)
 
 
 # worst over the bitlines
@@ -47,7 +47,7 @@ def test_worst_residue_in_either_order(order):
     assert found.residue == pytest.approx(3.0) and found.turn_off == pytest.approx(3.2)
     assert found.settle == pytest.approx(0.1) and found.error == pytest.approx(3.2)
     assert found.drift == pytest.approx(0.2) and found.rest == pytest.approx(0.3)
-    assert found.skew == pytest.approx(30.0)
+    assert found.skew == pytest.approx(30.0) and found.edge == pytest.approx(40.0)
 
 
 @pytest.mark.parametrize("values, expected", [([-2.0, 1.5], -2.0), ([1.5, -2.0], -2.0), ([2.0, -2.0], 2.0)])
@@ -63,18 +63,18 @@ def test_worst_of_nothing_fails():
 # budget
 @pytest.mark.parametrize("turn_off, missed", [(3.49, False), (3.51, True), (-3.51, True), (-3.49, False)])
 def test_turn_off_just_past_its_term(turn_off, missed):
-    found = study.Figures(0.0, turn_off, 0.0, turn_off, turn_off, 0.2, 30.0)
+    found = study.Figures(0.0, turn_off, 0.0, turn_off, turn_off, 0.2, 30.0, 40.0)
     assert bool(study.misses(found)) is missed
 
 
 @pytest.mark.parametrize("settle, missed", [(0.99, False), (1.01, True), (-1.01, True)])
 def test_settling_just_past_its_term(settle, missed):
-    found = study.Figures(settle, 0.0, 0.0, 0.0, settle, 0.2, 30.0)
+    found = study.Figures(settle, 0.0, 0.0, 0.0, settle, 0.2, 30.0, 40.0)
     assert bool(study.misses(found)) is missed
 
 
 def test_a_step_not_finished_by_the_word_line_misses():
-    assert study.misses(study.Figures(0.0, 0.0, 0.0, 0.0, 0.0, 1.01, 30.0)) == [("delay", 1.01)]
+    assert study.misses(study.Figures(0.0, 0.0, 0.0, 0.0, 0.0, 1.01, 30.0, 40.0)) == [("delay", 1.01)]
 
 
 # choice
@@ -93,7 +93,7 @@ def test_no_choice_when_none_meets():
 # results
 def log_of(names, skip=None, extra=""):
     lines = [f"bitline {name} 0.2626 0.2601 0.2602" for name in names if name != skip]
-    lines += ["rest bl0 2.59e-08", "rest blb0 2.6e-08", "times 2.58e-08 2.578e-08 2.581e-08"]
+    lines += ["rest bl0 2.59e-08", "rest blb0 2.6e-08", "times 2.58e-08 2.578e-08 2.581e-08 2.576e-08"]
     return "\n".join(lines) + "\n" + extra
 
 
@@ -253,7 +253,7 @@ def fake_study(monkeypatch, tmp_path):
             for code, target in enumerate(study.window(14, 1200.0)):
                 results["code", name, corner, code] = fake_run(step, target)
             results["split", name, corner] = 0.0331
-    results["check",] = study.Run({"bl15": sample(0.0, -9.7, -9.7)}, {}, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
+    results["check",] = study.Run({"bl15": sample(0.0, -9.7, -9.7)}, {}, 0.0, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
     results["op",] = {"cgg": 1.08e-16, "cgsol": 9.83e-17, "cgdol": 9.83e-17, "vth": 0.473}
 
     def job(*key):
@@ -293,7 +293,7 @@ def test_study_with_a_run_missing_fails(fake_study, tmp_path, capsys, drop, reas
 
 
 def test_study_fails_when_the_check_disagrees(fake_study, tmp_path, capsys):
-    fake_study["check",] = study.Run({"bl15": sample(0.0, -19.4, -19.4)}, {}, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
+    fake_study["check",] = study.Run({"bl15": sample(0.0, -19.4, -19.4)}, {}, 0.0, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
     code, printed = run_study(tmp_path, capsys)
     assert code == 1 and "outside 0.7 to 1.4" in printed.err
 

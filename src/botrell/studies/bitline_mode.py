@@ -29,7 +29,7 @@ HIGH = 25.0      # TPCH high, from the slowest settling at ss_cold
 EDGE = 0.05
 RESIDUE_AT = 0.5    # after TPCH falls through 10 % of VDD
 DELAY = 1.0         # word line's rise after the same point
-SINK = (1.5, 1.0, 2e-6)    # check run: start after the 10 % point (ns), length (ns) and current (A) drawn from BL[15]
+SINK = (2.0, 1.0, 2e-6)    # check run: start after the 10 % point (ns), length (ns) and current (A) drawn from BL[15]
 
 SOURCE = 600.0    # ohm, the generator's output resistance
 SLOPE = 5e6       # V/s: a bitline slower than this has finished its turn-off step
@@ -47,7 +47,7 @@ SKEW_CODES = (0, 7)
 SKEW_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # drivers of TPCH and of its complement, as made on the chip: (nmos, pmos) widths in um, L 0.13 um
-DRIVERS = {"first": (0.5, 1.0), "tpch": (1.0, 2.0), "complement": (0.5, 1.0)}
+DRIVERS = {"first": (1.0, 2.0), "tpch": (4.0, 8.0), "complement": (4.0, 8.0)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -170,7 +170,7 @@ def deck(title, header, netlist, text, design, vdd, target, check=False, skew=No
     check_ports(ports, design)
     lines_ = bitlines(ports)
     off = TPCH_ON + HIGH
-    stop = off + DELAY + 0.3 + (SINK[0] + SINK[1] if check else 0.0)
+    stop = off + (SINK[0] + SINK[1] + 0.3 if check else DELAY + 1.0)
     lines = [f"* {title}", f".include {header}", f".include {netlist}", ".options klu",
              f"vvdd vdd 0 {vdd:g}", f"vvddc vddc 0 {vdd:g}",
              f"vgen vt_source 0 {target / 1e3:g}", f"rgen vt_source vt {SOURCE:g}",
@@ -192,6 +192,7 @@ def deck(title, header, netlist, text, design, vdd, target, check=False, skew=No
     control = [f"tran 5p {stop:g}n 0 20p",
                f"meas tran mfall when v(tpch)={0.1 * vdd:g} fall=1 from={off:g}n",
                f"meas tran mhalf when v(tpch)={0.5 * vdd:g} fall=1 from={off:g}n",
+               f"meas tran mtop when v(tpch)={0.9 * vdd:g} fall=1 from={off:g}n",
                f"meas tran mrise when v(tpch_b)={0.5 * vdd:g} rise=1 from={off:g}n",
                f"let mres = mfall + {RESIDUE_AT:g}e-9", f"let mwl = mfall + {DELAY:g}e-9"]
     for name in lines_:
@@ -202,7 +203,7 @@ def deck(title, header, netlist, text, design, vdd, target, check=False, skew=No
     for name in lines_[:1] + lines_[-1:]:
         control += [f"meas tran mq_{name} when v(slope_{name})={SLOPE:g} fall=last from={off:g}n",
                     f'echo "rest {name} $&mq_{name}"']
-    control.append('echo "times $&mfall $&mhalf $&mrise"')
+    control.append('echo "times $&mfall $&mhalf $&mrise $&mtop"')
     if check:
         start, length, _ = SINK
         bitline = CHECK["bitline"]
@@ -229,6 +230,7 @@ class Run:
     fall: float      # s, TPCH through 10 % of VDD
     half: float
     rise: float      # s, TPCH_B through 50 %
+    top: float       # s, TPCH through 90 %
     sink: tuple = None    # check run: V before and after the sink
 
 
@@ -255,7 +257,7 @@ def parse(log, names, check=False):
                 raise StudyError(f"garbled or repeated line: {line.strip()}")
             rest[words[1]] = number(words[2], f"rest {words[1]}")
         elif kind == "times":
-            if len(words) != 4 or times is not None:
+            if len(words) != 5 or times is not None:
                 raise StudyError(f"garbled or repeated line: {line.strip()}")
             times = tuple(number(word, "times") for word in words[1:])
         else:
@@ -291,6 +293,7 @@ class Figures:
     error: float      # mV from the target at the word line's rise
     rest: float       # ns after the 10 % point at which the bitlines have finished the step
     skew: float       # ps, TPCH_B's rise after TPCH's fall, both at 50 %
+    edge: float       # ps, TPCH's fall from 90 to 10 %
 
 
 def figures(run, target_mv):
@@ -303,7 +306,8 @@ def figures(run, target_mv):
         turn_off=worst((sample.wordline - sample.settled) * 1e3 for sample in samples),
         error=worst((sample.wordline - target) * 1e3 for sample in samples),
         rest=(max(run.rest.values()) - run.fall) * 1e9,
-        skew=(run.rise - run.half) * 1e12)
+        skew=(run.rise - run.half) * 1e12,
+        edge=(run.fall - run.top) * 1e12)
 
 
 def misses(found):
@@ -561,7 +565,7 @@ def main(argv=None):
                 found.setdefault(design.name, {})[corner, code] = one
                 rows.append([design.name, corner, code, f"{target:g}", f"{one.settle:+.3f}", f"{one.residue:+.3f}",
                              f"{one.drift:+.3f}", f"{one.turn_off:+.3f}", f"{one.error:+.3f}", f"{one.rest:.3f}",
-                             f"{one.skew:.1f}", " ".join(f"{term} {value:+.2f}" for term, value in misses(one))])
+                             f"{one.skew:.1f}", f"{one.edge:.1f}", " ".join(f"{term} {value:+.2f}" for term, value in misses(one))])
     complete = {design.name: len(found.get(design.name, {})) == len(corners) * len(targets) for design in designs}
     for name, whole in complete.items():
         if not whole:
@@ -596,7 +600,7 @@ def main(argv=None):
             continue
         name, corner, code = key[1:4]
         one = figures(run, targets[code])
-        row = [name, corner, code, f"{one.skew:.1f}", f"{one.residue:+.3f}", f"{one.drift:+.3f}", f"{one.turn_off:+.3f}",
+        row = [name, corner, code, f"{one.skew:.1f}", f"{one.edge:.1f}", f"{one.residue:+.3f}", f"{one.drift:+.3f}", f"{one.turn_off:+.3f}",
                f"{one.rest:.3f}", "no" if misses(one) else "yes"]
         if key[0] == "skew":
             skewed.append(row[:3] + [f"{key[4]:g}"] + row[3:])
@@ -628,8 +632,8 @@ def main(argv=None):
           + " ".join(f"{target:g}" for target in targets) + " mV")
     print(f"sequence: PCH_B rises at {PCH_OFF:g} ns, TPCH rises at {TPCH_ON:g} ns for {HIGH:g} ns, VT through "
           f"{SOURCE:g} ohm; residue {RESIDUE_AT:g} ns and word line {DELAY:g} ns after TPCH falls through 10 %")
-    print("per design, code and corner: worst over the bitlines, mV (rest in ns after the 10 % point, skew in ps)")
-    header = ["design", "corner", "code", "target", "settle", "residue", "drift", "turn-off", "error", "rest", "skew",
+    print("per design, code and corner: worst over the bitlines, mV (rest in ns after the 10 % point; skew and TPCH's 90 to 10 % edge in ps)")
+    header = ["design", "corner", "code", "target", "settle", "residue", "drift", "turn-off", "error", "rest", "skew", "edge",
               "missed"]
     print(table(header, rows))
     print(f"designs: worst over codes and corners, mV; split time in ps at {', '.join(corners)}; "
@@ -639,11 +643,11 @@ def main(argv=None):
     if skewed:
         print("complement's source late by the stated skew: measured skew (TPCH_B rising past TPCH falling, at 50 %), "
               "worst over the bitlines, mV")
-        print(table(["design", "corner", "code", "source ps", "skew ps", "residue", "drift", "turn-off", "rest",
+        print(table(["design", "corner", "code", "source ps", "skew ps", "edge ps", "residue", "drift", "turn-off", "rest",
                      "meets"], skewed))
     if solid:
         print("q = 0 in every cell: worst over the bitlines, mV")
-        print(table(["design", "corner", "code", "skew ps", "residue", "drift", "turn-off", "rest", "meets"], solid))
+        print(table(["design", "corner", "code", "skew ps", "edge ps", "residue", "drift", "turn-off", "rest", "meets"], solid))
     if check:
         simulated, hand, capacitance = check
         print(f"check: {CHECK['design']} at {CHECK['corner']}, code {CHECK['code']}, {CHECK['bitline']}: residue "
