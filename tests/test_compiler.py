@@ -327,13 +327,15 @@ def test_dummy_ties_in_the_top_cell(tmp_path):
         assert any(one.contains(box.center()) for one in dummy_rows), box
     x0, y0, x1, y1 = floorplan.ring
     sides = [db.DBox(x0, y0, x1, y0 + RING_WIDTH), db.DBox(x0, y1 - RING_WIDTH, x1, y1)]
+    left = floorplan.periphery_x[VTSWITCH]
+    switches = db.DBox(left, 0, left + floorplan.periphery_width[VTSWITCH], floorplan.row_y(0))
     for layer in (rules.VIA1, rules.VIA2):
         ties = [box for box in own(layer) if not grid_box.contains(box.center())]
-        assert len(ties) == 2 * 2 * len(straps)
-        for side in sides:
-            assert sum(1 for box in ties if box.inside(side)) == 2 * len(straps)
+        assert len(ties) == 2 * 2 * len(straps) + 2
+        for side, extra in zip(sides, (2, 0)):
+            assert sum(1 for box in ties if box.inside(side)) == 2 * len(straps) + extra
         for box in ties:
-            assert any(one.contains(box.center()) for one in strap_boxes), box
+            assert any(one.contains(box.center()) for one in strap_boxes + [switches]), box
 
     # rails onto strap lines
     via3 = own(rules.VIA3)

@@ -60,6 +60,12 @@ def strap_line(cells, net):
     return (x0 + x1) / 2
 
 
+def switch_line(cells, net):
+    """Centre x of the switches' Metal3 line of net."""
+    x0, _, x1, _ = pin_boxes(cells[VTSWITCH], net, rules.METAL3)[0]
+    return (x0 + x1) / 2
+
+
 def strap_edges(top, floorplan, references):
     """Activ of each row cell that reaches into a strap beside it, drawn again in the top cell.
 
@@ -147,28 +153,37 @@ def periphery(top, floorplan, cells):
     for port in SWITCH_PINS:
         x0, _, x1, _ = pin_boxes(cells[VTSWITCH], port, rules.METAL3)[0]
         rect(top, rules.METAL3, left + x0, 0.0, left + x1, below)
-    x0, _, x1, _ = pin_boxes(cells[VTSWITCH], "VSS", rules.METAL3)[0]
-    x, offset = rules.snap(left + (x0 + x1) / 2), (rules.V3_A + rules.V3_B) / 2
-    rect(top, rules.METAL3, left + x0, join - offset - rules.V3_A / 2 - rules.MN_C1, left + x1, below)
+    x = rules.snap(left + switch_line(cells, "VSS"))
+    offset = (rules.V3_A + rules.V3_B) / 2
     for y in (join - offset, join + offset):
         square(top, rules.VIA3, x, rules.snap(y), rules.V3_A)
 
 
 def guard_ring(top, floorplan, cells):
-    """The VSS ring around the grid, tied below and above the grid to each strap column's VSS Metal3 line."""
+    """The VSS ring around the grid, tied below and above the grid to each strap column's VSS Metal3 line, and
+    below it to the switches' VSS line."""
     _, y0, _, y1 = floorplan.ring
     ring(top, floorplan.ring, RING_WIDTH, "VSS")
-    offset = (rules.V2_A + rules.V2_B) / 2
     below, above = floorplan.row_y(0), floorplan.row_y(len(floorplan.bit_kinds))
+    low, high = rules.snap(y0 + RING_WIDTH / 2), rules.snap(y1 - RING_WIDTH / 2)
     for grid_col, kind in enumerate(floorplan.word_kinds):
         if kind != "strap":
             continue
         x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, "VSS"))
-        for middle, edge in ((rules.snap(y0 + RING_WIDTH / 2), below), (rules.snap(y1 - RING_WIDTH / 2), above)):
-            reach = middle - TIE_PAD if edge > middle else middle + TIE_PAD
-            rect(top, rules.METAL3, x - LINE / 2, edge, x + LINE / 2, reach)
-            rect(top, rules.METAL2, x - LINE / 2, middle - TIE_PAD, x + LINE / 2, middle + TIE_PAD)
-            # two Via2 over two Via1
-            for y in (middle - offset, middle + offset):
-                square(top, rules.VIA2, x, rules.snap(y), rules.V2_A)
-                square(top, rules.VIA1, x, rules.snap(y), rules.V1_A)
+        ring_tie(top, x, low, below)
+        ring_tie(top, x, high, above)
+
+    # the switches' VSS line runs beside VT down to the ring, so no gate line does
+    x = rules.snap(floorplan.periphery_x[VTSWITCH] + switch_line(cells, "VSS"))
+    ring_tie(top, x, low, floorplan.row_y(floorplan.core_rows[0]))
+
+
+def ring_tie(top, x, middle, edge):
+    """A Metal3 line at x from edge to the ring's centre line at middle, with two Via2 over two Via1 there."""
+    reach = middle - TIE_PAD if edge > middle else middle + TIE_PAD
+    rect(top, rules.METAL3, x - LINE / 2, edge, x + LINE / 2, reach)
+    rect(top, rules.METAL2, x - LINE / 2, middle - TIE_PAD, x + LINE / 2, middle + TIE_PAD)
+    offset = (rules.V2_A + rules.V2_B) / 2
+    for y in (middle - offset, middle + offset):
+        square(top, rules.VIA2, x, rules.snap(y), rules.V2_A)
+        square(top, rules.VIA1, x, rules.snap(y), rules.V1_A)
