@@ -486,6 +486,7 @@ def test_vtswitch_pins_on_their_metals(tmp_path):
         one = found[port]
         assert (one.layer, one.box[0], one.box[2], centre(one.box)[1]) == (rules.METAL2, 0, drawn.width, y), port
     lines = sorted((found[port].box for port in ("VT", "TPCH", "TPCH_B", "VSS")))
+    assert sorted(("VT", "TPCH", "TPCH_B", "VSS"), key=lambda port: found[port].box[0]) == ["TPCH_B", "TPCH", "VSS", "VT"]
     for box in lines:
         assert (round(box[2] - box[0], 3), box[1], box[3]) == (0.2, 0, drawn.height)
     assert all(round(right[0] - left[2], 3) >= rules.MN_B for left, right in zip(lines, lines[1:]))
@@ -501,8 +502,9 @@ def test_vtswitch_pins_on_their_metals(tmp_path):
     assert len({probe(one.layer, *centre(one.box)) for one in drawn.pins}) == 6
 
 
-def test_vtswitch_keeps_clear_of_the_neighbours_wells(tmp_path):
-    drawn = vtswitch()
+@pytest.mark.parametrize("sizes", [{}, {"main": 0.55, "dummy": 0.55}, {"main": 0.15}])
+def test_vtswitch_keeps_clear_of_the_neighbours_wells(tmp_path, sizes):
+    drawn = vtswitch(**sizes)
     region = regions(drawn, tmp_path)
     assert region(rules.NWELL).is_empty()
     tie = region(rules.ACTIV) & region(rules.PSD)
@@ -515,14 +517,15 @@ def test_vtswitch_keeps_clear_of_the_neighbours_wells(tmp_path):
 
 def test_vtswitch_widths_follow_the_schematic(tmp_path):
     found = schematic_channels("brl_vtswitch")
-    assert found == [(0.15, 0.13), (0.15, 0.13), (0.25, 0.13), (0.25, 0.13)]
+    assert found == [(0.15, 0.13), (0.15, 0.13), (0.45, 0.13), (0.45, 0.13)]
     assert periphery_channels(vtswitch(), tmp_path) == found
-    assert vtswitch().sizes == {"main": 0.25, "dummy": 0.15}
+    assert vtswitch().sizes == {"main": 0.45, "dummy": 0.15}
+    assert periphery_channels(vtswitch(main=0.55, dummy=0.55), tmp_path) == [(0.55, 0.13)] * 4
     assert periphery_channels(vtswitch(main=0.3, dummy=0.2), tmp_path) == [(0.2, 0.13)] * 2 + [(0.3, 0.13)] * 2
 
 
 @pytest.mark.parametrize("sizes, words", [
-    ({"main": 0.145}, "under the least 0.15"), ({"dummy": 0.305}, "at most 0.3 um"), ({"main": "0.25"}, "must be a number"),
+    ({"main": 0.145}, "under the least 0.15"), ({"dummy": 0.555}, "at most 0.55 um"), ({"main": "0.25"}, "must be a number"),
 ])
 def test_vtswitch_refuses_a_bad_width(sizes, words):
     with pytest.raises(DrawError, match=words):

@@ -446,6 +446,32 @@ def test_periphery_lines_reach_the_lower_edge(tmp_path, leaves):
                 assert probe(one.layer, *point) == edge[one.name], (place.name, one.name)
 
 
+def test_vt_runs_beside_no_gate_line(tmp_path):
+    floorplan, paths = compile_array(9, 3, tmp_path)
+    layout, top, region = flat(paths[0], floorplan.name)
+    probe = probe_nets(layout, top)
+    pins = {one.name: one for one in floorplan.pins}
+
+    def centre(box):
+        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+    # lower edge: TPCH_B, TPCH, VT from the left, VT the rightmost switch pin
+    order = sorted(("TPCH_B", "TPCH", "VT"), key=lambda name: pins[name].box[0])
+    assert order == ["TPCH_B", "TPCH", "VT"]
+
+    # every Metal3 within one pitch of VT, from its pin up to the last bit column, is on VSS or VDD
+    metal = region(rules.METAL3)
+    vt = metal.interacting(db.Region(dbu_box(pins["VT"].box)))
+    assert vt.count() == 1
+    band = vt.sized(410)
+    near = (metal - vt).interacting(band)
+    supplies = {probe(rules.METAL4, *centre(pins[name].box)) for name in ("VSS", "VDD")}
+    assert len(supplies) == 2 and near.count() == 2
+    for piece in near.each():
+        inside = (db.Region(piece) & band).each().__next__().decompose_trapezoids()[0].bbox().center()
+        assert probe(rules.METAL3, inside.x / 1000, inside.y / 1000) in supplies, piece.bbox()
+
+
 def test_lef_lists_every_port_and_blocks_the_rest(tmp_path):
     floorplan, paths = compile_array(2, 3, tmp_path)
     text = paths[2].read_text()
