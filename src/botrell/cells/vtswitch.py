@@ -51,6 +51,7 @@ def vtswitch(main=0.45, dummy=0.15, rows=None):
     pitch = 2 * GATE_TO_ROW
     first, inner, outer = bitline, rules.snap(bitline + pitch), rules.snap(bitline + 2 * pitch)
     gates = {"dummy": rules.snap(bitline + GATE_TO_ROW), "main": rules.snap(inner + GATE_TO_ROW)}
+    lift = rules.snap((height - rules.MN_B - PAD_LENGTH) / 2)     # the two halves' VT pads keep Mn.b
     spans = {first: max(CONTACT_REGION, widths["dummy"]), inner: max(CONTACT_REGION, *widths.values()),
              outer: max(CONTACT_REGION, widths["main"])}
     for turned in (False, True):
@@ -75,14 +76,19 @@ def vtswitch(main=0.45, dummy=0.15, rows=None):
         rect(cell, rules.METAL1, centre - VIA_ROW / 2, low, centre + VIA_ROW / 2, high)
         square(cell, rules.VIA1, centre, y_of(bitline), rules.V1_A)
 
-        # vt row across to the VT line, the main gate straight up
-        pad = rules.snap(rules.M1_D / VIA_ROW / 2 + 0.005)
+        # vt up from its contact and across to its line, its stack clear of the main gate's poly
         x = line_x("VT")
-        rect(cell, rules.METAL1, centre - HALF_CONT - rules.M1_C1, y_of(outer) - VIA_ROW / 2, x + VIA_ROW / 2,
-             y_of(outer) + VIA_ROW / 2)
-        for x, y in ((x, outer), (line_x("TPCH"), gates["main"])):
-            rect(cell, rules.METAL1, x - VIA_ROW / 2, y_of(y - pad), x + VIA_ROW / 2, y_of(y + pad))
-            via_stack(cell, x, y_of(y))
+        low, high = sorted((y_of(outer - HALF_CONT - rules.M1_C1), y_of(lift + VIA_ROW / 2)))
+        rect(cell, rules.METAL1, centre - VIA_ROW / 2, low, centre + VIA_ROW / 2, high)
+        low, high = sorted((y_of(lift - VIA_ROW / 2), y_of(lift + VIA_ROW / 2)))
+        rect(cell, rules.METAL1, centre - VIA_ROW / 2, low, x + rules.V1_A / 2 + rules.V1_C1, high)
+        via_stack(cell, x, y_of(lift))
+
+        # main gate straight up
+        pad = rules.snap(rules.M1_D / VIA_ROW / 2 + 0.005)
+        x, y = line_x("TPCH"), gates["main"]
+        rect(cell, rules.METAL1, x - VIA_ROW / 2, y_of(y - pad), x + VIA_ROW / 2, y_of(y + pad))
+        via_stack(cell, x, y_of(y))
 
         # the dummy gate's stack clears the bitline (Mn.b)
         x, stack = line_x("TPCH_B"), rules.snap(bitline + LINE / 2 + rules.MN_B + PAD_LENGTH / 2)
@@ -105,8 +111,7 @@ def vtswitch(main=0.45, dummy=0.15, rows=None):
          max(x + reach, xs[-1] + HALF_CONT + rules.M1_C1), middle + VIA_ROW / 2)
     square(cell, rules.VIA1, x, middle, rules.V1_A)
 
-    # its Metal2 pad reaches left, away from the VT stacks
-    rect(cell, rules.METAL2, x + reach - PAD_LENGTH, middle - LINE / 2, x + reach, middle + LINE / 2)
+    rect(cell, rules.METAL2, x - LINE / 2, middle - PAD_LENGTH / 2, x + LINE / 2, middle + PAD_LENGTH / 2)
     square(cell, rules.VIA2, x, middle, rules.V2_A)
 
     # lines
