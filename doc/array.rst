@@ -78,7 +78,8 @@ strap edge Activ               each row cell's edge Activ that reaches into a st
 guard ring (Activ, pSD,        closed substrate tie around the grid, 1.0 um wide (see Guard ring)
 Cont, Metal1)
 ring ties (Metal3, Via2,       each strap column's VSS Metal3 line carried past the grid's lower and upper
-Metal2, Via1)                  edges onto the ring, with two Via2 over two Via1 on each side
+Metal2, Via1)                  edges onto the ring, and the switches' VSS line below the grid, with two
+                               Via2 over two Via1 on each tie
 pin stubs (Metal2, Metal3)     carry each bitline and word line 1.545 um out to the outline's edge, over
                                the ring
 pin shapes and labels          one a port, on the pin datatype of its metal
@@ -123,11 +124,13 @@ compiled netlist, and every row of the table to a pin or a whole bus of pins fro
 or the netlist does not name fails, and so does a port of the netlist without a pin.
 
 The SPICE subcircuit takes the ports in this order: the word lines, the bitlines, the complement bitlines, PCH_B,
-TPCH, TPCH_B, VT, VDDC, VDD and VSS. The three switch pins lie side by side at the lower edge of the switch column
-at 0.42 um pitch (TPCH_B, VT, TPCH from the left), 2.43 um left of PCH_B and just below the end of the VSS rail,
-where the generator is to be placed. The LEF lists each metal outside the pins as an obstruction, so the pins are
-reached from the outline's edge only. The guard ring's Metal1 carries a VSS label but is no pin; it is covered by
-the Metal1 obstruction.
+TPCH, TPCH_B, VT, VDDC, VDD and VSS. The three switch pins lie at the lower edge of the switch column, just below
+the end of the VSS rail, where the generator is to be placed. TPCH_B and TPCH are 0.41 um apart and VT 0.82 um
+right of TPCH, with the switches' VSS line between them, and VT ends 2.37 um left of PCH_B. In brl_array16 the
+pins span x = 24.615 to 24.815 um (TPCH_B), 25.025 to 25.225 um (TPCH) and 25.845 to 26.045 um (VT), and in
+brl_array8 14.895 to 15.095, 15.305 to 15.505 and 16.125 to 16.325 um. The LEF lists each metal outside the pins
+as an obstruction, so the pins are reached from the outline's edge only. The guard ring's Metal1 carries a VSS
+label but is no pin; it is covered by the Metal1 obstruction.
 
 Guard ring
 ----------
@@ -146,12 +149,14 @@ contacts across the side   3           0.16 um contacts at 0.34 um pitch, 0.07 u
 outline to ring Activ      0.185 um    half of pSD.b (0.155 um) outside the ring's pSD
 ring Activ to grid         0.36 um     M1.e (0.22 um) from edge-cell Metal1 0.135 um past the grid;
                                        this also clears NW.f, pSD.b and Gat.d
-ties to VSS                2 a strap   below and above the grid, on each strap column's VSS Metal3 line
+ties to VSS                2 a strap   below and above the grid, on each strap column's VSS Metal3 line,
+                                       and 1 below it on the switches' VSS line
 =========================  ==========  ==================================================================
 
 The ring adds 1.045 um to the margin on every side: 127.2 um2 (20 %) to brl_array8 and 220.3 um2 (12 %) to
 brl_array16 (outlines of commit 0955af2 in Sizes, against those of commit 52f4bb0). The VSS Metal3 line of every
-strap column is carried down and up past the grid to the ring, so brl_array8 has four ties and brl_array16 six.
+strap column is carried down and up past the grid to the ring, and the switches' VSS line down to it, so
+brl_array8 has five ties and brl_array16 seven.
 The ring carries no array current, so its resistance is not budgeted. The periphery column stands inside the
 ring, between the right strap column and the ring's right side, and the generator will stand there too.
 ``Plan.ring`` follows the outline, so the periphery's 6.4 um moved the ring's right side with it.
@@ -242,7 +247,7 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml -j 4`` on commit ecb0579, 2026-12-24. After every sign-off run CI compares
+Run: ``signoff run signoff/botrell.toml -j 4`` on commit f055019, 2026-12-24. After every sign-off run CI compares
 this table with the compiled views and the run's extraction (``make check-datasheets``); any difference in a size
 or count fails, and so does a wiring capacitance more than 1 % away.
 
@@ -258,14 +263,14 @@ devices                 656               2056
 outline (um)            22.63 x 46.69     32.35 x 81.57
 area (um2)              1056.6            2638.8
 bitcell share           28 %              44 %
-wiring capacitance      481.4 fF          1430.3 fF
+wiring capacitance      485.1 fF          1436.7 fF
 wiring resistors        0                 0
 ======================  ================  ================
 
 The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. The periphery column
 adds 6.4 um to the width: 298.8 um2 (39 %) to brl_array8 and 522.1 um2 (25 %) to brl_array16 against commit 0955af2
 (757.8 and 2116.7 um2), of which the 1.8 um well gap is 84.0 and 146.8 um2. The test switches fill that gap, so
-placing them changed neither outline. They added 32 and 64 devices and 49.2 and 94.4 fF of wiring (against 432.2
+placing them changed neither outline. They added 32 and 64 devices and 52.9 and 100.8 fF of wiring (against 432.2
 and 1335.9 fF on commit 6f80cc3). Before the guard ring (commit 52f4bb0, 630.6 and 1896.4 um2) the arrays were 28 %
 and 30 % smaller than those of the tall cell (872.5 and 2715.9 um2).
 
@@ -283,13 +288,13 @@ pex         pass, parasitics = "c"                          pass, parasitics = "
 lef         pass (size, pins, cover)                        pass
 rebuilt     ``views/`` equals ``build/``                    same
 kit lvs     match, 589 devices in the top cell and 7 in     match, 1925 devices in the top cell and 7 in
-            the blocks, 5.1 s                               the blocks, 8.3 s
+            the blocks, 6.4 s                               the blocks, 8.8 s
 guard ring  pass, 1 um, 1170 contacts, on VSS               pass, 1 um, 1956 contacts, on VSS
 ==========  ==============================================  ==============================================
 
 The kit lvs and guard ring rows are not part of ``signoff``: ``make test`` runs ``python -m
 botrell.checks.kit_lvs`` and ``python -m botrell.checks.guard_ring`` on both built arrays (kit lvs times and
-guard ring figures from ``make test`` on commit ecb0579, on an 8-core machine).
+guard ring figures from ``make test`` on commit f055019, on an 8-core machine).
 The same ``signoff`` run caught all three faults, ``missing_guard_ring`` among them. ``brl_dummy`` passes drc
 between two straps, lvs (6 devices and 4 ports), pex (2.49 fF of wiring) and lef in the same run, next to the
 bitcell and the strap.

@@ -95,10 +95,12 @@ VDD strap (Metal4)    4.6 um wide over the precharge and equaliser, from the arr
 PCH_B join            both cells' PCH_B lines carried down through the lower dummy bit column and joined by a
                       Metal2 bar with a Via2 at each end; the precharge's line goes on to the lower edge, where it
                       is the PCH_B pin
-switch lines          the switches' TPCH, TPCH_B and VT lines carried down on Metal3 through the lower dummy
+switch lines          the switches' TPCH_B, TPCH and VT lines carried down on Metal3 through the lower dummy
                       bit column to the lower edge, where they are the pins of the same names
+switch VSS line       carried down between the TPCH and VT lines to the guard ring, with two Via2 over two Via1
+                      onto it, so that VT keeps VSS beside it down to the ring
 VSS rail              carried over the switch column to 0.24 um (Mn.e) short of the VDD strap, with two Via3
-                      onto the switches' VSS line, which the tiler carries down to the rail
+                      onto the switches' VSS line
 ====================  ==========================================================================================
 
 The periphery widens each array by 6.4 um (1.8 um of switches, 2.55 um precharge, 2.05 um equaliser): 298.8 um2 on
@@ -126,22 +128,22 @@ So all 16 columns draw their precharge current from the VDD strap at once, as af
 project's row ``precharge_time`` (``signoff/common.toml``) holds ``precharge.precharge_ns`` at 1 ns or less at
 every corner. A bitline that never comes within 10 mV leaves its measure failed, and the run is void.
 
-Run: ``signoff run signoff/botrell.toml -j 4`` on commit ecb0579, 2026-12-24, arrays extracted with
+Run: ``signoff run signoff/botrell.toml -j 4`` on commit f055019, 2026-12-24, arrays extracted with
 parasitics = "c" (``doc/array.rst``, Extraction). Times are ngspice's elapsed seconds of each corner's run, on an
 8-core machine on which ``signoff`` ran four corners side by side.
 
 =========  ================  ================  ================  ======
 Corner     all BL (ns)       all BLB (ns)      precharge_ns      Run s
 =========  ================  ================  ================  ======
-tt         0.402             0.408             0.408             8.2
-ss_cold    0.443             0.449             0.449             8.3
-ss_hot     0.518             0.524             0.524             8.4
-ff_cold    0.297             0.301             0.301             10.3
-ff_hot     0.339             0.342             0.342             8.8
+tt         0.402             0.409             0.409             9.0
+ss_cold    0.443             0.449             0.449             9.5
+ss_hot     0.518             0.525             0.525             9.9
+ff_cold    0.297             0.302             0.302             8.9
+ff_hot     0.340             0.343             0.343             9.0
 =========  ================  ================  ================  ======
 
-The worst is 0.524 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.449 ns. The switches
-made the precharge 3.9 to 5.5 % slower (Test switches, below). The following figures were taken before the switches
+The worst is 0.525 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.449 ns. The switches
+made the precharge 3.9 to 5.6 % slower (Test switches, below). The following figures were taken before the switches
 were placed. With wire resistance (``signoff/rc.toml``, commit 6f80cc3) the worst was 0.509 ns against 0.497 ns on
 "c", 2.3 % slower (``doc/array.rst``, Extraction). With a 10 ps step limit the ss_cold figure was 0.442 ns against
 0.441 ns on the "rc" extraction of commit fc21bc2. Before the layout, a schematic sweep of the same devices on 50
@@ -187,16 +189,16 @@ Run: as for the precharge table above.
 =========  ====================  ====================  ===============  ======
 Corner     read of a 0 (ns)      read of a 1 (ns)      split_time_ns    Run s
 =========  ====================  ====================  ===============  ======
-tt         0.0348                0.0346                0.0348           17.4
-ss_cold    0.0416                0.0415                0.0416           17.3
-ss_hot     0.0441                0.0433                0.0441           16.3
-ff_cold    0.0300                0.0296                0.0300           16.7
-ff_hot     0.0313                0.0312                0.0313           18.1
+tt         0.0352                0.0347                0.0352           22.0
+ss_cold    0.0417                0.0410                0.0417           20.6
+ss_hot     0.0442                0.0434                0.0442           22.0
+ff_cold    0.0296                0.0296                0.0296           22.7
+ff_hot     0.0313                0.0311                0.0313           20.6
 =========  ====================  ====================  ===============  ======
 
-The worst split time is 44.1 ps at ss_hot, against the specification's 2 ns. Before the switches it was 40.3 ps,
-and 40.6 ps with wire resistance (commit 6f80cc3). A 0 reads slightly slower than a 1 at every corner, by 0.05 to
-0.8 ps. On the "rc" extraction of commit fc21bc2 a corner of this bench took 255 to 258 s.
+The worst split time is 44.2 ps at ss_hot, against the specification's 2 ns. Before the switches it was 40.3 ps,
+and 40.6 ps with wire resistance (commit 6f80cc3). A 0 reads slower than a 1 by up to 0.8 ps, and equally fast at
+ff_cold. On the "rc" extraction of commit fc21bc2 a corner of this bench took 255 to 258 s.
 
 .. image:: column_read.png
    :width: 70%
@@ -293,8 +295,8 @@ The wiring is the sum of the capacitors on the pieces of BL[15] in the extracted
 commit fc21bc2 (``build/signoff/botrell/netlists/brl_array16.spice``), 6.8 fF of it to nets other than VSS. The
 rest are the drain junctions of the 20 devices on the line (16 pass gates, the two edge dummies', the precharge and
 the equaliser). The plan expected about 12 fF with the periphery. The read current agrees with the review's 82.6 uA
-for the extracted cell. With the switches placed, the same bench on commit ecb0579 gives 20.7 fF and 82.3 uA, so C
-x 100 mV / I is 25.1 ps, against 34.8 ps simulated at tt (Test switches, below).
+for the extracted cell. With the switches placed, the same bench on commit f055019 gives 20.7 fF and 82.4 uA, so C
+x 100 mV / I is 25.2 ps, against 35.2 ps simulated at tt (Test switches, below).
 
 C x 100 mV / I holds for a word line that steps to VDD. The bench's word line rises over 50 ps at its pin, and
 its delay to bit column 15 is below 1 ps (about 20 ohm of Metal3 into about 20 fF), so at the 50 % point the
@@ -311,19 +313,20 @@ Test switches
 ``brl_vtswitch`` holds the bitline-mode test switches of one bit column. Each bitline has a main switch to VT,
 gated by TPCH, and a dummy gated by TPCH_B, whose drain and source are both on the bitline. As TPCH falls and
 TPCH_B rises, the dummy takes up part of the charge that the main switch's channel and overlap leave on the
-bitline. The sizes and the dummy were chosen by the generator's bitline-mode study (``doc/tvgen.rst``). The cell
-holds n-channel devices only, so it stands in the p-well between the end strap's n-well and the precharge's, and
-it is exactly as wide as that gap (1.8 um, NW.b1). It has no n-well, and a P+ substrate tie on VSS inside.
+bitline. The dummy was chosen by the generator's bitline-mode study (``doc/tvgen.rst``), and the main switch was
+widened to 0.45 um by the same study on the extracted ``brl_array16`` of the first layout. The cell holds
+n-channel devices only, so it stands in the p-well between the end strap's n-well and the precharge's, and it is
+exactly as wide as that gap (1.8 um, NW.b1). It has no n-well, and a P+ substrate tie on VSS inside.
 
 ======  =========  =======  ==============================================================================
 Port    Direction  Layer    Shape and function
 ======  =========  =======  ==============================================================================
 BL      inout      Metal2   line across the cell at 0.42 um, on the bitcell's BL line; bitline
 BLB     inout      Metal2   line across the cell at 3.94 um, on the bitcell's BLB line; complement bitline
-VT      inout      Metal3   0.20 um line up the whole cell, 1.06 um from the left edge; test voltage
-TPCH    input      Metal3   0.20 um line up the whole cell at 1.48 um; test precharge to VT, active high
-TPCH_B  input      Metal3   0.20 um line up the whole cell at 0.64 um; complement of TPCH, dummies' gate
-VSS     ground     Metal3   0.20 um line up the whole cell at 0.22 um; substrate tie and bodies
+VT      inout      Metal3   0.20 um line up the whole cell, 1.54 um from the left edge; test voltage
+TPCH    input      Metal3   0.20 um line up the whole cell at 0.72 um; test precharge to VT, active high
+TPCH_B  input      Metal3   0.20 um line up the whole cell at 0.31 um; complement of TPCH, dummies' gate
+VSS     ground     Metal3   0.20 um line up the whole cell at 1.13 um; substrate tie and bodies
 ======  =========  =======  ==============================================================================
 
 The subcircuit takes the ports in the order BL, BLB, VT, TPCH, TPCH_B, VSS (``cells/brl_vtswitch.spice``). The
@@ -332,66 +335,114 @@ cell is a block: its LEF is CLASS BLOCK without a site.
 ==========  ============  ======  ======  ====================  ======
 Device      Model         W (um)  L (um)  Drain, gate, source   Body
 ==========  ============  ======  ======  ====================  ======
-xsw_bl      sg13_lv_nmos  0.25    0.13    BL, TPCH, VT          VSS
+xsw_bl      sg13_lv_nmos  0.45    0.13    BL, TPCH, VT          VSS
 xdum_bl     sg13_lv_nmos  0.15    0.13    BL, TPCH_B, BL        VSS
-xsw_blb     sg13_lv_nmos  0.25    0.13    BLB, TPCH, VT         VSS
+xsw_blb     sg13_lv_nmos  0.45    0.13    BLB, TPCH, VT         VSS
 xdum_blb    sg13_lv_nmos  0.15    0.13    BLB, TPCH_B, BLB      VSS
 ==========  ============  ======  ======  ====================  ======
 
-The widths are the generator's defaults, ``vtswitch(main=0.25, dummy=0.15)``. Each may be 0.15 to 0.30 um,
-because a device is drawn on the width of one contact's Activ.
+The widths are the generator's defaults, ``vtswitch(main=0.45, dummy=0.15)``. Each may be 0.15 to 0.55 um, the
+room between the main gate's poly pad (Gat.d) and 0.31 um (NW.d) from the precharge's n-well.
 
 .. image:: vtswitch.png
    :width: 20%
 
 ``brl_vtswitch`` (1.8 x 4.36 um, 7.85 um2), drawn from ``build/gds`` by ``make pictures``.
 
+The Metal3 lines lie at 0.41 um pitch (Mn.a + Mn.b), TPCH_B, TPCH, VSS and VT from the left, so that VT has the
+switches' VSS line on its left and the precharge's VDD line on its right, and no gate line runs beside it. The
+tiler carries the VSS line down beside VT to the guard ring (Place in the arrays, above). On the left edge TPCH_B
+faces the strap's VDDC line.
+
 The BL devices lie in the lower half and the BLB devices, mirrored about the cell's middle, in the upper half.
-Each half has one Activ strip under the VT line, which holds from its bitline inward a BL contact, the dummy's
-gate, a second BL contact, the main switch's gate and the VT contact. The strip is 0.30 um wide at the contacts
-and narrows to the device's width under each gate. The narrow part runs 0.07 um past the gate, so that the
-gate's poly keeps Gat.d from the wider Activ beside it and each contact keeps 0.07 um of Activ around it
-(Cnt.c). Both BL contacts join on Metal1 and reach the bitline with Via1. The dummy's gate ends in a poly
-contact under the TPCH_B line on the left and the main switch's under the TPCH line on the right. Each gate
-contact and the VT contact go up to their lines through Via1, a Metal2 pad and Via2. The substrate tie runs
-across the middle, 1.22 x 0.30 um of P+ Activ with three contacts, and reaches the VSS line through Metal1,
-Via1, a Metal2 pad and Via2.
+Each half has one Activ strip centred 1.215 um from the left edge, which holds from its bitline inward a BL
+contact, the dummy's gate, a second BL contact, the main switch's gate and the VT contact. Each contact row holds
+one contact and is as wide as the widest device beside it, and at least 0.30 um (0.30, 0.45 and 0.45 um at the
+default sizes). Under the dummy's gate the strip narrows to 0.15 um. The narrow part runs 0.07 um past the gate,
+so that the gate's poly keeps Gat.d from the wider Activ beside it and each contact keeps 0.07 um of Activ around
+it (Cnt.c). Both BL contacts join on Metal1 and reach the bitline with Via1. Both gates run out to the left, the
+dummy's to a poly contact under the TPCH_B line and the main switch's to one under the TPCH line, and each goes up
+to its line through Via1, a Metal2 pad and Via2. The VT contact goes up on Metal1 and across to the VT line at
+1.715 um, where Via1, a Metal2 pad and Via2 reach the line. That pad stands as high as the two halves' pads allow
+(Mn.b between them), so it does not lie over the main gate's poly. The substrate tie runs across the middle,
+1.22 x 0.30 um of P+ Activ with three contacts, and reaches the VSS line through Metal1, Via1, an upright Metal2
+pad and Via2.
 
 The cell keeps the kit's spaces to its neighbours' n-wells and lines by itself, whatever stands beside it:
 
 =================================  ========  ===================================================================
 Space                              Value     Rule and reason
 =================================  ========  ===================================================================
-switch Activ to the left edge      0.91 um   NW.d, 0.31 um from N+ Activ to the strap's n-well
-switch Activ to the right edge     0.59 um   NW.d, to the precharge's n-well
+switch Activ to the left edge      0.99 um   NW.d, 0.31 um from N+ Activ to the strap's n-well
+switch Activ to the right edge     0.36 um   NW.d, to the precharge's n-well; 0.31 um at the widest device
 tie Activ to the left edge         0.34 um   pSD.b, 0.31 um from the tie's pSD to the strap's pSD at that edge
 tie Activ to the right edge        0.24 um   NW.f, substrate tie to the precharge's n-well
-Metal2 pads to the left edge       0.54 um   Mn.b from the ends of the strap's VSS and VDDC lines; the VSS pad
-                                             reaches 0.075 um at mid-height, 0.34 um above and below them
-TPCH line to the right edge        0.22 um   Mn.e, 0.24 um to the precharge's VDD line, which is 1.85 um wide
+Metal2 pads to the left edge       0.21 um   Mn.b from the ends of the strap's VSS and VDDC Metal2 lines
+TPCH_B line to the left edge       0.21 um   0.565 um from the strap's VDDC Metal3 line
+VT line to the right edge          0.16 um   Mn.e, 0.28 um to the precharge's VDD line, which is 1.85 um wide
 =================================  ========  ===================================================================
+
+The cell is clean in the kit's DRC decks (front end, back end and the maximal deck) with the strap on its left and the
+precharge on its right, in both the upright and the flipped row, at main and dummy widths of 0.15/0.15,
+0.30/0.15, 0.45/0.15, 0.45/0.30, 0.55/0.55 and 0.20/0.45 um, in the nominal row frame and in that of a cell with a
+1.0 um pull-up. That was run once on a layout that holds the 12 variants, which was not kept, and is not part of
+CI. The row frame of an even 0.30 um cell (3.76 um high) is too short for the strip and the tie, as it was for the
+first layout.
+
+Coupling of VT
+~~~~~~~~~~~~~~
+
+In the first layout VT ran between the TPCH and TPCH_B lines along the whole column. The bitline-mode study on the
+extracted ``brl_array16`` found VT kicked by about -135 mV as TPCH fell and +80 mV as TPCH_B rose, which put a
+code-dependent error on the bitlines, and the dummy's gate wiring coupled three times as much to its bitline as
+the main gate's did. With the couplings of VT moved to VSS and the main switch at 0.45 um, the same netlist gave
++2.4 to -1.0 mV on the bitlines, within the 3.5 mV budget, and the cell was redrawn to that.
+
+The figures below are the sums of the capacitors between two nets in ``build/extracted/brl_array16.spice``,
+written by ``signoff extract signoff/botrell.toml brl_array16`` on commit fd0142c (first layout) and on commit
+f055019.
+
+================  ==============  ==============
+Nets              fd0142c (fF)    f055019 (fF)
+================  ==============  ==============
+VT, TPCH          20.01           1.30
+VT, TPCH_B        17.78           0.06
+VT, VSS           1.92            21.65
+VT, VDD           0.83            13.46
+TPCH, BL[15]      0.055           0.051
+TPCH_B, BL[15]    0.171           0.096
+================  ==============  ==============
+
+What is left between VT and TPCH lies inside the cells, 0.08 fF a cell, between the main switch's gate poly and
+the VT contact's diffusion and Metal1 beside it. The lines' own loads moved with the order: TPCH carries 48.0 fF of
+wiring and TPCH_B 39.7 fF (38.7 and 46.7 fF on commit fd0142c), 22.5 fF of it between the two, and each main gate
+is 0.2 um wider.
+
+Effect on the read and the precharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In normal operation TPCH is low and TPCH_B high, and the switches add to each bitline the junctions of their
 drains and the gate of the dummy, which is on. The ``bitline`` bench (``signoff sim signoff/bitline.toml bitline
---corner tt`` on commit ecb0579) gives 20.7 fF for BL[15] against 18.2 fF before the switches (Hand check at
-tt), and the same read current of 82.3 uA. The benches hold VT at 0 V through 600 ohm, so the off switches carry
-their largest leakage during the read. The read and the precharge slowed as follows.
+--corner tt`` on commit f055019) gives 20.7 fF for BL[15] against 18.2 fF before the switches (Hand check at tt),
+and a read current of 82.4 uA against 82.3 uA. The benches hold VT at 0 V through 600 ohm, so the off switches
+carry their largest leakage during the read. The read and the precharge slowed as follows.
 
-=========  ==========  ==========  ======  ==========  ==========  ======
-Corner     split       split       change  precharge   precharge   change
-           before (ps) after (ps)          before (ns) after (ns)
-=========  ==========  ==========  ======  ==========  ==========  ======
-tt         32.03       34.78       +8.6 %  0.3898      0.4084      +4.8 %
-ss_cold    38.30       41.61       +8.6 %  0.4313      0.4489      +4.1 %
-ss_hot     40.27       44.09       +9.5 %  0.4971      0.5242      +5.5 %
-ff_cold    27.89       30.01       +7.6 %  0.2878      0.3014      +4.8 %
-ff_hot     28.80       31.25       +8.5 %  0.3298      0.3425      +3.9 %
-=========  ==========  ==========  ======  ==========  ==========  ======
+=========  ===========  ===========  =======  ===========  ===========  =======
+Corner     split        split        change   precharge    precharge    change
+           before (ps)  after (ps)            before (ns)  after (ns)
+=========  ===========  ===========  =======  ===========  ===========  =======
+tt         32.03        35.23        +10.0 %  0.3898       0.4088       +4.9 %
+ss_cold    38.30        41.73        +8.9 %   0.4313       0.4493       +4.2 %
+ss_hot     40.27        44.18        +9.7 %   0.4971       0.5248       +5.6 %
+ff_cold    27.89        29.62        +6.2 %   0.2878       0.3017       +4.8 %
+ff_hot     28.80        31.30        +8.7 %   0.3298       0.3427       +3.9 %
+=========  ===========  ===========  =======  ===========  ===========  =======
 
 Before: ``signoff sim signoff/botrell.toml column precharge -j 3`` on commit 265022a, the arrays without switches.
-After: the sign-off run of the precharge table, on commit ecb0579. Both rows stay far within their limits (2 ns
-and 1 ns). The bitline step after the precharge fell with the larger bitline, from 74.6 to 78.0 mV to 66.1 to
-70.3 mV over the corners.
+After: the sign-off run of the precharge table, on commit f055019. Both rows stay far within their limits (2 ns
+and 1 ns). Against the first layout (commit ecb0579) the split time changed by -1.3 to +1.3 % and the precharge
+by at most 0.1 %. The bitline step after the precharge fell with the larger bitline, from 74.6 to 78.0 mV to 66.1
+to 70.3 mV over the corners.
 
 Sign-off
 --------
@@ -403,7 +454,7 @@ Check  brl_vtswitch                        brl_precharge                       b
 =====  ==================================  ==================================  ==================================
 drc    pass, no violation                  pass, no violation                  pass, no violation
 lvs    pass, 4 devices and 6 ports         pass, 2 devices and 4 ports         pass, 1 device and 4 ports
-pex    pass, 5.22 fF of wiring             pass, 3.17 fF of wiring             pass, 2.66 fF of wiring
+pex    pass, 5.56 fF of wiring             pass, 3.17 fF of wiring             pass, 2.66 fF of wiring
 lef    pass (size 1.8 x 4.36 um, 6 pins,   pass (size 2.55 x 4.36 um, 4 pins,  pass (size 2.05 x 4.36 um, 4 pins,
        cover)                              cover)                              cover)
 =====  ==================================  ==================================  ==================================
