@@ -72,6 +72,8 @@ DESIGNS = {
                    (nmos("xn", "bl", "tpch", "vt", 0.30), nmos("xd", "bl", "tpch_b", "bl", 0.15))),
     "tuned": Design("tuned", "NMOS 0.25 um, dummy 0.15 um on TPCH_B",
                     (nmos("xn", "bl", "tpch", "vt", 0.25), nmos("xd", "bl", "tpch_b", "bl", 0.15))),
+    "wide": Design("wide", "NMOS 0.45 um, dummy 0.15 um on TPCH_B (as drawn)",
+                   (nmos("xn", "bl", "tpch", "vt", 0.45), nmos("xd", "bl", "tpch_b", "bl", 0.15))),
     "load": Design("load", "minimum NMOS, NMOS gate capacitor 3 x 1.3 um to VDD",
                    (nmos("xn", "bl", "tpch", "vt", 0.15), nmos("xc", "bl", "vdd", "bl", 3.0, 1.3)),
                    extra=columns(3.0)[3]),
