@@ -517,9 +517,9 @@ def test_vtswitch_keeps_clear_of_the_neighbours_wells(tmp_path, sizes):
 
 def test_vtswitch_widths_follow_the_schematic(tmp_path):
     found = schematic_channels("brl_vtswitch")
-    assert found == [(0.15, 0.13), (0.15, 0.13), (0.45, 0.13), (0.45, 0.13)]
+    assert found == [(0.15, 0.13), (0.15, 0.13), (0.35, 0.13), (0.35, 0.13)]
     assert periphery_channels(vtswitch(), tmp_path) == found
-    assert vtswitch().sizes == {"main": 0.45, "dummy": 0.15}
+    assert vtswitch().sizes == {"main": 0.35, "dummy": 0.15}
     assert periphery_channels(vtswitch(main=0.55, dummy=0.55), tmp_path) == [(0.55, 0.13)] * 4
     assert periphery_channels(vtswitch(main=0.3, dummy=0.2), tmp_path) == [(0.2, 0.13)] * 2 + [(0.3, 0.13)] * 2
 

@@ -33,7 +33,7 @@ STRIP = rules.snap((STRIP_LEFT + STRIP_RIGHT) / 2)
 WIDEST = rules.snap(2 * min(STRIP - STRIP_LEFT, STRIP_RIGHT - STRIP))
 
 
-def vtswitch(main=0.45, dummy=0.15, rows=None):
+def vtswitch(main=0.35, dummy=0.15, rows=None):
     """The main switch main um wide and its dummy dummy um wide on each bitline, BL's in the lower half and BLB's
     turned into the upper half, in the row frame of the bitcell beside the column (by default, the nominal
     one)."""
