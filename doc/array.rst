@@ -247,7 +247,7 @@ and it is a row cell of ``brl_site``.
 Sizes
 -----
 
-Run: ``signoff run signoff/botrell.toml -j 4`` on commit f055019, 2026-12-24. After every sign-off run CI compares
+Run: ``signoff run signoff/botrell.toml -j 2`` on commit 4f9cee1, 2026-12-24. After every sign-off run CI compares
 this table with the compiled views and the run's extraction (``make check-datasheets``); any difference in a size
 or count fails, and so does a wiring capacitance more than 1 % away.
 
@@ -263,14 +263,14 @@ devices                 656               2056
 outline (um)            22.63 x 46.69     32.35 x 81.57
 area (um2)              1056.6            2638.8
 bitcell share           28 %              44 %
-wiring capacitance      485.1 fF          1436.7 fF
+wiring capacitance      485.1 fF          1436.9 fF
 wiring resistors        0                 0
 ======================  ================  ================
 
 The bitcell share is the area of R x C bitcells on their 4.578 um2 pitch over the outline. The periphery column
 adds 6.4 um to the width: 298.8 um2 (39 %) to brl_array8 and 522.1 um2 (25 %) to brl_array16 against commit 0955af2
 (757.8 and 2116.7 um2), of which the 1.8 um well gap is 84.0 and 146.8 um2. The test switches fill that gap, so
-placing them changed neither outline. They added 32 and 64 devices and 52.9 and 100.8 fF of wiring (against 432.2
+placing them changed neither outline. They added 32 and 64 devices and 52.9 and 101.0 fF of wiring (against 432.2
 and 1335.9 fF on commit 6f80cc3). Before the guard ring (commit 52f4bb0, 630.6 and 1896.4 um2) the arrays were 28 %
 and 30 % smaller than those of the tall cell (872.5 and 2715.9 um2).
 

@@ -133,9 +133,10 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        just before the word line rises, after a stated test precharge; the limit stays 10 mV. The generator and
        switches must then cancel or absorb the turn-off step (doc/tvgen.rst).
      - Run ``python -m botrell.studies.review_cases --out build/review_cases --jobs 4`` (schematic switch,
-       runs ``switch_*`` and ``overlap_tt_*``). The tvgen bench, not built yet; pending row
-       ``plan:review:bitline_turn_off``.
-     - open
+       runs ``switch_*`` and ``overlap_tt_*``). ``python -m botrell.studies.bitline_mode`` on the extracted
+       array (``doc/tvgen.rst``, Test switches): brl_vtswitch leaves at most +1.40 mV of residue and drift at
+       the word line's rise. The tvgen bench, not built yet; pending row ``plan:review:bitline_turn_off``.
+     - open until the tvgen bench
    * - C2
      - Cell-supply mode at the lowest code, VDDC at 712.5 mV with one word line and both bitlines at 1.2 V. The
        nominal schematic cell fails the held test (``|q - qb|`` above half of VDDC) at ss_cold (q = qb = 551 mV) and
@@ -156,11 +157,15 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        2 um switch; a half-size dummy on the complement of TPCH left -0.7 mV (ss_cold, code 0) to -15 mV
        (ff_hot, code 7), a residue that changes with the code.
      - high
-     - A budget per mode; in bitline mode the load term gives way to settling (1 mV), turn-off residue (3 mV)
-       and drift (0.5 mV). The cancellation scheme is shown on 8 codes at 5 corners; a complementary
-       transmission gate is to be tried.
-     - The generator and the tvgen bench, not built yet.
-     - open
+     - A budget per mode; in bitline mode the load term gives way to settling (1 mV) and turn-off residue with
+       drift (3.5 mV together). Five switch designs were compared on the extracted array at 8 codes and 5
+       corners. The complementary pair left -2.0 to -6.7 mV and the half-size dummy up to -4.0 mV. A dummy of
+       0.6 of the switch (0.15 um against 0.25 um) matched the share of channel charge that reaches the
+       bitline and left +2.2 to -0.6 mV as kit devices. Drawn, with VT shielded by VSS and the switch widened
+       to 0.35 um for the layout's own coupling, brl_vtswitch leaves +1.40 to -1.35 mV on the extracted array.
+     - ``python -m botrell.studies.bitline_mode`` (``doc/tvgen.rst``, Test switches). The generator's own
+       terms wait for the generator and the tvgen bench.
+     - closed for the switch, open for the generator
    * - V2
      - A slower TPCH edge hardly helps: with an ideal source, tt code 7 went from -42 to -25 mV with a 5 ns fall
        and ss_cold code 0 from -38 to -36 mV; through 600 ohm a 2 ns fall gave -43 mV.
@@ -175,16 +180,20 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - medium
      - The precharge time comes from the extracted array; the bench checks settling at every code and corner;
        the bitline window stays near or below 600 mV unless the switch passes more.
-     - The tvgen bench, not built yet.
-     - open
+     - The switch study: with brl_vtswitch on all 32 bitlines and VT through 600 ohm, code 0 (525 mV) needs
+       about 23 ns at ss_cold to come within 1 mV, so TPCH stays high for 25 ns (``doc/tvgen.rst``). The tvgen
+       bench, not built yet.
+     - closed for the switch, open for the bench
    * - V4
      - The bench sequence was not defined: gap from PCH_B to TPCH, TPCH edge and source, where the complement
        comes from, the sample instant, which word line and background, which bitlines, when held_cells is judged.
      - medium
      - Each step of the sequence stated in ``doc/tvgen.rst``; the TPCH-to-word-line gap goes into the datasheet
        as a timing rule.
-     - The tvgen bench, not built yet.
-     - open
+     - ``doc/tvgen.rst`` now states each step with the switch study's figures: 0.2 ns from PCH_B to TPCH,
+       25 ns of test precharge, TPCH_B within 100 ps of TPCH, the sample and the word line 1 ns after TPCH
+       falls through 10 %. The tvgen bench, not built yet.
+     - open until the tvgen bench
    * - V5
      - The plan still names the end of the test precharge with word lines low as the point of use, and lists the
        tvgen bench as DC.
@@ -199,7 +208,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - medium
      - One transient per corner steps through the codes with PCH_B restoring the bitlines in between; timed on
        the extracted array at tt first, and the CI budget redone.
-     - The tvgen bench and ``doc/ci.rst``, not built yet.
+     - The switch study's 25 ns of test precharge make about 210 ns of simulation a corner. The tvgen bench
+       and ``doc/ci.rst``, not built yet.
      - open
    * - V7
      - The held rule needs a lowest target near 780 mV (window of taps 28 to 21), while at tt offset cells of 30,
@@ -267,10 +277,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        fixed load of about 20 fF a bitline in the periphery column is one way (split time stays near 50 ps).
      - The bench ``bitline`` (``signoff/bitline.toml``) measured BL[15] of the extracted brl_array16 with its
        periphery at 18.2 fF at tt, more than the 12 fF assumed; the same hand estimate scaled to 18.2 fF gives
-       a turn-off step of about 60 to 70 mV, still far over its budget. The test switches and the tvgen bench,
-       not built yet; pending row
+       a turn-off step of about 60 to 70 mV, still far over its budget. The switch study redid the budget on
+       the extracted bitline (about 18.6 fF at 262.5 mV): a minimum NMOS leaves -6.8 to -11.6 mV and
+       brl_vtswitch at most +1.40 mV, with no added load. The tvgen bench, not built yet; pending row
        ``plan:review:bitline_turn_off``.
-     - open
+     - open until the tvgen bench
    * - T5
      - The fault predictions of the plan no longer held for the first sizes (narrowed pull-down caught at one
        corner by 16 mV, widened pull-up by 4 to 14 mV), and a 1.0 um pull-up was taken not to fit the cell.
@@ -346,9 +357,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Turn-off residue and drift share 3.5 mV, measured at the word line's rise after a stated delay. The switch
        cell must add a fixed load of at least 36 fF a bitline, cut the leakage into the bitline, or hold VT
        with a buffer (the last under a review of its own).
-     - The test switches (issue 24) and the tvgen bench, not built yet; pending row
-       ``plan:review:bitline_turn_off``.
-     - open
+     - The switch study measured the drift from 0.5 ns after TPCH falls to the word line's rise: at most
+       0.23 mV with brl_vtswitch at ff_hot (0.41 mV with q = 0 in every cell). The off switch holds the bitline toward VT against the
+       precharge device's leakage, so no load, leakage cut or buffer was needed (``doc/tvgen.rst``, Test
+       switches). The tvgen bench, not built yet; pending row ``plan:review:bitline_turn_off``.
+     - closed for the switch, open for the bench
    * - D3
      - The switch was to be designed before its taps were fixed, so a moved bitline window's top code at ss_cold
        would first be seen in the array's tvgen bench, after the pattern test and the generator are signed
@@ -359,8 +372,9 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        precharge is sized for up to 40 fF more on each bitline.
      - The precharge is sized for 40 fF more on each bitline: the ``precharge`` bench and its goal of 1 ns at
        every corner (``doc/periphery.rst``). The pre-study fixed the cell-supply window and found no bitline
-       window that sorts cells (row P1). The test switches (issue 24) wait for P1.
-     - closed for the precharge and the windows, open for the switch
+       window that sorts cells (row P1). The test switches were then designed for the kept bitline window
+       (taps 14 to 7) at its eight codes and five corners (``doc/tvgen.rst``, Test switches).
+     - closed
    * - D4
      - ``signoff`` probes only nets labelled in the top cell under a layout fault, so a tvgen deck that sets and
        reads q and qb of 324 cells cannot run in the opened-ladder-tap copy, and that fault could never be
@@ -445,10 +459,10 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        nominal cells pass sorts one code at most. Holding VT through the read makes every cell fail between
        300 and 400 mV with at most 37.5 mV between the nominal and the 100 mV cell, one tap of the ladder.
      - high
-     - None in this issue: the bitline window keeps the plan's taps and its move is left unused. Keeping the
-       mode, changing it (a much larger load, a held VT with a finer step, another weakness to screen for) or
-       dropping it is a change to the architecture, to be reviewed on its own before the test switches are
-       designed.
+     - None in this issue: the bitline window keeps the plan's taps and its move is left unused. Changing the
+       mode (a much larger load, a held VT with a finer step, another weakness to screen for) is a change to
+       the architecture, to be reviewed on its own. The specification's code_error row covers both modes, so
+       the mode stays and its test switches were designed as the plan has them.
      - ``python -m botrell.studies.windows`` (``doc/tvgen.rst``, Pre-study, Bitline mode); pending row
        ``plan:review:bitline_mode``.
      - open

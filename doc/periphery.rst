@@ -128,22 +128,22 @@ So all 16 columns draw their precharge current from the VDD strap at once, as af
 project's row ``precharge_time`` (``signoff/common.toml``) holds ``precharge.precharge_ns`` at 1 ns or less at
 every corner. A bitline that never comes within 10 mV leaves its measure failed, and the run is void.
 
-Run: ``signoff run signoff/botrell.toml -j 4`` on commit f055019, 2026-12-24, arrays extracted with
+Run: ``signoff run signoff/botrell.toml -j 2`` on commit 4f9cee1, 2026-12-24, arrays extracted with
 parasitics = "c" (``doc/array.rst``, Extraction). Times are ngspice's elapsed seconds of each corner's run, on an
-8-core machine on which ``signoff`` ran four corners side by side.
+8-core machine on which ``signoff`` ran two corners side by side beside a six-worker study run.
 
 =========  ================  ================  ================  ======
 Corner     all BL (ns)       all BLB (ns)      precharge_ns      Run s
 =========  ================  ================  ================  ======
-tt         0.402             0.409             0.409             9.0
-ss_cold    0.443             0.449             0.449             9.5
-ss_hot     0.518             0.525             0.525             9.9
-ff_cold    0.297             0.302             0.302             8.9
-ff_hot     0.340             0.343             0.343             9.0
+tt         0.402             0.408             0.408             10.4
+ss_cold    0.442             0.449             0.449             9.3
+ss_hot     0.518             0.524             0.524             9.9
+ff_cold    0.297             0.301             0.301             10.1
+ff_hot     0.339             0.342             0.342             9.2
 =========  ================  ================  ================  ======
 
-The worst is 0.525 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.449 ns. The switches
-made the precharge 3.9 to 5.6 % slower (Test switches, below). The following figures were taken before the switches
+The worst is 0.524 ns at ss_hot, where the PMOS are weakest, against 1 ns; ss_cold gives 0.449 ns. The switches
+made the precharge 3.8 to 5.4 % slower (Test switches, below). The following figures were taken before the switches
 were placed. With wire resistance (``signoff/rc.toml``, commit 6f80cc3) the worst was 0.509 ns against 0.497 ns on
 "c", 2.3 % slower (``doc/array.rst``, Extraction). With a 10 ps step limit the ss_cold figure was 0.442 ns against
 0.441 ns on the "rc" extraction of commit fc21bc2. Before the layout, a schematic sweep of the same devices on 50
@@ -233,7 +233,7 @@ ff_hot     74.6            75.4            198.3                 195.8
 The step peaks at the top of PCH_B's edge. At tt BL[15] steps by 77.9 mV and BLB[15] by 74.5 mV in both reads (the
 deck with the two lines measured apart, run once on commit 6f80cc3 and not kept), so a read that pulls BL down
 starts 3.4 mV behind, in line with a 0 reading slightly slower than a 1 in the table above. Over the corners the
-step moves by less than 4 mV. Since the switches were placed it is 66.1 to 70.3 mV (Test switches, below).
+step moves by less than 4 mV. Since the switches were placed it is 67.3 to 70.5 mV (Test switches, below).
 
 A hand estimate at tt adds, for one bitline, the overlap charge of the precharge device (1.5 um) and of the
 equaliser (1.0 um) over the full 1.2 V swing of PCH_B and half the channel charge of each device, and divides by
@@ -313,8 +313,8 @@ Test switches
 ``brl_vtswitch`` holds the bitline-mode test switches of one bit column. Each bitline has a main switch to VT,
 gated by TPCH, and a dummy gated by TPCH_B, whose drain and source are both on the bitline. As TPCH falls and
 TPCH_B rises, the dummy takes up part of the charge that the main switch's channel and overlap leave on the
-bitline. The dummy was chosen by the generator's bitline-mode study (``doc/tvgen.rst``), and the main switch was
-widened to 0.45 um by the same study on the extracted ``brl_array16`` of the first layout. The cell holds
+bitline. The dummy was chosen by the generator's bitline-mode study (``doc/tvgen.rst``, Test switches), and the
+main switch was set to 0.35 um by the same study on the extracted ``brl_array16`` with the switches drawn. The cell holds
 n-channel devices only, so it stands in the p-well between the end strap's n-well and the precharge's, and it is
 exactly as wide as that gap (1.8 um, NW.b1). It has no n-well, and a P+ substrate tie on VSS inside.
 
@@ -335,13 +335,13 @@ cell is a block: its LEF is CLASS BLOCK without a site.
 ==========  ============  ======  ======  ====================  ======
 Device      Model         W (um)  L (um)  Drain, gate, source   Body
 ==========  ============  ======  ======  ====================  ======
-xsw_bl      sg13_lv_nmos  0.45    0.13    BL, TPCH, VT          VSS
+xsw_bl      sg13_lv_nmos  0.35    0.13    BL, TPCH, VT          VSS
 xdum_bl     sg13_lv_nmos  0.15    0.13    BL, TPCH_B, BL        VSS
-xsw_blb     sg13_lv_nmos  0.45    0.13    BLB, TPCH, VT         VSS
+xsw_blb     sg13_lv_nmos  0.35    0.13    BLB, TPCH, VT         VSS
 xdum_blb    sg13_lv_nmos  0.15    0.13    BLB, TPCH_B, BLB      VSS
 ==========  ============  ======  ======  ====================  ======
 
-The widths are the generator's defaults, ``vtswitch(main=0.45, dummy=0.15)``. Each may be 0.15 to 0.55 um, the
+The widths are the generator's defaults, ``vtswitch(main=0.35, dummy=0.15)``. Each may be 0.15 to 0.55 um, the
 room between the main gate's poly pad (Gat.d) and 0.31 um (NW.d) from the precharge's n-well.
 
 .. image:: vtswitch.png
@@ -357,7 +357,7 @@ faces the strap's VDDC line.
 The BL devices lie in the lower half and the BLB devices, mirrored about the cell's middle, in the upper half.
 Each half has one Activ strip centred 1.215 um from the left edge, which holds from its bitline inward a BL
 contact, the dummy's gate, a second BL contact, the main switch's gate and the VT contact. Each contact row holds
-one contact and is as wide as the widest device beside it, and at least 0.30 um (0.30, 0.45 and 0.45 um at the
+one contact and is as wide as the widest device beside it, and at least 0.30 um (0.30, 0.35 and 0.35 um at the
 default sizes). Under the dummy's gate the strip narrows to 0.15 um. The narrow part runs 0.07 um past the gate,
 so that the gate's poly keeps Gat.d from the wider Activ beside it and each contact keeps 0.07 um of Activ around
 it (Cnt.c). Both BL contacts join on Metal1 and reach the bitline with Via1. Both gates run out to the left, the
@@ -373,8 +373,8 @@ The cell keeps the kit's spaces to its neighbours' n-wells and lines by itself, 
 =================================  ========  ===================================================================
 Space                              Value     Rule and reason
 =================================  ========  ===================================================================
-switch Activ to the left edge      0.99 um   NW.d, 0.31 um from N+ Activ to the strap's n-well
-switch Activ to the right edge     0.36 um   NW.d, to the precharge's n-well; 0.31 um at the widest device
+switch Activ to the left edge      1.04 um   NW.d, 0.31 um from N+ Activ to the strap's n-well
+switch Activ to the right edge     0.41 um   NW.d, to the precharge's n-well; 0.31 um at the widest device
 tie Activ to the left edge         0.34 um   pSD.b, 0.31 um from the tie's pSD to the strap's pSD at that edge
 tie Activ to the right edge        0.24 um   NW.f, substrate tie to the precharge's n-well
 Metal2 pads to the left edge       0.21 um   Mn.b from the ends of the strap's VSS and VDDC Metal2 lines
@@ -386,8 +386,8 @@ The cell is clean in the kit's DRC decks (front end, back end and the maximal de
 precharge on its right, in both the upright and the flipped row, at main and dummy widths of 0.15/0.15,
 0.30/0.15, 0.45/0.15, 0.45/0.30, 0.55/0.55 and 0.20/0.45 um, in the nominal row frame and in that of a cell with a
 1.0 um pull-up. That was run once on a layout that holds the 12 variants, which was not kept, and is not part of
-CI. The row frame of an even 0.30 um cell (3.76 um high) is too short for the strip and the tie, as it was for the
-first layout.
+CI. The default 0.35/0.15 um is checked by the sign-off's drc on every run. The row frame of an even 0.30 um cell
+(3.76 um high) is too short for the strip and the tie, as it was for the first layout.
 
 Coupling of VT
 ~~~~~~~~~~~~~~
@@ -396,7 +396,11 @@ In the first layout VT ran between the TPCH and TPCH_B lines along the whole col
 extracted ``brl_array16`` found VT kicked by about -135 mV as TPCH fell and +80 mV as TPCH_B rose, which put a
 code-dependent error on the bitlines, and the dummy's gate wiring coupled three times as much to its bitline as
 the main gate's did. With the couplings of VT moved to VSS and the main switch at 0.45 um, the same netlist gave
-+2.4 to -1.0 mV on the bitlines, within the 3.5 mV budget, and the cell was redrawn to that.
++2.4 to -1.0 mV on the bitlines, within the 3.5 mV budget, and the cell was redrawn to that. In the redrawn
+cell the dummy's gate wiring coupled less to its bitline as well (0.096 against 0.171 fF), so 0.45 um then
+left -1.6 to -6.1 mV; the study's runs with the main switch's width changed in the extracted netlist gave
++2.9 to +0.8 mV at 0.30 um and +1.2 to -1.5 mV at 0.35 um, and 0.35 um was drawn (``doc/tvgen.rst``, Test
+switches).
 
 The figures below are the sums of the capacitors between two nets in ``build/extracted/brl_array16.spice``,
 written by ``signoff extract signoff/botrell.toml brl_array16`` on commit fd0142c (first layout) and on commit
@@ -431,18 +435,18 @@ carry their largest leakage during the read. The read and the precharge slowed a
 Corner     split        split        change   precharge    precharge    change
            before (ps)  after (ps)            before (ns)  after (ns)
 =========  ===========  ===========  =======  ===========  ===========  =======
-tt         32.03        35.23        +10.0 %  0.3898       0.4088       +4.9 %
-ss_cold    38.30        41.73        +8.9 %   0.4313       0.4493       +4.2 %
-ss_hot     40.27        44.18        +9.7 %   0.4971       0.5248       +5.6 %
-ff_cold    27.89        29.62        +6.2 %   0.2878       0.3017       +4.8 %
-ff_hot     28.80        31.30        +8.7 %   0.3298       0.3427       +3.9 %
+tt         32.03        35.38        +10.5 %  0.3898       0.4082       +4.7 %
+ss_cold    38.30        41.63        +8.7 %   0.4313       0.4486       +4.0 %
+ss_hot     40.27        44.07        +9.4 %   0.4971       0.5239       +5.4 %
+ff_cold    27.89        29.86        +7.1 %   0.2878       0.3012       +4.7 %
+ff_hot     28.80        31.36        +8.9 %   0.3298       0.3424       +3.8 %
 =========  ===========  ===========  =======  ===========  ===========  =======
 
 Before: ``signoff sim signoff/botrell.toml column precharge -j 3`` on commit 265022a, the arrays without switches.
-After: the sign-off run of the precharge table, on commit f055019. Both rows stay far within their limits (2 ns
-and 1 ns). Against the first layout (commit ecb0579) the split time changed by -1.3 to +1.3 % and the precharge
-by at most 0.1 %. The bitline step after the precharge fell with the larger bitline, from 74.6 to 78.0 mV to 66.1
-to 70.3 mV over the corners.
+After: the sign-off run of the precharge table, on commit 4f9cee1 (main switch 0.35 um). Both rows stay far within
+their limits (2 ns and 1 ns). Against the first layout (commit ecb0579, 0.25 um) the split time changed by -0.5
+to +1.7 % and the precharge by at most 0.1 %. The bitline step after the precharge fell with the larger bitline,
+from 74.6 to 78.0 mV to 67.3 to 70.5 mV over the corners.
 
 Sign-off
 --------

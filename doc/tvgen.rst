@@ -2,10 +2,11 @@ Test-voltage generator
 ======================
 
 The generator (``brl_tvgen``) is not designed yet. This page holds its code table, fixed by the pre-study
-below, and the rules that its design and its bench must meet, carried from the design review (rows C1, C2,
-V1 to V9, P1 and P2 of ``doc/design_review.rst``). Where it differs from the plan's text on bitline mode, which
-still names the end of the test precharge with all word lines low as the point of use and lists the tvgen bench
-as DC, and on the cell-supply taps, this page holds. The datasheet will be added here with the generator.
+below, the bitline-mode test switches (``brl_vtswitch``, Test switches), and the rules that the generator's
+design and its bench must meet, carried from the design review (rows C1, C2, V1 to V9, P1 and P2 of
+``doc/design_review.rst``). Where it differs from the plan's text on bitline mode, which still names the end of
+the test precharge with all word lines low as the point of use and lists the tvgen bench as DC, and on the
+cell-supply taps, this page holds. The datasheet will be added here with the generator.
 
 Code table
 ----------
@@ -32,65 +33,227 @@ cells pass the held test 10 mV under its lowest target at every corner (Pre-stud
 The bitline window keeps the plan's taps. In the pre-study no cell with up to 100 mV of pull-down offset flips
 in bitline mode at any VT from 0 to 750 mV at any corner, with the extracted bitline or with 40 fF or 150 fF
 more on each bitline, so no tap of the ladder sorts weak cells in that mode and there was nothing to move the
-window to. Its one move is left unused. Whether the mode stays, and in what form, is open (row P1,
-``plan:review:bitline_mode`` in ``signoff/pending``), and the test switches wait for that answer.
+window to. Its one move is left unused. Whether the mode can screen weak cells, and in what form, is open
+(row P1, ``plan:review:bitline_mode`` in ``signoff/pending``). The specification's code_error row covers the
+eight codes of both modes, so the mode and its test switches are built as the plan has them. The chosen switch
+adds well under 1 fF to each bitline, so the window of the bare bitline is the one kept.
 
 Bitline mode at the point of use
 --------------------------------
 
 The voltage that a cell sees in bitline mode is that of the floating bitline after the test switches have
 opened, not the one held while TPCH is high. When TPCH falls, the switch's gate overlap and channel charge pull
-the bitline down. In the run named in row C1, a 2 um sg13_lv_nmos switch on 30 fF left the bitline 46 to
-50 mV below VT at every corner and at both ends of the window, five times the code_error limit.
+the bitline down. On the extracted bitline (about 18.6 fF at 262.5 mV) a minimum sg13_lv_nmos switch leaves it
+7.5 to 11.6 mV under VT, over the whole code_error limit (Test switches).
 
-The tvgen bench measures this mode in a transient, in this order:
+The tvgen bench measures this mode in a transient, in this order. The times are those of the switch study.
 
 ============================  =================================================================================
 Step                          Rule
 ============================  =================================================================================
-precharge off                 PCH_B rises; TPCH stays low for a stated gap, so that VDD and VT are never joined
-test precharge                TPCH rises with a stated 10 to 90 % edge from a stated source resistance, and
-                              stays high for a stated time taken from the extracted array at ss_cold
+precharge off                 PCH_B rises; TPCH rises 0.2 ns later, so that VDD and VT are never joined
+test precharge                TPCH rises and stays high for 25 ns; VT from the generator (600 ohm in the
+                              study). In the placed run every bitline is then within 0.19 mV of its target at
+                              every code and corner
 settled                       the bench prints, per code, how far each bitline is from VT just before TPCH
                               falls, and fails when any is more than 1 mV away
-turn-off                      TPCH falls; a complement of TPCH, if used, is made on the chip with its skew
-sample                        every bitline BL[15:0] and BLB[15:0] at a stated delay of at least 1 ns after TPCH
-                              crosses 10 % of VDD, before any word line rises
+turn-off                      TPCH falls and TPCH_B rises, each at the array's pin from an inverter of
+                              4/8 um (NMOS/PMOS), TPCH_B's 50 % point 0 to 200 ps after TPCH's
+                              (Complement timing)
+sample                        every bitline BL[15:0] and BLB[15:0] 1 ns after TPCH falls through 10 % of VDD,
+                              before any word line rises; the turn-off step is over within 0.15 ns (0.28 ns
+                              with TPCH_B 200 ps late)
 read                          one stated word line rises, every cell set by ``.nodeset`` to a stated background
 ============================  =================================================================================
 
 The code error of this mode is the largest distance of those samples from their targets. To keep CI within
 its budget, one transient per corner steps through the eight codes, with PCH_B restoring the bitlines in
-between. It is timed once on the extracted array at tt before the other corners are added.
+between. It is timed once on the extracted array at tt before the other corners are added. At 25 ns of test
+precharge a code, the eight codes take about 210 ns of simulation a corner; starting each code from the
+previous one instead of from VDD would shorten the settling, and is left to the bench.
 
-The 10 mV budget is set per mode. In bitline mode the load term is replaced by the following.
+The 10 mV budget is set per mode. In bitline mode the load term is replaced by the terms below. The reached
+figures are the worst over the eight codes, the five corners and the 32 bitlines of the switch study (Test
+switches, placed run); the others wait for the generator.
 
-=====================================  ===========
-Term                                   Budget (mV)
-=====================================  ===========
-ladder ratio, rppd mismatch and heads  3
-enable switch                          1
-metal feeding the ladder               0.5
-settling at the sample                 1
-turn-off residue, every code, corner   3
-drift of the floating bitline          0.5
+=====================================  ===========  =========================================================
+Term                                   Budget (mV)  Reached (mV)
+=====================================  ===========  =========================================================
+ladder ratio, rppd mismatch and heads  3            generator not built
+enable switch                          1            generator not built
+metal feeding the ladder               0.5          generator not built
+settling at the sample                 1            +0.19 (ff_hot, code 7)
+turn-off residue and drift together    3.5          +1.40 (ss_cold, code 0); residue -1.53, drift +0.23
 margin                                 1
-=====================================  ===========
+=====================================  ===========  =========================================================
 
-The design must bring the turn-off step within its term on all eight codes at all five corners. A half-size
-dummy driven by the complement of TPCH left -0.7 to -15 mV in the review of this page (row V1), a residue that
-changes with the code, so a fixed trim cannot absorb it. A complementary transmission-gate switch is to be tried.
-A slower TPCH edge moved the step by 2 to 17 mV only (row V2) and is not a fix unless a simulation on the
-extracted array shows otherwise.
+The plan split the 3.5 mV into 3 mV of residue and 0.5 mV of drift. The study takes them together, as the
+sample sees them, and prints each apart as well.
 
-The array's bitlines now run along its grid rows (``doc/array.rst``), and a bitline is about 9 fF, or 12 fF with
-the periphery, by the hand estimate of row T4. The same switch then leaves 93 to 144 mV, and leakage drifts a
-floating bitline by up to 1.5 mV/ns at ff_hot. The terms above are redone against the extracted bitline, or the
-periphery column gives each core bitline a fixed load near 20 fF.
+Test switches
+-------------
 
-With all 32 bitlines on a 600 ohm source, VT rose to 0.94 V at the start and code 0 needed 8.9 ns to settle at
-ss_cold (row V3). An NMOS-only switch also limits the bitline window to about 600 mV: 637.5 mV needed 34 ns at
-ss_cold.
+``brl_vtswitch`` holds the test switches of one bit column: for each bitline an sg13_lv_nmos of 0.35 um by
+0.13 um from VT to the bitline, gate TPCH, and a dummy sg13_lv_nmos of 0.15 um by 0.13 um with both ends on the
+bitline, gate TPCH_B. When TPCH falls the switch gives its overlap charge and part of its channel charge to the
+bitline; as TPCH_B rises, the dummy takes overlap and channel charge back from it. The cell is NMOS only and
+fills the 1.8 um well gap of the periphery column (``doc/periphery.rst``), so the arrays do not grow. TPCH_B is
+a port of the arrays, made outside them.
+
+The design was chosen in two steps. Candidates drawn as kit devices on the extracted array without switches
+picked a dummy of 0.6 of the switch (0.15 against 0.25 um), not the textbook half, because the switch's other
+end is VT through 600 ohm with little capacitance on it, so more than half of its channel charge goes to the
+bitline. The drawn cell then adds what the schematic candidates lack: the VT line's own capacitance and the
+coupling of the dummy's gate wiring to its bitline, both of which move the step positive. The switch was
+widened to 0.35 um on the placed array (Placed run), so the dummy is 0.43 of it as drawn.
+
+Study
+~~~~~
+
+Run: ``python -m botrell.studies.bitline_mode --out DIR --workers 4 --designs plain,pair,half,tuned,load
+--netlist NETLIST --column COLUMN`` on commit 6d4e956, 2026-12-24, with NETLIST the brl_array16 of commit
+265022a as extracted by ``signoff extract signoff/botrell.toml brl_array16`` (on "c", before the switches were
+placed) and COLUMN that commit's ``benches/column.sp``: 227 runs, none failed, 2297 s wall on four cores. DIR
+was outside the repository and was not kept. Each design is a subcircuit of kit devices joined to all 32
+bitlines of the extracted array. VT comes from a testbench source through 600 ohm, TPCH from a 50 ps edge
+through two inverters (0.5/1.0 um and 1.0/2.0 um, NMOS/PMOS) and TPCH_B through a third one (0.5/1.0 um) from
+TPCH. Every cell holds a checkerboard and every word line is low. The split time is the column bench with the
+design's switches off (TPCH at 0 V, TPCH_B at VDD, VT at 0 V, the largest drain-source voltage across them).
+The corner runs carry the MOS corners only; the extraction is the typical one.
+
+For each run the study prints, as the worst over the 32 bitlines with its sign: the settling error (bitline
+less target just before TPCH falls), the residue (the step from then to 0.5 ns after TPCH falls through 10 %),
+the drift (from there to the word line's rise, 1 ns after the same point), the two together, and how long after
+the 10 % point every bitline slows under 5 mV/ns. A design meets the budget when settling is within 1 mV,
+residue and drift together within 3.5 mV and the step over before the word line rises, at every code and
+corner. The pick is the design of least area that meets it.
+
+Worst over the eight codes and five corners (mV; split time in ps at tt, ss_cold, ss_hot, ff_cold, ff_hot):
+
+=======  =================================  =========  =======  ========  ======  =========================  ===========================  =====
+Design   Switch                             Area um2   Settle   Residue   Drift   Residue and drift          Split time                   Meets
+=======  =================================  =========  =======  ========  ======  =========================  ===========================  =====
+plain    NMOS 0.15 um                       7.85       +0.22    -11.62    +0.28   -11.62 (ff_cold, code 7)   32.7 39.0 40.4 28.0 28.9     no
+pair     NMOS and PMOS 0.15 um, PMOS on     13.73      +0.20    -6.70     +0.27   -6.69 (ff_cold, code 7)    33.0 39.1 40.6 28.1 28.9     no
+         TPCH_B
+half     NMOS 0.30 um, dummy 0.15 um        7.85       +0.20    -4.21     +0.26   -4.00 (ff_hot, code 7)     32.7 38.3 40.8 28.4 29.4     no
+tuned    NMOS 0.25 um, dummy 0.15 um        7.85       +0.20    +2.20     +0.26   +2.20 (ss_cold, code 0)    32.6 38.2 41.0 28.3 29.1     yes
+load     NMOS 0.15 um, NMOS gate            25.51      +149.42  -2.96     +0.08   -2.96 (ss_cold, code 0)    39.0 46.1 48.7 32.4 34.7     no
+         capacitor 3 x 1.3 um to VDD
+=======  =================================  =========  =======  ========  ======  =========================  ===========================  =====
+
+The area is the cell's outline in one bit column (4.36 um high). An NMOS-only cell fits the 1.8 um well gap
+(7.85 um2, drawn for tuned); pair needs an n-well and load a 3 um device, so their outlines are the gap plus
+one device column of the periphery cells' drawing rules, estimated and not drawn. The split time before the
+switches was 33.1 ps at tt.
+
+- **plain.** The step grows from -6.8 mV (ss_cold, code 0) to -11.6 mV (ff_cold, code 7) as VT falls and
+  the channel charge grows.
+- **pair.** The PMOS's overlap cancels part of the NMOS's, but in the bitline window the PMOS is weakly on
+  at best, so its channel charge cannot cancel the NMOS's; -2.0 to -6.7 mV.
+- **half.** The textbook dummy leaves -0.4 to -3.3 mV at tt and misses at the low targets of the fast
+  corners: -3.8 mV at ff_cold, code 7, and -3.5 and -4.0 mV at ff_hot, codes 6 and 7.
+- **tuned.** The larger share of the channel charge that reaches the bitline is matched; the residue runs
+  from +2.2 mV at code 0 to -0.6 mV at code 7 at every corner. It is the pick.
+- **load.** 3 x 1.3 um of gate (about 40 fF in inversion) divides the step by three, but the bitline then
+  needs more than 25 ns to settle at ss_cold and ss_hot, codes 0 to 2 (149 mV short at code 0), and the
+  split time grows by 6 ps.
+
+In every design the drift is under 0.3 mV, far from the 1.5 mV/ns that review row D2 estimated and the
+2.2 mV that the pre-study saw with its ideal switch (Pre-study, Drift of the floating bitline). The off switch
+ties the bitline to VT through its own leakage, which is of the order of the precharge device's leakage from
+VDD that lifts the bitline, so the two nearly cancel. No design needed less leakage or a buffer for the drift.
+
+Placed run
+~~~~~~~~~~
+
+Each run extracts brl_array16 with ``signoff extract signoff/botrell.toml brl_array16`` (on "c") and joins
+nothing to its bitlines: the array's own switches are driven at its TPCH, TPCH_B and VT pins. TPCH comes from a
+50 ps edge through inverters of 1/2 um and 4/8 um, TPCH_B through a further 4/8 um inverter from TPCH; the lines
+carry about 40 to 50 fF of wiring each. Three layouts were run; the third meets the budget.
+
+=========  ===========  =================================  =================================  =========================
+Layout     Switch and   Metal3 beside VT                   Residue and drift, mV              Run
+           dummy (um)
+=========  ===========  =================================  =================================  =========================
+fd0142c    0.25/0.15    TPCH and TPCH_B                    +8.3 (tt, code 0) to +1.4          tt and ff_cold only, on
+                                                           (ff_cold, code 7)                  fd0142c, not kept
+f055019    0.45/0.15    VSS and the precharge's VDD        -1.6 (ss_cold, code 0) to -6.1     81 runs, 505 s, on
+                                                           (ff_hot, code 7)                   35fa6ff, not kept
+4f9cee1    0.35/0.15    VSS and the precharge's VDD        +1.40 (ss_cold, code 0) to -1.35   below
+                                                           (ff_hot, code 7)
+=========  ===========  =================================  =================================  =========================
+
+In the first layout the VT line ran between TPCH and TPCH_B along the whole column, with 20.0 and 17.8 fF of
+coupling to them against 1.9 fF to VSS. As TPCH fell, VT dipped by about 135 mV and rose by 80 mV as TPCH_B rose
+(a waveform of tt, code 0, not kept), which put a code-dependent step on the bitlines. The same study with the
+first drivers (0.5/1.0, 1/2 and 0.5/1.0 um) gave TPCH_B 180 to 280 ps after TPCH and stopped before the sample
+at the ss corners; the run now ends 1 ns after the sample. The cell was redrawn with VT beside the VSS line and the
+precharge's VDD line (``doc/periphery.rst``), which also cut the dummy's gate-to-bitline coupling from 0.171
+to 0.096 fF, so the 0.45 um switch that a netlist with VT's coupling moved to VSS had predicted overshot. Runs
+on the f055019 netlist with only the switch's width changed gave +2.9 to +0.8 mV at 0.30 um and +1.2 to -1.5 mV
+at 0.35 um (tt, ff_cold and ff_hot, not kept), and 0.35 um was drawn.
+
+Run: ``python -m botrell.studies.bitline_mode --out DIR --workers 6 --designs placed --skews=-50,0,50,100,200
+--solid`` on commit 4f9cee1, 2026-12-24: 81 runs, none failed, 700 s wall on six cores. DIR was outside the
+repository and was not kept. Worst over the 32 bitlines, mV:
+
+=======  ================  ================  =============  ==========  ==========  =======
+Corner   Settle            Residue           Drift          Residue     Step over   Split
+                                                            and drift   (ns)        time (ps)
+=======  ================  ================  =============  ==========  ==========  =======
+tt       +0.001            +1.21 to -0.94    +0.001         +1.21       0.118       35.4
+ss_cold  +0.008            +1.40 to -0.26    +0.003         +1.40       0.143       41.6
+ss_hot   +0.011            +1.19 to -0.69    +0.012         +1.19       0.136       44.1
+ff_cold  0.000             +1.23 to -1.30    +0.004         -1.30       0.087       29.9
+ff_hot   +0.190            +0.85 to -1.53    +0.230         -1.35       0.075       31.4
+=======  ================  ================  =============  ==========  ==========  =======
+
+The residue runs from code 0 to code 7 at each corner; the other columns are the worst over the eight codes.
+The largest distance from a target at the word line's rise is +1.41 mV (ss_cold, code 0). With q = 0 in every
+cell, the background in which every BL leaks to its cells and every BLB only to the precharge, the worst is
++1.50 mV at ff_hot, code 0 (drift +0.35 mV) and -1.75 mV at code 7 (drift +0.41 mV). The split time of the
+column bench with the switches in the array is 29.9 to 44.1 ps, against 27.9 to 40.3 ps without them
+(``doc/periphery.rst``) and the specification's 2 ns.
+
+Complement timing
+~~~~~~~~~~~~~~~~~
+
+The dummy must turn on after the switch has turned off. Runs with TPCH_B from a source of its own, late by the
+stated time, at codes 0 and 7 (the two ends of the window) of the same run on commit 4f9cee1, worst over the
+bitlines in mV:
+
+=========  ==============  ==============  ==============  ==============  ==============  ==============
+TPCH_B     tt, code 0      tt, code 7      ss_cold,        ss_cold,        ff_hot,         ff_hot,
+late (ps)                                  code 0          code 7          code 0          code 7
+=========  ==============  ==============  ==============  ==============  ==============  ==============
+-72         +0.73           -2.80           +1.08           -2.11           -0.16           -3.26
+-12         +1.17           -1.30           +1.40           -0.59           +0.79           -1.85
+54          +1.30           -0.88           +1.41           -0.27           +1.09           -1.25
+95          +1.29           -0.91           +1.40           -0.35           +1.08           -1.30
+191         +1.24           -0.90           +1.42           -0.22           +1.01           -1.26
+=========  ==============  ==============  ==============  ==============  ==============  ==============
+
+(Skew measured at the 50 % points; the rows are the runs with the source 50 ps early, on time and 50, 100 and
+200 ps late, and the measured skew of each row differs by a few ps between corners.) From the source on time to 200 ps
+late the figure moves by at most 0.61 mV; with TPCH_B early the dummy draws part of its charge through the switch that
+is still on, and at 65 to 77 ps early the step at code 7 reaches -3.26 mV, close to the budget. The timing rule
+is therefore TPCH_B's 50 % point 0 to 200 ps after TPCH's, and the step is then over before 0.3 ns.
+
+Check of the figure
+~~~~~~~~~~~~~~~~~~~
+
+The plain switch's residue on BL[15] at tt, code 7 (262.5 mV), against a hand estimate: the overlap charge over
+the whole 1.2 V swing of TPCH plus half the channel charge, over the bitline's capacitance. The kit model's
+operating point of the switch (gate at VDD, both ends at 262.5 mV, read with ngspice's ``show``) gives an
+overlap (cgdol) of 0.0983 fF, a channel capacitance (cgg, which holds the channel only) of 0.108 fF and a
+threshold of 0.473 V. The same run then draws 2 uA from BL[15] for 1 ns and gives its capacitance as 18.61 fF.
+That is 0.118 fC of overlap and 0.025 fC of channel charge, -7.69 mV by hand against -9.71 mV simulated (the
+study's run above). The study fails when the two are more than 0.7 to 1.4 of each other apart or of opposite
+sign, so a factor of 2 or a wrong sign is caught. The simulation is 26 % larger because the source side is VT
+through 600 ohm with little capacitance, so more than half of the channel charge goes to the bitline, which is
+also why the tuned dummy is 0.6 of the switch. On a stand-in array with two 18 fF bitlines,
+``tests/test_bitline_mode.py`` gives -7.6 mV simulated against -7.7 mV by hand.
 
 Cell-supply window and held cells
 ---------------------------------
@@ -105,8 +268,9 @@ ss_cold and ss_hot. Its held state ended at 770 mV at ss_cold.
   set by ``.nodeset``) on the extracted cell at all five corners. Its result was the one move of the window
   that the plan allows (Pre-study).
 - The cell-supply window is placed so that nominal cells pass the held test 10 mV below its lowest target.
-- In the array both bitlines start a read 75 to 79 mV above VDD, the step that the precharge leaves as PCH_B
-  rises (``doc/periphery.rst``, Bitline step after the precharge). At a cell supply of 825 mV it lowers the
+- In the array both bitlines started a read 75 to 79 mV above VDD before the test switches were placed (67 to
+  71 mV since), the step that the precharge leaves as PCH_B rises (``doc/periphery.rst``, Bitline step after
+  the precharge). At a cell supply of 825 mV it lowers the
   read SNM by 1.4 to 2.0 mV at tt, ff_cold and ff_hot, so the pre-study runs its held test with the bitlines
   at VDD plus the step as well as at VDD.
 - A cell is held when its low node is below half of VDDC and its high node above it, in the stored polarity.
