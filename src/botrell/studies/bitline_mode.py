@@ -4,17 +4,16 @@ extracted array, at every code of the bitline window and every corner."""
 import argparse
 import dataclasses
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from .. import child_environment, spice
+from .. import spice
 from ..cells.frame import CONTACT_REGION
 from ..cells.periphery import columns
 from .cell_sizing import StudyError, load_limits
 from .sizes import positive
-from .windows import (ARRAY, CONFIG, PLAN, ROOT, Job, array_cells, net, run_jobs, table, window, write_csv,
+from .windows import (ARRAY, PLAN, ROOT, Job, array_cells, extract, net, run_jobs, table, window, write_csv,
                       write_headers)
 
 COLUMN = ROOT / "benches" / "column.sp"
@@ -412,22 +411,6 @@ def parse_split(log):
 
 # runs
 
-def extract():
-    command = ["signoff", "extract", CONFIG, ARRAY]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                                env=child_environment())
-    except FileNotFoundError:
-        raise StudyError("signoff is not on PATH") from None
-    if result.returncode != 0:
-        last = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-        raise StudyError(f"signoff extract exited with {result.returncode}: {last[-1] if last else 'no message'}")
-    path = ROOT / "build" / "extracted" / f"{ARRAY}.spice"
-    if not path.is_file():
-        raise StudyError(f"signoff extract wrote no {path.name}")
-    return path
-
-
 def jobs_for(out, headers, corners, netlist, column, designs, targets):
     text = Path(netlist).read_text()
     names = bitlines(array_ports(text))
@@ -541,7 +524,7 @@ def main(argv=None):
         vdd = supplies.pop()
         targets = window(PLAN["bitline"], vdd * 1e3)
         spice.kit()
-        netlist = args.netlist.resolve() if args.netlist else extract()
+        netlist = args.netlist.resolve() if args.netlist else extract((ARRAY,))[ARRAY]
         areas = {design.name: area(design, drawn_area(args.lef) if design.placed else None) for design in designs}
         headers = write_headers(out, corners)
         jobs, _ = jobs_for(out, headers, corners, netlist, args.column, designs, targets)

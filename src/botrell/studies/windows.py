@@ -92,9 +92,9 @@ def grid(top, floor, step):
 
 # netlists
 
-def extract():
-    """Extracted netlists of the bitcell and the array, written by signoff from build/gds."""
-    command = ["signoff", "extract", CONFIG, CELL, ARRAY]
+def extract(names=(CELL, ARRAY)):
+    """Extracted netlists of the named cells (the bitcell and the array), written by signoff from build/gds."""
+    command = ["signoff", "extract", CONFIG, *names]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                                 env=child_environment())
@@ -103,7 +103,7 @@ def extract():
     if result.returncode != 0:
         last = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
         raise StudyError(f"signoff extract exited with {result.returncode}: {last[-1] if last else 'no message'}")
-    paths = {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in (CELL, ARRAY)}
+    paths = {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in names}
     missing = [path for path in paths.values() if not path.is_file()]
     if missing:
         raise StudyError(f"signoff extract wrote no {missing[0].name}")
