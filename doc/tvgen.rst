@@ -159,6 +159,12 @@ switches was 33.1 ps at tt.
   needs more than 25 ns to settle at ss_cold and ss_hot, codes 0 to 2 (149 mV short at code 0), and the
   split time grows by 6 ps.
 
+The drawn sizes (0.35/0.15 um) as kit devices on the same array, with the placed run's drivers, leave -2.1 mV
+(ss_cold, code 0) to -7.7 mV (ff_hot, code 7), against +1.40 to -1.35 mV in the array (``--designs drawn`` with
+the same netlist and column deck on commit af15b68: 45 runs, 318 s on eight cores, not kept). The drawn cell's
+wiring thus puts +3.5 to +6.4 mV on the step, which the schematic candidates lack, so the candidates rank the
+designs and the placed run sets the sizes.
+
 In every design the drift is under 0.3 mV, far from the 1.5 mV/ns that review row D2 estimated and the
 2.2 mV that the pre-study saw with its ideal switch (Pre-study, Drift of the floating bitline). The off switch
 ties the bitline to VT through its own leakage, which is of the order of the precharge device's leakage from
