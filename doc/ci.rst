@@ -50,6 +50,11 @@ datasheet check                 0.3      1.1        0.5
 whole ``.ci/run``               184      439.9      about 290
 ==============================  =======  =========  ==========  ======================================
 
+The same command on a clean clone of commit 2a3ec82 (2026-12-24, with the test switches placed and the switch
+study's tests) passed in about 220 s: 659 tests in 131.7 s wall and 125.6 processor seconds, kit lvs 6.9 and 11.5
+s, and the whole sign-off 50.0 s wall and 288.5 processor seconds. The machine ran nothing else of the project's
+at that time; the table above was not redone step by step.
+
 ``signoff run --only faults`` alone took 119.5 s and 242.3 processor seconds, because it also runs the
 unpatched sign-off that each fault must turn from passing to failing; less the 237.7 s of the spec group alone,
 the three faults cost about 4.6 processor seconds (two cell-bench rows and one guard-ring check, each after

@@ -35,8 +35,9 @@ in bitline mode at any VT from 0 to 750 mV at any corner, with the extracted bit
 more on each bitline, so no tap of the ladder sorts weak cells in that mode and there was nothing to move the
 window to. Its one move is left unused. Whether the mode can screen weak cells, and in what form, is open
 (row P1, ``plan:review:bitline_mode`` in ``signoff/pending``). The specification's code_error row covers the
-eight codes of both modes, so the mode and its test switches are built as the plan has them. The chosen switch
-adds well under 1 fF to each bitline, so the window of the bare bitline is the one kept.
+eight codes of both modes, so the mode and its test switches are built as the plan has them. The switches add
+about 2.5 fF to each bitline (BL[15] 18.2 to 20.7 fF, ``doc/periphery.rst``), far less than the 40 fF more of
+the pre-study, at which no cell flipped either, so the window of the bare bitline is the one kept.
 
 Bitline mode at the point of use
 --------------------------------
