@@ -144,9 +144,9 @@ load     NMOS 0.15 um, NMOS gate            25.51      +149.42  -2.96     +0.08 
 =======  =================================  =========  =======  ========  ======  =========================  ===========================  =====
 
 The area is the cell's outline in one bit column (4.36 um high). An NMOS-only cell fits the 1.8 um well gap
-(7.85 um2, drawn for tuned); pair needs an n-well and load a 3 um device, so their outlines are the gap plus
-one device column of the periphery cells' drawing rules, estimated and not drawn. The split time before the
-switches was 33.1 ps at tt.
+(7.85 um2, as brl_vtswitch is drawn); pair needs an n-well and load a 3 um device, so their outlines are the gap plus
+one device column of the periphery cells' drawing rules, estimated and not drawn. The split time without
+switches was 32.0 ps at tt on commit 265022a (``doc/periphery.rst``).
 
 - **plain.** The step grows from -6.8 mV (ss_cold, code 0) to -11.6 mV (ff_cold, code 7) as VT falls and
   the channel charge grows.
@@ -155,10 +155,10 @@ switches was 33.1 ps at tt.
 - **half.** The textbook dummy leaves -0.4 to -3.3 mV at tt and misses at the low targets of the fast
   corners: -3.8 mV at ff_cold, code 7, and -3.5 and -4.0 mV at ff_hot, codes 6 and 7.
 - **tuned.** The larger share of the channel charge that reaches the bitline is matched; the residue runs
-  from +2.2 mV at code 0 to -0.6 mV at code 7 at every corner. It is the pick.
-- **load.** 3 x 1.3 um of gate (about 40 fF in inversion) divides the step by three, but the bitline then
-  needs more than 25 ns to settle at ss_cold and ss_hot, codes 0 to 2 (149 mV short at code 0), and the
-  split time grows by 6 ps.
+  from +2.2 mV (ss_cold, code 0) to -0.6 mV (ff_cold, code 7) over the codes and corners. It is the pick.
+- **load.** 3 x 1.3 um of gate (about 40 fF in strong inversion) divides the step by three, but the bitline
+  then needs more than 25 ns to settle at ss_cold and ss_hot, codes 0 to 2 (149 mV short at code 0), and the
+  split time grows by 4 to 8 ps.
 
 The drawn sizes (0.35/0.15 um) as kit devices on the same array, with the placed run's drivers, leave -2.1 mV
 (ss_cold, code 0) to -7.7 mV (ff_hot, code 7), against +1.40 to -1.35 mV in the array (``--designs drawn`` with
@@ -167,9 +167,9 @@ wiring thus puts +3.5 to +6.4 mV on the step, which the schematic candidates lac
 designs and the placed run sets the sizes.
 
 In every design the drift is under 0.3 mV, far from the 1.5 mV/ns that review row D2 estimated and the
-2.2 mV that the pre-study saw with its ideal switch (Pre-study, Drift of the floating bitline). The off switch
-ties the bitline to VT through its own leakage, which is of the order of the precharge device's leakage from
-VDD that lifts the bitline, so the two nearly cancel. No design needed less leakage or a buffer for the drift.
+2.2 mV that the pre-study saw with its ideal switch (Pre-study, Drift of the floating bitline). The difference
+is the off switch, whose leakage ties the bitline to VT against the precharge device's leakage from VDD; the
+study did not separate the two currents. No design needed less leakage or a buffer for the drift.
 
 Placed run
 ~~~~~~~~~~
@@ -256,8 +256,8 @@ operating point of the switch (gate at VDD, both ends at 262.5 mV, read with ngs
 overlap (cgdol) of 0.0983 fF, a channel capacitance (cgg, which holds the channel only) of 0.108 fF and a
 threshold of 0.473 V. The same run then draws 2 uA from BL[15] for 1 ns and gives its capacitance as 18.61 fF.
 That is 0.118 fC of overlap and 0.025 fC of channel charge, -7.69 mV by hand against -9.71 mV simulated (the
-study's run above). The study fails when the two are more than 0.7 to 1.4 of each other apart or of opposite
-sign, so a factor of 2 or a wrong sign is caught. The simulation is 26 % larger because the source side is VT
+study's run above). The study fails when the simulated residue is outside 0.7 to 1.4 times the estimate or
+of the opposite sign, so a factor of 2 or a wrong sign is caught. The simulation is 26 % larger because the source side is VT
 through 600 ohm with little capacitance, so more than half of the channel charge goes to the bitline, which is
 also why the tuned dummy is 0.6 of the switch. On a stand-in array with two 18 fF bitlines,
 ``tests/test_bitline_mode.py`` gives -7.6 mV simulated against -7.7 mV by hand.
