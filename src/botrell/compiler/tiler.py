@@ -54,15 +54,9 @@ def tile(floorplan, cells):
     return top
 
 
-def strap_line(cells, net):
-    """Centre x of the strap's Metal3 line of net."""
-    x0, _, x1, _ = pin_boxes(cells[STRAP], net, rules.METAL3)[0]
-    return (x0 + x1) / 2
-
-
-def switch_line(cells, net):
-    """Centre x of the switches' Metal3 line of net."""
-    x0, _, x1, _ = pin_boxes(cells[VTSWITCH], net, rules.METAL3)[0]
+def line_x(cells, name, net):
+    """Centre x of the Metal3 line of net in the leaf cell name."""
+    x0, _, x1, _ = pin_boxes(cells[name], net, rules.METAL3)[0]
     return (x0 + x1) / 2
 
 
@@ -99,7 +93,7 @@ def tie_dummy_bitlines(top, floorplan, cells):
             _, y0, _, y1 = floorplan.row_box(pin_boxes(cells[CORE], port, rules.METAL2)[0], grid_row)
             for grid_col, word in enumerate(floorplan.word_kinds):
                 if word == "strap":
-                    x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, net))
+                    x = rules.snap(floorplan.column_x[grid_col] + line_x(cells, STRAP, net))
                     square(top, rules.VIA2, x, rules.snap((y0 + y1) / 2), rules.V2_A)
 
 
@@ -115,7 +109,7 @@ def supply_rails(top, floorplan, cells):
         for grid_col, kind in enumerate(floorplan.word_kinds):
             if kind != "strap":
                 continue
-            x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, one.name))
+            x = rules.snap(floorplan.column_x[grid_col] + line_x(cells, STRAP, one.name))
             for y in (middle - offset, middle + offset):
                 square(top, rules.VIA3, x, rules.snap(y), rules.V3_A)
 
@@ -153,7 +147,7 @@ def periphery(top, floorplan, cells):
     for port in SWITCH_PINS:
         x0, _, x1, _ = pin_boxes(cells[VTSWITCH], port, rules.METAL3)[0]
         rect(top, rules.METAL3, left + x0, 0.0, left + x1, below)
-    x = rules.snap(left + switch_line(cells, "VSS"))
+    x = rules.snap(left + line_x(cells, VTSWITCH, "VSS"))
     offset = (rules.V3_A + rules.V3_B) / 2
     for y in (join - offset, join + offset):
         square(top, rules.VIA3, x, rules.snap(y), rules.V3_A)
@@ -169,12 +163,12 @@ def guard_ring(top, floorplan, cells):
     for grid_col, kind in enumerate(floorplan.word_kinds):
         if kind != "strap":
             continue
-        x = rules.snap(floorplan.column_x[grid_col] + strap_line(cells, "VSS"))
+        x = rules.snap(floorplan.column_x[grid_col] + line_x(cells, STRAP, "VSS"))
         ring_tie(top, x, low, below)
         ring_tie(top, x, high, above)
 
     # the switches' VSS line runs beside VT down to the ring, so no gate line does
-    x = rules.snap(floorplan.periphery_x[VTSWITCH] + switch_line(cells, "VSS"))
+    x = rules.snap(floorplan.periphery_x[VTSWITCH] + line_x(cells, VTSWITCH, "VSS"))
     ring_tie(top, x, low, floorplan.row_y(floorplan.core_rows[0]))
 
 
