@@ -8,8 +8,9 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 RUN ?= cell bench of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 COLUMN_RUN ?= column bench at tt of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
+PATTERN_RUN ?= pattern bench at tt of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: setup views test signoff check-datasheets pictures clean
+.PHONY: setup views test signoff check-datasheets check-pattern pictures clean
 
 # bash for the time keyword: each timed step prints its wall and processor time (doc/ci.rst)
 SHELL := /bin/bash
@@ -41,11 +42,15 @@ test: views
 
 signoff: views
 	signoff run signoff/botrell.toml
-	$(MAKE) check-datasheets
+	$(MAKE) check-datasheets check-pattern
 
 # after a sign-off run: the datasheets' tables against its figures and the compiled arrays
 check-datasheets: $(VENV)/.ready
 	$(PY) -m botrell.checks.datasheet --run build/signoff/botrell --views $(OUT)
+
+# after a sign-off run: one read and the bitline step of the pattern bench against the column bench, every corner
+check-pattern: $(VENV)/.ready
+	$(PY) -m botrell.checks.pattern_column --run build/signoff/botrell
 
 clean:
 	rm -rf $(OUT)
@@ -54,7 +59,7 @@ $(VENV)/.plot: $(VENV)/.ready
 	$(PY) -m botrell.requirements pyproject.toml plot | $(PIP_RUN) $(PY) -m pip install --quiet -r /dev/stdin
 	touch $@
 
-# the cell plots and the read waveform come from the bench runs of the last make signoff
+# the cell plots and the waveforms come from the bench runs of the last make signoff
 pictures: views $(VENV)/.plot
 	$(PY) -m botrell.render $(OUT)/gds/brl_bitcell.gds brl_bitcell doc/bitcell.png --width 300
 	$(PY) -m botrell.render $(OUT)/gds/brl_strap.gds brl_strap doc/strap.png --width 350
@@ -65,3 +70,4 @@ pictures: views $(VENV)/.plot
 	$(PY) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text
 	$(PY) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"
 	$(PY) -m botrell.characterize.waves $(OUT)/signoff/botrell/spec/column/tt doc/column_read.png --label "$(COLUMN_RUN)"
+	$(PY) -m botrell.characterize.waves $(OUT)/signoff/botrell/spec/pattern/tt doc/pattern_waves.png --bench pattern --label "$(PATTERN_RUN)"
