@@ -29,3 +29,14 @@ def test_run_folder_without_its_files_fails(tmp_path, missing):
     (tmp_path / missing).unlink()
     assert waves.main([str(tmp_path), str(tmp_path / "out.png")]) == 1
     assert not (tmp_path / "out.png").exists()
+
+
+def test_pattern_windows_are_the_inverse_write_and_read_of_word_line_1():
+    (write, write_window), (read, read_window) = waves.pattern_windows()
+    assert write.startswith("write") and write_window == pytest.approx((47.5, 50.0))
+    assert read.startswith("read") and read_window == pytest.approx((52.5, 55.0))
+
+
+def test_pattern_deck_writes_its_signals():
+    deck = waves.wave_deck(DECK, "/runs/cells.spice", waves.PATTERN_SIGNALS)
+    assert "wrdata waves.txt v(wl1) v(bl1) v(blb1) v(pch_b) v(wen)\n" in deck
