@@ -55,6 +55,61 @@ study's tests) passed in about 220 s: 659 tests in 131.7 s wall and 125.6 proces
 s, and the whole sign-off 50.0 s wall and 288.5 processor seconds. The machine ran nothing else of the project's
 at that time; the table above was not redone step by step.
 
+With the pattern bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the same command on a clean clone of commit 6bf2bef with ``../shared`` beside it, 2026-12-24, on the 8-core
+machine, beside one ngspice run of the pattern bench on "rc" (one core) that was started before it. It passed: 693
+tests, SIGNOFF OPEN with every open item on the pending list, datasheet check PASS, pattern check PASS. The rows
+are the ``time:`` lines of its log; the two-core column is estimated as above, and the whole run is the sum of
+its steps.
+
+==============================  =======  =========  ==========  ======================================
+Step                            Wall s   Processor  Two cores   Note
+                                         s          s (est.)
+==============================  =======  =========  ==========  ======================================
+Debian packages                 4.7      4.0        4.7
+Python environment              11.0     10.6       11.0
+make views                      1.3      3.3        1.6
+unit tests                      300.4    306.3      300.4       693 tests; the two pattern cases below
+tap check                       0.3      1.0        0.5
+guard rings, both arrays        1.0      2.3        1.2
+kit lvs, brl_array8             6.3      6.9        6.3
+kit lvs, brl_array16            11.5     12.1       11.5
+signoff run, whole              243.0    1262.5     631.3       spec group 232 s wall (``report.json``)
+datasheet check                 0.5      1.1        0.6
+pattern check                   0.3      1.0        0.5         ``make check-pattern``
+whole ``.ci/run``               580.3    1611.1     969.6
+==============================  =======  =========  ==========  ======================================
+
+The sign-off's processor time rose from 288.5 s (commit 2a3ec82) to 1262.5 s, about 16.2 minutes more, which is the
+pattern bench at five corners with its extraction (ngspice 181.3 to 187.6 s a corner, side by side). The unit tests
+rose from 131.7 to 300.4 s wall: they run the pattern deck twice on the schematic through ``signoff sim``
+(``tests/test_benches.py``), once whole with a write driver left off and once ended early. In that run the early
+end was at 40 ns; commit 894cd44 ends it at 10 ns, and that test then took 21.6 s alone (``pytest -k
+ended_early``); the 40 ns case was not timed alone.
+
+Against the plan's budget, from this run:
+
+=====================================================  ==========  ==========  ==========  ==============
+Slot                                                   Budget min  Wall min    Processor   Two cores min
+                                                                               min         (est.)
+=====================================================  ==========  ==========  ==========  ==============
+install, build views, unit tests, kit LVS              5           5.6         5.8         5.6
+the whole sign-off: DRC, LVS, extraction, benches      50          4.1         21.0        10.5
+at five corners and 40 samples, faults
+datasheet and pattern checks                           (margin)    0.0         0.0         0.0
+margin                                                 5
+whole run                                              60          9.7         26.9        16.2
+=====================================================  ==========  ==========  ==========  ==============
+
+The first slot is over its 5 minutes by 0.6 minutes on this run, by the two schematic pattern cases. The same
+command on a clean clone of commit 6dbfde6, with the shorter case of commit 894cd44 and again beside one ngspice
+run on "rc", passed in about 580 s: unit tests 308.1 s wall and 311.1 processor seconds, make test 327.5 s, and the
+sign-off 232.7 s wall and 1230.5 processor seconds; the first slot stayed at 5.8 minutes of wall time. The
+sign-off's groups were not timed one by one on this run, so its three slots stand as one row. The whole run fits
+the 60 minutes with about 44 minutes to spare on two cores, before the tvgen bench and its fault (Long benches).
+
 ``signoff run --only faults`` alone took 119.5 s and 242.3 processor seconds, because it also runs the
 unpatched sign-off that each fault must turn from passing to failing; less the 237.7 s of the spec group alone,
 the three faults cost about 4.6 processor seconds (two cell-bench rows and one guard-ring check, each after
@@ -106,11 +161,31 @@ s (ngspice's elapsed time, corners side by side), against 19 to 22 s and 9 to 11
 Long benches
 ------------
 
-The pattern bench (at most 36 cycles of 2.5 ns, 90 ns) and the tvgen bench (about 100 ns) are not built yet. Their
-rows below rest on a stand-in: the column deck with its drive sources repeated every 6.8 ns up to 90 ns, so its
-two writes and two reads run 13 times over, on the "c" extraction. It was made by a short script from
-``benches/column.sp`` and run by ``signoff sim`` from a configuration of its own, in a run folder outside the
-repository, not kept and not a bench of the sign-off.
+The pattern bench (36 cycles of 2.5 ns, 90 ns, ``doc/array.rst``, Pattern test) was timed alone at tt before its
+other corners were added, and again on the committed deck: ``signoff sim signoff/botrell.toml pattern --corner tt
+--samples 0 -j 1`` under ``time``, the extraction of the array included.
+
+===================================  ==========  ==========  ===============  ===============================
+Run                                  Wall s      Processor   ngspice elapsed  Beside it
+                                                 s           s (s per ns)
+===================================  ==========  ==========  ===============  ===============================
+working tree before f2c9642          163.9       164.3       158.3 (1.76)     one ngspice run on "rc"
+clean clone of 6bf2bef, after its    174.9       174.4       170.2 (1.89)     one ngspice run on "rc" and the
+``.ci/run``                                                                   waveform rerun of ``make
+                                                                              pictures``
+``.ci/run`` of 6bf2bef, five         243.0       1262.5      181.3 to 187.6   the other benches; corners side
+corners in the sign-off              (whole)     (whole)     (2.0 to 2.1)     by side
+===================================  ==========  ==========  ===============  ===============================
+
+Five corners at 175 to 188 s are about 15 processor minutes, against the 18 budgeted from the stand-in below. On
+"rc" the same bench took 52.0 minutes of wall and 51.5 of processor time at ss_hot (``signoff sim signoff/rc.toml
+pattern --corner ss_hot``, extraction included; 3104 s of ngspice, 34.5 s a simulated ns), beyond the 30 minutes
+that ``signoff`` gives a run, so ``signoff/rc.toml`` sets patience = 4.
+
+The tvgen bench (about 100 ns) is not built yet. Its rows below rest on a stand-in: the column deck with its drive
+sources repeated every 6.8 ns up to 90 ns, so its two writes and two reads run 13 times over, on the "c"
+extraction. It was made by a short script from ``benches/column.sp`` and run by ``signoff sim`` from a
+configuration of its own, in a run folder outside the repository, not kept and not a bench of the sign-off.
 
 ===========  ==============================  ===============  ===============  ============
 Corner       Run                             ngspice wall s   analysis s       s per ns
@@ -130,13 +205,10 @@ time.
 Future step                                         Processor min    Slot                   Two cores min
                                                                                             (est.)
 ==================================================  ===============  =====================  ================
-pattern bench, 90 ns at five corners                18               benches                9.0
 tvgen bench, 100 ns at five corners                 20               benches                10.0
 opened-tap fault, the tvgen row again               20               faults                 10.0
 ==================================================  ===============  =====================  ================
 
-With them the bench slot would need about 42 processor minutes, or about 21 minutes on two cores against its
-20, and the fault slot about 10 minutes against 15. The whole run would take about 34 minutes on two cores,
-within the 60 minutes of the budget. At the faster pair's 2.0 s a nanosecond the bench slot would be about 18
-minutes. The pattern and tvgen issues time their benches on the extracted array at tt first and add measured
-rows here.
+With the pattern bench measured (above) and these two, the whole run would take about 36 minutes on two cores
+(16.2 measured and 20 estimated), within the 60 minutes of the budget. The tvgen issue times its bench on the
+extracted array at tt first and adds measured rows here.

@@ -91,8 +91,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - medium
      - At most 36 cycles of at most 2.5 ns (E2) with a 100 ps step limit, timed once on the extracted array at tt
        before other corners are added.
-     - The pattern bench, not built yet.
-     - open
+     - ``benches/pattern.sp``: 36 cycles of 2.5 ns with a 50 ps step limit, timed alone at tt first (163.9 s wall
+       on the working tree, 174.9 s on a clean clone of 6bf2bef); in ``.ci/run`` of 6bf2bef five corners took
+       181 to 188 s each side by side and the whole run 9.7 minutes, about 16 on two cores (est.)
+       (``doc/ci.rst``).
+     - closed
    * - R7
      - Capacitance-only extraction counts the generator's feed metal as 0 ohm, while each ohm moves an end tap
        by about 0.7 mV.
@@ -417,7 +420,9 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - Pattern cycles of at most 2.5 ns (90 ns in all), and the budget table redone from measured step times,
        kit LVS included.
      - ``doc/ci.rst``: every step of one clean-clone ``.ci/run`` measured, with a 90 ns stand-in of the column
-       deck's sequence timed at tt and ss_hot as the basis of the pattern and tvgen rows.
+       deck's sequence timed at tt and ss_hot as the basis of the pattern and tvgen rows. The pattern bench, built
+       with 36 cycles of 2.5 ns, measured 1.8 to 2.1 s a simulated ns, about 15 processor minutes over five
+       corners against 18 budgeted (``doc/ci.rst``, Long benches).
      - closed
    * - E3
      - A 5 % comparison is the wrong test for the code error: "c" at 9.6 mV and "rc" at 10.05 mV differ by 4.7
@@ -437,10 +442,16 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        ``signoff``'s 30-minute allowance.
      - medium
      - A figure that fails the comparison is a budget change with a review of its own, not a fallback.
-     - The comparison in ``doc/array.rst`` (Extraction): split and precharge times agree within 5 % at every
-       corner and meet their limits on "rc", so both arrays stay on "c"; the "rc" column bench took 263 to 282 s a
-       corner against 19 to 22 s (``doc/ci.rst``).
-     - closed
+     - The comparison in ``doc/array.rst`` (Extraction): before the test switches, split and precharge times
+       agreed within 5 % at every corner and met their limits on "rc"; the "rc" column bench took 263 to 282 s a
+       corner against 19 to 22 s (``doc/ci.rst``). Since the switches, "c" is up to 5.5 % slower in split time
+       (ss_hot) and the pattern's ``split_min_mv`` 7.8 % lower (237.98 against 258.22 mV at ss_hot, errors 0 on
+       both), because ``signoff``'s "c" extraction gives each bitline's tied TPCH_B dummy the bitline's whole
+       diffusion again; with that junction set to the switch cell's own, the pattern agrees within 0.1 %. The
+       pattern bench took 3104 s on "rc" at ss_hot. The arrays stay on "c", whose extra junction lowers the splits
+       and lengthens the precharge, the safe side of the split-time, precharge and pattern rows; no budget change
+       was made or reviewed. Pending row ``plan:review:c_extraction``.
+     - open
    * - E5
      - The ladder shared the array's VDD and VSS pins: a chip that joins VSS at the upper rail returns the
        ladder's 1 mA through array straps, 2.3 to 3.9 mV at tap 7, which no bench sees because every bench

@@ -10,7 +10,8 @@ test-switch, precharge and equaliser blocks are drawn, and the extracted bitcell
 and mismatch rows at every corner. The 8x8 and 16x16 arrays (bitcells, edge cells, strap columns and the
 periphery column of test switches, precharge and equaliser inside a VSS guard ring) are clean in DRC, LVS,
 extraction and LEF, match in the kit's own KLayout LVS deck, and meet the split-time and precharge rows on the
-extracted 16x16 array. The generator and the benches that need it are not built yet. They are listed, each with
+extracted 16x16 array, which also reads back all 512 bits of a written checkerboard and its inverse at every
+corner (the pattern row). The generator and the benches that need it are not built yet. They are listed, each with
 its reason, in `signoff/pending`, so the sign-off ends `SIGNOFF OPEN` for now.
 
 ## Quick start
@@ -32,7 +33,8 @@ PYTHONPATH=src .venv/bin/python -m botrell compile --rows 16 --cols 16 --out bui
 The other commands in `doc/` (`python -m botrell...`) run the same way.
 
 `make signoff` runs the sign-off on the built views and then compares the datasheets with it (`make
-check-datasheets`), and `make pictures` redraws the PNG files in `doc/`. The
+check-datasheets`) and the pattern bench's read with the column bench's (`make check-pattern`), and `make
+pictures` redraws the PNG files in `doc/`. The
 bitcell's plots are drawn from the cell bench's runs of the last `make signoff` and need matplotlib, which
 `make pictures` installs as the package's `plot` extra.
 
