@@ -352,18 +352,17 @@ ps at ss_hot in the same run). There the split is 238 to 442 mV, short of the fu
 coupled read lowers ``split_min_mv`` instead of hiding under a rail. A shorter word-line pulse also leaves less to
 precharge.
 
-Run: ``signoff run signoff/botrell.toml`` in ``.ci/run`` on a clean clone of commit 6bf2bef, 2026-12-24 (the same
-figures came from the working tree before that commit).
+Run: ``signoff run signoff/botrell.toml`` in ``.ci/run`` on a clean clone of commit 09ced9b, 2026-12-24.
 
 =========  ======  ============  ==========  ===========================  ===========
 Corner     errors  split_min_mv  bl_step_mv  least split at (pattern,     ngspice s
                                              word, bit)
 =========  ======  ============  ==========  ===========================  ===========
-tt         0       323.29        70.35       chk, 10, 14                  187.6
-ss_cold    0       262.82        70.28       chk, 10, 14                  187.0
-ss_hot     0       237.98        68.13       chk, 10, 14                  186.4
-ff_cold    0       408.66        71.21       chk, 1, 1                    181.3
-ff_hot     0       360.18        68.10       chk, 4, 14                   181.3
+tt         0       323.29        70.35       chk, 10, 14                  138.2
+ss_cold    0       262.82        70.28       chk, 10, 14                  141.6
+ss_hot     0       237.98        68.13       chk, 10, 14                  138.3
+ff_cold    0       408.66        71.21       chk, 1, 1                    136.4
+ff_hot     0       360.18        68.10       chk, 4, 14                   135.3
 =========  ======  ============  ==========  ===========================  ===========
 
 All 512 bits read right at every corner. The least split is 238.0 mV at ss_hot, 4.8 times the 50 mV of the
@@ -413,14 +412,15 @@ and 70.35). ``tests/test_benches.py`` runs two cases through ``signoff sim`` on 
 cells keep their power-up values, so each reads wrong in one of the two patterns); ``pattern_short_run.patch`` ends
 the transient at 10 ns, and the run must be void.
 
-**On "rc".** ``signoff sim signoff/rc.toml pattern --corner ss_hot`` (the committed deck, from the working tree
-before commit f2c9642, 2026-12-24) gave ``errors`` 0, ``split_min_mv`` 258.22 and ``bl_step_mv`` 75.50, in 3104 s
-of ngspice (34.5 s a simulated ns), against 237.98 and 68.13 mV on "c" at ss_hot. The row's figure agrees (0 on
+**On "rc".** ``signoff sim signoff/rc.toml pattern --corner ss_hot`` (with ``--samples 0 -j 1``, on a clean clone
+of commit 09ced9b, 2026-12-24) gave ``errors`` 0, ``split_min_mv`` 258.17 and ``bl_step_mv`` 75.54, in 2754 s
+of ngspice (30.6 s a simulated ns), against 237.98 and 68.13 mV on "c" at ss_hot. The row's figure agrees (0 on
 both), but ``split_min_mv`` on "c" is 7.8 % below "rc", past the 5 % that the plan allows (review rows E3 and E4),
 and the step 9.8 % below. The cause is not wire resistance but the "c" extraction's junction on the bitlines
 (Extraction, below): with the 32 bitline dummies' source junction set to their value in the switch cell's own
 extraction, the same "c" deck gave 258.33 mV and 74.20 mV (ngspice on a copy of the ss_hot run folder of the
-sign-off, with that one change to its netlist; not kept). The comparison stays open in ``signoff/pending``
+sign-off, with that one change to its netlist, in an earlier try whose commits were lost with its machine; not
+kept). The comparison stays open in ``signoff/pending``
 (``plan:review:c_extraction``).
 
 Extraction
@@ -432,7 +432,7 @@ to the substrate and to the other nets, and no wire resistance. With "rc" the ex
 nets and no resistor. The fourth review found ngspice spending 88 % of a column transient on "rc" in KLU
 factorisation, and a corner of the column bench ran for 263 to 282 s on "rc" and 19 to 22 s on "c"
 (``doc/ci.rst``). The pattern and tvgen benches, about 90 and 100 ns a corner, would not fit the CI budget on
-"rc": the pattern bench took 3104 s of ngspice at ss_hot on "rc" and 186 s on "c" (Pattern test).
+"rc": the pattern bench took 2754 s of ngspice at ss_hot on "rc" and 138 s on "c" (Pattern test).
 
 The column and precharge benches were run on both extractions at every corner. The "c" figures are those of the
 sign-off run of ``.ci/run`` on a clean clone of commit 6f80cc3; the "rc" figures come from ``signoff sim
@@ -468,21 +468,21 @@ tied (magic's issue "Unexpected extraction", open), in ``signoff``'s extraction,
 change.
 
 The column and precharge benches again on both, "c" from the sign-off run of ``.ci/run`` on a clean clone of
-commit 6bf2bef and "rc" from ``signoff sim signoff/rc.toml column precharge -j 4`` on the working tree after
-commit b09299d, 2026-12-24:
+commit 09ced9b and "rc" from ``signoff sim signoff/rc.toml column precharge --samples 0 -j 4`` on a clean clone
+of the same commit, 2026-12-24:
 
 =========  ==========  ==========  ==========  ==========  ==========  ==========  ============  ==========
 Corner     split "c"   split "rc"  difference  pch "c"     pch "rc"    difference  step "c" /    difference
            (ps)        (ps)                    (ns)        (ns)                    "rc" (mV)
 =========  ==========  ==========  ==========  ==========  ==========  ==========  ============  ==========
-tt         35.38       33.97       +4.2 %      0.4082      0.4058      +0.6 %      69.7 / 76.6   -9.1 %
-ss_cold    41.63       40.27       +3.4 %      0.4486      0.4464      +0.5 %      68.9 / 76.0   -9.3 %
-ss_hot     44.07       41.78       +5.5 %      0.5239      0.5147      +1.8 %      67.4 / 74.7   -9.8 %
-ff_cold    29.86       29.12       +2.5 %      0.3012      0.3033      -0.7 %      70.5 / 76.9   -8.4 %
-ff_hot     31.36       30.00       +4.5 %      0.3424      0.3419      +0.1 %      67.3 / 73.3   -8.1 %
+tt         35.38       33.92       +4.3 %      0.4082      0.4059      +0.6 %      69.7 / 76.6   -9.1 %
+ss_cold    41.63       40.22       +3.5 %      0.4486      0.4465      +0.5 %      68.9 / 76.0   -9.4 %
+ss_hot     44.07       41.73       +5.6 %      0.5239      0.5148      +1.8 %      67.4 / 74.8   -9.8 %
+ff_cold    29.86       29.06       +2.7 %      0.3012      0.3033      -0.7 %      70.5 / 77.0   -8.4 %
+ff_hot     31.36       29.95       +4.7 %      0.3424      0.3421      +0.1 %      67.3 / 73.3   -8.1 %
 =========  ==========  ==========  ==========  ==========  ==========  ==========  ============  ==========
 
-"c" is now slower than "rc" in the split, by up to 5.5 % at ss_hot, past the plan's 5 %, and its bitline step is
+"c" is now slower than "rc" in the split, by up to 5.6 % at ss_hot, past the plan's 5 %, and its bitline step is
 8.1 to 9.8 % lower. Every "rc" figure still meets its limit. The extra junction makes "c" pessimistic for the
 split time, the precharge time and the pattern's reads, and optimistic for the bitline step, which no row judges
 yet. Moving every array bench to "rc" would be a budget change with a review of its own (review row E4), and the

@@ -5,8 +5,9 @@ CI runs ``.ci/run`` on a clean clone. It installs the Debian packages that it us
 the Python environment inside the clone (``make setup``), draws every cell and compiles both arrays (``make
 views``), runs the README's test command (``make test``: the unit tests, the tap check on the built strap, the
 guard-ring check and the kit's LVS on both arrays), prints ``signoff/pending``, runs ``signoff run
-signoff/botrell.toml`` whole, and compares the datasheets with that run (``make check-datasheets``). It fails
-when the tests, the sign-off or the datasheet check fail. The whole run must end within 60 minutes on the
+signoff/botrell.toml`` whole, compares the datasheets with that run (``make check-datasheets``) and the pattern
+bench's read with the column bench's (``make check-pattern``). It fails when the tests, the sign-off or either
+check fails. The whole run must end within 60 minutes on the
 machine that runs it, which may have two cores.
 
 Every step prints a line ``time: STEP: W s wall, U s user, S s system`` (bash's ``time``, children included),
@@ -58,36 +59,35 @@ at that time; the table above was not redone step by step.
 With the pattern bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Run: the same command on a clean clone of commit 6bf2bef with ``../shared`` beside it, 2026-12-24, on the 8-core
-machine, beside one ngspice run of the pattern bench on "rc" (one core) that was started before it. It passed: 693
-tests, SIGNOFF OPEN with every open item on the pending list, datasheet check PASS, pattern check PASS. The rows
-are the ``time:`` lines of its log; the two-core column is estimated as above, and the whole run is the sum of
-its steps.
+Run: the same command on a clean clone of commit 09ced9b with ``../shared`` beside it, 2026-12-24, on the 8-core
+machine, beside one ngspice run of the pattern bench on "rc" (one core, Long benches) started with it. It
+passed: 693 tests, SIGNOFF OPEN with every open item on the pending list, datasheet check PASS, pattern check
+PASS. The rows are the ``time:`` lines of its log; the two-core column is estimated as above, and the whole run is
+the sum of its steps.
 
 ==============================  =======  =========  ==========  ======================================
 Step                            Wall s   Processor  Two cores   Note
                                          s          s (est.)
 ==============================  =======  =========  ==========  ======================================
-Debian packages                 4.7      4.0        4.7
-Python environment              11.0     10.6       11.0
-make views                      1.3      3.3        1.6
-unit tests                      300.4    306.3      300.4       693 tests; the two pattern cases below
-tap check                       0.3      1.0        0.5
-guard rings, both arrays        1.0      2.3        1.2
-kit lvs, brl_array8             6.3      6.9        6.3
-kit lvs, brl_array16            11.5     12.1       11.5
-signoff run, whole              243.0    1262.5     631.3       spec group 232 s wall (``report.json``)
-datasheet check                 0.5      1.1        0.6
-pattern check                   0.3      1.0        0.5         ``make check-pattern``
-whole ``.ci/run``               580.3    1611.1     969.6
+Debian packages                 3.0      2.8        3.0
+Python environment              8.4      8.0        8.4
+make views                      0.9      3.2        1.6
+unit tests                      218.6    224.7      218.6       693 tests; the two pattern cases below
+tap check                       0.4      1.0        0.5
+guard rings, both arrays        1.1      2.4        1.3
+kit lvs, brl_array8             6.4      7.1        6.4
+kit lvs, brl_array16            8.3      8.9        8.3
+signoff run, whole              185.3    971.9      485.9       spec group 175 s wall (``report.json``)
+datasheet check                 0.4      1.1        0.5
+pattern check                   0.3      0.9        0.5         ``make check-pattern``
+whole ``.ci/run``               434.3    1235.1     735.9       ``make test`` 236.0 s wall, 247.2 s
+                                                                processor
 ==============================  =======  =========  ==========  ======================================
 
-The sign-off's processor time rose from 288.5 s (commit 2a3ec82) to 1262.5 s, about 16.2 minutes more, which is the
-pattern bench at five corners with its extraction (ngspice 181.3 to 187.6 s a corner, side by side). The unit tests
-rose from 131.7 to 300.4 s wall: they run the pattern deck twice on the schematic through ``signoff sim``
-(``tests/test_benches.py``), once whole with a write driver left off and once ended early. In that run the early
-end was at 40 ns; commit 894cd44 ends it at 10 ns, and that test then took 21.6 s alone (``pytest -k
-ended_early``); the 40 ns case was not timed alone.
+The sign-off's processor time rose from 288.5 s (commit 2a3ec82) to 971.9 s, about 11.4 minutes more, which is the
+pattern bench at five corners with its extraction (ngspice 135.3 to 141.6 s a corner, side by side). The unit
+tests rose from 131.7 to 218.6 s wall: they run the pattern deck twice on the schematic through ``signoff sim``
+(``tests/test_benches.py``), once whole with a write driver left off and once ended at 10 ns.
 
 Against the plan's budget, from this run:
 
@@ -95,20 +95,18 @@ Against the plan's budget, from this run:
 Slot                                                   Budget min  Wall min    Processor   Two cores min
                                                                                min         (est.)
 =====================================================  ==========  ==========  ==========  ==============
-install, build views, unit tests, kit LVS              5           5.6         5.8         5.6
-the whole sign-off: DRC, LVS, extraction, benches      50          4.1         21.0        10.5
+install, build views, unit tests, kit LVS              5           4.1         4.4         4.2
+the whole sign-off: DRC, LVS, extraction, benches      50          3.1         16.2        8.1
 at five corners and 40 samples, faults
 datasheet and pattern checks                           (margin)    0.0         0.0         0.0
 margin                                                 5
-whole run                                              60          9.7         26.9        16.2
+whole run                                              60          7.2         20.6        12.3
 =====================================================  ==========  ==========  ==========  ==============
 
-The first slot is over its 5 minutes by 0.6 minutes on this run, by the two schematic pattern cases. The same
-command on a clean clone of commit 6dbfde6, with the shorter case of commit 894cd44 and again beside one ngspice
-run on "rc", passed in about 580 s: unit tests 308.1 s wall and 311.1 processor seconds, make test 327.5 s, and the
-sign-off 232.7 s wall and 1230.5 processor seconds; the first slot stayed at 5.8 minutes of wall time. The
-sign-off's groups were not timed one by one on this run, so its three slots stand as one row. The whole run fits
-the 60 minutes with about 44 minutes to spare on two cores, before the tvgen bench and its fault (Long benches).
+The sign-off's groups were not timed one by one on this run, so its three slots stand as one row. The whole run
+fits the 60 minutes with about 48 minutes to spare on two cores, before the tvgen bench and its fault (Long
+benches). An earlier try of the same source, whose commits were lost with its machine, ran the first slot at 5.6
+to 5.8 minutes with the early-ended case at 40 ns; it is not counted here.
 
 ``signoff run --only faults`` alone took 119.5 s and 242.3 processor seconds, because it also runs the
 unpatched sign-off that each fault must turn from passing to failing; less the 237.7 s of the spec group alone,
@@ -161,26 +159,28 @@ s (ngspice's elapsed time, corners side by side), against 19 to 22 s and 9 to 11
 Long benches
 ------------
 
-The pattern bench (36 cycles of 2.5 ns, 90 ns, ``doc/array.rst``, Pattern test) was timed alone at tt before its
-other corners were added, and again on the committed deck: ``signoff sim signoff/botrell.toml pattern --corner tt
---samples 0 -j 1`` under ``time``, the extraction of the array included.
+The pattern bench (36 cycles of 2.5 ns, 90 ns, ``doc/array.rst``, Pattern test) was first timed alone at tt
+before its other corners were added, in an earlier try whose commits were lost with its machine (163.9 s wall,
+158.3 s of ngspice). On the committed deck: ``signoff sim signoff/botrell.toml pattern --corner tt --samples 0 -j
+1`` under ``time``, the extraction of the array included.
 
 ===================================  ==========  ==========  ===============  ===============================
 Run                                  Wall s      Processor   ngspice elapsed  Beside it
                                                  s           s (s per ns)
 ===================================  ==========  ==========  ===============  ===============================
-working tree before f2c9642          163.9       164.3       158.3 (1.76)     one ngspice run on "rc"
-clean clone of 6bf2bef, after its    174.9       174.4       170.2 (1.89)     one ngspice run on "rc" and the
-``.ci/run``                                                                   waveform rerun of ``make
+clean clone of 09ced9b, tt alone     130.1       130.3       125.2 (1.39)     one pattern run and four column
+                                                                              or precharge runs on "rc", the
+                                                                              waveform rerun of ``make
                                                                               pictures``
-``.ci/run`` of 6bf2bef, five         243.0       1262.5      181.3 to 187.6   the other benches; corners side
-corners in the sign-off              (whole)     (whole)     (2.0 to 2.1)     by side
+``.ci/run`` of 09ced9b, five         185.3       971.9       135.3 to 141.6   the other benches; corners side
+corners in the sign-off              (whole)     (whole)     (1.50 to 1.57)   by side
 ===================================  ==========  ==========  ===============  ===============================
 
-Five corners at 175 to 188 s are about 15 processor minutes, against the 18 budgeted from the stand-in below. On
-"rc" the same bench took 52.0 minutes of wall and 51.5 of processor time at ss_hot (``signoff sim signoff/rc.toml
-pattern --corner ss_hot``, extraction included; 3104 s of ngspice, 34.5 s a simulated ns), beyond the 30 minutes
-that ``signoff`` gives a run, so ``signoff/rc.toml`` sets patience = 4.
+Five corners at 135 to 142 s are about 12 processor minutes, against the 18 budgeted from the stand-in below. On
+"rc" the same bench took 46.1 minutes of wall and 46.1 of processor time at ss_hot (``signoff sim signoff/rc.toml
+pattern --corner ss_hot --samples 0 -j 1`` on a clean clone of 09ced9b, extraction included; 2754 s of ngspice,
+30.6 s a simulated ns), beyond the 30 minutes that ``signoff`` gives a run, so ``signoff/rc.toml`` sets
+patience = 4.
 
 The tvgen bench (about 100 ns) is not built yet. Its rows below rest on a stand-in: the column deck with its drive
 sources repeated every 6.8 ns up to 90 ns, so its two writes and two reads run 13 times over, on the "c"

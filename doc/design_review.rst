@@ -92,8 +92,8 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - At most 36 cycles of at most 2.5 ns (E2) with a 100 ps step limit, timed once on the extracted array at tt
        before other corners are added.
      - ``benches/pattern.sp``: 36 cycles of 2.5 ns with a 50 ps step limit, timed alone at tt first (163.9 s wall
-       on the working tree, 174.9 s on a clean clone of 6bf2bef); in ``.ci/run`` of 6bf2bef five corners took
-       181 to 188 s each side by side and the whole run 9.7 minutes, about 16 on two cores (est.)
+       in an earlier try, 130.1 s on a clean clone of 09ced9b); in ``.ci/run`` of 09ced9b five corners took
+       135 to 142 s of ngspice each side by side and the whole run 7.2 minutes, about 12 on two cores (est.)
        (``doc/ci.rst``).
      - closed
    * - R7
@@ -444,11 +444,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - A figure that fails the comparison is a budget change with a review of its own, not a fallback.
      - The comparison in ``doc/array.rst`` (Extraction): before the test switches, split and precharge times
        agreed within 5 % at every corner and met their limits on "rc"; the "rc" column bench took 263 to 282 s a
-       corner against 19 to 22 s (``doc/ci.rst``). Since the switches, "c" is up to 5.5 % slower in split time
-       (ss_hot) and the pattern's ``split_min_mv`` 7.8 % lower (237.98 against 258.22 mV at ss_hot, errors 0 on
+       corner against 19 to 22 s (``doc/ci.rst``). Since the switches, "c" is up to 5.6 % slower in split time
+       (ss_hot) and the pattern's ``split_min_mv`` 7.8 % lower (237.98 against 258.17 mV at ss_hot, errors 0 on
        both), because ``signoff``'s "c" extraction gives each bitline's tied TPCH_B dummy the bitline's whole
        diffusion again; with that junction set to the switch cell's own, the pattern agrees within 0.1 %. The
-       pattern bench took 3104 s on "rc" at ss_hot. The arrays stay on "c", whose extra junction lowers the splits
+       pattern bench took 2754 s on "rc" at ss_hot. The arrays stay on "c", whose extra junction lowers the splits
        and lengthens the precharge, the safe side of the split-time, precharge and pattern rows; no budget change
        was made or reviewed. Pending row ``plan:review:c_extraction``.
      - open
