@@ -250,7 +250,7 @@ def fake_study(monkeypatch, tmp_path):
     results = {}
     for name, step in steps.items():
         for corner in corners:
-            for code, target in enumerate(study.window(14, 1200.0)):
+            for code, target in enumerate(study.bitline_window(1200.0)):
                 results["code", name, corner, code] = fake_run(step, target)
             results["split", name, corner] = 0.0331
     results["check",] = study.Run({"bl15": sample(0.0, -9.7, -9.7)}, {}, 0.0, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
@@ -309,7 +309,7 @@ def test_variant_runs_at_their_codes_and_corners(tmp_path):
     corners, _ = study.load_limits()
     headers = {name: tmp_path / f"{name}.spice" for name in corners}
     jobs = study.variant_jobs(tmp_path, headers, corners, tiny(tmp_path), [study.DESIGNS["tuned"]],
-                              study.window(14, 1200.0), (0.0, 100.0), True)
+                              study.bitline_window(1200.0), (0.0, 100.0), True)
     keys = [job.key for job in jobs]
     assert len(keys) == 3 * 2 * 3 and ("skew", "tuned", "ff_hot", 7, 100.0) in keys
     assert ("solid", "tuned", "ss_cold", 0) in keys and not any(key[2] == "ss_hot" for key in keys)

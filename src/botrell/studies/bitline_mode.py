@@ -13,8 +13,8 @@ from ..cells.frame import CONTACT_REGION
 from ..cells.periphery import columns
 from .cell_sizing import StudyError, load_limits
 from .sizes import positive
-from .windows import (ARRAY, PLAN, ROOT, Job, array_cells, extract, net, run_jobs, table, window, write_csv,
-                      write_headers)
+from .windows import (ARRAY, BITLINE, CODES, ROOT, Job, array_cells, bitline_window, extract, net, run_jobs, table,
+                      write_csv, write_headers)
 
 COLUMN = ROOT / "benches" / "column.sp"
 SWITCH = "brl_vtswitch"
@@ -522,7 +522,7 @@ def main(argv=None):
         if len(supplies) != 1:
             raise StudyError("the corners do not share one VDD, so the ladder's taps differ between them")
         vdd = supplies.pop()
-        targets = window(PLAN["bitline"], vdd * 1e3)
+        targets = bitline_window(vdd * 1e3)
         spice.kit()
         netlist = args.netlist.resolve() if args.netlist else extract((ARRAY,))[ARRAY]
         areas = {design.name: area(design, drawn_area(args.lef) if design.placed else None) for design in designs}
@@ -613,7 +613,8 @@ def main(argv=None):
                 errors.append(f"check: {error}")
 
     # print
-    print(f"bitline window, taps {PLAN['bitline']} to {PLAN['bitline'] - len(targets) + 1}: "
+    print(f"bitline window, taps {BITLINE['top']} to {BITLINE['top'] - (CODES - 1) * BITLINE['stride']} of "
+          f"{BITLINE['units']}: "
           + " ".join(f"{target:g}" for target in targets) + " mV")
     print(f"sequence: PCH_B rises at {PCH_OFF:g} ns, TPCH rises at {TPCH_ON:g} ns for {HIGH:g} ns, VT through "
           f"{SOURCE:g} ohm; residue {RESIDUE_AT:g} ns and word line {DELAY:g} ns after TPCH falls through 10 %")
