@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -313,3 +314,32 @@ def test_variant_runs_at_their_codes_and_corners(tmp_path):
     keys = [job.key for job in jobs]
     assert len(keys) == 3 * 2 * 3 and ("skew", "tuned", "ff_hot", 7, 100.0) in keys
     assert ("solid", "tuned", "ss_cold", 0) in keys and not any(key[2] == "ss_hot" for key in keys)
+
+
+# the check runs where the generator page says it does
+def documented_check():
+    text = (ROOT / "doc" / "tvgen.rst").read_text()
+    match = re.search(r"The plain switch's residue on BL\[15\] at (\w+), code (\d) \(([\d.]+) mV\)", text)
+    assert match, "doc/tvgen.rst no longer states the check's corner and code"
+    return match.group(1), int(match.group(2)), float(match.group(3))
+
+
+def test_check_is_pinned_to_the_documented_code_and_corner(tmp_path):
+    corner, code, target = documented_check()
+    assert (study.CHECK["corner"], study.CHECK["design"], study.CHECK["code"]) == (corner, "plain", code)
+    assert study.bitline_window(1200.0)[code] == target
+    corners, _ = study.load_limits()
+    headers = {name: tmp_path / f"{name}.spice" for name in corners}
+    check, op = study.check_jobs(tmp_path, headers, corners, tiny(tmp_path), study.bitline_window(1200.0))
+    assert f".include {headers[corner]}" in check.deck and f"vgen vt_source 0 {target / 1e3:g}" in check.deck
+    assert f".include {headers[corner]}" in op.deck and f"vt vt 0 {target / 1e3:g}" in op.deck
+
+
+def test_study_prints_the_hand_estimate_at_the_documented_code(fake_study, tmp_path, capsys):
+    corner, code, target = documented_check()
+    code_, printed = run_study(tmp_path, capsys)
+    assert code_ == 0, printed.err
+    op = fake_study["op",]
+    hand = study.hand_residue(op, 1.2, target, study.sink_capacitance(fake_study["check",].sink))
+    assert (f"check: plain at {corner}, code {code}, bl15: residue -9.70 mV simulated, {hand:+.2f} mV by hand"
+            in printed.out), printed.out
