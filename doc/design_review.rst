@@ -18,7 +18,9 @@ worked each case by hand from the plan's own figures. E1 to E5 come from the fou
 amended to extract the arrays without wire resistance; one reviewer who had no part in the amendment read the
 requirements and the amended plan, ran nothing, and worked each case by hand from the plan's figures.
 P1 and P2 come from the generator's pre-study (``doc/tvgen.rst``, Pre-study), run on the extracted cell and
-array.
+array. F1 to F4 come from the fifth review, after the plan was amended for the 64-unit ladder, bitline mode as
+built and the screening populations; one reviewer who had no part in the amendment read the amended plan, the
+pre-study and the references, ran nothing, and worked each case by hand from the plan's and the kit's figures.
 A row whose test belongs to a part that is not built yet stays open and says so; its item stands in
 ``signoff/pending``.
 
@@ -468,15 +470,17 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        extracted bitline (about 18 fF) or with 40 fF or 150 fF more. With 400 fF more every cell fails; the
        offsets spread out only at ff_hot, and the nominal cell fails from 250 mV at ss_hot, so a window that
        nominal cells pass sorts one code at most. Holding VT through the read makes every cell fail between
-       300 and 400 mV with at most 37.5 mV between the nominal and the 100 mV cell, one tap of the ladder.
+       300 and 400 mV with at most 37.5 mV between the nominal and the 100 mV cell, one tap of the 32-unit
+       ladder.
      - high
-     - None in this issue: the bitline window keeps the plan's taps and its move is left unused. Changing the
-       mode (a much larger load, a held VT with a finer step, another weakness to screen for) is a change to
-       the architecture, to be reviewed on its own. The specification's code_error row covers both modes, so
-       the mode stays and its test switches were designed as the plan has them.
-     - ``python -m botrell.studies.windows`` (``doc/tvgen.rst``, Pre-study, Bitline mode); pending row
-       ``plan:review:bitline_mode``.
-     - open
+     - The plan's decision: bitline mode stays as built. The specification's code_error row covers the eight
+       codes of both modes and the mode is the reference's second method, so the generator delivers both, the
+       screening study sweeps both and prints what each finds, and bitline mode's result is a finding of that
+       study, not a defect to be tuned away. The bitline window stays on the first pre-study's targets, every
+       second tap from 28 to 14 of 64.
+     - ``python -m botrell.studies.windows`` (``doc/tvgen.rst``, Pre-study, Bitline mode, run on 488defd); the
+       screening study (pending row ``plan:study:screening``) reports the mode's result.
+     - closed
    * - P2
      - A flip point depends on the length of the test read. At tt the 30 mV cell fails at 630 mV with a 2 ns
        read and at 785 mV with 10 ns or more; at ss_cold no cell with up to 60 mV of offset fails a read of
@@ -486,3 +490,50 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        moving; ss_cold is not a screening corner in this mode. The screening study takes the same read.
      - ``doc/tvgen.rst``, Pre-study, Length of the test read.
      - closed
+   * - F1
+     - The cell-supply test read was written with floating bitlines while every flip point came from bitlines
+       held at VDD: an 18.6 fF bitline falls by 1 V in under 1 ns at 20 uA, and with a 1 ns stress at tt the
+       30 and 60 mV cells fail nowhere above 600 mV and the 100 mV cell at 740 mV, a span of 0 at tt.
+     - high
+     - PCH_B stays low through the 20 ns test read, so the precharge and equaliser hold the bitlines from VDD,
+       and VDDC returns to VDD before PCH_B rises. The flip points and the held limit were taken again on that
+       hold path (extracted bitcell, brl_precharge and brl_equaliser, 20.66 fF a bitline) and the window placed
+       again by the held rule: taps 49 to 42 of 64, worst held limit 775.0 mV at ss_cold, span 3, 0, 4, 3 and 5
+       codes. A grid run of the extracted brl_array16 with its own precharge gives the single cell's flip point.
+     - ``python -m botrell.studies.windows`` on 9033c4b (``doc/tvgen.rst``, Pre-study);
+       ``tests/test_windows.py`` (the deck's hold path and sequence, a missing precharge netlist refused, the
+       array check failing 12.5 mV away or without a flip). The generator's tvgen bench applies the sequence on
+       the array (pending row ``botrell:spec:code_error``).
+     - closed
+   * - F2
+     - The 64-unit ladder was sized without the rppd heads: a 13 um by 1 um unit is 20.0 ohm of body and
+       5.4 ohm of heads, so the ladder alone takes 395 to 431 ohm of the 600 ohm Thevenin limit at wcs and
+       leaves 170 to 205 ohm for the transmission gate at ss_cold; a true 20 ohm unit at 1 um is 16.5 um wide.
+     - high
+     - The unit is sized with its heads; a 0.5 um unit is allowed once the seeded mismatch study confirms it
+       inside the 3 mV term; the multiplexer gets what the ladder leaves; the block stands below the periphery
+       column with its outline and area in its datasheet.
+     - The generator block (issue 40), not built yet; pending row ``plan:cell:brl_tvgen``.
+     - open
+   * - F3
+     - Plain Monte Carlo cannot reach the codes that the finer ladder adds: with a pull-down threshold sigma near
+       14 mV the cells that first fail at codes 7, 6 and 4 at tt are about 2, 4 and 7 sigma out, so 40 samples
+       give no failure at codes 0 to 5, no spread for a correlation and no escape by construction.
+     - high
+     - A plain population of at least 500 samples for real-population figures and a widened population with
+       likelihood-ratio weights and at least ten failing samples at every code; Spearman with mid-ranks and
+       Kendall's tau-b with the passing samples as one tied group; escapes as rank inversions at each code;
+       confidence intervals on every figure.
+     - The screening study (issue 41), not built yet; pending row ``plan:study:screening``.
+     - open
+   * - F4
+     - The bitline-mode sweep was a known null and its comparison with the reference's chapter 4 neither the
+       chapter's figure nor fair: every sample passes, the array's samples would not carry the bitcell's draw,
+       the switches' residue would be counted twice, and the scaled bitline voltages lie outside the built
+       window.
+     - medium
+     - Bitline mode is swept on the widened population's weakest samples with their parameters carried into the
+       array and the switches charged from VT; the chapter's figure is computed in its own form on the plain
+       population, with r, r squared and confidence intervals, as an agreement that gates nothing.
+     - The screening study (issue 41), not built yet; pending row ``plan:study:screening``.
+     - open
