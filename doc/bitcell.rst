@@ -203,9 +203,10 @@ rows              hold_snm, read_snm, write_trip and read_snm_mc met at every co
 faults            narrowed_pulldown and widened_pullup each caught by at least 5 mV, so that neither the bench's
                   1 mV step nor the extraction decides the catch
 held              a nominal cell held (low node under half of VDDC, high node over it, both states) at 777.5 mV,
-                  10 mV under the lowest target of taps 28 to 21, at every corner
+                  10 mV under the lowest cell-supply target (787.5 mV), at every corner
 load              at ff_hot, 16 cells on the asserted word line and 308 held cells draw at most 4.5 mV through
-                  600 ohm at every target of taps 28 to 21 (1050 to 787.5 mV)
+                  600 ohm at every cell-supply target of the window of the time (1050 to 787.5 mV in
+                  37.5 mV steps)
 pick              the least drawn area that meets every condition
 ================  ================================================================================================
 
@@ -233,11 +234,13 @@ pairs meet every condition, all with PD 0.60 um, and the study picks PD 0.60, PG
 held down to 745.0, 775.0, 765.0, 717.5 and 717.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its load
 peaks at 4.27 mV at the 825 mV target. Both are close to their bounds (2.5 and 0.23 mV) and close to the issue-3
 cell's (770.0 mV at ss_cold, 4.39 mV at 825 mV), on which the plan's budget was drawn up. The generator's
-pre-study repeated the held test on the extracted cell: held down to 777.5 mV at ss_cold, exactly 10 mV under
-the lowest target of taps 28 to 21 (``doc/tvgen.rst``, Pre-study). The extracted cell gives the
-schematic's corner figures within 0.1 mV (see `Results`_). PD 0.55 um, between two grid points, was held down to
-785 mV at ss_cold in a schematic run of the same test outside the study (folder not kept), so it misses the
-held condition.
+pre-study repeated the held test on the extracted cell with the array's hold path: held down to 775.0 mV at
+ss_cold, 12.5 mV under the lowest target, 787.5 mV (``doc/tvgen.rst``, Pre-study). The load condition was run
+at the targets of the window of the time, which hold the lowest target and 825 mV, where the load peaks, but
+not the 64-unit window's 918.75, 881.25, 843.75 and 806.25 mV. The generator's bench, not built yet, is to draw
+the worst load at each of its eight codes. The extracted cell gives the schematic's corner figures within
+0.1 mV (see `Results`_). PD 0.55 um, between two grid points, was held down to 785 mV at ss_cold in a
+schematic run of the same test outside the study (folder not kept), so it misses the held condition.
 
 The first thin drawing had PD 0.40, PG 0.35 um, chosen on the rows and the faults alone. It lost its data
 below 822.5 to 870 mV and loaded VDDC with up to 12.35 mV (review rows T1 and T2), because a lower beta lets the

@@ -3,41 +3,44 @@ Test-voltage generator
 
 The generator (``brl_tvgen``) is not designed yet. This page holds its code table, fixed by the pre-study
 below, the bitline-mode test switches (``brl_vtswitch``, Test switches), and the rules that the generator's
-design and its bench must meet, carried from the design review (rows C1, C2, V1 to V9, P1 and P2 of
-``doc/design_review.rst``). Where it differs from the plan's text on bitline mode, which still names the end of
-the test precharge with all word lines low as the point of use and lists the tvgen bench as DC, and on the
-cell-supply taps, this page holds. The datasheet will be added here with the generator.
+design and its bench must meet, carried from the design review (rows C1, C2, V1 to V9, P1, P2 and F1 to F4
+of ``doc/design_review.rst``). Where it differs from the plan's text on bitline mode, which still names the end of
+the test precharge with all word lines low as the point of use and lists the tvgen bench as DC, this page holds. The datasheet will be added here with the generator.
 
 Code table
 ----------
 
-Each target is the ladder's ideal ratio times VDD (1.2 V, 32 units), never a measurement of the generator.
+Each target is the ladder's ideal ratio times VDD (1.2 V, 64 units of 18.75 mV), never a measurement of the
+generator.
 
 ====  ================================  ================================
-CODE  Cell-supply target (mV),          Bitline target (mV),
-      taps 28 to 21                     taps 14 to 7
+CODE  Cell-supply target (mV),          Bitline target (mV), every
+      taps 49 to 42                     second tap from 28 to 14
 ====  ================================  ================================
-0     1050.0                            525.0
-1     1012.5                            487.5
-2     975.0                             450.0
-3     937.5                             412.5
-4     900.0                             375.0
-5     862.5                             337.5
-6     825.0                             300.0
+0     918.75                            525.0
+1     900.0                             487.5
+2     881.25                            450.0
+3     862.5                             412.5
+4     843.75                            375.0
+5     825.0                             337.5
+6     806.25                            300.0
 7     787.5                             262.5
 ====  ================================  ================================
 
-The cell-supply window has made its one move, from the plan's taps 26 to 19 up by two taps, so that nominal
-cells pass the held test 10 mV under its lowest target at every corner (Pre-study). The table is fixed.
+The cell-supply window is placed by the held rule on flip points and held limits taken on the array's own hold
+path, the extracted precharge and equaliser with PCH_B low through the test read (Pre-study). Its lowest
+target is the lowest tap at least 10 mV above the worst held limit at every corner: 775.0 mV at ss_cold gives
+tap 42 (787.5 mV, 12.5 mV above it), while tap 41 (768.75 mV) would need 758.75 mV. The table is fixed. A change
+to the bitcell's sizes reruns the pre-study.
 
-The bitline window keeps the plan's taps. In the pre-study no cell with up to 100 mV of pull-down offset flips
+The bitline window keeps the targets of the first pre-study and of the switch study, so the test switches
+designed for them stand (Test switches). In that pre-study no cell with up to 100 mV of pull-down offset flips
 in bitline mode at any VT from 0 to 750 mV at any corner, with the extracted bitline or with 40 fF or 150 fF
-more on each bitline, so no tap of the ladder sorts weak cells in that mode and there was nothing to move the
-window to. Its one move is left unused. Whether the mode can screen weak cells, and in what form, is open
-(row P1, ``plan:review:bitline_mode`` in ``signoff/pending``). The specification's code_error row covers the
-eight codes of both modes, so the mode and its test switches are built as the plan has them. The switches add
-about 2.5 fF to each bitline (BL[15] 18.2 to 20.7 fF, ``doc/periphery.rst``), far less than the 40 fF more of
-the pre-study, at which no cell flipped either, so the window of the bare bitline is the one kept.
+more on each bitline (Pre-study, Bitline mode). The mode stays as built. The specification's code_error row
+covers the eight codes of both modes, the mode is the reference's second method, and the screening study
+sweeps it and reports what it finds (review row P1). The switches add about 2.5 fF to each bitline (BL[15]
+18.2 to 20.7 fF, ``doc/periphery.rst``), far less than the 40 fF more of the pre-study, at which no cell
+flipped either.
 
 Bitline mode at the point of use
 --------------------------------
@@ -270,43 +273,43 @@ leave every nominal cell held at every corner, whatever the generator's accuracy
 a nominal schematic cell with VDDC at 712.5 mV, one word line and both bitlines at VDD failed the held test at
 ss_cold and ss_hot. Its held state ended at 770 mV at ss_cold.
 
-- One pre-study run finds both the flip points of the offset cells and the held limit of the nominal cell. The
-  held test is the tvgen load condition (VDDC at the target, one word line high, bitlines held at VDD, states
-  set by ``.nodeset``) on the extracted cell at all five corners. Its result was the one move of the window
-  that the plan allows (Pre-study).
+- One pre-study run finds both the flip points of the offset cells and the held limit of the nominal cell, on
+  the hold path that the array has in this mode (Pre-study). The held test is the tvgen load condition (VDDC at
+  the target, one word line high, PCH_B low, states set by ``.nodeset``) on the extracted cell at all five
+  corners.
 - The cell-supply window is placed so that nominal cells pass the held test 10 mV below its lowest target.
-- In the array both bitlines started a read 75 to 79 mV above VDD before the test switches were placed (67 to
-  71 mV since), the step that the precharge leaves as PCH_B rises (``doc/periphery.rst``, Bitline step after
-  the precharge). At a cell supply of 825 mV it lowers the
-  read SNM by 1.4 to 2.0 mV at tt, ff_cold and ff_hot, so the pre-study runs its held test with the bitlines
-  at VDD plus the step as well as at VDD.
+- PCH_B stays low through the test read and VDDC is back at VDD before PCH_B rises. The bitline step that the
+  precharge leaves as PCH_B rises (67 to 71 mV, ``doc/periphery.rst``) therefore comes only after VDDC has
+  returned, and the held test has no step condition. The normal read of the pre-study's decks has the step.
 - A cell is held when its low node is below half of VDDC and its high node above it, in the stored polarity.
   With the word line and both bitlines high the pass gates keep ``|q - qb|`` above half of VDDC at tt and ff_cold
   down to 400 mV, and at ss_cold they hold q near 0.68 V and qb near 0.41 V below collapse, so neither the
   magnitude nor the sign alone shows that a cell still holds its data.
+- Each cell of the held test is swept in a deck of its own. In a shared DC sweep the first cell that loses its
+  state takes the solution of the others with it, which put the extracted cell one 2.5 mV step high at ss_cold
+  in the first pre-study (777.5 against 775.0 mV).
 - The bitcell's sizes are fixed before the taps. A later sizing change reruns the pre-study. The thin cell's
   sizes (PD 0.60, PG 0.30) were chosen with the held test on the schematic: held down to 775 mV at ss_cold
-  (``doc/bitcell.rst``, Sizing; row T1). The extracted cell holds down to 777.5 mV there, exactly 10 mV under
-  the lowest target, so the window has no slack left on the study's 2.5 mV step.
+  (``doc/bitcell.rst``, Sizing; row T1).
 
-The held rule pushed the window up to taps 28 to 21, and at tt the four cells then fall into two codes only:
-the 100 mV cell fails from code 6, the 60 mV and 30 mV cells at code 7, and the nominal cell at none (a span
-of 2 codes). Of the three ways out that review row V7 left, the accepted one is to take that span. Screening
-at ss_cold as well gives nothing in this mode: there no cell with up to 60 mV of offset fails a 20 ns test
-read at any code, and the flip points are still moving at 50 ns (Pre-study, Length of the test read). A finer
-ladder would about double the span but change the generator's budget and need a review of its own. The upper
-codes are left for cells weaker than 100 mV of offset, which the study did not simulate. The screening study
-takes the span as stated, at tt, where it is 2 codes (3 at ff_hot).
+On the 64-unit ladder the span at tt is 3 codes (4 at ss_hot, 3 at ff_cold, 5 at ff_hot), against 2 on the
+32-unit ladder. ss_cold gives nothing in this mode: no cell with up to 60 mV of offset fails a 20 ns test read
+at any code, and the flip points are still moving at 50 ns (Pre-study, Length of the test read). The screening
+study takes the spans as stated.
 
 Pre-study
 ---------
 
-Run: ``python -m botrell.studies.windows --out DIR --workers 8 --loads 0,40,150,400`` on commit 488defd,
-2026-12-24, with DIR a folder outside the repository that was not kept: 194 runs, none failed, 2138 s wall
-and 274 CPU minutes on eight cores. The study extracts the bitcell and brl_array16 with ``signoff extract
-signoff/botrell.toml`` (both on "c"), runs every deck in a folder of its own with one ngspice thread, and
-writes ``held.csv`` and ``flips.csv``. It has no random draw. Every figure in this section comes from that
-run, apart from the waveform look in Bitline mode.
+Run: ``python -m botrell.studies.windows --out DIR --workers 8`` on commit 9033c4b, 2026-12-24, with DIR a
+folder outside the repository that was not kept: 57 runs, none failed, 340 s wall and 37 CPU minutes on eight
+cores. The study extracts the bitcell, brl_precharge, brl_equaliser and brl_array16 with ``signoff extract
+signoff/botrell.toml`` (all on "c"), runs every deck in a folder of its own with one ngspice thread, and
+writes ``held.csv``, ``flips.csv`` and ``windows.csv``. It has no random draw. Its default parts are the
+cell-supply flip points, the held limit and the two checks. The bitline-mode, held-bitline and test-read-length
+runs (``--parts bitline,held,pulse``) were not repeated; their figures below come from the first pre-study,
+``python -m botrell.studies.windows --out DIR --workers 8 --loads 0,40,150,400`` on commit 488defd (194 runs,
+none failed, 2138 s wall on eight cores, not kept), whose single-cell decks held both bitlines at VDD through
+100 ohm.
 
 Cells under test
 ~~~~~~~~~~~~~~~~
@@ -322,79 +325,126 @@ point at which it fails, and a code fails the cell when its target is at or unde
 Mode                             Sequence (times from the start, 50 ps edges)
 ===============================  ==============================================================================
 cell supply, extracted bitcell   VDDC from VDD to the point by 0.7 ns; word line high from 1 to 21 ns (the
-                                 test read) with both bitlines held at VDD through 100 ohm; VDDC back to VDD
-                                 by 21.7 ns; bitlines released at 22 ns onto 18 fF each (BL[15] extracted at
-                                 tt); normal read from 22.1 ns, split taken at 22.85 ns
+on the hold path                 test read) with PCH_B low, so that the extracted brl_precharge and
+                                 brl_equaliser hold both bitlines from VDD; VDDC back to VDD by 21.7 ns;
+                                 PCH_B rises at 22 ns; normal read from 22.1 ns, split taken at 22.85 ns.
+                                 Each bitline carries 20.66 fF, BL[15] of the extracted brl_array16 at tt (the
+                                 ``bitline`` bench, ``signoff sim signoff/bitline.toml bitline --corner tt`` on
+                                 commit 2886fed, not kept)
+cell supply, extracted           the same sequence at the array's pins: VDDC and PCH_B from sources, TPCH low,
+brl_array16                      TPCH_B high, VT through 600 ohm from VDDC; cells under test on bit columns 0
+                                 to 7 of WL[15], every other cell in a checkerboard; tt only (Check of the figure)
 bitline, extracted brl_array16   PCH_B rises at 0.5 ns; a testbench switch (100 ohm, no charge of its own)
-                                 joins all 32 bitlines to VT from 0.7 to 1.7 ns; WL[15] high from 2.7 to
+(first pre-study)                joins all 32 bitlines to VT from 0.7 to 1.7 ns; WL[15] high from 2.7 to
                                  4.7 ns (the test read) on floating bitlines; PCH_B low from 5 to 6 ns;
-                                 normal read on WL[15] from 6.15 ns, split taken at 6.85 ns. Cells under test
-                                 on bit columns 0 to 7 of WL[15], every other cell in a checkerboard
+                                 normal read on WL[15] from 6.15 ns, split taken at 6.85 ns
 bitlines held at VT, bitcell     as cell supply, with VDDC at VDD and the bitlines held at the point through
-                                 the test read, then back at VDD
+(first pre-study)                100 ohm through the test read, then back at VDD
 ===============================  ==============================================================================
+
+The 20.66 fF comes on top of the cell's, precharge's and equaliser's own junctions and wiring in the deck, which
+BL[15]'s figure already holds, and it holds the "c" extraction's extra junction on the TPCH_B dummy (review row
+E4). It enters only the normal read, whose splits are several hundred mV.
+
+During the test read the bitlines sag under the read current through the precharge devices. In a look at the
+nominal cell at 812.5 mV (deck of the study, run outside it and not kept) the low-side bitline fell to 1.160 V
+at tt, 1.152 V at ff_hot and 1.171 V at ss_cold, and the equaliser took the other one 11 to 20 mV under VDD.
 
 Held limit
 ~~~~~~~~~~
 
 Lowest VDDC in mV that still holds the nominal extracted cell (low node under half of VDDC, high node over
-it), one word line and both bitlines high, VDDC swept down from 1.2 V in 2.5 mV steps. "Step" holds both
-bitlines 80 mV above VDD, above the 74.6 to 79.3 mV that the precharge leaves (``doc/periphery.rst``).
+it), one word line high, VDDC swept down from 1.2 V in 2.5 mV steps, each state in a deck of its own. "Path":
+the bitlines held by the precharge and equaliser with PCH_B low. "VDD": both bitlines at a source at VDD, the
+first pre-study's condition.
 
-=======  ==============  ==============  ==============  ==============  =========================
-Corner   VDD, q=1        VDD, q=0        step, q=1       step, q=0       Schematic, VDD
-                                                                         (``doc/bitcell.rst``)
-=======  ==============  ==============  ==============  ==============  =========================
-tt       745.0           745.0           747.5           747.5           745.0
-ss_cold  777.5           777.5           777.5           777.5           775.0
-ss_hot   765.0           765.0           765.0           765.0           765.0
-ff_cold  717.5           717.5           720.0           720.0           717.5
-ff_hot   717.5           717.5           722.5           722.5           717.5
-=======  ==============  ==============  ==============  ==============  =========================
+=======  ==============  ==============  ==============  ==============  ===================
+Corner   path, q=1       path, q=0       VDD, q=1        VDD, q=0        First pre-study,
+                                                                         VDD, shared sweep
+=======  ==============  ==============  ==============  ==============  ===================
+tt       740.0           740.0           745.0           745.0           745.0
+ss_cold  775.0           775.0           775.0           775.0           777.5
+ss_hot   762.5           762.5           765.0           765.0           765.0
+ff_cold  715.0           715.0           717.5           717.5           717.5
+ff_hot   715.0           715.0           717.5           717.5           717.5
+=======  ==============  ==============  ==============  ==============  ===================
 
-The worst is 777.5 mV at ss_cold (lost at 775 mV), 10.0 mV under 787.5 mV, the lowest target of taps 28 to
-21. The bitline step raises the limit by 2.5 to 5 mV at tt and the ff corners and leaves the ss corners
-unchanged. The extracted cell differs from the schematic only at ss_cold, by one step. Taps 27 to 20 would
-need 740 mV and miss by 37.5 mV. On the schematic at ss_cold the same deck gives
-the sizing study's 775 mV in both states (``tests/test_windows.py``).
+The worst on the hold path is 775.0 mV at ss_cold, 12.5 mV under 787.5 mV, tap 42 of 64, so the held test passes
+10 mV under the lowest target at every corner. The hold path lowers the limit by 2.5 to 5 mV at tt, ss_hot and
+the ff corners and leaves ss_cold where it is. The old deck, four cells in one sweep, still gives 777.5 mV at
+ss_cold on today's extracted cell (a run outside the study, not kept), and the same cell alone gives the
+schematic's 775.0 mV (``tests/test_windows.py`` runs the schematic at ss_cold).
 
 Cell-supply flip points
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Highest failing VDDC in mV, 20 ns test read, 2.5 mV grid from 1200 to 500 mV ("<500": passes the whole grid).
+Highest failing VDDC in mV on the hold path, 20 ns test read, 2.5 mV grid from 1200 to 500 mV ("<500": passes
+the whole grid).
 
 =======  =========  =========  =========  =========  =========  =========  =========  =========
 Corner   0, q=1     0, q=0     30, q=1    30, q=0    60, q=1    60, q=0    100, q=1   100, q=0
 =======  =========  =========  =========  =========  =========  =========  =========  =========
-tt       <500       <500       <500       787.5      <500       812.5      <500       845
+tt       <500       <500       <500       785        <500       812.5      <500       842.5
 ss_cold  <500       <500       <500       <500       <500       <500       <500       585
-ss_hot   750        750        <500       797.5      <500       825        <500       855
-ff_cold  <500       <500       <500       770        <500       800        <500       832.5
-ff_hot   <500       <500       <500       790        <500       832.5      <500       875
+ss_hot   745        745        <500       797.5      <500       822.5      <500       855
+ff_cold  <500       <500       <500       770        <500       797.5      <500       830
+ff_hot   <500       <500       <500       787.5      <500       830        <500       872.5
 =======  =========  =========  =========  =========  =========  =========  =========  =========
 
-Of each offset cell only the weak state fails. At ss_hot the nominal cell fails a 20 ns read at 750 mV, under its held limit of
-765 mV and under every code. Codes at which each cell first fails, and the span (codes at which the 100 mV
-cell fails and the nominal one passes), for the plan's window, the chosen one and the next:
+Of each offset cell only the weak state fails. At ss_hot the nominal cell fails a 20 ns read at 745 mV, under
+its held limit and under every code. Against the first pre-study, whose bitlines were held at VDD through
+100 ohm, the hold path moves the weak states down by 0 to 2.5 mV (tt: 785, 812.5 and 842.5 against 787.5, 812.5
+and 845 mV; ``tests/cases/windows_flips_488defd.csv`` holds the first table). That is enough to take the tt
+30 mV cell under the lowest target, 787.5 mV, and the tt 100 mV cell under code 4, 843.75 mV.
 
-===========  ==========  ===============================  ============================================
-Taps         Held        Span at tt, ss_cold, ss_hot,     First failing code at tt of the 0, 30, 60
-             margin      ff_cold, ff_hot                  and 100 mV cells ("-": none)
-===========  ==========  ===============================  ============================================
-26 to 19     -75.0       4, 0, 2, 4, 5                    -, 5, 5, 4
-27 to 20     -37.5       3, 0, 2, 3, 4                    -, 6, 6, 5
-28 to 21     0.0         2, 0, 2, 2, 3                    -, 7, 7, 6
-29 to 22     +37.5       1, 0, 1, 1, 2                    -, -, -, 7
-===========  ==========  ===============================  ============================================
+Windows
+~~~~~~~
 
-Taps 28 to 21 are the lowest window that the held rule allows and have the longest span at tt of those that
-it allows; the study's own pick is the same.
+The window placed by the held rule on each ladder, and what it sorts. Span: codes at which the 100 mV cell
+fails and the nominal one passes. Codes: the first failing code of the 0, 30, 60 and 100 mV cells ("-": none).
+
+========  ===========================  ====================  ====================================
+Ladder    Window                       Span at tt, ss_cold,  First failing code at tt, ss_hot,
+                                       ss_hot, ff_cold,      ff_cold and ff_hot of the 0, 30, 60
+                                       ff_hot                and 100 mV cells
+========  ===========================  ====================  ====================================
+64 units  taps 49 to 42, 918.75 to     3, 0, 4, 3, 5         -,-,6,5  -,7,6,4  -,-,7,5  -,7,5,3
+          787.5 mV
+32 units  taps 28 to 21, 1050 to       2, 0, 2, 2, 3         -,-,7,6  -,7,7,6  -,-,7,6  -,7,6,5
+          787.5 mV
+========  ===========================  ====================  ====================================
+
+At tt the 64-unit ladder adds one code of span, and the 30 mV cell passes every code on both ladders,
+2.5 mV under the lowest target. At ss_hot and ff_hot it gives each offset cell a code of its own (7, 6, 4 and
+7, 5, 3), where the 32-unit ladder puts the 30 and 60 mV cells on one code at ss_hot. On the first pre-study's
+flip points the same rule gives the plan's spans (4, 0, 4, 3 and 5 on 64 units, 2, 0, 2, 2 and 3 on 32), and
+``tests/test_windows.py`` reproduces both from them.
+
+Check of the figure
+~~~~~~~~~~~~~~~~~~~
+
+Two simulations of the 60 mV cell, q=0, at tt check the grid's 812.5 mV. The study fails when either is more
+than 10 mV away, or when its flip point is missing or outside its grid.
+
+- A slow transient of the same cell on the same hold path: the word line high and PCH_B low while VDDC falls
+  from 1.2 V to 500 mV in 700 ns, the offset drawn as a source in series with the gate instead of ``delvto``.
+  The cell stops holding (high node within a tenth of VDDC of the low one) at 807.9 mV, 4.6 mV away.
+- The extracted brl_array16 with the cells under test on WL[15] (sequence above), on the 2.5 mV grid from
+  832.5 to 792.5 mV: 812.5 mV, the same point. In the same runs the 30 mV cell passes the whole grid and the
+  100 mV cell fails at its top, as the single cell does (785 and 842.5 mV).
+
+A floating bitline, the failure that review row F1 names, would end the stress within a nanosecond and move
+the flip point by far more than 10 mV, and an offset off by a factor of 2 moves it by at least 25 mV (the 30
+and 100 mV cells flip 27.5 and 30 mV away), so both are caught. The array runs take about 50 s of ngspice for
+each point. ``tests/test_windows.py`` runs the slow ramp on the schematic cell with the schematic precharge and
+equaliser.
 
 Length of the test read
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The flip point depends on how long the word line stays high, because near its flip point the cell moves
-slowly. Highest failing VDDC in mV of the weak state (q=0), 5 mV grid from 950 to 600 mV:
+slowly. Highest failing VDDC in mV of the weak state (q=0), 5 mV grid from 950 to 600 mV, from the first
+pre-study (bitlines held at VDD through 100 ohm):
 
 ==========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 Test read   tt 30        tt 60        tt 100       ss_cold 30   ss_cold 60   ss_cold 100  ff_hot 30    ff_hot 60    ff_hot 100
@@ -414,22 +464,11 @@ nowhere above 600 mV. At ss_cold (-40 C, ss)
 the cell near its flip point moves over microseconds, and even 50 ns is far from settled, so the corner cannot
 be screened in this mode at a test read that the screening study can simulate.
 
-Check of the figure
-~~~~~~~~~~~~~~~~~~~
-
-The 60 mV cell, q=0, at tt, is compared with a slow transient of the same read: the word line and both
-bitlines held high while VDDC falls from 1.2 V to 500 mV in 700 ns, with the offset drawn as a source in
-series with the gate instead of ``delvto``. The cell stops holding (high node within a tenth of VDDC of the
-low one) at 808.9 mV, against 812.5 mV on the grid, 3.6 mV apart. The study fails when the two are more than
-10 mV apart. The 30 and 100 mV cells flip 25 and 32.5 mV away and the strong state not at all, so a wrong
-state or an offset off by a factor of 2 is caught. ``tests/test_windows.py`` runs the same comparison on the
-schematic cell.
-
 Bitline mode
 ~~~~~~~~~~~~
 
-With floating bitlines no cell fails at any VT of the grid (750 mV down to 0 V in 12.5 mV steps), at any
-corner, with the extracted bitline or with 40 fF or 150 fF more on each bitline. In a look at the waveforms at
+In the first pre-study, with floating bitlines no cell fails at any VT of the grid (750 mV down to 0 V in
+12.5 mV steps), at any corner, with the extracted bitline or with 40 fF or 150 fF more on each bitline. In a look at the waveforms at
 tt (VT 50 mV, extracted bitline, not kept), the high node dipped to 0.66 V as the word line rose and was back
 above 1.1 V within 0.3 ns: the bitline's charge runs out before the other side trips. Only 400 fF more, twenty
 times the bitline, flips cells, and then the nominal cell as well:
@@ -446,8 +485,8 @@ ff_hot   50              112.5           200             325
 
 (Highest failing VT in mV of the weak state, 400 fF more on each bitline.) Only at ff_hot do the offsets
 spread out. Elsewhere the 100 mV cell is at most 50 mV above the nominal one, and since the nominal cell fails
-at 250 mV at ss_hot, the lowest window that nominal cells pass everywhere (taps 15 to 8, the study's pick for
-this load) sorts nothing at tt and one code at ss_hot and ff_hot.
+at 250 mV at ss_hot, the lowest window that nominal cells pass everywhere (562.5 to 300 mV in 37.5 mV steps, the first study's
+pick for this load) sorts nothing at tt and one code at ss_hot and ff_hot.
 
 Holding VT on the bitlines through the read instead (a buffer, or the switch left on) makes the test read a
 weak write on both sides. Every cell then fails between 300 and 400 mV, the 100 mV cell 25 to 37.5 mV above
