@@ -1027,7 +1027,8 @@ def main(argv=None):
     # windows on each ladder
     worst = worst_corner(held) if len(held) == len(names) else None
     weak = {name: weak_flips(by) for name, by in supply.items()}
-    ladders = [ladder(units, None if gaps else worst and worst[0], weak, vdd_mv) for units in args.units]
+    limit = None if gaps or worst is None else worst[0]
+    ladders = [ladder(units, limit, weak, vdd_mv) for units in args.units]
     if gaps:
         errors.append("a run gave no figures, so no window is placed")
     elif ladders[0].top is None:
@@ -1046,17 +1047,17 @@ def main(argv=None):
     else:
         array_points = array_grid(single.point)
         try:
-            more, array_layout_ = array_jobs(out, headers[CHECK["corner"]], paths[ARRAY],
+            more, columns = array_jobs(out, headers[CHECK["corner"]], paths[ARRAY],
                                              corners[CHECK["corner"]]["vdd"], array_points)
         except (StudyError, OSError) as error:
-            more, array_layout_ = [], {}
+            more, columns = [], {}
             errors.append(f"check: {error}")
         array_results, array_errors = run_jobs(more, args.workers) if more else ({}, [])
         errors += array_errors
         jobs += more
         points = gathered(more, array_results, ("array",))
         if points is not None:
-            array_flip = column_flips(points, array_layout_, True, corners[CHECK["corner"]]["vdd"])
+            array_flip = column_flips(points, columns, True, corners[CHECK["corner"]]["vdd"])
             found = array_flip[CHECK["offset"], CHECK["state"]]
             if found.top or not agrees(single.point, found.point):
                 errors.append(f"check: the array and the single cell flip more than {AGREE:g} mV apart, "
