@@ -13,7 +13,7 @@ from ..cells.frame import CONTACT_REGION
 from ..cells.periphery import columns
 from .cell_sizing import StudyError, load_limits
 from .sizes import positive
-from .windows import (ARRAY, BITLINE, CODES, ROOT, Job, array_cells, bitline_window, extract, net, run_jobs, table,
+from .windows import (ARRAY, ROOT, Job, array_cells, bitline_taps, bitline_window, extract, net, run_jobs, table,
                       write_csv, write_headers)
 
 COLUMN = ROOT / "benches" / "column.sp"
@@ -613,9 +613,7 @@ def main(argv=None):
                 errors.append(f"check: {error}")
 
     # print
-    print(f"bitline window, taps {BITLINE['top']} to {BITLINE['top'] - (CODES - 1) * BITLINE['stride']} of "
-          f"{BITLINE['units']}: "
-          + " ".join(f"{target:g}" for target in targets) + " mV")
+    print(f"bitline window, {bitline_taps()}: " + " ".join(f"{target:g}" for target in targets) + " mV")
     print(f"sequence: PCH_B rises at {PCH_OFF:g} ns, TPCH rises at {TPCH_ON:g} ns for {HIGH:g} ns, VT through "
           f"{SOURCE:g} ohm; residue {RESIDUE_AT:g} ns and word line {DELAY:g} ns after TPCH falls through 10 %")
     print("per design, code and corner: worst over the bitlines, mV (rest in ns after the 10 % point; skew and TPCH's 90 to 10 % edge in ps)")

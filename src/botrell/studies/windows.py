@@ -100,6 +100,10 @@ def bitline_window(vdd_mv):
     return window(BITLINE["top"], vdd_mv, BITLINE["units"], BITLINE["stride"])
 
 
+def bitline_taps():
+    return f"taps {BITLINE['top']} to {BITLINE['top'] - (CODES - 1) * BITLINE['stride']} of {BITLINE['units']}"
+
+
 def place(worst, vdd_mv, units):
     """Top tap of the cell-supply window: its lowest tap is the lowest one at least HELD_BELOW over the worst held
     limit. None when no worst limit is known or the window would run off the ladder."""
@@ -338,6 +342,17 @@ def pulsed(times, vdd, high):
     return f"pwl({' '.join(words)})"
 
 
+def wordline_sources(nets, times, vdd):
+    """WL[15] high through the test read and the normal read, every other word line low."""
+    lines = []
+    for name in sorted((name for name in nets if re.fullmatch(r"wl\d+", name)), key=lambda name: int(name[2:])):
+        if name == f"wl{WORDLINE}":
+            lines.append(f"v{name} {name} 0 {pulsed(times, vdd, [('wl_rise', 'wl_fall'), ('read', 'sample')])}")
+        else:
+            lines.append(f"v{name} {name} 0 0")
+    return lines
+
+
 def initial(background, vdd):
     settings = [f"v(xarray.{prefix}_q)={vdd if high else 0:g} v(xarray.{prefix}_qb)={0 if high else vdd:g}"
                 for prefix, high in background]
@@ -374,11 +389,7 @@ def array_supply_deck(title, header, netlist, ports, layout, background, vdd, po
              f"vpch pch_b 0 pwl(0 0 {numbers['release']:g}n 0 {numbers['release'] + EDGE:g}n {vdd:g})",
              # test switches off; VT follows VDDC through the generator's 600 ohm, as in cell-supply mode
              "vtpch tpch 0 0", f"vtpch_b tpch_b 0 {vdd:g}", "rvt vt vddc 600"]
-    for name in sorted((name for name in nets if re.fullmatch(r"wl\d+", name)), key=lambda name: int(name[2:])):
-        if name == f"wl{WORDLINE}":
-            lines.append(f"v{name} {name} 0 {pulsed(numbers, vdd, [('wl_rise', 'wl_fall'), ('read', 'sample')])}")
-        else:
-            lines.append(f"v{name} {name} 0 0")
+    lines += wordline_sources(nets, numbers, vdd)
     lines += initial(background, vdd)
     control = [delvto(f"xarray.{device}", offset) for _, device, offset, _ in layout.values() if offset]
     measures = array_measures(layout, numbers["wl_fall"] + EDGE / 2, numbers["sample"])
@@ -407,12 +418,7 @@ def bitline_deck(title, header, netlist, ports, layout, background, vdd, points,
         lines.append("vtpch tpch 0 0")
     if "tpch_b" in nets:
         lines.append(f"vtpch_b tpch_b 0 {vdd:g}")
-    wordlines = sorted(name for name in nets if re.fullmatch(r"wl\d+", name))
-    for name in wordlines:
-        if name == f"wl{WORDLINE}":
-            lines.append(f"v{name} {name} 0 {pulsed(times, vdd, [('wl_rise', 'wl_fall'), ('read', 'sample')])}")
-        else:
-            lines.append(f"v{name} {name} 0 0")
+    lines += wordline_sources(nets, times, vdd)
     bitlines = sorted((name for name in nets if re.fullmatch(r"blb?\d+", name)), key=lambda name: (len(name), name))
     for name in bitlines:
         lines.append(f"s{name} {name} vt tsw_on 0 tsw")
@@ -1085,9 +1091,8 @@ def main(argv=None):
           f"{', '.join(f'{offset:g}' for offset in OFFSETS)} mV cells ('-' for none)")
     print(ladders_table(ladders, names))
     targets = bitline_window(vdd_mv)
-    print(f"bitline window, taps {BITLINE['top']} to {BITLINE['top'] - (CODES - 1) * BITLINE['stride']} of "
-          f"{BITLINE['units']}, every {BITLINE['stride']}nd tap: " + " ".join(f"{target:g}" for target in targets)
-          + " mV")
+    print(f"bitline window, {bitline_taps()}, every {BITLINE['stride']}nd tap: "
+          + " ".join(f"{target:g}" for target in targets) + " mV")
     print(f"check: {CHECK['offset']:g} mV cell {CHECK['state']} at {CHECK['corner']}, grid "
           f"{'-' if single is None else mv_text(single, SUPPLY_GRID[1])} mV, slow ramp "
           f"{'-' if ramp is None else f'{ramp:.1f}'} mV ({RAMP:g} ns from VDD to {HELD_FLOOR:g} mV, offset as a gate source)")
