@@ -347,7 +347,7 @@ BL[15]'s figure already holds, and it holds the "c" extraction's extra junction 
 E4). It enters only the normal read, whose splits are several hundred mV.
 
 During the test read the bitlines sag under the read current through the precharge devices. In a look at the
-nominal cell at 812.5 mV (deck of the study, run outside it and not kept) the low-side bitline fell to 1.160 V
+nominal cell at 812.5 mV (the study's deck of commit b4917c1, run outside the study and not kept) the low-side bitline fell to 1.160 V
 at tt, 1.152 V at ff_hot and 1.171 V at ss_cold, and the equaliser took the other one 11 to 20 mV under VDD.
 
 Held limit
@@ -372,7 +372,7 @@ ff_hot   715.0           715.0           717.5           717.5           717.5
 The worst on the hold path is 775.0 mV at ss_cold, 12.5 mV under 787.5 mV, tap 42 of 64, so the held test passes
 10 mV under the lowest target at every corner. The hold path lowers the limit by 2.5 to 5 mV at tt, ss_hot and
 the ff corners and leaves ss_cold where it is. The old deck, four cells in one sweep, still gives 777.5 mV at
-ss_cold on today's extracted cell (a run outside the study, not kept), and the same cell alone gives the
+ss_cold on the extracted cell of 2886fed (the held deck of 488defd, run outside the study, not kept), and the same cell alone gives the
 schematic's 775.0 mV (``tests/test_windows.py`` runs the schematic at ss_cold).
 
 Cell-supply flip points
