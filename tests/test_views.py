@@ -20,8 +20,9 @@ def pin_layers(text, name):
 def test_views_write_every_file(tmp_path):
     written = write_views(tmp_path)
     names = sorted(path.relative_to(tmp_path).as_posix() for path in written)
-    cells = ["brl_bitcell", "brl_dummy", "brl_equaliser", "brl_precharge", "brl_strap", "brl_vtswitch"]
-    assert names == sorted([f"gds/{name}.gds" for name in cells] + [f"lef/{name}.lef" for name in cells] + ["lef/brl_site.lef"])
+    cells = ["brl_bitcell", "brl_dummy", "brl_equaliser", "brl_precharge", "brl_strap", "brl_vtswitch", "brl_tvgen"]
+    assert names == sorted([f"gds/{name}.gds" for name in cells] + [f"lef/{name}.lef" for name in cells]
+                           + ["lef/brl_site.lef", "spice/brl_tvgen.spice"])
     assert not list(tmp_path.rglob("*.tmp"))
 
 
@@ -76,9 +77,10 @@ def test_periphery_lef_is_a_block(tmp_path):
 
 
 def test_views_draw_the_leaves_in_one_frame():
-    core, edge, tap, switch, charge, equal = drawn_cells()
-    names = [one.cell.name for one in (core, edge, tap, switch, charge, equal)]
-    assert names == ["brl_bitcell", "brl_dummy", "brl_strap", "brl_vtswitch", "brl_precharge", "brl_equaliser"]
+    core, edge, tap, switch, charge, equal, generator = drawn_cells()
+    names = [one.cell.name for one in (core, edge, tap, switch, charge, equal, generator)]
+    assert names == ["brl_bitcell", "brl_dummy", "brl_strap", "brl_vtswitch", "brl_precharge", "brl_equaliser",
+                     "brl_tvgen"]
     assert edge.sizes == core.sizes == bitcell().sizes
     assert edge.height == tap.height == switch.height == charge.height == equal.height == core.height
     assert tap.frame == core.frame

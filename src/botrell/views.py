@@ -9,6 +9,8 @@ from .cells.equaliser import equaliser
 from .cells.frame import SITE, SITE_WIDTH
 from .cells.precharge import precharge
 from .cells.strap import strap
+from .cells.tvgen import netlist as tvgen_netlist
+from .cells.tvgen import tvgen
 from .cells.vtswitch import vtswitch
 from .layout import DrawError, write_gds, write_text
 
@@ -19,7 +21,7 @@ def drawn_cells():
     """The row cells first, then the periphery blocks."""
     core = bitcell()
     return [core, dummy(**core.sizes), strap(core.frame), vtswitch(rows=core.frame), precharge(rows=core.frame),
-            equaliser(rows=core.frame)]
+            equaliser(rows=core.frame), tvgen()]
 
 
 def write_cell(drawn, out):
@@ -36,4 +38,5 @@ def write_views(out):
     cells = drawn_cells()
     written = [path for one in cells for path in write_cell(one, out)]
     site = lef.site_lef(SITE, SITE_WIDTH, cells[0].height, GENERATOR)
-    return written + [write_text(site, Path(out) / "lef" / f"{SITE}.lef")]
+    schematic = write_text(tvgen_netlist(), Path(out) / "spice" / "brl_tvgen.spice")
+    return written + [write_text(site, Path(out) / "lef" / f"{SITE}.lef"), schematic]
