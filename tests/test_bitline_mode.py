@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -36,8 +37,9 @@ def sample(settled, residue, wordline, target=TARGET):
     return study.Sample(*((value + target) / 1e3 for value in (settled, residue, wordline)))
 
 
-def run_of(samples):
-    return study.Run(dict(samples), {"bl0": 26.0e-9, "blb0": 26.1e-9}, 25.8e-9, 25.78e-9, 25.81e-9, 25.76e-9)
+def run_of(samples, current=-1e-9):
+    return study.Run(dict(samples), {"bl0": 26.0e-9, "blb0": 26.1e-9}, 25.8e-9, 25.78e-9, 25.81e-9, 25.76e-9,
+                     current=current, drop=current * 600.0, earlier=current)
 
 
 # worst over the bitlines
@@ -59,6 +61,21 @@ def test_worst_keeps_the_sign(values, expected):
 def test_worst_of_nothing_fails():
     with pytest.raises(StudyError, match="no values"):
         study.worst([])
+
+
+# current out of VT
+@pytest.mark.parametrize("by_code, expected", [({0: -2e-9, 7: 1.5e-9}, (0, -2e-9)), ({0: 1.5e-9, 7: -2e-9}, (7, -2e-9)),
+                                               ({0: 2e-9, 7: -2e-9}, (0, 2e-9)), ({3: 4e-10}, (3, 4e-10))])
+def test_worst_current_keeps_its_sign_and_code(by_code, expected):
+    assert study.worst_current(by_code) == expected
+    with pytest.raises(StudyError, match="no VT currents"):
+        study.worst_current({})
+
+
+@pytest.mark.parametrize("current, drop, agree", [(1e-9, 600e-9, True), (-1e-9, -600e-9, True), (1e-9, -600e-9, False),
+                                                  (1.02e-9, 600e-9, False), (0.5e-12, 0.0, True)])
+def test_current_against_the_drop_over_the_source(current, drop, agree):
+    assert study.current_agrees(current, drop) is agree
 
 
 # budget
@@ -92,15 +109,19 @@ def test_no_choice_when_none_meets():
 
 
 # results
+VT_LINE = "vt_current -9.7638E-10 -5.85828E-07 -9.77037E-10"
+
+
 def log_of(names, skip=None, extra=""):
     lines = [f"bitline {name} 0.2626 0.2601 0.2602" for name in names if name != skip]
-    lines += ["rest bl0 2.59e-08", "rest blb0 2.6e-08", "times 2.58e-08 2.578e-08 2.581e-08 2.576e-08"]
+    lines += ["rest bl0 2.59e-08", "rest blb0 2.6e-08", VT_LINE, "times 2.58e-08 2.578e-08 2.581e-08 2.576e-08"]
     return "\n".join(lines) + "\n" + extra
 
 
 def test_results_parse():
     run = study.parse(log_of(["bl0", "blb0"]), ["bl0", "blb0"])
     assert run.samples["blb0"] == study.Sample(0.2626, 0.2601, 0.2602) and run.fall == 2.58e-08
+    assert (run.current, run.drop, run.earlier) == (-9.7638e-10, -5.85828e-07, -9.77037e-10)
 
 
 @pytest.mark.parametrize("log, reason", [
@@ -109,6 +130,11 @@ def test_results_parse():
     (log_of(["bl0", "blb0"], extra="bitline bl0 0.1 0.1 0.1\n"), "repeated"),
     (log_of(["bl0", "blb0"]).replace("rest blb0 2.6e-08\n", ""), "turn-off measures"),
     (log_of(["bl0", "blb0"]).replace("times", "timing"), "TPCH times"),
+    (log_of(["bl0", "blb0"]).replace(VT_LINE + "\n", ""), "VT current is missing"),
+    (log_of(["bl0", "blb0"]).replace("-9.7638E-10", "$&mvt"), "VT current: '\\$&mvt' is not a number"),
+    (log_of(["bl0", "blb0"]).replace("-5.85828E-07", "-5.8e-07x"), "is not a number"),
+    (log_of(["bl0", "blb0"]).replace(" -9.77037E-10", ""), "garbled"),
+    (log_of(["bl0", "blb0"], extra=VT_LINE + "\n"), "repeated"),
     (log_of(["bl0", "blb0"]), "no sink"),
 ])
 def test_damaged_results_fail(log, reason):
@@ -172,6 +198,9 @@ def test_deck_switches_every_bitline_of_a_candidate(tmp_path):
     assert "rgen vt_source vt 600" in deck and "vgen vt_source 0 0.2625" in deck
     assert ".ic v(xarray.xr1c2_q)=1.2 v(xarray.xr1c2_qb)=0" in deck
     assert "meas tran mq_blb0 when v(slope_blb0)=5e+06 fall=last from=25.7n" in deck
+    # vgen's positive end is on the resistor to VT, so current into the array leaves vgen there and is -i(vgen)
+    assert "let vt_draw = -i(vgen)" in deck and "let vt_drop = v(vt_source) - v(vt)" in deck
+    assert "meas tran mvt find vt_draw at=25.7n" in deck and "meas tran mvt_early find vt_draw at=24.7n" in deck
 
 
 def test_a_candidate_on_an_array_with_switches_fails(tmp_path):
@@ -222,6 +251,21 @@ def test_plain_step_on_a_known_bitline_agrees_with_the_hand_estimate(tmp_path, m
     assert abs(tuned.residue) < abs(simulated) / 3
 
 
+# a stand-in array with its own switch and 10 kohm from VT to a rail: drawing from VT to VSS, pushing into it from VDD
+@pytest.mark.parametrize("rail, expected", [("VSS", TARGET / 1e3 / 10.6e3), ("VDD", -(1.2 - TARGET / 1e3) / 10.6e3)])
+def test_current_out_of_vt_is_positive_when_the_array_draws(tmp_path, monkeypatch, rail, expected):
+    monkeypatch.setattr(study, "HIGH", 3.0)
+    corners, _ = study.load_limits()
+    header = study.write_headers(tmp_path, {"tt": corners["tt"]})["tt"]
+    path = tmp_path / "array.spice"
+    switches = OWN[1] + OWN[1].replace("xsw BL[0]", "xswb BLB[0]") + f"rleak VT {rail} 10k\n"
+    path.write_text(TINY.format(extra=OWN[0], switches=switches))
+    deck = study.deck("probe", header, path, path.read_text(), study.DESIGNS["placed"], 1.2, TARGET)
+    run = study.parse(spice.run(tmp_path / rail, "deck", deck), ["bl0", "blb0"])
+    assert run.current == pytest.approx(expected, rel=0.02) and run.earlier == pytest.approx(expected, rel=0.02)
+    assert study.current_agrees(run.current, run.drop), (run.current, run.drop / 600.0)
+
+
 def test_skewed_complement_comes_from_a_source_of_its_own(tmp_path):
     path = tiny(tmp_path)
     deck = study.deck("probe", tmp_path / "h.spice", path, path.read_text(), study.DESIGNS["tuned"], 1.2, TARGET,
@@ -239,9 +283,9 @@ def test_bad_skew_lists_fail(text):
 
 
 # the whole study with its runs stood in for
-def fake_run(turn_off, target):
+def fake_run(turn_off, target, current=-1e-9):
     samples = {name: sample(0.05, turn_off - 0.1, turn_off, target) for name in ("bl0", "blb0")}
-    return run_of(samples)
+    return run_of(samples, current)
 
 
 @pytest.fixture
@@ -252,7 +296,8 @@ def fake_study(monkeypatch, tmp_path):
     for name, step in steps.items():
         for corner in corners:
             for code, target in enumerate(study.bitline_window(1200.0)):
-                results["code", name, corner, code] = fake_run(step, target)
+                # +0.1, -0.2 ... -0.8 nA, so code 7 is the worst
+                results["code", name, corner, code] = fake_run(step, target, (-1) ** code * (code + 1) * 1e-10)
             results["split", name, corner] = 0.0331
     results["check",] = study.Run({"bl15": sample(0.0, -9.7, -9.7)}, {}, 0.0, 0.0, 0.0, 0.0, sink=(0.2626, 0.1526))
     results["op",] = {"cgg": 1.08e-16, "cgsol": 9.83e-17, "cgdol": 9.83e-17, "vth": 0.473}
@@ -343,3 +388,29 @@ def test_study_prints_the_hand_estimate_at_the_documented_code(fake_study, tmp_p
     hand = study.hand_residue(op, 1.2, target, study.sink_capacitance(fake_study["check",].sink))
     assert (f"check: plain at {corner}, code {code}, bl15: residue -9.70 mV simulated, {hand:+.2f} mV by hand"
             in printed.out), printed.out
+
+
+# current out of VT in the study's output
+def test_study_prints_the_worst_current_out_of_vt(fake_study, tmp_path, capsys):
+    code, printed = run_study(tmp_path, capsys)
+    assert code == 0, printed.err
+    rows = re.findall(r"^\s*(plain|half|tuned)\s+(\w+)\s+(\S+)\s+(\d)\s+(\S+)$", printed.out, re.MULTILINE)
+    assert len(rows) == 3 * 5 and all(row[2:] == ("-0.8", "7", "-0.8") for row in rows), rows
+    assert printed.out.count("check: VT current") == 1
+    assert "check: VT current at plain, tt, code 7: -0.8 nA measured, -0.8 nA from -0.48 uV over 600 ohm" in printed.out
+    readings = (tmp_path / "study" / "vt_current.csv").read_text().splitlines()
+    assert len(readings) == 1 + 3 * 5 * 8 and "tuned,ff_hot,checkerboard,7,262.5,-8.000000e-10" in readings[-1]
+
+
+def test_study_without_every_current_prints_none_for_that_corner(fake_study, tmp_path, capsys):
+    del fake_study["code", "tuned", "ff_hot", 3]
+    code, printed = run_study(tmp_path, capsys)
+    assert code == 1 and re.search(r"^\s*tuned\s+ff_hot\s+-\s+-\s+-$", printed.out, re.MULTILINE), printed.out
+
+
+def test_study_fails_when_the_current_disagrees_with_the_drop(fake_study, tmp_path, capsys):
+    wrong = fake_study["code", "tuned", "ff_hot", 3]
+    fake_study["code", "tuned", "ff_hot", 3] = dataclasses.replace(wrong, current=-5e-9, drop=3e-6)
+    code, printed = run_study(tmp_path, capsys)
+    assert code == 1 and "check: VT current -5 nA at tuned, ff_hot, code 3, against +5 nA" in printed.err
+    assert re.search(r"^\s*tuned\s+ff_hot\s+-5\s+3\s+-0.4$", printed.out, re.MULTILINE), printed.out

@@ -3,6 +3,7 @@ extracted array, at every code of the bitline window and every corner."""
 
 import argparse
 import dataclasses
+import math
 import re
 import sys
 import time
@@ -31,6 +32,8 @@ DELAY = 1.0         # word line's rise after the same point
 SINK = (2.0, 1.0, 2e-6)    # check run: start after the 10 % point (ns), length (ns) and current (A) drawn from BL[15]
 
 SOURCE = 600.0    # ohm, the generator's output resistance
+CURRENT_AGREE = (0.01, 1e-12)    # relative, and A: the current out of VT against its drop over SOURCE
+EARLIER = 1.0     # ns before TPCH falls, a second reading of the current out of VT
 SLOPE = 5e6       # V/s: a bitline slower than this has finished its turn-off step
 
 # budget, mV
@@ -204,6 +207,12 @@ def deck(title, header, netlist, text, design, vdd, target, check=False, skew=No
     for name in lines_[:1] + lines_[-1:]:
         control += [f"meas tran mq_{name} when v(slope_{name})={SLOPE:g} fall=last from={off:g}n",
                     f'echo "rest {name} $&mq_{name}"']
+
+    # ngspice counts a source's current as flowing in at its positive node, so the array's draw is -i(vgen)
+    control += ["let vt_draw = -i(vgen)", "let vt_drop = v(vt_source) - v(vt)",
+                f"meas tran mvt find vt_draw at={off:g}n", f"meas tran mvt_drop find vt_drop at={off:g}n",
+                f"meas tran mvt_early find vt_draw at={off - EARLIER:g}n",
+                'echo "vt_current $&mvt $&mvt_drop $&mvt_early"']
     control.append('echo "times $&mfall $&mhalf $&mrise $&mtop"')
     if check:
         start, length, _ = SINK
@@ -233,6 +242,9 @@ class Run:
     rise: float      # s, TPCH_B through 50 %
     top: float       # s, TPCH through 90 %
     sink: tuple = None    # check run: V before and after the sink
+    current: float = None    # A out of VT into the array just before TPCH falls, positive when the array draws
+    drop: float = None       # V, VT's source less the VT pin at the same time
+    earlier: float = None    # A, the current EARLIER ns before
 
 
 def number(text, what):
@@ -243,10 +255,10 @@ def number(text, what):
 
 def parse(log, names, check=False):
     """The run's echo lines; a missing, garbled or repeated line fails."""
-    samples, rest, times, sink = {}, {}, None, None
+    samples, rest, times, sink, vt = {}, {}, None, None, None
     for line in log.splitlines():
         words = line.split()
-        if not words or words[0] not in ("bitline", "rest", "times", "sink"):
+        if not words or words[0] not in ("bitline", "rest", "times", "sink", "vt_current"):
             continue
         kind = words[0]
         if kind == "bitline":
@@ -261,6 +273,10 @@ def parse(log, names, check=False):
             if len(words) != 5 or times is not None:
                 raise StudyError(f"garbled or repeated line: {line.strip()}")
             times = tuple(number(word, "times") for word in words[1:])
+        elif kind == "vt_current":
+            if len(words) != 4 or vt is not None:
+                raise StudyError(f"garbled or repeated line: {line.strip()}")
+            vt = tuple(number(word, "VT current") for word in words[1:])
         else:
             if len(words) != 3 or sink is not None:
                 raise StudyError(f"garbled or repeated line: {line.strip()}")
@@ -272,9 +288,11 @@ def parse(log, names, check=False):
         raise StudyError("the turn-off measures are missing")
     if times is None:
         raise StudyError("the TPCH times are missing")
+    if vt is None:
+        raise StudyError("the VT current is missing")
     if check and sink is None:
         raise StudyError("the check run has no sink figures")
-    return Run(samples, rest, *times, sink=sink)
+    return Run(samples, rest, *times, sink=sink, current=vt[0], drop=vt[1], earlier=vt[2])
 
 
 def worst(values):
@@ -334,6 +352,20 @@ def choose(candidates):
     if not passing:
         return None
     return min(passing, key=lambda item: (round(item[0], 6), item[1]))[2]
+
+
+# current out of VT
+
+def worst_current(by_code):
+    """(code, A) of the largest magnitude, its sign kept; the first of equals. by_code: {code: A}."""
+    if not by_code:
+        raise StudyError("no VT currents to take the worst of")
+    return max(by_code.items(), key=lambda item: abs(item[1]))
+
+
+def current_agrees(current, drop):
+    relative, absolute = CURRENT_AGREE
+    return math.isclose(current, drop / SOURCE, rel_tol=relative, abs_tol=absolute)
 
 
 # hand estimate of the plain switch's residue
@@ -592,6 +624,37 @@ def main(argv=None):
         else:
             solid.append(row)
 
+    # current out of VT
+    currents, readings, largest = [], [], None
+    for design in designs:
+        for corner in corners:
+            by_code = {}
+            for code, target in enumerate(targets):
+                run = results.get(("code", design.name, corner, code))
+                if run is None:
+                    continue
+                by_code[code] = run.current
+                readings.append([design.name, corner, "checkerboard", code, f"{target:g}", f"{run.current:.6e}",
+                                 f"{run.earlier:.6e}", f"{run.drop:.6e}"])
+                if largest is None or abs(run.current) > abs(largest[3].current):
+                    largest = (design.name, corner, code, run)
+            if len(by_code) < len(targets):
+                currents.append([design.name, corner, "-", "-", "-"])
+                continue
+            code, current = worst_current(by_code)
+            earlier = results["code", design.name, corner, code].earlier
+            currents.append([design.name, corner, f"{current * 1e9:+.4g}", code, f"{earlier * 1e9:+.4g}"])
+    for key in sorted((job.key for job in jobs if job.key[0] == "solid"), key=str):
+        run = results.get(key)
+        if run is not None:
+            name, corner, code = key[1:4]
+            readings.append([name, corner, "q=0", code, f"{targets[code]:g}", f"{run.current:.6e}",
+                             f"{run.earlier:.6e}", f"{run.drop:.6e}"])
+    if largest is not None and not current_agrees(largest[3].current, largest[3].drop):
+        name, corner, code, run = largest
+        errors.append(f"check: VT current {run.current * 1e9:+.4g} nA at {name}, {corner}, code {code}, against "
+                      f"{run.drop / SOURCE * 1e9:+.4g} nA from the drop over {SOURCE:g} ohm")
+
     # check
     check = None
     if checked:
@@ -632,13 +695,22 @@ def main(argv=None):
     if solid:
         print("q = 0 in every cell: worst over the bitlines, mV")
         print(table(["design", "corner", "code", "skew ps", "edge ps", "residue", "drift", "turn-off", "rest", "meets"], solid))
+    print(f"current out of VT into the array just before TPCH falls, nA, positive when the array draws from VT: "
+          f"worst over the codes, and the same code {EARLIER:g} ns earlier")
+    print(table(["design", "corner", "current nA", "code", "earlier nA"], currents))
     if check:
         simulated, hand, capacitance = check
         print(f"check: {CHECK['design']} at {CHECK['corner']}, code {CHECK['code']}, {CHECK['bitline']}: residue "
               f"{simulated:+.2f} mV simulated, {hand:+.2f} mV by hand over {capacitance * 1e15:.2f} fF")
+    if largest is not None:
+        name, corner, code, run = largest
+        print(f"check: VT current at {name}, {corner}, code {code}: {run.current * 1e9:+.4g} nA measured, "
+              f"{run.drop / SOURCE * 1e9:+.4g} nA from {run.drop * 1e6:+.4g} uV over {SOURCE:g} ohm")
     print("chosen: " + ("none meets the budget" if chosen is None else chosen))
 
     write_csv(out / "bitline_mode.csv", header, rows)
+    write_csv(out / "vt_current.csv",
+              ["design", "corner", "cells", "code", "target", "current A", "earlier A", "drop V"], readings)
     print(f"{len(jobs)} runs, {len(errors)} errors, {time.monotonic() - start:.0f} s, tables in {out}")
     for error in errors:
         print(f"error: {error}", file=sys.stderr)
