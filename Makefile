@@ -10,7 +10,7 @@ RUN ?= cell bench of signoff run signoff/botrell.toml, $(shell git rev-parse --s
 COLUMN_RUN ?= column bench at tt of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 PATTERN_RUN ?= pattern bench at tt of signoff run signoff/botrell.toml, $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: setup views test signoff check-datasheets check-pattern pictures clean
+.PHONY: setup views test signoff check-datasheets check-pattern check-tvgen pictures clean
 
 # bash for the time keyword: each timed step prints its wall and processor time (doc/ci.rst)
 SHELL := /bin/bash
@@ -37,12 +37,13 @@ views: $(VENV)/.ready
 test: views
 	$(call timed,unit tests) $(PY) -m pytest -q
 	$(call timed,tap check) $(PY) -m botrell.checks.tap $(OUT)/gds/brl_strap.gds brl_strap cells/brl_strap.spice
+	$(call timed,guard ring brl_tvgen) $(PY) -m botrell.checks.guard_ring $(OUT)/gds/brl_tvgen.gds brl_tvgen
 	for size in $(ARRAYS); do $(call timed,guard ring brl_array$$size) $(PY) -m botrell.checks.guard_ring $(OUT)/gds/brl_array$$size.gds brl_array$$size || exit 1; done
 	for size in $(ARRAYS); do $(call timed,kit lvs brl_array$$size) $(PY) -m botrell.checks.kit_lvs $(OUT)/gds/brl_array$$size.gds $(OUT)/spice/brl_array$$size.spice --out $(OUT)/kit_lvs || exit 1; done
 
 signoff: views
 	signoff run signoff/botrell.toml
-	$(MAKE) check-datasheets check-pattern
+	$(MAKE) check-datasheets check-pattern check-tvgen
 
 # after a sign-off run: the datasheets' tables against its figures and the compiled arrays
 check-datasheets: $(VENV)/.ready
@@ -51,6 +52,10 @@ check-datasheets: $(VENV)/.ready
 # after a sign-off run: one read and the bitline step of the pattern bench against the column bench, every corner
 check-pattern: $(VENV)/.ready
 	$(PY) -m botrell.checks.pattern_column --run build/signoff/botrell
+
+# after a sign-off run: one code of each mode of the generator's block bench against the hand calculation
+check-tvgen: $(VENV)/.ready
+	$(PY) -m botrell.checks.tvgen_hand --run build/signoff/botrell
 
 clean:
 	rm -rf $(OUT)
@@ -67,6 +72,7 @@ pictures: views $(VENV)/.plot
 	$(PY) -m botrell.render $(OUT)/gds/brl_vtswitch.gds brl_vtswitch doc/vtswitch.png --width 220
 	$(PY) -m botrell.render $(OUT)/gds/brl_precharge.gds brl_precharge doc/precharge.png --width 300
 	$(PY) -m botrell.render $(OUT)/gds/brl_equaliser.gds brl_equaliser doc/equaliser.png --width 260
+	$(PY) -m botrell.render $(OUT)/gds/brl_tvgen.gds brl_tvgen doc/tvgen.png --width 500 --no-text
 	$(PY) -m botrell.render $(OUT)/gds/brl_array8.gds brl_array8 doc/array8.png --width 500 --no-text
 	$(PY) -m botrell.characterize.plots $(OUT)/signoff/botrell/spec/cell --out doc --label "$(RUN)"
 	$(PY) -m botrell.characterize.waves $(OUT)/signoff/botrell/spec/column/tt doc/column_read.png --label "$(COLUMN_RUN)"
