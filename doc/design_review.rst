@@ -106,17 +106,21 @@ A row whose test belongs to a part that is not built yet stays open and says so;
        arrays back to "c" for the bench budget: the ladder's feeds are drawn inside brl_tvgen to pins of their
        own, brl_tvgen is signed off alone on "rc", and the arrays' benches are compared with "rc" runs of
        ``signoff/rc.toml``.
-     - The comparison of "c" and "rc" in ``doc/array.rst`` (Extraction). The generator's own entry and bench,
-       not built yet (E1).
-     - closed for the arrays, open for brl_tvgen
+     - The comparison of "c" and "rc" in ``doc/array.rst`` (Extraction). brl_tvgen on "rc" in
+       ``signoff/common.toml`` with its block bench, and the feeds' resistance on its extraction
+       (``doc/tvgen.rst``, Block bench and Feeds; ``tests/test_feeds.py``).
+     - closed
    * - R8
      - The enable switch at 0.3 % of the ladder moves taps by 2.0 to 4.0 mV, not 1 mV, and rppd mismatch gave
        2.9 mV at 3 sigma against 2 mV budgeted.
      - low
      - The switch is budgeted at ss_hot with bcs resistors, units are at least 1 um long, the mismatch term is
        3 mV and is shown by a seeded study.
-     - The generator's datasheet and its seeded study, not built yet.
-     - open
+     - ``doc/tvgen.rst``, Design and Mismatch study: 720 um enable switch, 1.10 ohm at ss_hot by the sizing run
+       (+0.77 mV at tap 14, bottom unit not trimmed); 0.5 um units at 1.35 mV 3 sigma at the worst tap
+       (``python -m botrell.studies.ladder`` on 6ba996f; ``tests/test_ladder.py``), the 0.5 um unit being allowed
+       by F2.
+     - closed
    * - R9
      - With both bitlines low a nominal cell collapsed to q = qb and settled by mismatch; the two lowest codes
        of the first window stressed the cell alike.
@@ -412,8 +416,12 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - brl_tvgen is signed off alone on "rc" with a bench of its own that draws the plan's worst load (7.4 uA)
        from VT, under a project row of 7 mV (the 10 mV row less the 3 mV mismatch term), and its ladder feeds
        are drawn inside the block to pins of their own.
-     - The generator block (issue 33), not built yet; pending row ``plan:cell:brl_tvgen``.
-     - open
+     - Project rows ``tvgen_block_error`` (3.989 mV worst, ss_cold) and ``tvgen_block_step`` on brl_tvgen's
+       "rc" extraction, ``benches/tvgen_block.sp`` with 7.4 uA from VDDC (``make signoff`` on 6ba996f;
+       ``tests/test_tvgen_block.py``); feeds of 0.60 ohm (VDDT) and 0.49 ohm (VSST and the enable's drains) beyond
+       a unit's own end, -0.32 mV at tap 49 and +0.24 mV at tap 14 (``doc/tvgen.rst``, Feeds). The array's 3 to
+       5 ohm of VSS is gone with the pins of E5.
+     - closed
    * - E2
      - The bench slot was budgeted on a 36 ns pattern bench while the plan allowed 180 ns: at 1.5 to 2.9 s for
        each simulated ns on "c", 180 ns is 22 to 44 CPU minutes over five corners, with the tvgen bench and its
@@ -461,8 +469,9 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - medium
      - Pins VDDT and VSST of the ladder's own, joined to VDD and VSS outside the array; VSST has no substrate
        tie, and the enable switch's body is on VSS.
-     - The generator block and its place in the arrays (issues 33 and 34), not built yet; pending rows
-       ``plan:cell:brl_tvgen`` and ``botrell:spec:code_error``.
+     - brl_tvgen has VDDT (Metal4) and VSST (Metal3) on its lower edge, feeding only the ladder, no p+ tie on
+       VSST and every NMOS body on VSS (``tests/test_tvgen_cell.py``; LVS against ``cells/brl_tvgen.spice``). The
+       array's pins wait for the generator in the arrays; pending row ``botrell:spec:code_error``.
      - open
    * - P1
      - Bitline mode sorts no weak cell. With the bitlines precharged to VT and floating through the test read,
@@ -513,8 +522,11 @@ A row whose test belongs to a part that is not built yet stays open and says so;
      - The unit is sized with its heads; a 0.5 um unit is allowed once the seeded mismatch study confirms it
        inside the 3 mV term; the multiplexer gets what the ladder leaves; the block stands below the periphery
        column with its outline and area in its datasheet.
-     - The generator block (issue 40), not built yet; pending row ``plan:cell:brl_tvgen``.
-     - open
+     - The unit of 10 um by 0.5 um is 19.99 ohm with its heads (1.279 kohm in all), the mismatch study confirms
+       it at 1.35 mV 3 sigma, and the 20-finger transmission gates keep the extracted block's output resistance
+       at 584.8 ohm (cell-supply code 7) and 543.1 ohm (bitline code 0) at ss_cold; outline 72.53 by 105.035 um
+       (``doc/tvgen.rst``, Design, Block bench, Mismatch study).
+     - closed
    * - F3
      - Plain Monte Carlo cannot reach the codes that the finer ladder adds: with a pull-down threshold sigma near
        14 mV the cells that first fail at codes 7, 6 and 4 at tt are about 2, 4 and 7 sigma out, so 40 samples

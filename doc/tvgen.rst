@@ -1,11 +1,41 @@
 Test-voltage generator
 ======================
 
-The generator (``brl_tvgen``) is not designed yet. This page holds its code table, fixed by the pre-study
-below, the bitline-mode test switches (``brl_vtswitch``, Test switches), and the rules that the generator's
-design and its bench must meet, carried from the design review (rows C1, C2, V1 to V9, P1, P2 and F1 to F4
-of ``doc/design_review.rst``). Where it differs from the plan's text on bitline mode, which still names the end of
-the test precharge with all word lines low as the point of use and lists the tvgen bench as DC, this page holds. The datasheet will be added here with the generator.
+``brl_tvgen`` makes the test voltage VT from a ladder of 64 equal rppd units between VDDT and an NMOS enable
+switch at VSST. For each of the two modes a 3-bit decoder turns on one of eight transmission gates, which puts the
+tap of the code onto VT. In cell-supply mode a PMOS header takes VDDC off VDD and a PMOS switch joins VDDC to VT.
+The ladder draws current only while TEST is high. The block is signed off alone, with wire resistance ("rc"),
+on its own bench and two project rows (Block bench). Its place in the arrays and the tvgen bench on the array
+come later. The page also holds the bitline-mode test switches (``brl_vtswitch``, Test switches) and the rules
+carried from the design review (rows C1, C2, V1 to V9, P1, P2 and F1 to F4 of ``doc/design_review.rst``). Where
+it differs from the plan's text on bitline mode, which still names the end of the test precharge with all word
+lines low as the point of use and lists the tvgen bench as DC, this page holds.
+
+.. image:: tvgen.png
+
+Ports
+-----
+
+=========  =========  ======  ==========  ==================================================================
+Port       Direction  Metal   Edge        Function
+=========  =========  ======  ==========  ==================================================================
+CODE[2:0]  input      Metal3  upper       code, 0 is the highest target of each mode
+TEST       input      Metal3  upper       high: ladder on and the code's gate on; low: ladder off, VT
+                                          floating, VDDC on VDD
+MODE       input      Metal3  upper       0 cell-supply mode, 1 bitline mode
+VT         inout      Metal3  upper       test voltage
+VDDC       inout      Metal3  upper       cell supply: VDD through the header, or VT in cell-supply mode
+VDD        inout      Metal3  upper       supply of the logic, the header and the n-wells
+VDDT       inout      Metal4  lower       top of the ladder, nothing else; joined to VDD outside the array
+VSST       inout      Metal3  lower       source of the enable switch, nothing else; no substrate tie;
+                                          joined to VSS outside the array
+VSS        inout      Metal1  guard ring  ground and substrate; every body of an NMOS, the enable switch's
+                                          too
+=========  =========  ======  ==========  ==================================================================
+
+In cell-supply mode (TEST 1, MODE 0) VDDC follows VT. In bitline mode (TEST 1, MODE 1) and with TEST low, VDDC is on
+VDD and the VDDC switch is off. With TEST low every transmission gate and the enable switch are off, so the ladder
+floats at VDDT and draws no current.
 
 Code table
 ----------
@@ -42,6 +72,215 @@ sweeps it and reports what it finds (review row P1). The switches add about 2.5 
 18.2 to 20.7 fF, ``doc/periphery.rst``), far less than the 40 fF more of the pre-study, at which no cell
 flipped either.
 
+Design
+------
+
+The ladder's 64 units are rppd resistors of 10 um by 0.5 um, 19.99 ohm each with their heads at tt (13.0 ohm of
+body and 7.0 ohm of heads by the kit's model), 1.279 kohm in all, so the ladder draws 0.938 mA at tt. They stand
+in two columns of 32 with a dummy unit at each end of each column. Taps 0 to 32 run up the left column and 32 to
+64 down the right one, so both ends of the ladder are at the lower edge. The dummies' heads are joined to the
+tap beside them. The enable switch (720 um of sg13_lv_nmos) lies under the ladder. Its sources go to the VSST
+bus on Metal1 to Metal3 across the whole switch, and its drains go up to tap 0 on Metal2 and Metal3. VDDT runs
+from the foot of the right column straight down to its pin on Metal4.
+
+Each code of each mode has a slice: a NAND4 of the mode's enable and the three code lines (bit or complement),
+an inverter, and a transmission gate from the tap to VT. The eight bitline-mode slices stand left of the ladder
+and the eight cell-supply slices are their mirror image on the right. The code lines, the mode enable and VT run
+up each side on Metal3, and each tap reaches its slice on Metal4 and Metal3. Over the ladder, one row holds the
+inverters of CODE, TEST and MODE, the two NOR2 gates that make the mode enables, the inverter that drives the
+enable switch and the one that drives the VDDC switch. Above it, in one n-well, are the header (VDD to VDDC, gate
+high in cell-supply mode) and the VDDC switch (VT to VDDC). A channel of Metal4 rows, one per net, joins these
+to each other and to the pins on the upper edge. A guard ring on VSS encloses the block.
+
+=======================  ======================================  ================================================
+Part                     Drawn                                   Sized by
+=======================  ======================================  ================================================
+ladder unit              rppd 10 x 0.5 um, 64 units, 4 dummies   whole ladder near 1.3 kohm with the heads; the
+                                                                 mismatch study's 3 sigma at the worst tap
+transmission gate        sg13_lv_nmos and sg13_lv_pmos, 20       output resistance under 600 ohm at ss_cold at
+                         fingers of 2.5 um each (50 um each)     both ends of each window on the extracted block
+VDDC switch              sg13_lv_pmos, 30 fingers of 5 um        with the gate, the same limit in cell-supply mode
+header                   sg13_lv_pmos, 4 fingers of 5 um         VDDC from VDD outside cell-supply mode
+enable switch            sg13_lv_nmos, 40 fingers of 18 um       1 mV term at the lowest tap at ss_hot
+decoder                  NAND4 and inverter, 1 um devices        DC only
+shared logic             inverters and NOR2, 1 to 5 um           DC only
+=======================  ======================================  ================================================
+
+The unit was sized first. A sizing run on the schematic at the five corners gave the devices' resistance (tt,
+10 um of gate: 512.4 ohm at 787.5 mV and 379.1 ohm at 525 mV; 10 um of PMOS at 787.5 mV: 517.0 ohm; 100 um of
+NMOS at VGS = 1.2 V: 6.24 ohm, 7.95 ohm at ss_hot). The transmission gates were then drawn with 16 fingers,
+which gave 626.0 ohm at ss_cold, code 7 of cell-supply mode, on the extraction, and were widened to 20
+(584.8 ohm). The enable switch is 0.87 ohm at tt and 1.10 ohm at ss_hot by the same run, under 0.1 % of the
+ladder, so the bottom unit is not trimmed. The sizing run was a script outside the repository and was not kept.
+
+The outline is 72.53 um by 105.035 um, 7618.2 um2 (signoff's brl_tvgen.area_um2). The block is drawn to stand
+below the periphery column of an array, with its upper edge (VT, VDDC, VDD and the control pins) towards the array
+and VDDT and VSST on its lower edge. It is wider than brl_array16 (32.35 um), so the array's outline grows when
+the compiler places it.
+
+Block bench
+-----------
+
+``benches/tvgen_block.sp`` (bench ``tvgen_block``) runs brl_tvgen alone on its "rc" extraction, with VDDT, VSST,
+VDD and VSS driven at the block's pins and TEST high. For each code of each mode it takes a DC operating point
+and reads the voltage at the point of use: VDDC in cell-supply mode, with 7.4 uA drawn from it at every corner
+(the plan's worst load, ff_hot), and VT in bitline mode, with the DC current that the array's 32 bitlines put
+through the test switches at that corner. A second operating point with 10 uA more gives the output resistance at
+both ends of each window. It prints every voltage, ``block_error_mv`` (the largest distance from a target) and
+``block_step_mv`` (the smallest step between neighbouring codes of either mode). A failed operating point stops
+the deck before it prints anything.
+
+The bitline currents are those of the switch study's placed run, worst over the eight codes, taken just before
+TPCH falls (``python -m botrell.studies.bitline_mode --out DIR --workers 4 --designs placed --solid`` on the tree
+of commit c274eba with the study's current reading added, as committed in b2b9913: 51 runs, none failed, 611 s
+wall; DIR was not kept). Negative currents flow into VT. At ss_cold the figure is code 0's bitlines still
+settling; the leakage at codes 1 to 7 is a few pA.
+
+=======  ===============  =================================================================
+Corner   Current (nA)     Code
+=======  ===============  =================================================================
+tt       -0.976           7
+ss_cold  -3.615           0
+ss_hot   -14.35           7
+ff_cold  -0.512           7
+ff_hot   -258.9           7
+=======  ===============  =================================================================
+
+A deck cannot name its corner, so the bench finds it from the temperature and the kit's rppd sheet resistance
+(234, 260 and 286 ohm at bcs, typ and wcs), and voids the run for any other pair. Two project rows hold the
+figures at every corner: ``tvgen_block_error`` at most 7 mV (the specification's 10 mV less the 3 mV mismatch
+term, which no corner run carries) and ``tvgen_block_step`` at least 9.4 mV (half a unit, so the codes stay in
+order).
+
+Run: ``make signoff`` on commit 6ba996f, 2026-12-24 (SIGNOFF OPEN with the open items of ``signoff/pending``,
+hand check PASS). Figures in mV, output resistance in ohm:
+
+=======  ==============  ===============  =======  =======  =======  =======
+Corner   block_error_mv  block_step_mv    R cs 0   R cs 7   R bl 0   R bl 7
+=======  ==============  ===============  =======  =======  =======  =======
+tt       3.303           18.774           384.7    490.6    440.4    302.2
+ss_cold  3.989           18.811           421.6    584.8    543.1    321.9
+ss_hot   3.580           18.785           420.4    540.7    470.5    319.4
+ff_cold  2.948           18.760           350.4    439.7    407.8    288.0
+ff_hot   2.597           18.741           347.3    415.7    381.1    285.1
+=======  ==============  ===============  =======  =======  =======  =======
+
+At every corner the largest error is cell-supply code 7, below its target by the load through the output
+resistance. The worst is 3.989 mV at ss_cold. Bitline mode stays within +1.381 mV (ff_hot, code 7). The smallest
+step is 18.741 mV, between cell-supply codes 1 and 2 at ff_hot. Voltages at tt (mV):
+
+====  ============  ============
+CODE  Cell supply   Bitline
+====  ============  ============
+0     915.920       525.128
+1     897.108       487.706
+2     878.333       450.287
+3     859.521       412.864
+4     840.697       375.442
+5     821.877       338.023
+6     803.025       300.601
+7     784.197       263.178
+====  ============  ============
+
+Each corner takes 53 to 59 s on one core (``signoff sim signoff/botrell.toml tvgen_block --corner NAME
+--samples 0 -j 1`` on commit 6ba996f, extraction included): twenty operating points of about 2 s each with KLU,
+against 18 s each without it.
+
+Error budget
+~~~~~~~~~~~~
+
+The budget is the plan's, per mode. The corner runs hold the block's terms to 7 mV; the mismatch term is the
+mismatch study's 3 sigma.
+
+=====================================  ===========  ==========================================================
+Term, cell-supply mode                 Budget (mV)  Reached (mV)
+=====================================  ===========  ==========================================================
+ladder ratio, rppd mismatch and heads  3            1.29 at tap 43 (3 sigma, mismatch study)
+enable switch                          1            +0.34 at tap 42, ss_hot (1.10 ohm x 0.895 mA x 22/64, by hand)
+load current times output resistance   4.5          -4.33 at code 7, ss_cold (7.4 uA x 584.8 ohm)
+metal feeding the ladder               0.5          -0.32 at tap 49 (feeds, below)
+margin                                 1
+block at the corners                   7 (row)      -3.989 at code 7, ss_cold (block bench)
+=====================================  ===========  ==========================================================
+
+=====================================  ===========  ==========================================================
+Term, bitline mode                     Budget (mV)  Reached (mV)
+=====================================  ===========  ==========================================================
+ladder ratio, rppd mismatch and heads  3            1.35 at tap 28 (3 sigma, mismatch study)
+enable switch                          1            +0.77 at tap 14, ss_hot (1.10 ohm x 0.895 mA x 50/64, by hand)
+metal feeding the ladder               0.5          +0.24 at tap 14 (feeds, below)
+bitlines' current times resistance     (in the      +0.07 at code 7, ff_hot (258.9 nA x 285.1 ohm)
+                                       margin)
+block at the corners                   7 (row)      +1.381 at code 7, ff_hot (block bench)
+=====================================  ===========  ==========================================================
+
+The settling and turn-off terms of bitline mode are the switch study's (Bitline mode at the point of use). In
+cell-supply mode the header's leakage from VDD into VDDC and the enable switch work against the load, so the
+block's error at code 7 is smaller than the load term alone.
+
+Feeds
+~~~~~
+
+``python -m botrell.studies.feeds build/extracted/brl_tvgen.spice`` on the "rc" extraction of commit 6ba996f
+(``signoff extract signoff/botrell.toml brl_tvgen``) gives the resistance of each feed's own wires, with the
+terminals at each end joined. Every unit end has about half of the 1.044 ohm that joins two units (median over the
+used taps: a head's contact row and its Metal1), so that half is taken off where a feed ends on a unit.
+
+=========================================  ==========  ==========  ==============  ==============
+Feed                                       Wires       As feed     Tap 49 (mV)     Tap 14 (mV)
+                                           (mohm)      (mohm)
+=========================================  ==========  ==========  ==============  ==============
+VDDT pin to the top unit                   1123.5      601.4       -0.432          -0.123
+VSST pin to the enable switch's sources    262.8       262.8       +0.058          +0.193
+enable switch's drains to the bottom unit  753.2       231.1       +0.051          +0.169
+=========================================  ==========  ==========  ==============  ==============
+
+Together they move tap 49 by -0.32 mV and tap 14 by +0.24 mV at 0.938 mA.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+One code of each mode at tt, by hand: the ideal divider of equal units with their heads (19.988 ohm each by the
+kit's model), the enable switch under it (0.867 ohm), and the load through the tap's Thevenin resistance, the
+transmission gate and, in cell-supply mode, the VDDC switch, with the device resistances of the sizing run.
+``make check-tvgen`` (``python -m botrell.checks.tvgen_hand``) compares them with the sign-off run and fails
+beyond 1.5 mV, which a load off by a factor of 2 (3.1 mV at code 7) or a tap one unit away (18.75 mV) exceeds.
+
+=====================  ==========  ==========  =================================================
+Code                   Hand (mV)   Bench (mV)  Hand terms
+=====================  ==========  ==========  =================================================
+cell supply, code 7    784.63      784.20      787.78 divided, 7.4 uA x (288.6 + 102.5 + 34.5) ohm
+bitline, code 0        525.46      525.13      525.46 divided, -0.98 nA x 390.6 ohm
+=====================  ==========  ==========  =================================================
+
+The bench's figures are those of the run above. The extraction's wiring adds about 65 ohm to the output
+resistance at cell-supply code 7, which the hand calculation leaves out.
+
+Mismatch study
+~~~~~~~~~~~~~~
+
+The corner runs carry no rppd mismatch, so the ladder's mismatch term is held by a seeded study of the ladder
+alone: 64 units from VDDT (1.2 V) to an ideal switch, so only their ratio sets a tap. The units come from
+``res_typ_mismatch`` of the kit's ``cornerRES.lib``, which draws sheet resistance, length and width anew for
+every instance and sample and gives the heads no mismatch. The worst used tap is 28 for both units, and its 3
+sigma must stay within the 3 mV term. The hand estimate takes independent units, sigma(k) = VDDT s
+sqrt(k (64 - k) / 64) / 64, with s from the kit's smm_rsh, smm_l and smm_w on the unit's body, and the study
+fails when the two differ by more than a factor of 1.25.
+
+==========  ========  ==========  =====  ===================  =========  ============  ===================
+Unit (um)   Area um2  Unit (ohm)  s (%)  Sigma, tap 28 (mV)   Hand (mV)  3 sigma (mV)  Worst cell-supply
+                                                                                       tap, 3 sigma (mV)
+==========  ========  ==========  =====  ===================  =========  ============  ===================
+0.5 x 10    13.60     19.98       0.606  0.450                0.451      1.35          1.29 (tap 43)
+1.0 x 16.5  30.69     19.99       0.353  0.259                0.263      0.78          0.75 (tap 43)
+==========  ========  ==========  =====  ===================  =========  ============  ===================
+
+The 0.5 um unit fits with room and has less than half the area, so it is drawn. Run: ``python -m
+botrell.studies.ladder --samples 1000 --seed 40 --workers 4 --out DIR`` on commit 6ba996f, 2026-12-24: 1000
+samples of each unit on the same seeds, 42 decks, none failed, 12.6 s wall and 33.1 processor seconds. DIR was
+not kept. The unit's own sigma from the samples is 0.600 % against the kit's 0.606 %. The study leaves out the
+enable switch, the wires and the temperature (27 C).
+
 Bitline mode at the point of use
 --------------------------------
 
@@ -76,16 +315,16 @@ between. It is timed once on the extracted array at tt before the other corners 
 precharge a code, the eight codes take about 210 ns of simulation a corner; starting each code from the
 previous one instead of from VDD would shorten the settling, and is left to the bench.
 
-The 10 mV budget is set per mode. In bitline mode the load term is replaced by the terms below. The reached
-figures are the worst over the eight codes, the five corners and the 32 bitlines of the switch study (Test
-switches, placed run); the others wait for the generator.
+The 10 mV budget is set per mode. In bitline mode the load term is replaced by the terms below. The settling and
+turn-off figures are the worst over the eight codes, the five corners and the 32 bitlines of the switch study
+(Test switches, placed run); the generator's are those of its block (Error budget).
 
 =====================================  ===========  =========================================================
 Term                                   Budget (mV)  Reached (mV)
 =====================================  ===========  =========================================================
-ladder ratio, rppd mismatch and heads  3            generator not built
-enable switch                          1            generator not built
-metal feeding the ladder               0.5          generator not built
+ladder ratio, rppd mismatch and heads  3            1.35 at tap 28 (3 sigma, mismatch study)
+enable switch                          1            +0.77 at tap 14, ss_hot (by hand)
+metal feeding the ladder               0.5          +0.24 at tap 14 (feeds)
 settling at the sample                 1            +0.19 (ff_hot, code 7)
 turn-off residue and drift together    3.5          +1.40 (ss_cold, code 0); residue -1.53, drift +0.23
 margin                                 1
