@@ -126,7 +126,8 @@ VDD and VSS driven at the block's pins and TEST high. For each code of each mode
 and reads the voltage at the point of use: VDDC in cell-supply mode, with 7.4 uA drawn from it at every corner
 (the plan's worst load, ff_hot), and VT in bitline mode, with the DC current that the array's 32 bitlines put
 through the test switches at that corner. A second operating point with 10 uA more gives the output resistance at
-both ends of each window. It prints every voltage, ``block_error_mv`` (the largest distance from a target) and
+both ends of each window. The plan's two parts of the load (6.6 nA from each of 324 cells and 0.34 uA from each
+of 16) add up to 7.58 uA; the 0.18 uA more would add 0.11 mV at ss_cold, code 7. It prints every voltage, ``block_error_mv`` (the largest distance from a target) and
 ``block_step_mv`` (the smallest step between neighbouring codes of either mode). A failed operating point stops
 the deck before it prints anything.
 
