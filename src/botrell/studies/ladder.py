@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
+from .sizes import positive
 
 # ladder of the test-voltage generator
 VDDT = 1.2    # V
@@ -88,12 +89,6 @@ def unit_list(text):
     if len(set(units)) != len(units):
         raise argparse.ArgumentTypeError(f"{text!r} names a unit twice")
     return units
-
-
-def count(text):
-    if not text.isdigit() or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
-    return int(text)
 
 
 def sample_seeds(seed, samples):
@@ -443,9 +438,9 @@ def write_csv(path, candidates):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m botrell.studies.ladder")
-    parser.add_argument("--samples", type=count, required=True, help="mismatch samples a candidate, at least 2")
+    parser.add_argument("--samples", type=positive, required=True, help="mismatch samples a candidate, at least 2")
     parser.add_argument("--seed", type=int, required=True, help="seed from which every sample's seed is drawn")
-    parser.add_argument("--workers", type=count, default=1, help="ngspice runs side by side, one folder each")
+    parser.add_argument("--workers", type=positive, default=1, help="ngspice runs side by side, one folder each")
     parser.add_argument("--out", type=Path, required=True, help="study folder")
     parser.add_argument("--units", type=unit_list, default=unit_list(CANDIDATES),
                         help=f"candidate units as LENGTHxWIDTH in um (default {CANDIDATES})")
