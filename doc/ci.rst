@@ -4,10 +4,11 @@ CI and its time budget
 CI runs ``.ci/run`` on a clean clone. It installs the Debian packages that it uses when it runs as root, makes
 the Python environment inside the clone (``make setup``), draws every cell and compiles both arrays (``make
 views``), runs the README's test command (``make test``: the unit tests, the tap check on the built strap, the
-guard-ring check and the kit's LVS on both arrays), prints ``signoff/pending``, runs ``signoff run
-signoff/botrell.toml`` whole, compares the datasheets with that run (``make check-datasheets``) and the pattern
-bench's read with the column bench's (``make check-pattern``). It fails when the tests, the sign-off or either
-check fails. The whole run must end within 60 minutes on the
+guard-ring checks of the generator and both arrays and the kit's LVS on both arrays), prints
+``signoff/pending``, runs ``signoff run signoff/botrell.toml`` whole, compares the datasheets with that run
+(``make check-datasheets``), the pattern bench's read with the column bench's (``make check-pattern``) and the
+generator's block bench with its hand calculation (``make check-tvgen``). It fails when the tests, the sign-off
+or any check fails. The whole run must end within 60 minutes on the
 machine that runs it, which may have two cores.
 
 Every step prints a line ``time: STEP: W s wall, U s user, S s system`` (bash's ``time``, children included),
@@ -155,6 +156,37 @@ Before the arrays moved to parasitics = "c" (``doc/array.rst``, Extraction), ``s
 on commit 6877d36, run on the same 8-core machine with nothing else running after ``make views``, took 311 s of
 wall and 2174 s of processor time. Its column bench took 280 to 284 s a corner and its precharge bench 112 to 135
 s (ngspice's elapsed time, corners side by side), against 19 to 22 s and 9 to 11 s now.
+
+With the generator block
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the same command on a clean clone of commit 4495be7 with ``../shared`` beside it, 2026-12-24, on the 8-core
+machine with nothing else of the project's running. It passed: 834 tests, SIGNOFF OPEN with every open item on the
+pending list, datasheet, pattern and hand checks PASS. The rows are the ``time:`` lines of its log; the two-core
+column is estimated as above.
+
+==============================  =======  =========  ==========  ======================================
+Step                            Wall s   Processor  Two cores   Note
+                                         s          s (est.)
+==============================  =======  =========  ==========  ======================================
+Debian packages                 3.1      3.1        3.1
+Python environment              12.5     12.2       12.5
+make views                      1.9      4.1        2.1         8 cells and 2 arrays
+unit tests                      247.4    253.7      247.4       834 tests
+tap check and guard rings       1.9      4.9        2.5         the generator's ring 0.6 s
+kit lvs, both arrays            15.5     17.0       15.5
+signoff run, whole              182.2    1234.0     617.0       spec group 171 s wall
+three checks after it           0.8      2.8        1.4         datasheets, pattern, generator
+whole ``.ci/run``               467.1    1536.0     about 900
+==============================  =======  =========  ==========  ======================================
+
+The sign-off's processor time rose from 971.9 s (commit 09ced9b) to 1234.0 s. The generator's block bench takes
+53 to 59 s a corner on one core (``signoff sim signoff/botrell.toml tvgen_block --corner NAME --samples 0 -j 1``
+on commit 6ba996f, the five corners side by side, extraction on "rc" included): twenty operating points of about
+2 s with KLU. Over five corners that is about 4.6 processor minutes; brl_tvgen's DRC, LVS and extraction add a
+few seconds to their groups. The unit tests rose from 218.6 to 247.4 s wall, with the generator's cell, bench,
+study and check tests. The whole run is about 15 minutes on two cores, against the 60 of the budget, before the
+tvgen bench on the array and its fault (Long benches).
 
 Long benches
 ------------
