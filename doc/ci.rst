@@ -186,7 +186,8 @@ on commit 6ba996f, the five corners side by side, extraction on "rc" included): 
 2 s with KLU. Over five corners that is about 4.6 processor minutes; brl_tvgen's DRC, LVS and extraction add a
 few seconds to their groups. The unit tests rose from 218.6 to 247.4 s wall, with the generator's cell, bench,
 study and check tests. The whole run is about 15 minutes on two cores, against the 60 of the budget, before the
-tvgen bench on the array and its fault (Long benches).
+tvgen bench on the array and its fault (Long benches). The fault ``opened_ladder_tap_block``, added after this run,
+runs the block bench again at five corners on a patched copy, about 5 processor minutes more.
 
 Long benches
 ------------

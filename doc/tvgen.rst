@@ -153,6 +153,12 @@ figures at every corner: ``tvgen_block_error`` at most 7 mV (the specification's
 term, which no corner run carries) and ``tvgen_block_step`` at least 9.4 mV (half a unit, so the codes stay in
 order).
 
+The fault ``opened_ladder_tap_block`` applies ``tests/faults/opened_ladder_tap.patch``, which leaves out the stack
+of vias that joins tap 46 (cell-supply code 3) to its Metal4 row and gives that gate a tap net of its own in the
+netlist. It fails ``tvgen_block_error`` at every corner, 3602.9 to 4900.9 mV, as VDDC falls away under its load
+at code 3 (``signoff run signoff/botrell.toml --only faults`` on the tree of commit cc310b5 with the fault added,
+4 of 4 faults caught). The same patch is to fail the array's code_error row once the generator is placed there.
+
 Run: ``make signoff`` on commit 6ba996f, 2026-12-24 (SIGNOFF OPEN with the open items of ``signoff/pending``,
 hand check PASS). Figures in mV, output resistance in ohm:
 

@@ -8,7 +8,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_faults_are_listed():
-    assert [path.stem for path in PATCHES] == ["missing_guard_ring", "narrowed_pulldown", "widened_pullup"]
+    assert [path.stem for path in PATCHES] == ["missing_guard_ring", "narrowed_pulldown", "opened_ladder_tap",
+                                                "widened_pullup"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
