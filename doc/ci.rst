@@ -187,7 +187,10 @@ on commit 6ba996f, the five corners side by side, extraction on "rc" included): 
 few seconds to their groups. The unit tests rose from 218.6 to 247.4 s wall, with the generator's cell, bench,
 study and check tests. The whole run is about 15 minutes on two cores, against the 60 of the budget, before the
 tvgen bench on the array and its fault (Long benches). The fault ``opened_ladder_tap_block``, added after this run,
-runs the block bench again at five corners on a patched copy, about 5 processor minutes more.
+runs the block bench again at five corners on a patched copy. With it, the same command on a clean clone of commit
+7652e5e passed (835 tests, SIGNOFF OPEN with every open item on the pending list, 4 of 4 faults caught, the three
+checks PASS): the faults group took 166 s wall against 11 s before, the whole sign-off 345.9 s wall and 1522.0
+processor seconds, and the whole run 636.8 s wall and 1829.4 processor seconds, about 17.5 minutes on two cores.
 
 Long benches
 ------------
