@@ -237,8 +237,9 @@ cell's (770.0 mV at ss_cold, 4.39 mV at 825 mV), on which the plan's budget was 
 pre-study repeated the held test on the extracted cell with the array's hold path: held down to 775.0 mV at
 ss_cold, 12.5 mV under the lowest target, 787.5 mV (``doc/tvgen.rst``, Pre-study). The load condition was run
 at the targets of the window of the time, which hold the lowest target and 825 mV, where the load peaks, but
-not the 64-unit window's 918.75, 881.25, 843.75 and 806.25 mV. The generator's bench, not built yet, is to draw
-the worst load at each of its eight codes. The extracted cell gives the schematic's corner figures within
+not the 64-unit window's 918.75, 881.25, 843.75 and 806.25 mV. The generator's block bench draws the plan's worst
+load, 7.4 uA, at each of its eight codes (``doc/tvgen.rst``, Block bench); the cells' own load at those four
+targets was not measured. The extracted cell gives the schematic's corner figures within
 0.1 mV (see `Results`_). PD 0.55 um, between two grid points, was held down to 785 mV at ss_cold in a
 schematic run of the same test outside the study (folder not kept), so it misses the held condition.
 
