@@ -133,20 +133,17 @@ def first_centre(start, stop, size, space, count):
     return snap(math.floor(round((start + (stop - start - span) / 2) / rules.GRID, 6)) * rules.GRID + size / 2)
 
 
-def contact_column(pen, x, y0, y1, metal=True):
+def contact_column(pen, x, y0, y1):
     """Contacts up Activ from y0 to y1 at x, with a Metal1 strip over them; returns the strip's y span."""
     start, stop = y0 + rules.CNT_C, y1 - rules.CNT_C
     count = count_fit(start, stop, rules.CNT_A, rules.CNT_B)
     if count < 1:
         raise DrawError(f"no contact fits between {y0:g} and {y1:g} um")
     first = first_centre(start, stop, rules.CNT_A, rules.CNT_B, count)
-    pitch = rules.CNT_A + rules.CNT_B
     for n in range(count):
-        pen.square(rules.CONT, x, first + n * pitch, rules.CNT_A)
-    low = snap(first - rules.CNT_A / 2 - rules.M1_C1)
-    high = snap(first + (count - 1) * pitch + rules.CNT_A / 2 + rules.M1_C1)
-    if metal:
-        pen.box(rules.METAL1, x - STRIP / 2, low, x + STRIP / 2, high)
+        pen.square(rules.CONT, x, first + n * (rules.CNT_A + rules.CNT_B), rules.CNT_A)
+    low, high = strip_span(y0, y1 - y0)
+    pen.box(rules.METAL1, x - STRIP / 2, low, x + STRIP / 2, high)
     return low, high
 
 
@@ -260,12 +257,11 @@ def strip_span(y0, width):
             snap(first + (count - 1) * (rules.CNT_A + rules.CNT_B) + rules.CNT_A / 2 + rules.M1_C1))
 
 
-def gate_pad(pen, x, y, metal=True):
+def gate_pad(pen, x, y):
     """A poly pad with one contact on a gate at (x, y), and Metal1 over it that holds a Via1."""
     pen.square(rules.GATPOLY, x, y, rules.CNT_A + 2 * rules.CNT_D)
     pen.square(rules.CONT, x, y, rules.CNT_A)
-    if metal:
-        pen.box(rules.METAL1, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+    pen.box(rules.METAL1, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
 
 
 def jog(pen, x_from, x_to, y):
