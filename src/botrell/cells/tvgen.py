@@ -10,12 +10,11 @@ upper edge.
 """
 
 import dataclasses
-import math
 
 import gdstk
 
 from .. import rules
-from ..layout import DrawError, Drawn, pin, rect
+from ..layout import DrawError, Drawn, centres, pin, rect
 from . import ring
 
 NAME = "brl_tvgen"
@@ -124,24 +123,13 @@ class Pen:
         return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def count_fit(start, stop, size, space):
-    return math.floor(round((stop - start + space) / (size + space), 6))
-
-
-def first_centre(start, stop, size, space, count):
-    span = count * size + (count - 1) * space
-    return snap(math.floor(round((start + (stop - start - span) / 2) / rules.GRID, 6)) * rules.GRID + size / 2)
-
-
 def contact_column(pen, x, y0, y1):
     """Contacts up Activ from y0 to y1 at x, with a Metal1 strip over them; returns the strip's y span."""
-    start, stop = y0 + rules.CNT_C, y1 - rules.CNT_C
-    count = count_fit(start, stop, rules.CNT_A, rules.CNT_B)
-    if count < 1:
+    ys = ring.contact_centres(y0 + rules.CNT_C, y1 - rules.CNT_C)
+    if not ys:
         raise DrawError(f"no contact fits between {y0:g} and {y1:g} um")
-    first = first_centre(start, stop, rules.CNT_A, rules.CNT_B, count)
-    for n in range(count):
-        pen.square(rules.CONT, x, first + n * (rules.CNT_A + rules.CNT_B), rules.CNT_A)
+    for y in ys:
+        pen.square(rules.CONT, x, y, rules.CNT_A)
     low, high = strip_span(y0, y1 - y0)
     pen.box(rules.METAL1, x - STRIP / 2, low, x + STRIP / 2, high)
     return low, high
@@ -149,31 +137,27 @@ def contact_column(pen, x, y0, y1):
 
 def contact_row(pen, x0, x1, y):
     """Contacts along x from x0 to x1 at y, Cont.c inside both ends; no metal."""
-    start, stop = x0 + rules.CNT_C, x1 - rules.CNT_C
-    count = count_fit(start, stop, rules.CNT_A, rules.CNT_B)
-    if count < 1:
+    xs = ring.contact_centres(x0 + rules.CNT_C, x1 - rules.CNT_C)
+    if not xs:
         raise DrawError(f"no contact fits between {x0:g} and {x1:g} um")
-    first = first_centre(start, stop, rules.CNT_A, rules.CNT_B, count)
-    for n in range(count):
-        pen.square(rules.CONT, first + n * (rules.CNT_A + rules.CNT_B), y, rules.CNT_A)
+    for x in xs:
+        pen.square(rules.CONT, x, y, rules.CNT_A)
 
 
 def vias(pen, layer, x0, x1, y0, y1):
-    """An array of vias of layer over the box, at least pitch apart, Mn.c1 inside its edges."""
-    size, space, cap = rules.V1_A, rules.V1_B, rules.MN_C1
-    xs = count_fit(x0 + cap, x1 - cap, size, space)
-    ys = count_fit(y0 + cap, y1 - cap, size, space)
-    if xs < 1 or ys < 1:
-        raise DrawError(f"no via fits in ({x0:g}, {y0:g})-({x1:g}, {y1:g})")
-    if xs > 3 and ys > 3:
-        space = 0.29
-        xs = count_fit(x0 + cap, x1 - cap, size, space)
-        ys = count_fit(y0 + cap, y1 - cap, size, space)
-    fx = first_centre(x0 + cap, x1 - cap, size, space, xs)
-    fy = first_centre(y0 + cap, y1 - cap, size, space, ys)
-    for i in range(xs):
-        for j in range(ys):
-            pen.square(layer, fx + i * (size + space), fy + j * (size + space), size)
+    """An array of vias of layer over the box, at least pitch apart, Mn.c1 inside its edges; wider apart in an
+    array of more than 3 by 3 (V1.b1 to V3.b1)."""
+    size, cap = rules.V1_A, rules.MN_C1
+    for space in (rules.V1_B, 0.29):
+        xs = centres(x0 + cap, x1 - cap, size, space)
+        ys = centres(y0 + cap, y1 - cap, size, space)
+        if not xs or not ys:
+            raise DrawError(f"no via fits in ({x0:g}, {y0:g})-({x1:g}, {y1:g})")
+        if len(xs) <= 3 or len(ys) <= 3:
+            break
+    for x in xs:
+        for y in ys:
+            pen.square(layer, x, y, size)
 
 
 METALS = {1: rules.METAL1, 2: rules.METAL2, 3: rules.METAL3, 4: rules.METAL4}
@@ -250,11 +234,8 @@ def fingers(pen, x0, y0, width, count, pitch, end, kind, poly_low, poly_high):
 
 def strip_span(y0, width):
     """y span of the Metal1 strip that contact_column draws over Activ from y0, width high."""
-    start, stop = y0 + rules.CNT_C, y0 + width - rules.CNT_C
-    count = count_fit(start, stop, rules.CNT_A, rules.CNT_B)
-    first = first_centre(start, stop, rules.CNT_A, rules.CNT_B, count)
-    return (snap(first - rules.CNT_A / 2 - rules.M1_C1),
-            snap(first + (count - 1) * (rules.CNT_A + rules.CNT_B) + rules.CNT_A / 2 + rules.M1_C1))
+    ys = ring.contact_centres(y0 + rules.CNT_C, y0 + width - rules.CNT_C)
+    return snap(ys[0] - rules.CNT_A / 2 - rules.M1_C1), snap(ys[-1] + rules.CNT_A / 2 + rules.M1_C1)
 
 
 def gate_pad(pen, x, y):
