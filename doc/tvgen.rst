@@ -4,7 +4,7 @@ Test-voltage generator
 ``brl_tvgen`` makes the test voltage VT from a ladder of 64 equal rppd units between VDDT and an NMOS enable
 switch at VSST. For each of the two modes a 3-bit decoder turns on one of eight transmission gates, which puts the
 tap of the code onto VT. In cell-supply mode a PMOS header takes VDDC off VDD and a PMOS switch joins VDDC to VT.
-The ladder draws current only while TEST is high. The block is signed off alone, with wire resistance ("rc"),
+The ladder is switched on only while TEST is high. The block is signed off alone, with wire resistance ("rc"),
 on its own bench and two project rows (Block bench). Its place in the arrays and the tvgen bench on the array
 come later. The page also holds the bitline-mode test switches (``brl_vtswitch``, Test switches) and the rules
 carried from the design review (rows C1, C2, V1 to V9, P1, P2 and F1 to F4 of ``doc/design_review.rst``). Where
@@ -35,7 +35,7 @@ VSS        inout      Metal1  guard ring  ground and substrate; every body of an
 
 In cell-supply mode (TEST 1, MODE 0) VDDC follows VT. In bitline mode (TEST 1, MODE 1) and with TEST low, VDDC is on
 VDD and the VDDC switch is off. With TEST low every transmission gate and the enable switch are off, so the ladder
-floats at VDDT and draws no current.
+floats near VDDT and draws only the enable switch's leakage, which is largest at ff_hot.
 
 Code table
 ----------
